@@ -1,0 +1,53 @@
+* ----------------------------------------------------------------------------
+* cmloop.sp : common-mode loops of both poles, broken at cip and cin
+* ----------------------------------------------------------------------------
+
+.option num_threads=1
+
+* supply and reference
+vsupply  vdd    0      {vdd}
+ireference vdd  iref   dc 2u
+rreference vdd  iref   20meg
+creference iref 0      0.2p
+
+* trim pins
+vt4      t4d    0      0
+vt3      t3d    0      0
+vt2      t2d    0      0
+vt1      t1d    0      0
+vt0      t0d    0      0
+rt4      t4d    t4     1k
+rt3      t3d    t3     1k
+rt2      t2d    t2     1k
+rt1      t1d    t1     1k
+rt0      t0d    t0     1k
+
+* inputs at rest
+rsip     inip   incm   5k
+rsin     inin   incm   5k
+rsqp     inqp   incm   5k
+rsqn     inqn   incm   5k
+vincm    incm   0      {vcm}
+
+* blocks as in the top level, the I rotation opened
+xbias    iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0                lowifpole_bias
+xpole1   inip inin inqp inqn p1ip p1in p1qp p1qn
++        x1ip x1in p1in p1ip vbp vdd 0                       lowifpole_pole1
+xpole2   p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
++        x2ip x2in p2in p2ip vbp vdd 0                       lowifpole_pole2
+xbuffer  p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf vdd 0
++                                                            lowifpole_buffer
+cadcip   outip  0      1p
+cadcin   outin  0      1p
+cadcqp   outqp  0      1p
+cadcqn   outqn  0      1p
+
+* equal series sources at both I gates
+vx1p     x1ip   p1qp   dc 0 ac 0
+vx1n     x1in   p1qn   dc 0 ac 0
+vx2p     x2ip   p2qp   dc 0 ac 0
+vx2n     x2in   p2qn   dc 0 ac 0
+
+.control
+{steps}
+.endc

@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* fixture.sp : whole filter between source, reference and ADC load
+* ----------------------------------------------------------------------------
+
+* supply
+vsupply  vdd    0      {supply}
+
+* reference current, mirror output resistance and pin capacitance
+ireference vdd  iref   dc 2u
+rreference vdd  iref   20meg
+creference iref 0      0.2p
+
+* trim pins, register output resistance
+vt4      t4d    0      {t4}
+vt3      t3d    0      {t3}
+vt2      t2d    0      {t2}
+vt1      t1d    0      {t1}
+vt0      t0d    0      {t0}
+rt4      t4d    t4     1k
+rt3      t3d    t3     1k
+rt2      t2d    t2     1k
+rt1      t1d    t1     1k
+rt0      t0d    t0     1k
+
+* source, 5 kOhm a pin
+vinip    sourceip  0      {drive_ip}
+vinin    sourcein  0      {drive_in}
+vinqp    sourceqp  0      {drive_qp}
+vinqn    sourceqn  0      {drive_qn}
+rsip     sourceip  inip   5k
+rsin     sourcein  inin   5k
+rsqp     sourceqp  inqp   5k
+rsqn     sourceqn  inqn   5k
+
+* filter
+xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
++    lowifpole
+
+* ADC load
+cadcip   outip  0      1p
+cadcin   outin  0      1p
+cadcqp   outqp  0      1p
+cadcqn   outqn  0      1p

@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------------
+* lowifpole.sp : complex channel filter, top level
+* ----------------------------------------------------------------------------
+
+.subckt lowifpole inip inin inqp inqn outip outin outqp outqn
++ iref t4 t3 t2 t1 t0 vdd vss
+
+* bias and trim DAC
+xbias   iref t4 t3 t2 t1 t0 vbp vbn_buf vdd vss            lowifpole_bias
+
+* first pole, 1.65 MHz
+* I nodes turn on the Q outputs, Q nodes on the inverted I outputs, which
+* puts the pole on positive frequencies
+xpole1  inip inin inqp inqn p1ip p1in p1qp p1qn
++       p1qp p1qn p1in p1ip vbp vdd vss                   lowifpole_pole1
+
+* second pole, 2.35 MHz
+xpole2  p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
++       p2qp p2qn p2in p2ip vbp vdd vss                   lowifpole_pole2
+
+* output followers
+xbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf vdd vss
++                                                         lowifpole_buffer
+
+.ends lowifpole

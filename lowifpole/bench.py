@@ -1,0 +1,351 @@
+# ----------------------------------------------------------------------------
+# bench.py : command benches of the whole filter
+# ----------------------------------------------------------------------------
+"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise [--code N]
+
+Prints figures as "name = number". Exits non-zero on any failure."""
+
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from lowifpole import measure, rawfile, runner, trim
+
+BENCHES = runner.ROOT / "benches"
+
+# Sweep
+SWEEP_START = 0.5e6
+SWEEP_STOP = 6.0e6
+SWEEP_POINTS = 1101
+CENTRE_HZ = 2.0e6
+ADJACENT_HZ = 5.0e6
+PHASE_LOW_HZ = 1.0e6
+PHASE_HIGH_HZ = 3.0e6
+
+# Input common mode from the mixer
+INPUT_CM = 0.6
+
+# Transient plan, seconds
+RAMP = 10e-6
+IDLE_END = 100e-6
+FINAL_WINDOW = (92e-6, 100e-6)
+TONE_LENGTH = 20e-6
+TONE_SKIP = 5e-6
+TONE_AMPLITUDE = 1e-3
+SETTLE_TOLERANCE = 5e-3
+
+NOISE_LOW_HZ = 1.5e6
+NOISE_HIGH_HZ = 2.5e6
+
+
+def template(name):
+    return (BENCHES / name).read_text()
+
+
+def deck_text(body):
+    lines = ["* lowifpole bench"] + runner.header_lines() + runner.netlist_lines()
+    return "\n".join(lines) + "\n" + body + "\n.end\n"
+
+
+def trim_sources(code, vdd):
+    return {f"t{k}": f"dc {vdd * bit}" for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code))}
+
+
+def ac_drives(sequence):
+    """Sources of both channels, 1 V differential each; Q lags I by 90
+    degrees for the positive sequence."""
+    q_phase = -90 if sequence == "positive" else 90
+    return {
+        "drive_ip": f"dc {INPUT_CM} ac 0.5 0",
+        "drive_in": f"dc {INPUT_CM} ac 0.5 180",
+        "drive_qp": f"dc {INPUT_CM} ac 0.5 {q_phase}",
+        "drive_qn": f"dc {INPUT_CM} ac 0.5 {q_phase + 180}",
+    }
+
+
+def fixture(code, vdd, drives, supply=None, pins=None):
+    values = {"supply": supply or f"dc {vdd}"}
+    values.update(pins or trim_sources(code, vdd))
+    values.update(drives)
+    return template("fixture.sp").format(**values)
+
+
+def differential(data):
+    v_i = data.vector("v(outip)") - data.vector("v(outin)")
+    v_q = data.vector("v(outqp)") - data.vector("v(outqn)")
+    return v_i, v_q
+
+
+# ============================================================================
+# AC sweeps
+# ============================================================================
+
+def ac_sweep(work, code, sequence, tag):
+    vdd = runner.supply()
+    raw = work / f"{tag}.raw"
+    body = fixture(code, vdd, ac_drives(sequence)) + template("ac.sp").format(
+        points=SWEEP_POINTS, start=SWEEP_START, stop=SWEEP_STOP, raw=raw.name)
+    deck = work / f"{tag}.sp"
+    deck.write_text(deck_text(body))
+    runner.run_ngspice(deck, raw, work)
+    data = rawfile.read(raw)
+    freq = data.vector("frequency").real
+    return freq, differential(data)
+
+
+def response_figures(work, code, tag):
+    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive")
+    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative")
+    h_pos = measure.check_positive(freq, *positive)
+    f0, bw = measure.passband(freq, h_pos)
+    return {
+        "f0_mhz": f0 / 1e6,
+        "bw_mhz": bw / 1e6,
+        "irr_db": measure.image_rejection_db(freq, positive, negative, CENTRE_HZ),
+        "rej5_db": measure.rejection_db(freq, h_pos, CENTRE_HZ, ADJACENT_HZ),
+        "gain_db": measure.gain_db(freq, h_pos, CENTRE_HZ),
+        "phase_fall_deg": measure.phase_fall_deg(freq, h_pos, PHASE_LOW_HZ,
+                                                 PHASE_HIGH_HZ),
+    }, (freq, positive, negative)
+
+
+def trimmed_code(work):
+    freq, positive = ac_sweep(work, trim.RESET_CODE, "positive", "trim")
+    h_pos = measure.check_positive(freq, *positive)
+    f0, _ = measure.passband(freq, h_pos)
+    return trim.pick_code(f0), f0
+
+
+def bench_ac(work, args):
+    if args.code is None:
+        code, f0_reset = trimmed_code(work)
+        figures = {"code": code, "f0_reset_mhz": f0_reset / 1e6}
+    else:
+        code = args.code
+        figures = {"code": code}
+    result, curves = response_figures(work, code, "ac")
+    figures.update(result)
+    if args.csv:
+        save_curves(args.csv, *curves)
+    return figures
+
+
+def bench_ac_reset(work, args):
+    result, curves = response_figures(work, trim.RESET_CODE, "ac_reset")
+    if args.csv:
+        save_curves(args.csv, *curves)
+    return dict(code=trim.RESET_CODE, **result)
+
+
+def save_curves(path, freq, positive, negative):
+    h_pos = (positive[0] + 1j * positive[1]) / 2
+    h_neg = (negative[0] - 1j * negative[1]) / 2
+    table = np.column_stack([freq, np.abs(h_pos), np.abs(h_neg)])
+    np.savetxt(path, table, delimiter=",", header="freq_hz,h_positive,h_negative",
+               comments="")
+
+
+# ============================================================================
+# Common-mode loop
+# ============================================================================
+
+def bench_cmloop(work, args):
+    vdd = runner.supply()
+    steps = []
+    for code in range(trim.CODES):
+        for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code)):
+            steps.append(f"alter vt{k} dc = {vdd * bit}")
+        steps.append("op")
+        steps.append(f"write op_{code}.raw v(p1ip) v(p1in) v(p1qp) v(p1qn) "
+                     "v(p2ip) v(p2in) v(p2qp) v(p2qn)")
+        for pole, other in ((1, 2), (2, 1)):
+            steps += [f"alter vx{pole}p ac = 1", f"alter vx{pole}n ac = 1",
+                      f"alter vx{other}p ac = 0", f"alter vx{other}n ac = 0",
+                      "ac lin 1 10 10",
+                      f"write loop{pole}_{code}.raw v(x{pole}ip) v(x{pole}in) "
+                      f"v(p{pole}qp) v(p{pole}qn)"]
+    body = template("cmloop.sp").format(vdd=vdd, vcm=INPUT_CM, steps="\n".join(steps))
+    deck = work / "cmloop.sp"
+    deck.write_text(deck_text(body))
+    last = work / f"loop2_{trim.CODES - 1}.raw"
+    runner.run_ngspice(deck, last, work)
+
+    readings = {1: {}, 2: {}}
+    for code in range(trim.CODES):
+        point = rawfile.read(work / f"op_{code}.raw")
+        for pole in (1, 2):
+            for channel in ("i", "q"):
+                plus = point.vector(f"v(p{pole}{channel}p)")[0].real
+                minus = point.vector(f"v(p{pole}{channel}n)")[0].real
+                if abs(plus - minus) > 0.01:
+                    raise measure.MeasureError(
+                        f"pole {pole} {channel} latched at code {code}: "
+                        f"{plus:.3f} V against {minus:.3f} V")
+            data = rawfile.read(work / f"loop{pole}_{code}.raw")
+            v_x = (data.vector(f"v(x{pole}ip)")[0] + data.vector(f"v(x{pole}in)")[0]) / 2
+            v_y = (data.vector(f"v(p{pole}qp)")[0] + data.vector(f"v(p{pole}qn)")[0]) / 2
+            readings[pole][code] = measure.loop_gain(v_x, v_y)
+    figures = {}
+    for pole in (1, 2):
+        code, value = measure.worst(readings[pole])
+        figures[f"gain_pole{pole}"] = value
+        figures[f"worst_code_pole{pole}"] = code
+    return figures
+
+
+# ============================================================================
+# Transient
+# ============================================================================
+
+def tone_sources(vdd, start):
+    """Positive-sequence tone from start, negative-sequence tone after it.
+    Each tone is stopped by an equal tone of opposite sign a whole number of
+    cycles later, and Q starts at its cosine peak, so no edge reaches the
+    filter."""
+    half = TONE_AMPLITUDE / 2
+    second = start + TONE_LENGTH
+    end = second + TONE_LENGTH
+    freq = CENTRE_HZ
+
+    def sine(amplitude, delay, phase):
+        return f"sin(0 {amplitude} {freq} {delay} 0 {phase})"
+
+    drives = {}
+    for pin, sign in (("ip", 1), ("in", -1)):
+        drives[f"drive_{pin}"] = (f"dc {INPUT_CM}", [
+            sine(sign * half, start, 0), sine(-sign * half, end, 0)])
+    for pin, sign in (("qp", 1), ("qn", -1)):
+        drives[f"drive_{pin}"] = (f"dc {INPUT_CM}", [
+            sine(sign * half, start, -90), sine(-sign * half, second, -90),
+            sine(sign * half, second, 90), sine(-sign * half, end, 90)])
+    return drives, (start + TONE_SKIP, second), (second + TONE_SKIP, end)
+
+
+def bench_tran(work, args):
+    vdd = runner.supply()
+    if args.code is None:
+        code, _ = trimmed_code(work)
+    else:
+        code = args.code
+    drives, wanted, image = tone_sources(vdd, IDLE_END)
+
+    # trim pins follow the supply ramp, as a register powered from vdd
+    pins = {f"t{k}": f"pwl(0 0 {RAMP} {vdd * bit})"
+            for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code))}
+    body = fixture(code, vdd, {name: dc for name, (dc, _) in drives.items()},
+                   supply=f"pwl(0 0 {RAMP} {vdd})", pins=pins)
+    body = chain_tones(body, drives)
+    stop = image[1]
+    raw = work / "tran.raw"
+    body += template("tran.sp").format(step="10n", stop=stop, max_step="20n",
+                                       raw=raw.name)
+    deck = work / "tran.sp"
+    deck.write_text(deck_text(body))
+    runner.run_ngspice(deck, raw, work)
+    data = rawfile.read(raw)
+
+    time = data.vector("time").real
+    supply = data.vector("v(vdd)").real
+    reached = time[np.nonzero(supply >= 0.99 * vdd)[0][0]]
+    nets = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"] + [
+        f"v(xdut.p{pole}{pin})" for pole in (1, 2) for pin in ("ip", "in", "qp", "qn")]
+    waves = [data.vector(net).real for net in nets]
+    settle = measure.settle_time(time, waves, reached, FINAL_WINDOW, SETTLE_TOLERANCE)
+
+    idle = (time >= FINAL_WINDOW[0]) & (time <= FINAL_WINDOW[1])
+    current = -data.vector("i(vsupply)").real
+    power = np.trapezoid(current[idle] * supply[idle], time[idle]) / (
+        time[idle][-1] - time[idle][0])
+
+    v_i = data.vector("v(outip)").real - data.vector("v(outin)").real
+    v_q = data.vector("v(outqp)").real - data.vector("v(outqn)").real
+    irr = measure.tran_image_rejection_db(time, [v_i, v_q], CENTRE_HZ, wanted, image)
+    return {"code": code, "settle_us": settle * 1e6, "power_uw": power * 1e6,
+            "irr_db": irr}
+
+
+def chain_tones(body, drives):
+    """Put the tone sources in series between each pin's source and its
+    5 kOhm resistor."""
+    for name, (_, tones) in drives.items():
+        pin = name.split("_")[1]
+        node = f"source{pin}"
+        pattern = re.compile(rf"^rs{pin}\s+{node}\s+in{pin}\s+5k$", re.M)
+        if len(pattern.findall(body)) != 1:
+            raise RuntimeError(f"fixture has no single source resistor of {pin}")
+        previous = node
+        extra = []
+        for index, wave in enumerate(tones):
+            inner = f"{node}_tone{index}"
+            extra.append(f"vtone{pin}{index} {inner} {previous} {wave}")
+            previous = inner
+        extra.append(f"rs{pin}     {previous} in{pin}   5k")
+        body = pattern.sub("\n".join(extra), body)
+    return body
+
+
+# ============================================================================
+# Noise
+# ============================================================================
+
+def bench_noise(work, args):
+    vdd = runner.supply()
+    if args.code is None:
+        code, _ = trimmed_code(work)
+    else:
+        code = args.code
+    raw_gain = work / "noise_gain.raw"
+    raw_noise = work / "noise.raw"
+    body = fixture(code, vdd, ac_drives("positive")) + template("noise.sp").format(
+        points=201, start=NOISE_LOW_HZ * 0.9, stop=NOISE_HIGH_HZ * 1.1,
+        raw_gain=raw_gain.name, raw_noise=raw_noise.name)
+    deck = work / "noise.sp"
+    deck.write_text(deck_text(body))
+    runner.run_ngspice(deck, raw_noise, work)
+    gain = rawfile.read(raw_gain)
+    freq = gain.vector("frequency").real
+    v_i, v_q = differential(gain)
+    measure.check_positive(freq, v_i, v_q)
+    noise = rawfile.read(raw_noise)
+    density = noise.vector("onoise_spectrum").real
+    if len(density) != len(freq):
+        raise measure.MeasureError("noise and gain sweeps differ in length")
+    irn = measure.input_noise_vrms(freq, density, v_i, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    return {"code": code, "irn_uvrms": irn * 1e6}
+
+
+# ============================================================================
+# Entry
+# ============================================================================
+
+BENCH_FUNCTIONS = {
+    "ac": bench_ac,
+    "ac_reset": bench_ac_reset,
+    "cmloop": bench_cmloop,
+    "tran": bench_tran,
+    "noise": bench_noise,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCH_FUNCTIONS))
+    parser.add_argument("--code", type=int, help="trim code instead of the trim")
+    parser.add_argument("--csv", help="write |H+| and |H-| of the sweep here")
+    args = parser.parse_args(argv)
+    try:
+        work = runner.work_dir(args.bench)
+        figures = BENCH_FUNCTIONS[args.bench](work, args)
+    except (runner.SimulationError, rawfile.RawError, measure.MeasureError,
+            ValueError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

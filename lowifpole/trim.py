@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# trim.py : trim code from one AC sweep
+# ----------------------------------------------------------------------------
+
+TARGET_HZ = 2.0e6
+RESET_CODE = 16
+CODES = 32
+
+# f0 against bias current, f0 ~ I^BETA, fitted to ac_reset sweeps of the
+# whole filter at codes 8, 16 and 24 (tt)
+BETA = 0.75
+
+
+def dac_units(code):
+    """Pole current in DAC units, I_DAC = I_ref (16 + code)/16."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} out of range")
+    return 16 + code
+
+
+def pick_code(f0_hz, beta=BETA, code_now=RESET_CODE):
+    """Code that moves f0, measured at code_now, onto the target."""
+    if not f0_hz > 0:
+        raise ValueError("f0 must be positive")
+    wanted_units = dac_units(code_now) * (TARGET_HZ / f0_hz) ** (1.0 / beta)
+    code = round(wanted_units) - 16
+    return max(0, min(CODES - 1, code))
+
+
+def bits(code):
+    """t4..t0, most significant first."""
+    dac_units(code)
+    return [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
