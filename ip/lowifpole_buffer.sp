@@ -5,7 +5,7 @@
 .subckt lowifpole_buffer ip in qp qn outip outin outqp outqn vbn_buf vdd vss
 
 * ==== Coupling capacitors ====================================================
-* 1.0 pF, about 12x the gate side, so the divider costs about 0.25 dB
+* 1.0 pF against about 30 fF at the gate, a loss near 0.25 dB
 xcip    gip   ip    cap_cmim w=25.8u l=25.8u
 xcin    gin   in    cap_cmim w=25.8u l=25.8u
 xcqp    gqp   qp    cap_cmim w=25.8u l=25.8u
@@ -19,7 +19,7 @@ cbqp    qp    vss   10f
 cbqn    qn    vss   10f
 
 * ==== Gate bias ==============================================================
-* divider to 0.84 vdd, about 1 uA ; puts the outputs near vdd/2 at tt
+* divider to 0.84 vdd at about 1 uA, which puts the outputs near vdd/2 at tt
 xrtop   vdd   bias  vss   rhigh w=0.5u l=60u     ; about 195 kOhm
 xrbot   bias  vss   vss   rhigh w=0.5u l=310u    ; about 1.0 MOhm
 
@@ -37,7 +37,8 @@ cgqp    gqp   vss   5f
 cgqn    gqn   vss   5f
 
 * ==== Followers ==============================================================
-* gm/ID 18 at L 0.5 um, 1.9 uA/um ; short L keeps cgg near 10 fF
+* gm/ID 18 at L 0.5 um, 1.9 uA/um
+* short L keeps cgg near 10 fF and the gate-side loss small
 xmip    vdd   gip   outip vss   sg13_lv_nmos w=5u l=0.5u ng=2
 xmin    vdd   gin   outin vss   sg13_lv_nmos w=5u l=0.5u ng=2
 xmqp    vdd   gqp   outqp vss   sg13_lv_nmos w=5u l=0.5u ng=2

@@ -115,7 +115,7 @@ def run_ngspice(deck_path, raw_path, work):
     bad = [line for line in log.splitlines()
            if line.lower().startswith(("error", "fatal"))
            or "timestep too small" in line
-           or "singular matrix" in line.lower()
+           or "no convergence" in line.lower()
            or "could not find" in line.lower()]
     if proc.returncode != 0 or bad:
         tail = "\n".join((bad or log.splitlines())[-8:])

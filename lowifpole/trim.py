@@ -6,9 +6,9 @@ TARGET_HZ = 2.0e6
 RESET_CODE = 16
 CODES = 32
 
-# f0 against bias current, f0 ~ I^BETA, fitted to ac_reset sweeps of the
-# whole filter at codes 8, 16 and 24 (tt)
-BETA = 0.75
+# f0 against bias current, f0 ~ I^BETA, fitted to ac sweeps of the whole
+# filter at codes 4, 16 and 28 at tt (0.64 below the reset code, 0.62 above)
+BETA = 0.63
 
 
 def dac_units(code):

@@ -1,0 +1,207 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings and what covers them
+.. ---------------------------------------------------------------------------
+
+=========================
+lowifpole design review
+=========================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed before any circuit was drawn. The table below keeps each
+finding with its failing case, its severity, the fix taken and the test or run
+that covers it. A finding whose part is not built yet says so, and that part is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model's M_NEG term with a positive sign swaps the differential and
+       common-mode conductances, so pole1 loses its passband and the CM loop
+       reads 21.6.
+     - high
+     - Node equation C dv/dt = i_in - (G_RE + gds) v - gm_NEG v_opp -
+       gm_IM v_cross.
+     - Not built yet: the model and its unit test (differential conductance
+       G_RE - gm_NEG + gds, common mode G_RE + gm_NEG + gds, unequal values)
+       are on the pending list, with the model_f0 row.
+   * - R2
+     - One CM source in all four c lines reads gm_IM/G_CM = 0.708 on a good
+       design, and the raw Middlebrook ratio is negative for a latched cell too.
+     - high
+     - Break cip and cin only with equal series sources, cqp and cqn closed.
+       Print L = Re(v_y/v_x), fail above 10 degrees or on a latched operating
+       point, worst over codes 0 to 31.
+     - ``cmloop`` bench, rows cm_loop_pole1 and cm_loop_pole2. Unit tests
+       ``test_two_stage_loop_reads_product`` (0.6 x 0.6 reads 0.36),
+       ``test_inverted_loop_fails`` and ``test_worst_code_in_both_orders``.
+   * - R3
+     - Matching charged to M_RE and M_NEG forced L near 5 um, whose excess
+       phase took 3 to 4 uS out of the 8.9 uS G_DM.
+     - high
+     - Matching area on pole1's M_IN, its coupling divider, M_IM and the node
+       MIMs. Node devices at 1 to 2 um.
+     - irr row, 30 samples at every corner, and the bw row.
+   * - R4
+     - Holding alpha with the sum of gds at 15 % of G_DM put the CM loop at
+       0.64 to 0.68.
+     - medium
+     - gm_NEG = (G_CM - G_DM)/2 sets the loop and gm_RE absorbs the gds.
+     - cm_loop_pole1 and cm_loop_pole2 at every corner over codes 0 to 31.
+   * - R5
+     - Both tones at once land in one 2 MHz bin on each real output.
+     - medium
+     - Tones one after the other at equal size, 5 us skipped after each onset,
+       DFT over whole cycles per differential output.
+     - ``tran`` bench, row function. Unit test
+       ``test_tran_image_rejection_both_orders``.
+   * - R6
+     - A DAC law of 4 uA at reset against mirrors sized for 8 uA left f0 near
+       1.2 MHz at reset.
+     - low
+     - 4 uA at reset, pole mirrors from I_DAC, bias 8 uA with iref.
+     - Row function_tt. Unit tests ``test_code_law`` at codes 0, 16 and 31 and
+       ``test_dac_law``.
+   * - R7
+     - A 25 kHz high-pass corner delays start-up past 50 us at slow_cold.
+     - low
+     - Corners of 80 to 120 kHz at tt.
+     - startup row at every corner. The runs at codes 0 and 31 are in
+       section 3.
+   * - R8
+     - The gain was understated, and a weak-inversion pole1 input gives an
+       IM3 product only 41 to 47 dB down, which a tanh model hides.
+     - low
+     - Pole1 M_IN at gm/ID of 22 or below. Model input and gm_IM as odd cubics
+       fitted to DC sweeps.
+     - The transistor side is in the pole1 netlist. The model, the im3 row
+       and the transistor two-tone run are not built yet and are pending.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan gave three more cases. Each is listed with what
+was run and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Failing case
+     - Status
+   * - 1
+     - The model has linear node conductances and an odd gm_IM, so a wanted
+       tone of a few millivolts cannot pull the node common mode down and
+       detune the pole as the transistors do.
+     - Not built yet. The model entry on the pending list carries the rule:
+       M_RE, M_NEG and M_IM from their measured I(V) curves with even terms,
+       and gain against transistors for an in-band tone of several millivolts.
+   * - 2
+     - The serial frame of the trim register is undefined, so a host and the
+       register can read code 16 as code 1, and a bare sen edge after reset can
+       load zero.
+     - Not built yet. The register entry on the pending list carries the
+       rule: five bits MSB first, sdi sampled on the rising edge of sclk, sen
+       idle low, latched on the rising edge of sen only after exactly five
+       clocks, and a test of a sen edge with no clocks after reset.
+   * - 3
+     - A mismatch sample whose pole has a negative G_DM oscillates, but its
+       AC magnitude still looks like an ordinary resonance, so the irr row
+       passes it.
+     - Fixed. The ``ac`` bench prints the fall of the phase of H+ from 1 to
+       3 MHz, and the project's own row ac_stable holds it at 180 degrees or
+       more in every sample at every corner. Unit tests
+       ``test_phase_fall_of_stable_biquad`` and
+       ``test_phase_fall_of_growing_pole_is_small``. The run that shows it is
+       in section 3.
+
+3. Runs
+=======
+
+The runs below were made outside CI with ``python3 -m lowifpole.bench``, on the
+schematic, with the corner headers that ``signoff run`` wrote.
+
+3.1 Start-up at the ends of the trim range
+------------------------------------------
+
+The ``tran`` bench was run with the trim code forced to 0 and to 31. Start-up
+is timed from the supply reaching 99 % until every pole node and output stays
+within 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - settle_us
+     - power_uw
+     - irr_db (tones at 2 MHz)
+   * - slow_cold
+     - 0
+     - 18.0
+     - 83.2
+     - 27.8
+   * - slow_cold
+     - 31
+     - 17.0
+     - 161.3
+     - 28.4
+   * - fast_hot
+     - 0
+     - 9.6
+     - 116.9
+     - 24.6
+   * - fast_hot
+     - 31
+     - 8.9
+     - 215.2
+     - 31.3
+
+3.2 A growing pole under the AC sweep
+-------------------------------------
+
+Pole2's M_NEG was widened in a copy of the netlist until its differential
+conductance turned negative. The table gives the ``ac_reset`` figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M_NEG width
+     - bw_mhz
+     - irr_db
+     - rej5_db
+     - phase_fall_deg
+   * - 2.06 um (design)
+     - 1.04
+     - 33.8
+     - 28.2
+     - 270.1
+   * - 2.6 um
+     - 0.19
+     - 40.1
+     - 35.1
+     - 318.6
+   * - 2.8 um
+     - 0.11
+     - 41.6
+     - 36.8
+     - -23.7
+   * - 3.0 um
+     - 0.47
+     - 40.4
+     - 35.9
+     - -7.6
+
+At 3.0 um the ``tran`` bench never settled, and pole2's I nodes swung 0.57 V
+peak to peak from 40 us on, while the image rejection read from the AC sweep
+was 40 dB. That copy is kept as the planted fault
+``tests/faults/pole2_neg_too_wide.patch``, which the ac_stable row catches.
