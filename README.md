@@ -1,0 +1,91 @@
+# lowifpole
+
+lowifpole is the low-IF complex channel filter of a Bluetooth Low Energy receive path on
+IHP SG13G2. It is a second-order gm-C polyphase bandpass at +2 MHz, 1 MHz wide, built
+from two staggered current-recycling complex poles (1.65 MHz with Q 2.3 and 2.35 MHz with
+Q 3.3). In each pole a cross-coupled M_NEG beside the diode load M_RE cancels part of the
+load's differential conductance to set Q, while the diode alone sets the common mode, so
+the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0.
+
+```
+ inI+- --5k--[ pole1 1.65 MHz ]--[ pole2 2.35 MHz ]--[ buffer, 4 SF ]-- outI+- -- 1 pF
+ inQ+- --5k--[  Q 2.3         ]--[  Q 3.3         ]--[              ]-- outQ+- -- 1 pF
+                   ^ vbp               ^ vbp                ^ vbn_buf
+                   +-------------------+---------+----------+
+ iref 2 uA ------------------------> [ lowifpole_bias: 5-bit mirror DAC ] <-- t4..t0
+```
+
+## 1. Results
+
+The table gives every row of the specification. The figures come from the schematic
+(transistor netlists with estimated wire loads, no layout yet), from the run
+`signoff run signoff/lowifpole.toml` of CI on 2026-12-22, after trim at each corner unless
+the row says otherwise. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_hot (ff, 1.32 V, 85 C).
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| f0 (MHz) | 1.8 to 2.2 | 1.990 | 2.017 | 1.983 | met |
+| bw (MHz) | 0.9 to 1.1 | 1.014 | 0.987 | 1.045 | met |
+| irr, worst of 30 samples (dB) | at least 21 | 25.9 | 24.8 | 26.6 | met |
+| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 29.7 | 29.1 | 29.9 | met |
+| rej5 (dB) | at least 25 | 28.7 | 28.7 | 28.0 | met |
+| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.531 | 0.519 | 0.536 | met |
+| cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.596 | 0.560 | 0.617 | met |
+| startup (us) | at most 50 | 12.8 | 17.4 | 9.1 | met |
+| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 25.1 | 21.1 | 28.7 | met |
+| power (uW) | at most 220 at tt | 142.4 | | | met |
+| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.030 | | | met |
+| function, transient irr (dB) | at least 21 | 34.0 | 34.4 | 33.3 | met |
+| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 267.9 | 265.5 | 268.9 | met |
+| model_f0 (%) | at most 3 | | | | pending, no model yet |
+| im3 (dBc), stretch | at least 45 | | | | not measured, no model yet |
+| logic_bench, logic_reset | 0 | | | | pending, no trim register yet |
+| flow_violations, slacks | 0 | | | | pending, no flow yet |
+
+The verdict of that run is SIGNOFF OPEN: every failing item stands on `signoff/pending`,
+which CI prints. The schematic figures still have to hold on the extracted pole cell.
+
+## 2. Use
+
+On a fresh machine with the tools below, the main job sweeps the whole filter at typical
+over positive and negative frequencies, trims it, prints f0, bw, irr and rej5 and writes
+`build/response/response.png`:
+
+    python3 -m pip install -r requirements.txt && make
+
+The tests, which CI runs through `.ci/run`, build the gm/ID tables, run the unit tests, run
+the sign-off and print the pending list:
+
+    make test
+
+The last CI run took about 2 minutes on 8 cores, against a target of 30 minutes.
+
+## 3. Tools
+
+The project needs these tools on the machine.
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off command. It runs the benches at every corner and over mismatch and holds each figure to the specification. Only its last line SIGNOFF PASS is signed off. |
+| ngspice 45 | Every simulation, with the kit's OSDI models. |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | Devices sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and rhigh. |
+| Python 3.11 with numpy, matplotlib, pytest | Measurement, trim, plots and tests (`requirements.txt`). |
+| spicelib | A PyPI library that reads SPICE raw files. `lowifpole/rawfile.py` reads every ngspice result through it and rejects empty, non-finite or unequal vectors. |
+
+## 4. Layout of the repository
+
+The folders are laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_buffer`, and the top level `lowifpole` |
+| `benches/` | ngspice deck parts: the fixture around the filter and the analyses |
+| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner and the command benches (`python3 -m lowifpole.bench ac`) |
+| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot) and the response plot |
+| `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
+| `signoff/` | Configuration, the copy of the locked limits and the pending list |
+| `doc/` | Design review, design notes and plots |
+
+`doc/gmid.png` is written by `tools/gmid.py` and `doc/response.png` by
+`make doc-plots`.
