@@ -118,6 +118,13 @@ def trimmed_code(work):
     return trim.pick_code(f0), f0
 
 
+def code_to_use(work, args):
+    """The trim's code, unless --code forces one."""
+    if args.code is None:
+        return trimmed_code(work)[0]
+    return args.code
+
+
 def bench_ac(work, args):
     if args.code is None:
         code, f0_reset = trimmed_code(work)
@@ -225,10 +232,7 @@ def tone_sources(vdd, start):
 
 def bench_tran(work, args):
     vdd = runner.supply()
-    if args.code is None:
-        code, _ = trimmed_code(work)
-    else:
-        code = args.code
+    code = code_to_use(work, args)
     drives, wanted, image = tone_sources(vdd, IDLE_END)
 
     # trim pins follow the supply ramp, as a register powered from vdd
@@ -292,10 +296,7 @@ def chain_tones(body, drives):
 
 def bench_noise(work, args):
     vdd = runner.supply()
-    if args.code is None:
-        code, _ = trimmed_code(work)
-    else:
-        code = args.code
+    code = code_to_use(work, args)
     raw_gain = work / "noise_gain.raw"
     raw_noise = work / "noise.raw"
     body = fixture(code, vdd, ac_drives("positive")) + template("noise.sp").format(

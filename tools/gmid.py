@@ -12,7 +12,6 @@ import argparse
 import csv
 import os
 import pathlib
-import subprocess
 import sys
 import tempfile
 
