@@ -36,7 +36,8 @@ Pole1's M_IM had 1.25 um fingers and pole2's 0.89 um fingers. The narrow-width
 threshold shift that holds each pole's Q over temperature also moves gm_IM
 against the bias current, and by a different amount in each pole. The two
 poles therefore wanted different trim currents (3.47 uA and 3.61 uA at
-slow_cold in the pole testbench), and with the one shared DAC their stagger
+slow_cold in the pole cell's own testbench, run while sizing, outside the
+project), and with the one shared DAC their stagger
 closed when cold and opened when hot.
 
 Pole2's M_IM now uses the same 1.25 um finger (three fingers, 3.75 um), with its
