@@ -59,7 +59,7 @@ the sign-off and print the pending list:
 
     make test
 
-The last CI run took 78 s on 8 cores, against a target of 30 minutes.
+The last CI run took 80 s on 8 cores, against a target of 30 minutes.
 
 ## 3. Tools
 
