@@ -64,25 +64,4 @@ xload_in    oin   vss   cap_cmim  w=51.3u  l=51.3u
 xload_qp    oqp   vss   cap_cmim  w=51.3u  l=51.3u
 xload_qn    oqn   vss   cap_cmim  w=51.3u  l=51.3u
 
-* ============================================================================
-* Parasitic estimates
-* ============================================================================
-* coupling cap bottom plate, from the cap_rfcmim substrate terms
-cplate_ip   inip  vss   16f
-cplate_in   inin  vss   16f
-cplate_qp   inqp  vss   16f
-cplate_qn   inqn  vss   16f
-
-* node wiring
-cwire_ip    oip   vss   30f
-cwire_in    oin   vss   30f
-cwire_qp    oqp   vss   30f
-cwire_qn    oqn   vss   30f
-
-* gate wiring
-cwire_gip   gip   vss   10f
-cwire_gin   gin   vss   10f
-cwire_gqp   gqp   vss   10f
-cwire_gqn   gqn   vss   10f
-
 .ends lowifpole_pole2
