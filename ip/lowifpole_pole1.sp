@@ -23,7 +23,7 @@ xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=1190u
 * ============================================================================
 * Input transconductors
 * ============================================================================
-* 1.75 x the 16u/2u bias diode, 7 uA a node at I_DAC 4 uA
+* 1.9 x the 14.7u/2u bias diode, 7.6 uA a node at I_DAC 4 uA
 * gm/ID 15 at L 2 um, 0.25 uA/um, sigma(ID)/ID about 0.5 % at 28u x 2u
 xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
 xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14

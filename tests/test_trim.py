@@ -22,9 +22,16 @@ def test_code_law_other_beta():
     assert trim.pick_code(f0_at_reset_for(8, beta=1.0), beta=0.5) != 8
 
 
-@pytest.mark.parametrize("f0, code", [(1.0e6, 31), (4.0e6, 0)])
-def test_clamped(f0, code):
-    assert trim.pick_code(f0) == code
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_past_either_end_is_refused(code):
+    with pytest.raises(trim.TrimRangeError):
+        trim.pick_code(f0_at_reset_for(code))
+
+
+@pytest.mark.parametrize("f0", [1.0e6, 4.0e6])
+def test_far_off_f0_is_refused(f0):
+    with pytest.raises(trim.TrimRangeError):
+        trim.pick_code(f0)
 
 
 def test_low_f0_raises_code():
