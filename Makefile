@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid unit signoff test doc-plots clean
+.PHONY: all response gmid unit signoff test crossings doc-plots clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -29,6 +29,20 @@ signoff:
 	@cat signoff/pending
 
 test: gmid unit signoff
+
+# block and filter benches at the corner crossings, run by hand
+# The sim's own status is not used: a run that fails at a corner leaves its
+# message in the log, and the table script exits non-zero on every missing figure.
+CROSSINGS_CONFIG  := crossings/lowifpole_crossings.toml
+CROSSINGS_BENCHES := bias pole1 pole2 buffer ac cmloop
+CROSSINGS_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --schematic -j 3 --out $(BUILD)/crossings
+
+crossings:
+	mkdir -p $(BUILD)
+	$(CROSSINGS_RUN) 2>&1 | tee $(BUILD)/crossings.log
+	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) \
+	    --log $(BUILD)/crossings.log --runs $(BUILD)/crossings/spec \
+	    --command "$(CROSSINGS_RUN)" doc/crossings.rst
 
 # committed plots, made again from the runs above
 doc-plots: gmid response

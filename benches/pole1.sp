@@ -1,0 +1,108 @@
+* lowifpole_pole1 alone at the reset code, loaded by pole 2
+* ----------------------------------------------------------------------------
+* pole1.sp : f_p, Q and peak gain of the first complex pole
+* ----------------------------------------------------------------------------
+
+.include ../ip/lowifpole_bias.sp
+.include ../ip/lowifpole_pole2.sp
+.include ../ip/lowifpole_buffer.sp
+.option num_threads=1
+
+* supply and reference
+vsupply    vdd   0     {vdd}
+ireference vdd   iref  dc 2u
+rreference vdd   iref  20meg
+creference iref  0     0.2p
+
+* trim pins at code 16
+vt4        t4d   0     {vdd}
+vt3        t3d   0     0
+vt2        t2d   0     0
+vt1        t1d   0     0
+vt0        t0d   0     0
+rt4        t4d   t4    1k
+rt3        t3d   t3    1k
+rt2        t2d   t2    1k
+rt1        t1d   t1    1k
+rt0        t0d   t0    1k
+
+* positive sequence, 1 V differential a channel, 5 kOhm a pin
+vinip      sourceip 0  dc 0.6 ac 0.5 0
+vinin      sourcein 0  dc 0.6 ac 0.5 180
+vinqp      sourceqp 0  dc 0.6 ac 0.5 -90
+vinqn      sourceqn 0  dc 0.6 ac 0.5 90
+rsip       sourceip inip  5k
+rsin       sourcein inin  5k
+rsqp       sourceqp inqp  5k
+rsqn       sourceqn inqn  5k
+
+* rotation closed as in the top level
+xbias      iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0              lowifpole_bias
+xdut       inip inin inqp inqn oip oin oqp oqn
++          oqp oqn oin oip vbp vdd 0                          lowifpole_pole1
+
+* pole 2 and the buffer behind it, as in the filter
+xnext      oip oin oqp oqn nip nin nqp nqn
++          nqp nqn nin nip vbp vdd 0                          lowifpole_pole2
+xbuffer    nip nin nqp nqn outip outin outqp outqn vbn_buf vdd 0
++                                                             lowifpole_buffer
+cadcip     outip 0     1p
+cadcin     outin 0     1p
+cadcqp     outqp 0     1p
+cadcqn     outqn 0     1p
+
+.control
+let node_v = 0
+let split = 0
+op
+let node_v = (v(oip) + v(oin) + v(oqp) + v(oqn)) / 4
+let split = abs(v(oip) - v(oin)) + abs(v(oqp) - v(oqn))
+echo "node_v = $&node_v"
+
+ac lin 4801 0.2meg 5meg
+let vi = v(oip) - v(oin)
+let vq = v(oqp) - v(oqn)
+let hpos = mag((vi + j(vq)) / 2)
+let phase_deg = cph((vi + j(vq)) / 2) * 180 / pi
+let hneg = mag((vi - j(vq)) / 2)
+meas ac peak_gain max hpos
+meas ac image_gain max hneg
+meas ac peak_hz max_at hpos
+let edge = peak_gain / sqrt(2)
+meas ac lower_hz when hpos=edge rise=1
+meas ac upper_hz when hpos=edge fall=last
+meas ac phase_lower find phase_deg at=lower_hz
+meas ac phase_upper find phase_deg at=upper_hz
+
+* A pole in the right half plane keeps an ordinary magnitude, but its phase
+* rises through the band where a stable one falls by about 90 degrees.
+let phase_fall_deg = phase_lower - phase_upper
+
+* A latched pair, a growing pole or a pole on negative frequencies leaves
+* the figures out.
+let good = 1
+if split > 0.01
+  echo "failed: pole 1 latched, nodes split by $&split V"
+  let good = 0
+end
+if phase_fall_deg < 0
+  echo "failed: pole 1 in the right half plane, phase of H+ falls by $&phase_fall_deg deg through the band"
+  let good = 0
+end
+if image_gain >= peak_gain
+  echo "failed: pole 1 peaks on negative frequencies"
+  let good = 0
+end
+
+if good = 1
+  let fp_mhz = peak_hz / 1e6
+  let q = peak_hz / (upper_hz - lower_hz)
+  let peak_gain_db = 20 * log10(peak_gain)
+  echo "fp_mhz = $&fp_mhz"
+  echo "q = $&q"
+  echo "peak_gain_db = $&peak_gain_db"
+  echo "phase_fall_deg = $&phase_fall_deg"
+end
+.endc
+
+.end
