@@ -67,3 +67,28 @@ The planted fault that wires pole2's M_NEG as a second diode was first aimed at
 the bw row. That fault run passed: the trim moved to code 25 and the band,
 now pole1 alone with a wide pole2 behind it, read 1.00 MHz. The fault is now
 aimed at the rej5 row, which reads 16.7 dB at tt under it.
+
+5. Trim range ran out at the slow, hot end
+==========================================
+
+At ss with res and cap wcs, 85 C and 1.08 V, f0 at the reset code was
+1.544 MHz and the trim asked for code 32.3, so it clamped to 31 and left f0
+below target with nothing in hand for mismatch or the drawn cell's wiring. At
+ff with res and cap bcs, -40 C and 1.32 V it asked for code 2.6
+(``signoff sim signoff/lowifpole.toml ac --corner slow_cold --at temp=85``,
+and ``--corner fast_hot --at temp=-40``, schematic, no mismatch).
+
+The DAC spans 47/16 = 2.94 in current, and the two ends need 2.62, so the range
+was wide enough but placed too low. tt trimmed to code 15, close to the middle
+of the codes, while a binary DAC reaches equal ratios on either side of its
+geometric centre near code 11. The vbp diode was cut from 16 um (8 fingers) to
+14.7 um (7 fingers), which raises every pole current by 8.8 % at a given code.
+f0 at the reset code is now 2.159 MHz at tt, and the trim asks for 28.2 at the
+slow end and 0.8 at the fast end, about 5 % of f0 from either end of the range.
+The trimmed filter is unchanged at every corner, because the trim returns it to
+the same currents. An 18-unit fixed part was not taken, because its range of
+49/18 = 2.72 would leave under 4 % for both ends together.
+
+The trim now refuses a code past either end instead of clamping it, so the
+bench fails and says what it asked for. Both ends are rows of the filter's own
+configuration (trim_end_slow and trim_end_fast), with 30 mismatch samples.

@@ -8,6 +8,9 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["lowifpole_bias", "lowifpole_pole1", "lowifpole_pole2", "lowifpole_buffer"]
+
+# drawn cells, simulated from their extraction as in the sign-off
+EXTRACTED = {"lowifpole_pole2": ROOT / "build" / "extracted" / "lowifpole_pole2.spice"}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 NGSPICE_TIMEOUT_S = 1800
 
@@ -50,15 +53,25 @@ def typical_header(temp=27, vdd=1.2):
     return "\n".join(lines) + "\n"
 
 
+def cell_netlist(cell):
+    extracted = EXTRACTED.get(cell)
+    if extracted is None:
+        return ROOT / "ip" / (cell + ".sp")
+    if not extracted.is_file():
+        raise SimulationError(f"no extracted netlist of {cell}: run make extract")
+    return extracted
+
+
 def netlist_lines():
-    """Cells for the deck: signoff's netlist when it runs us, else ip/."""
+    """Cells for the deck: signoff's netlist when it runs us, else ip/ and
+    the extracted drawn cells."""
     lines = []
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         lines.append(f".include {path}")
     else:
         for cell in LEAF_CELLS:
-            lines.append(f".include {ROOT / 'ip' / (cell + '.sp')}")
+            lines.append(f".include {cell_netlist(cell)}")
     lines.append(f".include {ROOT / 'ip' / 'lowifpole.sp'}")
     return lines
 
