@@ -54,8 +54,9 @@ over positive and negative frequencies, trims it, prints f0, bw, irr and rej5 an
 
     python3 -m pip install -r requirements.txt && make
 
-The tests, which CI runs through `.ci/run`, build the gm/ID tables, run the unit tests, run
-the sign-off and print the pending list:
+The tests, which CI runs through `.ci/run`, build the gm/ID tables, run the unit tests,
+draw pole 2, run the sign-off of the filter and of the drawn pole 2 and print the pending
+list:
 
     make test
 
@@ -70,7 +71,8 @@ The project needs these tools on the machine.
 | `signoff` | The project's sign-off command. It runs the benches at every corner and over mismatch and holds each figure to the specification. Only its last line SIGNOFF PASS is signed off. |
 | ngspice 45 | Every simulation, with the kit's OSDI models. |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | Devices sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and rhigh. |
-| Python 3.11 with numpy, matplotlib, pytest | Measurement, trim, plots and tests (`requirements.txt`). |
+| Python 3.11 with numpy, matplotlib, pytest, gdstk | Measurement, trim, plots, layout and tests (`requirements.txt`). |
+| Python with the klayout module (`$PYTHON_EXE`) | Makes the kit's PCells for the layout, one at a time. |
 | spicelib | A PyPI library that reads SPICE raw files. `lowifpole/rawfile.py` reads every ngspice result through it and rejects empty, non-finite or unequal vectors. |
 
 ## 4. Layout of the repository
@@ -83,9 +85,11 @@ The folders are laid out as follows.
 | `benches/` | ngspice deck parts: the fixture around the filter and the analyses |
 | `lowifpole/` | Raw file reader, measurements, trim, ngspice runner and the command benches (`python3 -m lowifpole.bench ac`) |
 | `tools/` | gm/ID table generator (`doc/gmid.png` is its plot) and the response plot |
+| `layout/` | gdstk script of the drawn pole 2 (`make layout`), its PCell helper and the layout plot |
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
 | `signoff/` | Configuration, the copy of the locked limits and the pending list |
 | `doc/` | Design review, design notes and plots |
 
-`doc/gmid.png` is written by `tools/gmid.py` and `doc/response.png` by
-`make doc-plots`.
+`doc/gmid.png` is written by `tools/gmid.py`, and `doc/response.png` and
+`doc/layout.png` by `make doc-plots`. `doc/layout.rst` describes the layout of
+pole 2.
