@@ -6,12 +6,12 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid unit signoff test crossings doc-plots clean
+.PHONY: all response gmid unit layout extract signoff test crossings doc-plots clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
 
-response:
+response: extract
 	mkdir -p $(BUILD)/response
 	$(PYTHON) -m lowifpole.bench ac --csv $(BUILD)/response/ac.csv
 	$(PYTHON) tools/plot_response.py $(BUILD)/response/ac.csv $(BUILD)/response/response.png
@@ -23,21 +23,30 @@ gmid:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# drawn pole 2, with its devices from the kit's PCells
+layout:
+	$(PYTHON) layout/lowifpole_pole2.py
+
+# its capacitance extraction, which the main job simulates
+extract: layout
+	signoff extract signoff/lowifpole_pole2.toml
+
 signoff:
 	signoff run signoff/lowifpole.toml
+	signoff run signoff/lowifpole_pole2.toml
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: gmid unit signoff
+test: gmid unit layout signoff
 
 # block and filter benches at the corner crossings, run by hand
 # The sim's own status is not used: a run that fails at a corner leaves its
 # message in the log, and the table script exits non-zero on every missing figure.
 CROSSINGS_CONFIG  := crossings/lowifpole_crossings.toml
 CROSSINGS_BENCHES := bias pole1 pole2 buffer ac cmloop
-CROSSINGS_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --schematic -j 3 --out $(BUILD)/crossings
+CROSSINGS_RUN     := signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 3 --out $(BUILD)/crossings
 
-crossings:
+crossings: layout
 	mkdir -p $(BUILD)
 	$(CROSSINGS_RUN) 2>&1 | tee $(BUILD)/crossings.log
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) \
@@ -45,9 +54,10 @@ crossings:
 	    --command "$(CROSSINGS_RUN)" doc/crossings.rst
 
 # committed plots, made again from the runs above
-doc-plots: gmid response
+doc-plots: gmid response layout
 	cp $(BUILD)/gmid/gmid.png doc/gmid.png
 	cp $(BUILD)/response/response.png doc/response.png
+	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/lowifpole_pole2.gds doc/layout.png
 
 clean:
 	rm -rf $(BUILD)
