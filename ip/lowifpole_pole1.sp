@@ -23,7 +23,7 @@ xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=1190u
 * ============================================================================
 * Input transconductors
 * ============================================================================
-* 1.9 x the 14.7u/2u bias diode, 7.6 uA a node at I_DAC 4 uA
+* 1.94 x the 14.4u/2u bias diode, 7.8 uA a node at I_DAC 4 uA
 * gm/ID 15 at L 2 um, 0.25 uA/um, sigma(ID)/ID about 0.5 % at 28u x 2u
 xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
 xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
@@ -59,10 +59,10 @@ xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
 
 * 3.3 pF, because pole2's input network adds about 0.55 pF and 0.9 uS
 * to each node in the whole filter
-xload_ip    oip   vss   cap_cmim  w=47.05u  l=47.05u
-xload_in    oin   vss   cap_cmim  w=47.05u  l=47.05u
-xload_qp    oqp   vss   cap_cmim  w=47.05u  l=47.05u
-xload_qn    oqn   vss   cap_cmim  w=47.05u  l=47.05u
+xload_ip    oip   vss   cap_cmim  w=46.95u  l=46.95u
+xload_in    oin   vss   cap_cmim  w=46.95u  l=46.95u
+xload_qp    oqp   vss   cap_cmim  w=46.95u  l=46.95u
+xload_qn    oqn   vss   cap_cmim  w=46.95u  l=46.95u
 
 * ============================================================================
 * Parasitic estimates

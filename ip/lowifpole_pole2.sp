@@ -23,7 +23,7 @@ xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=1055u
 * ============================================================================
 * Input transconductors
 * ============================================================================
-* 2.86 x the 14.7u/2u bias diode, 11.4 uA a node at I_DAC 4 uA
+* 2.92 x the 14.4u/2u bias diode, 11.7 uA a node at I_DAC 4 uA
 * gm/ID 15 at L 2 um, 0.25 uA/um
 xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=42u     l=2u  ng=21
 xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=42u     l=2u  ng=21
