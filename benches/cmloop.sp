@@ -48,6 +48,9 @@ vx1n     x1in   p1qn   dc 0 ac 0
 vx2p     x2ip   p2qp   dc 0 ac 0
 vx2n     x2in   p2qn   dc 0 ac 0
 
+* ngspice solves every op and ac from zero volts, and plain Newton often fails
+* from there before gmin stepping converges. The r3_cmc vmax warnings and a
+* singular xbuffer.bias come from that discarded first attempt.
 .control
 {steps}
 .endc

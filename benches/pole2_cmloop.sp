@@ -46,6 +46,9 @@ cadcqn     outqn 0     1p
 vxp        xip   oqp   dc 0 ac 1
 vxn        xin   oqn   dc 0 ac 1
 
+* ngspice solves every op and ac from zero volts, and plain Newton often fails
+* from there before gmin stepping converges. The r3_cmc vmax warnings and a
+* singular xbuffer.bias come from that discarded first attempt.
 .control
 let supply = @vsupply[dc]
 let worst = -1

@@ -177,7 +177,14 @@ def bench_cmloop(work, args):
     deck = work / "cmloop.sp"
     deck.write_text(deck_text(body))
     last = work / f"loop2_{trim.CODES - 1}.raw"
-    runner.run_ngspice(deck, last, work)
+    log = runner.run_ngspice(deck, last, work)
+
+    # When gmin and source stepping both fail, ngspice takes the end of a short
+    # transient as the operating point and reports no error, so fail here.
+    fallbacks = log.count("Transient op started")
+    if fallbacks:
+        raise runner.SimulationError(
+            f"{fallbacks} operating points came from the transient fallback")
 
     readings = {1: {}, 2: {}}
     for code in range(trim.CODES):
