@@ -82,9 +82,13 @@ The DAC spans 47/16 = 2.94 in current, and the two ends need 2.62, so the range
 was wide enough but placed too low. tt trimmed to code 15, close to the middle
 of the codes, while a binary DAC reaches equal ratios on either side of its
 geometric centre near code 11. The vbp diode was cut from 16 um (8 fingers) to
-14.7 um (7 fingers), which raises every pole current by 8.8 % at a given code.
-f0 at the reset code is now 2.159 MHz at tt, and the trim asks for 28.2 at the
-slow end and 0.8 at the fast end, about 5 % of f0 from either end of the range.
+14.4 um (7 fingers), which raises every pole current by 11 % at a given code.
+It was first cut to 14.7 um on the schematic and then to 14.4 um once pole 2
+was extracted, because the extraction lowered f0 by about 1.5 %. With the
+extracted pole 2, f0 at the reset code is now 2.154 MHz at tt, and the trim
+asks for code 28.3 at the slow end and 0.9 at the fast end. A refusal lies
+4.3 % of f0 away at the slow end and 5.6 % at the fast end
+(``signoff run signoff/lowifpole.toml`` and the crossing run, 2026-12-22).
 The trimmed filter is unchanged at every corner, because the trim returns it to
 the same currents. An 18-unit fixed part was not taken, because its range of
 49/18 = 2.72 would leave under 4 % for both ends together.
@@ -92,3 +96,59 @@ the same currents. An 18-unit fixed part was not taken, because its range of
 The trim now refuses a code past either end instead of clamping it, so the
 bench fails and says what it asked for. Both ends are rows of the filter's own
 configuration (trim_end_slow and trim_end_fast), with 30 mismatch samples.
+
+6. Gmin stepping and r3_cmc vmax warnings in the common-mode loop benches
+=========================================================================
+
+The cmloop benches print "Starting dynamic gmin stepping" at many operating
+points (66 in the whole-filter bench at fast_hot, 39 at tt), and at fast_hot
+also r3_cmc warnings that V(i1,c) exceeds vmax and "singular matrix: check
+node xbuffer.bias"
+(``signoff sim signoff/lowifpole_pole2.toml cmloop --corner fast_hot --schematic``).
+
+ngspice sets the circuit up again for every op and ac, so each operating point
+starts from zero volts, and the OSDI PSP103 and r3_cmc models do not limit
+Newton steps. From that start the trim DAC of the bias cell sends plain Newton
+far off. The bias cell alone needs gmin stepping at 18 of 32 codes at tt, and
+none with its bit branches removed. A node held only by rhigh devices, such as
+the buffer's divider tap, then turns singular, because r3_cmc saturates near
+37 mA at thousands of volts. vmax is the model default of 9.9e9 V at every
+corner, so each warning marks a discarded iterate. Gmin stepping then
+converges to the correct point, and the figures agree to six digits with a run
+at reltol 1e-6, vntol 1e-9 and abstol 1e-15. With ideal resistors in place of
+rhigh and rppd the singular and vmax messages go and the gmin stepping stays,
+so the buffer is not the cause. The warnings are left in place, because the
+operating point is unique and correct.
+
+Nodesets from the code-16 operating point did not remove the stepping
+reliably. A nodeset of 0.6 V on every node instead pushed 57 operating points
+through ngspice's transient fallback, which reports no error. The cmloop
+command bench now fails when any operating point comes from that fallback. The
+plain pole 2 deck cannot read its own log and has no such guard. It still
+fails on unequal + and - nodes and on a loop phase over 10 degrees.
+
+7. Bandwidth on the extracted filter
+====================================
+
+Pole 2's wire-load estimates were replaced by its extraction, which adds
+26.3 to 26.6 fF on each output node and 41.9 fF on each M_IN gate. With the
+earlier pole 1 MIM the bandwidth after trim read 0.972, 1.023 and 1.050 MHz
+at slow_cold, tt and fast_hot
+(``signoff sim signoff/lowifpole.toml ac --corner tt,slow_cold,fast_hot --samples 0``).
+
+The trim code moves f0 by about 2 % a step, so f0 after trim lands anywhere
+within about 1 % of 2 MHz, and the bandwidth moves with it. Taken back to
+f0 = 2 MHz the bandwidth spread was 0.975 to 1.040 MHz. Pole 1's node MIM was
+cut from 47.05 um to 46.95 um, which lowers the bandwidth by about 1 %. The
+bandwidth after trim now reads 0.966 to 1.034 MHz at the three corners, at both
+ends of the trim range and at ff, 85 C and 1.08 V.
+
+8. Bias resistor length in the drawn pole 2
+===========================================
+
+The kit's rppd PCell draws 20 legs for 19 bends. With legs of 51.75 um,
+signoff's LVS read the schematic's 1055 um, but the kit's model, which the
+extracted netlist simulates, counts each bend differently and gave a
+resistor about 0.8 % short. The legs are drawn 52.06 um long, which the model
+reads as 1055 um. LVS then reads 1063.6 um, 0.8 % long and inside its 1 %
+tolerance. A leg of 52.2 um failed LVS.

@@ -124,13 +124,73 @@ was run and what was done.
        ``test_phase_fall_of_growing_pole_is_small``. The run that shows it is
        in section 3.
 
-3. Runs
+3. Findings of the review of the whole circuit
+==============================================
+
+The whole circuit on transistors was read and run at 24 crossings of the
+ranges. The table below keeps each finding with its case, what was done and
+the run that covers it. The runs named are those of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - W1
+     - bw after trim 1.045 MHz at fast_hot and 1.051 MHz at ff, 85 C, 1.08 V,
+       thin against 1.1 MHz.
+     - Recentred on the extracted filter with pole 1's node MIM (46.95 um).
+       bw after trim now reads 0.966 to 1.034 MHz at every corner and
+       crossing, inside the 0.95 to 1.05 MHz aim.
+     - bw row of ``signoff run signoff/lowifpole.toml`` (0.966 to 1.024 MHz)
+       and the crossing run, ``make crossings``. Design notes, section 7.
+   * - W2
+     - No bench for a block alone.
+     - Plain decks ``benches/pole1.sp``, ``pole2.sp``, ``pole2_cmloop.sp``,
+       ``bias.sp`` and ``buffer.sp``.
+     - ``pole2_cmloop.sp`` is the cm_loop row of
+       ``signoff run signoff/lowifpole_pole2.toml`` (0.560 to 0.617). All of
+       them run in ``make crossings``.
+   * - W3
+     - At fast_hot the cmloop operating points pass through gmin stepping,
+       and the buffer's rhigh resistors warn that V(i1,c) exceeds vmax.
+     - Traced to discarded Newton iterates from a zero start, set off by the
+       trim DAC. The warnings are harmless and stay. The cmloop bench now
+       fails on an operating point from ngspice's transient fallback.
+     - Design notes, section 6, with runs at reltol 1e-6 that agree to six digits.
+       The plain pole 2 deck has no such guard (it cannot read its log).
+   * - W4
+     - Every bench was a Python command bench.
+     - New benches are plain decks. The command benches stay where the trim
+       or the Python measurement is needed (ac, ac_reset, cmloop, tran,
+       noise).
+     - The block decks above.
+   * - W5
+     - At ss, wcs, 85 C, 1.08 V the trim asked for code 32.3 and clamped to
+       31 without a word.
+     - The vbp diode was cut to 14.4 um, which centres the DAC range on both
+       ends of the trim, and the trim refuses a code past either end.
+     - Rows trim_end_slow and trim_end_fast, 30 samples each (f0 1.953 to
+       2.038 MHz after trim). Unit tests
+       ``test_code_past_either_end_is_refused`` and
+       ``test_far_off_f0_is_refused``. Design notes, section 5.
+
+The same review found that a package which the project does not import had
+been fetched for a lint pass. None is fetched now. gdstk, which the layout
+script imports, is in the requirements.
+
+4. Runs
 =======
 
-The runs below were made outside CI with ``python3 -m lowifpole.bench``, on the
-schematic, with the corner headers that ``signoff run`` wrote.
+The runs below were made outside CI with ``python3 -m lowifpole.bench``, with
+the corner headers and netlists that ``signoff run signoff/lowifpole.toml``
+wrote on 2026-12-22, so pole 2 comes from its extraction and the other blocks
+from their schematics.
 
-3.1 Start-up at the ends of the trim range
+4.1 Start-up at the ends of the trim range
 ------------------------------------------
 
 The ``tran`` bench was run with the trim code forced to 0 and to 31. Start-up
@@ -148,29 +208,31 @@ within 5 mV.
    * - slow_cold
      - 0
      - 18.0
-     - 83.2
-     - 27.8
+     - 87.5
+     - 30.0
    * - slow_cold
      - 31
      - 17.0
-     - 161.3
-     - 28.4
+     - 173.9
+     - 26.4
    * - fast_hot
      - 0
-     - 9.6
-     - 116.9
-     - 24.6
+     - 9.7
+     - 122.6
+     - 26.6
    * - fast_hot
      - 31
-     - 8.9
-     - 215.2
-     - 31.3
+     - 9.0
+     - 231.4
+     - 29.9
 
-3.2 A growing pole under the AC sweep
+4.2 A growing pole under the AC sweep
 -------------------------------------
 
-Pole2's M_NEG was widened in a copy of the netlist until its differential
-conductance turned negative. The table gives the ``ac_reset`` figures at tt.
+This run was made earlier, on pole 2's schematic with its estimated wire
+loads and the earlier vbp diode. Pole2's M_NEG was widened in a copy of the
+netlist until its differential conductance turned negative. The table gives
+the ``ac_reset`` figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -203,5 +265,10 @@ conductance turned negative. The table gives the ``ac_reset`` figures at tt.
 
 At 3.0 um the ``tran`` bench never settled, and pole2's I nodes swung 0.57 V
 peak to peak from 40 us on, while the image rejection read from the AC sweep
-was 40 dB. That copy is kept as the planted fault
-``tests/faults/pole2_neg_too_wide.patch``, which the ac_stable row catches.
+was 40 dB. That copy was kept as a planted fault until pole 2 was drawn.
+The whole filter now simulates pole 2 from its extraction, so the fault moved
+to pole 1 (``tests/faults/pole1_neg_too_wide.patch``, M_NEG 2.4 um in place of
+1.42 um). Its phase fall at the reset code reads -16, -28 and -15 degrees at
+tt, slow_cold and fast_hot, and the ac_stable row catches it. The diode-wired
+M_NEG moved to pole 1 as well, where rej5 reads 23.1 to 23.6 dB after trim at
+the three corners.

@@ -109,6 +109,22 @@ def corner_rows(corners):
     return rows
 
 
+def netlists(config, log_text):
+    """Which cells ran from their schematic and which from their extraction,
+    as signoff's closing line of the run says."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    match = re.search(r"^Not a sign-off\. Schematic of ([^;]+);", log_text, re.M)
+    if match is None:
+        sys.exit("error: the run log does not say which cells ran from schematics")
+    schematic = [name.strip() for name in match.group(1).split(",")]
+    extracted = [cell for cell in cells if cell not in schematic]
+    if not extracted:
+        return "simulated every block from its schematic, with estimated wire loads."
+    return (f"simulated {', '.join(extracted)} from its capacitance extraction and "
+            f"{', '.join(schematic)} from their schematics, with estimated wire loads.")
+
+
 def generated_part(config, corners, results, runs, command, log_text, date):
     names = [corner["name"] for corner in corners]
     missing = []
@@ -132,8 +148,7 @@ def generated_part(config, corners, results, runs, command, log_text, date):
             missing.append((bench, figure, corner, error))
         rows.append(row)
 
-    text = wrap(f"The run of {date} simulated the schematic (transistor netlists "
-                "with estimated wire loads, no layout). It was made by "
+    text = wrap(f"The run of {date} {netlists(config, log_text)} It was made by "
                 "``make crossings``, which runs the following command from the "
                 "project's root.")
     text += ["", "::", "", f"    {command}", ""]
