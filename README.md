@@ -17,40 +17,63 @@ the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0.
 
 ## 1. Results
 
-The table gives every row of the specification. The figures come from the schematic
-(transistor netlists with estimated wire loads, no layout yet), from the run
-`signoff run signoff/lowifpole.toml` of CI on 2026-12-22, after trim at each corner unless
-the row says otherwise. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
-fast_hot (ff, 1.32 V, 85 C).
+The table gives every row of the specification. The figures come from the run
+`signoff run signoff/lowifpole.toml` of 2026-12-22, the command that CI runs, after trim
+at each corner unless the row says otherwise. Pole 2 is simulated from the capacitance
+extraction of its layout, and pole 1, the bias block and the buffer from their schematics
+with estimated wire loads, so every row of the whole filter holds on the extracted pole 2.
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V,
+85 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 (MHz) | 1.8 to 2.2 | 1.990 | 2.017 | 1.983 | met |
-| bw (MHz) | 0.9 to 1.1 | 1.014 | 0.987 | 1.045 | met |
-| irr, worst of 30 samples (dB) | at least 21 | 25.9 | 24.8 | 26.6 | met |
-| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 29.7 | 29.1 | 29.9 | met |
-| rej5 (dB) | at least 25 | 28.7 | 28.7 | 28.0 | met |
-| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.531 | 0.519 | 0.536 | met |
-| cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.596 | 0.560 | 0.617 | met |
-| startup (us) | at most 50 | 12.8 | 17.4 | 9.1 | met |
-| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 25.1 | 21.1 | 28.7 | met |
-| power (uW) | at most 220 at tt | 142.4 | | | met |
-| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.030 | | | met |
-| function, transient irr (dB) | at least 21 | 34.0 | 34.4 | 33.3 | met |
-| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 267.9 | 265.5 | 268.9 | met |
+| f0 (MHz) | 1.8 to 2.2 | 1.982 | 1.997 | 1.982 | met, extracted pole 2 |
+| bw (MHz) | 0.9 to 1.1 | 0.994 | 0.966 | 1.024 | met, extracted pole 2 |
+| irr, worst of 30 samples (dB) | at least 21 | 25.7 | 24.6 | 26.4 | met, extracted pole 2 |
+| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 29.7 | 29.1 | 29.8 | met, extracted pole 2 |
+| rej5 (dB) | at least 25 | 28.5 | 28.8 | 27.7 | met, extracted pole 2 |
+| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.532 | 0.520 | 0.536 | met |
+| cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.598 | 0.563 | 0.618 | met, extracted pole 2 |
+| startup (us) | at most 50 | 13.0 | 17.6 | 9.2 | met, extracted pole 2 |
+| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 25.1 | 21.1 | 28.6 | met, extracted pole 2 |
+| power (uW) | at most 220 at tt | 142.5 | | | met, extracted pole 2 |
+| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.154 | | | met, extracted pole 2 |
+| function, transient irr (dB) | at least 21 | 33.8 | 34.3 | 33.1 | met, extracted pole 2 |
+| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 264.1 | 262.9 | 264.4 | met, extracted pole 2 |
+| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.976 to 2.001 | | met, extracted pole 2 |
+| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.953 to 2.038 | met, extracted pole 2 |
 | model_f0 (%) | at most 3 | | | | pending, no model yet |
 | im3 (dBc), stretch | at least 45 | | | | not measured, no model yet |
 | logic_bench, logic_reset | 0 | | | | pending, no trim register yet |
 | flow_violations, slacks | 0 | | | | pending, no flow yet |
 
-The verdict of that run is SIGNOFF OPEN: every failing item stands on `signoff/pending`,
-which CI prints. The schematic figures still have to hold on the extracted pole cell.
+The verdict of that run is SIGNOFF OPEN, because the model, the trim register and its flow
+are not built yet. Every failing item stands on `signoff/pending`, which CI prints. Both
+planted circuit faults were caught.
+
+The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
+run of 2026-12-22 ended in SIGNOFF PASS on the extracted cell.
+
+| Item | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| DRC, kit deck and maximal deck | 0 errors | 0 | | | met |
+| LVS against `ip/lowifpole_pole2.sp` | match | 28 devices, 15 ports | | | met |
+| cm_loop, worst of codes 0 to 31, extracted cell | at most 0.7 | 0.596 | 0.560 | 0.617 | met |
+| area (um2) | | 30671 (115.4 x 265.8 um) | | | |
+| layout fault (an M_NEG gate on its own drain) | caught | by LVS | | | met |
+
+![Layout of pole 2](doc/layout.png)
+
+The blocks and the whole filter were also run once at eleven corners and crossings of the
+ranges (`make crossings`, outside CI), with every figure in `doc/crossings.rst`. After trim,
+bw lies between 0.966 and 1.034 MHz and f0 between 1.978 and 2.023 MHz there.
 
 ## 2. Use
 
-On a fresh machine with the tools below, the main job sweeps the whole filter at typical
-over positive and negative frequencies, trims it, prints f0, bw, irr and rej5 and writes
-`build/response/response.png`:
+On a fresh machine with the tools below, the main job draws pole 2, extracts it with
+`signoff extract`, sweeps the whole filter at typical over positive and negative
+frequencies with pole 2 from its extraction, trims it, prints f0, bw, irr and rej5 and
+writes `build/response/response.png`:
 
     python3 -m pip install -r requirements.txt && make
 
@@ -82,13 +105,14 @@ The folders are laid out as follows.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_buffer`, and the top level `lowifpole` |
-| `benches/` | ngspice deck parts: the fixture around the filter and the analyses |
+| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), and the deck parts of the command benches: the fixture around the filter and the analyses |
 | `lowifpole/` | Raw file reader, measurements, trim, ngspice runner and the command benches (`python3 -m lowifpole.bench ac`) |
-| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot) and the response plot |
+| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot and the crossing table writer |
 | `layout/` | gdstk script of the drawn pole 2 (`make layout`), its PCell helper and the layout plot |
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
-| `signoff/` | Configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review, design notes and plots |
+| `signoff/` | Configurations of the filter and of the drawn pole 2, the copies of the locked limits and the pending list |
+| `crossings/` | Configuration of the crossing run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
+| `doc/` | Design review, design notes, crossing table, layout description and plots |
 
 `doc/gmid.png` is written by `tools/gmid.py`, and `doc/response.png` and
 `doc/layout.png` by `make doc-plots`. `doc/layout.rst` describes the layout of
