@@ -270,5 +270,5 @@ The whole filter now simulates pole 2 from its extraction, so the fault moved
 to pole 1 (``tests/faults/pole1_neg_too_wide.patch``, M_NEG 2.4 um in place of
 1.42 um). Its phase fall at the reset code reads -16, -28 and -15 degrees at
 tt, slow_cold and fast_hot, and the ac_stable row catches it. The diode-wired
-M_NEG moved to pole 1 as well, where rej5 reads 23.1 to 23.6 dB after trim at
+M_NEG moved to pole 1 as well, where rej5 reads 22.8 to 23.7 dB after trim at
 the three corners.

@@ -36,19 +36,19 @@ xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
 * gm/ID 13.5 at L 2 um, 1.2 uA/um, so a node sits at 0.34 V (0.28 V at
 * fast_hot). Widths split the 7 uA in the ratio of the target gm values.
 
-* diode, gm_RE 30.5 uS at tt and code 16, sets the common mode
+* diode, gm_RE 30.0 uS at tt after trim (code 12), sets the common mode
 xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
 xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
 xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
 xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
 
-* cross-coupled, gm_NEG 24.1 uS at tt, sets bw over the whole filter at tt
+* cross-coupled, gm_NEG 23.7 uS at tt, sets bw over the whole filter at tt
 xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
 xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
 xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
 xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
 
-* rotation, gm_IM 42.1 uS at tt for 1.646 MHz on the loaded node
+* rotation, gm_IM 41.4 uS at tt for 1.646 MHz on the loaded node
 * Two 1.25 um fingers are used on purpose. Their narrow-width threshold
 * shift lowers gm_IM against M_RE and M_NEG when cold and raises it when
 * hot, which offsets the drift of NMOS gds/gm and holds Q over the corners.
