@@ -83,7 +83,8 @@ list:
 
     make test
 
-The last CI run took 80 s on 8 cores, against a target of 30 minutes.
+The last CI run on a clean clone with an empty HOME took 146 s on 8 cores, against a
+target of 30 minutes.
 
 ## 3. Tools
 
