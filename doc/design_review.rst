@@ -152,7 +152,7 @@ the run that covers it. The runs named are those of 2026-12-22.
      - Plain decks ``benches/pole1.sp``, ``pole2.sp``, ``pole2_cmloop.sp``,
        ``bias.sp`` and ``buffer.sp``.
      - ``pole2_cmloop.sp`` is the cm_loop row of
-       ``signoff run signoff/lowifpole_pole2.toml`` (0.560 to 0.617). All of
+       ``signoff run signoff/lowifpole_pole2.toml`` (0.563 to 0.618). All of
        them run in ``make crossings``.
    * - W3
      - At fast_hot the cmloop operating points pass through gmin stepping,

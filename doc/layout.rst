@@ -118,8 +118,10 @@ which gives the schematic's 1055 um. LVS counts about 1.18 um a bend and reads
 5. Sign-off results
 ===================
 
-The table gives the figures of ``signoff run signoff/lowifpole_pole2.toml``,
-which ends in SIGNOFF PASS.
+The table gives the figures of ``signoff run signoff/lowifpole_pole2.toml``
+in the CI run of 2026-12-22 on a clean clone, which ends in SIGNOFF PASS. The
+cm_loop row is simulated on the extracted cell, with the bias block and the
+buffer from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -133,13 +135,14 @@ which ends in SIGNOFF PASS.
    * - pex, wiring capacitance
      - 630 fF
    * - cm_loop at tt, slow_cold, fast_hot (limit 0.7)
-     - 0.596, 0.560, 0.617
+     - 0.598, 0.563, 0.618
    * - fault ``layout_neg_gate_on_drain``
      - caught by lvs
 
 The common-mode loop is measured at 10 Hz, so the extracted cell reads the
 schematic's values. The wiring capacitance of each signal node in the
-extracted netlist is given below, against 3.95 pF of load MIM and 2 pF of
+netlist written by ``signoff extract signoff/lowifpole_pole2.toml`` is given
+below, against 3.95 pF of load MIM and 2 pF of
 coupling MIM.
 
 .. list-table::

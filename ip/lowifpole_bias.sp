@@ -58,7 +58,8 @@ xbit4_switch    vbp        t4         bit4_high  vss  sg13_lv_nmos  w=4.8u  l=10
 
 * vbp diode
 * 14.4 um rather than 16 um puts f0 at the reset code near 2.15 MHz at tt, so
-* the 16 to 47 unit range reaches both ends of the trim with about 6 % to spare
+* the 16 to 47 unit range reaches both ends of the trim with about 5 % of f0
+* to spare
 xvbp_diode      vbp        vbp        vdd        vdd  sg13_lv_pmos  w=14.4u l=2u   ng=7   ; 2.06 um fingers, near the 2 um of M_IN
 
 * ------------------------------------------------------------------

@@ -58,7 +58,9 @@ xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
 
 * 3.3 pF, because pole2's input network adds about 0.55 pF and 0.9 uS
-* to each node in the whole filter
+* to each node in the whole filter. 46.95 um rather than 47.05 um centres bw
+* after trim on the filter with pole 2 extracted, where the stagger follows
+* this MIM steeply.
 xload_ip    oip   vss   cap_cmim  w=46.95u  l=46.95u
 xload_in    oin   vss   cap_cmim  w=46.95u  l=46.95u
 xload_qp    oqp   vss   cap_cmim  w=46.95u  l=46.95u

@@ -64,4 +64,7 @@ xload_in    oin   vss   cap_cmim  w=51.3u  l=51.3u
 xload_qp    oqp   vss   cap_cmim  w=51.3u  l=51.3u
 xload_qn    oqn   vss   cap_cmim  w=51.3u  l=51.3u
 
+* No wire loads here, because the cell is drawn and its extraction supplies
+* them. An ideal capacitor would also fail LVS.
+
 .ends lowifpole_pole2

@@ -18,7 +18,7 @@ the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0.
 ## 1. Results
 
 The table gives every row of the specification. The figures come from the run
-`signoff run signoff/lowifpole.toml` of 2026-12-22, the command that CI runs, after trim
+`signoff run signoff/lowifpole.toml` in the CI run of 2026-12-22 on a clean clone, after trim
 at each corner unless the row says otherwise. Pole 2 is simulated from the capacitance
 extraction of its layout, and pole 1, the bias block and the buffer from their schematics
 with estimated wire loads, so every row of the whole filter holds on the extracted pole 2.
@@ -52,13 +52,13 @@ are not built yet. Every failing item stands on `signoff/pending`, which CI prin
 planted circuit faults were caught.
 
 The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
-run of 2026-12-22 ended in SIGNOFF PASS on the extracted cell.
+CI run of 2026-12-22 on a clean clone ended in SIGNOFF PASS on the extracted cell.
 
 | Item | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | DRC, kit deck and maximal deck | 0 errors | 0 | | | met |
 | LVS against `ip/lowifpole_pole2.sp` | match | 28 devices, 15 ports | | | met |
-| cm_loop, worst of codes 0 to 31, extracted cell | at most 0.7 | 0.596 | 0.560 | 0.617 | met |
+| cm_loop, worst of codes 0 to 31, extracted cell | at most 0.7 | 0.598 | 0.563 | 0.618 | met |
 | area (um2) | | 30671 (115.4 x 265.8 um) | | | |
 | layout fault (an M_NEG gate on its own drain) | caught | by LVS | | | met |
 
