@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid unit layout extract signoff test crossings doc-plots clean
+.PHONY: all response gmid unit layout extract signoff test crossings doc-plots datasheet clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -58,6 +58,10 @@ doc-plots: gmid response layout
 	cp $(BUILD)/gmid/gmid.png doc/gmid.png
 	cp $(BUILD)/response/response.png doc/response.png
 	$(PYTHON) layout/plot_layout.py $(BUILD)/layout/lowifpole_pole2.gds doc/layout.png
+
+# datasheet curves and tables, from the run that make signoff leaves
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(BUILD)/signoff/lowifpole
 
 clean:
 	rm -rf $(BUILD)

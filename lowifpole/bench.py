@@ -15,10 +15,10 @@ from lowifpole import measure, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
 
-# Sweep
-SWEEP_START = 0.5e6
-SWEEP_STOP = 6.0e6
-SWEEP_POINTS = 1101
+# Sweep, 5 kHz steps out to the datasheet's 10 MHz
+SWEEP_START = 0.05e6
+SWEEP_STOP = 10.0e6
+SWEEP_POINTS = 1991
 CENTRE_HZ = 2.0e6
 ADJACENT_HZ = 5.0e6
 PHASE_LOW_HZ = 1.0e6
@@ -38,6 +38,9 @@ SETTLE_TOLERANCE = 5e-3
 
 NOISE_LOW_HZ = 1.5e6
 NOISE_HIGH_HZ = 2.5e6
+NOISE_START = 0.5e6
+NOISE_STOP = 6.0e6
+NOISE_POINTS = 1101
 
 
 def template(name):
@@ -307,7 +310,7 @@ def bench_noise(work, args):
     raw_gain = work / "noise_gain.raw"
     raw_noise = work / "noise.raw"
     body = fixture(code, vdd, ac_drives("positive")) + template("noise.sp").format(
-        points=201, start=NOISE_LOW_HZ * 0.9, stop=NOISE_HIGH_HZ * 1.1,
+        points=NOISE_POINTS, start=NOISE_START, stop=NOISE_STOP,
         raw_gain=raw_gain.name, raw_noise=raw_noise.name)
     deck = work / "noise.sp"
     deck.write_text(deck_text(body))

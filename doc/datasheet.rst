@@ -1,0 +1,155 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : lowifpole complex channel filter datasheet
+.. ---------------------------------------------------------------------------
+
+==============================================================
+lowifpole: 2 MHz low-IF complex channel filter, IHP SG13G2
+==============================================================
+
+1. Description
+==============
+
+lowifpole is the channel filter of a Bluetooth Low Energy receiver with a
+2 MHz intermediate frequency. It takes the mixer's I and Q outputs and passes
+positive frequencies from 1.5 to 2.5 MHz while it rejects the image at
+-2 MHz and the adjacent channels. The response is that of a second-order
+Butterworth bandpass shifted to +2 MHz, made from two staggered complex
+poles (1.65 MHz with Q 2.3 and 2.35 MHz with Q 3.3).
+
+Each pole is a current-recycling gm-C cell. A PMOS transconductor feeds each
+of its four nodes, and the node current returns to ground through three NMOS
+loads. The diode M_RE sets the node's conductance and common mode, the
+cross-coupled M_NEG cancels part of that conductance for the differential
+signal only, and M_IM, driven from the other channel, rotates the pole to
++f_p. The common-mode loop gain therefore stays near 0.5 whatever the Q. A
+5-bit current DAC sets every pole current and trims f0 over process,
+temperature and capacitance. Source followers drive the ADC.
+
+The filter draws 142 uW at 1.2 V and 27 C after trim, and occupies about
+0.03 mm² a pole.
+
+.. code-block:: text
+
+    inI+-  --[ pole 1    ]--[ pole 2    ]--[ buffer ]--  outI+-
+    inQ+-  --[ 1.65 MHz  ]--[ 2.35 MHz  ]--[ 4 SF   ]--  outQ+-
+                  ^ vbp          ^ vbp          ^ vbn_buf
+                  +--------------+--------+-----+
+    iref  ----->  [ bias: reference mirror, 5-bit trim DAC ]  <--  t4..t0
+    sclk, sdi, sen, rst_n  -->  [ trim register ]  -->  t4..t0
+
+2. Pins
+=======
+
+The analog block ``lowifpole`` (``ip/lowifpole.sp``) and its model
+``lowifpole_model`` (``model/lowifpole_model.sp``) have the same pins in the
+same order.
+
+=========  =========  ==================================================
+Pin        Direction  Function
+=========  =========  ==================================================
+inip, inin Input      I channel, differential, from the mixer
+inqp, inqn Input      Q channel, differential, lagging I for +f
+outip      Output     I channel output, positive
+outin      Output     I channel output, negative
+outqp      Output     Q channel output, positive
+outqn      Output     Q channel output, negative
+iref       Input      reference current, 2 uA into the pin
+t4 .. t0   Input      trim code, t4 is the MSB, CMOS levels of vdd
+vdd        Supply     1.08 to 1.32 V
+vss        Supply     ground
+=========  =========  ==================================================
+
+The trim register ``lowifpole_trim`` (``rtl/lowifpole_trim.sv``) drives t4..t0.
+
+=========  =========  ==================================================
+Pin        Direction  Function
+=========  =========  ==================================================
+rst_n      Input      asynchronous reset, active low, code 16
+sclk       Input      serial clock, sdi sampled on its rising edge
+sdi        Input      serial data, five bits, MSB first
+sen        Input      idles low, its rising edge ends a frame
+t[4:0]     Output     trim code to the filter's t4..t0
+=========  =========  ==================================================
+
+3. Operating conditions
+=======================
+
+Every figure in this datasheet holds under these conditions.
+
+==========================  ==================  ===============================
+Parameter                   Value               Note
+==========================  ==================  ===============================
+Supply vdd                  1.08 to 1.32 V      1.2 V typical
+Temperature                 -40 to 85 C         27 C typical
+Reference current iref      2 uA                from a high-impedance mirror
+Input common mode           0.6 V               inputs are AC-coupled inside
+Source resistance           5 kOhm a pin        mixer output
+Load                        1 pF a pin          ADC input
+==========================  ==================  ===============================
+
+The corners are tt (typical models, 1.2 V, 27 C), slow_cold (ss, wcs
+passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 85 C).
+
+4. Electrical characteristics
+=============================
+
+.. begin generated run
+
+.. end generated run
+
+Pole 2 is simulated from the capacitance extraction of its layout, and pole
+1, the bias block and the buffer from their schematics with estimated wire
+loads (source S+X). Each figure is after trim at its corner unless the
+parameter says otherwise. The following table gives the minimum and maximum
+over the three corners and the typical value at tt.
+
+.. begin generated characteristics
+
+.. end generated characteristics
+
+Mismatch is run with 30 fixed-seed samples at each corner, each trimmed on
+its own. The following table gives the statistics over the samples.
+
+.. begin generated mismatch
+
+.. end generated mismatch
+
+4.1 Frequency response
+----------------------
+
+The gain from the differential input to the differential output is shown on
+signed frequency. Positive frequencies are measured with the positive
+sequence (Q lagging I) and negative frequencies with the negative sequence.
+
+.. image:: datasheet_response.png
+   :alt: |H| from -10 to +10 MHz at three corners
+
+4.2 Image rejection over mismatch
+---------------------------------
+
+The image rejection at 2 MHz of every mismatch sample is the smaller of the
+two outputs' ratios, so it includes the mirror term of the mismatch. The
+dashed line is the limit of 21 dB.
+
+.. image:: datasheet_irr.png
+   :alt: histogram of image rejection over 30 samples
+
+4.3 Start-up
+------------
+
+The supply ramps from 0 to vdd in 10 us with the trim pins following it. The
+AC-coupled gates of M_IN settle through their 620 kOhm bias resistors, which
+sets the start-up time.
+
+.. image:: datasheet_startup.png
+   :alt: start-up transient at three corners
+
+4.4 Noise
+---------
+
+The input-referred noise density is the I output's noise from ``.noise``
+divided by the positive-sequence gain. The source resistors are included.
+The shaded band is the integration range.
+
+.. image:: datasheet_noise.png
+   :alt: input-referred noise density at three corners

@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# datasheet.py : datasheet curves and tables from a sign-off run
+# ----------------------------------------------------------------------------
+"""python3 tools/datasheet.py [--run DIR] [--name TEXT] [--doc RST] [--png DIR]
+
+Reads the run folders that `signoff run signoff/lowifpole.toml` leaves under
+DIR/spec, writes the datasheet's PNG curves into --png and its generated
+tables into --doc between the marker lines. Exits non-zero on any missing
+run, figure or vector."""
+
+import argparse
+import datetime
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lowifpole import rawfile  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+SAMPLES = 30
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+BEGIN = ".. begin generated {name}"
+END = ".. end generated {name}"
+
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf|-inf)$")
+
+# parameter, bench, figure, unit, format, source
+CHARACTERISTICS = [
+    ("Centre frequency at code 16",          "ac",     "f0_reset_mhz",   "MHz",   "{:.3f}", "S+X"),
+    ("Trim code picked",                     "ac",     "code",           "",      "{:.0f}", "S+X"),
+    ("Centre frequency after trim",          "ac",     "f0_mhz",         "MHz",   "{:.3f}", "S+X"),
+    ("Bandwidth (-3 dB) after trim",         "ac",     "bw_mhz",         "MHz",   "{:.3f}", "S+X"),
+    ("Gain at +2 MHz",                       "ac",     "gain_db",        "dB",    "{:.1f}", "S+X"),
+    ("Rejection at +5 MHz",                  "ac",     "rej5_db",        "dB",    "{:.1f}", "S+X"),
+    ("Image rejection at 2 MHz, nominal",    "ac",     "irr_db",         "dB",    "{:.1f}", "S+X"),
+    ("Phase fall of H+ from 1 to 3 MHz",     "ac",     "phase_fall_deg", "deg",   "{:.0f}", "S+X"),
+    ("Input-referred noise, 1.5 to 2.5 MHz", "noise",  "irn_uvrms",      "uVrms", "{:.1f}", "S+X"),
+    ("Supply power, idle",                   "tran",   "power_uw",       "uW",    "{:.1f}", "S+X"),
+    ("Start-up from a 10 us supply ramp",    "tran",   "settle_us",      "us",    "{:.1f}", "S+X"),
+    ("Image rejection in transient",         "tran",   "irr_db",         "dB",    "{:.1f}", "S+X"),
+    ("Common-mode loop gain, pole 1",        "cmloop", "gain_pole1",     "",      "{:.3f}", "S+X"),
+    ("Common-mode loop gain, pole 2",        "cmloop", "gain_pole2",     "",      "{:.3f}", "S+X"),
+]
+
+# parameter, bench, figure, unit, format, statistic
+MISMATCH = [
+    ("Image rejection at 2 MHz, worst sample", "ac", "irr_db",         "dB",  "{:.1f}", "min"),
+    ("Image rejection at 2 MHz, mean",         "ac", "irr_db",         "dB",  "{:.1f}", "mean"),
+    ("Phase fall of H+, worst sample",         "ac", "phase_fall_deg", "deg", "{:.0f}", "min"),
+    ("Centre frequency after trim, lowest",    "ac", "f0_mhz",         "MHz", "{:.3f}", "min"),
+    ("Centre frequency after trim, highest",   "ac", "f0_mhz",         "MHz", "{:.3f}", "max"),
+]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Reading the run
+# ============================================================================
+
+def figures(run, bench, folder):
+    """Figures that a command bench printed in one run folder."""
+    log = run / "spec" / bench / folder / "command.log"
+    if not log.is_file():
+        raise RunError(f"no run: {log}")
+    values = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def figure(run, bench, folder, name):
+    values = figures(run, bench, folder)
+    if name not in values:
+        raise RunError(f"{bench}/{folder} printed no {name}")
+    return values[name]
+
+
+def sample_values(run, bench, corner, name):
+    return [figure(run, bench, f"{corner}_sample_{k}", name)
+            for k in range(1, SAMPLES + 1)]
+
+
+def raw(run, bench, folder, name):
+    return rawfile.read(run / "spec" / bench / folder / name)
+
+
+def differential(data):
+    v_i = data.vector("v(outip)") - data.vector("v(outin)")
+    v_q = data.vector("v(outqp)") - data.vector("v(outqn)")
+    return v_i, v_q
+
+
+# ============================================================================
+# Tables
+# ============================================================================
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(c).ljust(w) for c, w in zip(header, widths)).rstrip(), rule]
+    for row in rows:
+        lines.append("  ".join(str(c).ljust(w) for c, w in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return lines
+
+
+def characteristics_table(run):
+    header = ["Parameter", "Min", "Typ", "Max", "Unit", "Source"]
+    rows = []
+    for label, bench, name, unit, fmt, source in CHARACTERISTICS:
+        values = {corner: figure(run, bench, corner, name) for corner in CORNERS}
+        rows.append([label, fmt.format(min(values.values())), fmt.format(values["tt"]),
+                     fmt.format(max(values.values())), unit, source])
+    return rst_table(header, rows)
+
+
+def mismatch_table(run):
+    header = ["Parameter"] + CORNERS + ["Unit"]
+    rows = []
+    for label, bench, name, unit, fmt, statistic in MISMATCH:
+        row = [label]
+        for corner in CORNERS:
+            values = np.array(sample_values(run, bench, corner, name))
+            row.append(fmt.format(getattr(np, statistic)(values)))
+        rows.append(row + [unit])
+    return rst_table(header, rows)
+
+
+def replace_block(text, name, lines):
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
+    if len(pattern.findall(text)) != 1:
+        raise RunError(f"the datasheet has no single block '{name}'")
+    block = "\n".join([begin, ""] + lines + ["", end])
+    return pattern.sub(lambda _: block, text)
+
+
+# ============================================================================
+# Curves
+# ============================================================================
+
+def new_figure(plt, height=3.2):
+    fig, axis = plt.subplots(figsize=(6.4, height), dpi=80)
+    axis.grid(True, alpha=0.3)
+    return fig, axis
+
+
+def plot_response(plt, run, png):
+    fig, axis = new_figure(plt)
+    for corner in CORNERS:
+        positive = raw(run, "ac", corner, "ac_positive.raw")
+        negative = raw(run, "ac", corner, "ac_negative.raw")
+        freq = positive.vector("frequency").real / 1e6
+        v_i, v_q = differential(positive)
+        h_plus = np.abs(v_i + 1j * v_q) / 2
+        v_i, v_q = differential(negative)
+        h_minus = np.abs(v_i - 1j * v_q) / 2
+        colour = COLOURS[corner]
+        axis.plot(freq, 20 * np.log10(h_plus), color=colour, label=corner)
+        axis.plot(-freq, 20 * np.log10(h_minus), color=colour)
+    axis.set_xlim(-10, 10)
+    axis.set_ylim(-30, 40)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("|H| (dB)")
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def plot_irr(plt, run, png):
+    fig, axis = new_figure(plt)
+    bins = np.arange(20, 42, 1.0)
+    for corner in CORNERS:
+        values = sample_values(run, "ac", corner, "irr_db")
+        axis.hist(values, bins=bins, histtype="step", linewidth=1.5,
+                  color=COLOURS[corner], label=corner)
+    axis.axvline(21, color="black", linestyle="--", linewidth=1)
+    axis.set_xlabel("image rejection at 2 MHz (dB)")
+    axis.set_ylabel("samples")
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def plot_startup(plt, run, png):
+    fig, axis = new_figure(plt)
+    for corner in CORNERS:
+        data = raw(run, "tran", corner, "tran.raw")
+        time = data.vector("time").real * 1e6
+        shown = time <= 60
+        colour = COLOURS[corner]
+        axis.plot(time[shown], data.vector("v(vdd)").real[shown], color=colour,
+                  linestyle=":", linewidth=1)
+        axis.plot(time[shown], data.vector("v(xdut.p2ip)").real[shown], color=colour,
+                  linestyle="--", linewidth=1)
+        axis.plot(time[shown], data.vector("v(outip)").real[shown], color=colour,
+                  label=corner)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("voltage (V)")
+    axis.set_title("supply (dotted), pole 2 node (dashed), output outip", fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+def plot_noise(plt, run, png):
+    fig, axis = new_figure(plt)
+    for corner in CORNERS:
+        gain = raw(run, "noise", corner, "noise_gain.raw")
+        noise = raw(run, "noise", corner, "noise.raw")
+        freq = gain.vector("frequency").real
+        v_i, _ = differential(gain)
+        density = noise.vector("onoise_spectrum").real
+        if len(density) != len(freq):
+            raise RunError(f"noise/{corner}: noise and gain sweeps differ")
+        axis.plot(freq / 1e6, density / np.abs(v_i) * 1e9, color=COLOURS[corner],
+                  label=corner)
+    axis.axvspan(1.5, 2.5, color="grey", alpha=0.15)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+CURVES = [
+    ("datasheet_response.png", plot_response),
+    ("datasheet_irr.png", plot_irr),
+    ("datasheet_startup.png", plot_startup),
+    ("datasheet_noise.png", plot_noise),
+]
+
+
+# ============================================================================
+# Entry
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "lowifpole"))
+    parser.add_argument("--name", help="how the datasheet names the run")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.rst"))
+    parser.add_argument("--png", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run = pathlib.Path(args.run)
+    try:
+        report = run / "report.json"
+        if not report.is_file():
+            raise RunError(f"no sign-off report in {run}")
+        name = args.name or "sign-off run of " + datetime.date.fromtimestamp(
+            report.stat().st_mtime).isoformat()
+
+        doc = pathlib.Path(args.doc)
+        text = doc.read_text()
+        text = replace_block(text, "run", [f"Figures and curves: {name}."])
+        text = replace_block(text, "characteristics", characteristics_table(run))
+        text = replace_block(text, "mismatch", mismatch_table(run))
+
+        for file_name, plot in CURVES:
+            plot(plt, run, pathlib.Path(args.png) / file_name)
+            plt.close("all")
+        doc.write_text(text)
+    except (RunError, rawfile.RawError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
