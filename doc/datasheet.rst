@@ -153,3 +153,45 @@ The shaded band is the integration range.
 
 .. image:: datasheet_noise.png
    :alt: input-referred noise density at three corners
+
+5. Trim
+=======
+
+5.1 Procedure
+-------------
+
+Every pole current follows the DAC, I_DAC = I_ref (16 + code)/16, so the
+code moves all gm values together and f0 with them while the node
+capacitance stays. f0 follows the pole current as I^0.63 (beta, fitted to the
+whole filter at codes 4, 16 and 28 at tt). The trim takes one AC sweep at the
+reset code 16, measures f0 and sets
+
+    code = round(32 (2 MHz / f0)^(1/beta)) - 16
+
+A code outside 0 to 31 is reported as an error rather than clamped. The
+range accepts f0 at code 16 from 1.56 to 3.16 MHz, which takes in the
+slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 28) and the
+fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1). The
+trim is in ``lowifpole/trim.py`` and every bench that measures after trim runs
+it.
+
+The following table gives the codes that the trim picked in the run named in
+section 4.
+
+.. begin generated codes
+
+.. end generated codes
+
+8. Layout
+=========
+
+Pole 2 is drawn (``layout/lowifpole_pole2.py``) and is clean in the kit's DRC
+deck and its maximal deck, and matches its schematic in LVS (28 devices, 15
+ports). The cell measures 115.4 um by 265.8 um (30,671 um²). The M_RE and
+M_NEG pairs of each channel are common-centroid columns with dummies, the I
+and Q halves are mirror images, and the MIMs sit beside the transistors. The
+extraction adds about 630 fF of wiring to the cell, and the figures of
+section 4 are simulated with it.
+
+.. image:: layout.png
+   :alt: layout of pole 2

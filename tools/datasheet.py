@@ -137,6 +137,19 @@ def mismatch_table(run):
     return rst_table(header, rows)
 
 
+def codes_table(run):
+    header = ["Corner", "f0 at code 16 (MHz)", "Code", "f0 after trim (MHz)"]
+    rows = []
+    for corner in CORNERS:
+        values = figures(run, "ac", corner)
+        for name in ("f0_reset_mhz", "code", "f0_mhz"):
+            if name not in values:
+                raise RunError(f"ac/{corner} printed no {name}")
+        rows.append([corner, f"{values['f0_reset_mhz']:.3f}", f"{values['code']:.0f}",
+                     f"{values['f0_mhz']:.3f}"])
+    return rst_table(header, rows)
+
+
 def replace_block(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
@@ -271,6 +284,7 @@ def main(argv=None):
         text = replace_block(text, "run", [f"Figures and curves: {name}."])
         text = replace_block(text, "characteristics", characteristics_table(run))
         text = replace_block(text, "mismatch", mismatch_table(run))
+        text = replace_block(text, "codes", codes_table(run))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)
