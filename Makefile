@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid unit layout extract signoff test crossings doc-plots clean
+.PHONY: all response gmid unit layout extract flow signoff test crossings doc-plots clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -30,6 +30,10 @@ layout:
 # its capacitance extraction, which the main job simulates
 extract: layout
 	signoff extract signoff/lowifpole_pole2.toml
+
+# trim register through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) -m lowifpole.flow
 
 signoff:
 	signoff run signoff/lowifpole.toml

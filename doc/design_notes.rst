@@ -152,3 +152,76 @@ extracted netlist simulates, counts each bend differently and gave a
 resistor about 0.8 % short. The legs are drawn 52.06 um long, which the model
 reads as 1055 um. LVS then reads 1063.6 um, 0.8 % long and inside its 1 %
 tolerance. A leg of 52.2 um failed LVS.
+
+9. Trim register through the OpenROAD flow
+==========================================
+
+The trim register (``rtl/lowifpole_trim.sv``) is taken through the kit's stock
+OpenROAD-flow-scripts with PLATFORM ihp-sg13g2 by ``flow/run.sh``, which
+``make flow`` and the ``flow`` bench run. Every output is written under
+``build/flow``. The register is timed for an sclk period of 100 ns (10 MHz).
+sen is constrained as a second 100 ns clock whose rising edge lies midway
+between sclk edges, which gives each crossing between the two domains half a
+period. sdi has an input delay of half a period, and t has an output delay of
+zero against sen and a load of 1 pF. The register has no reset synchroniser,
+so rst_n must be released while sclk and sen are idle, and its recovery and
+removal are not timed.
+
+The flow repairs both corners of the table at once (CORNERS = slow fast) under
+a derate of 0.95 early and 1.05 late, with a hold margin of 0.1 ns. After
+routing, ``flow/slack.tcl`` times the design again with one corner's Liberty
+alone, the same derate and the parasitics extracted from the routed layout.
+
+===========  ===================================
+Corner       Liberty
+===========  ===================================
+slow         sg13g2_stdcell_slow_1p08V_125C.lib
+fast         sg13g2_stdcell_fast_1p32V_m40C.lib
+===========  ===================================
+
+The floorplan and the settings that differ from the platform's are given
+below. The core is 100 um wide for the power ring, and the clock tree's leaf
+clusters are held to the Liberty fanout limit of 8.
+
+==============================  ===============================================
+Setting                         Value
+==============================  ===============================================
+Die                             140 x 140 um
+Core                            100 x 100 um, 20 um inside the die
+Place density                   0.5
+Tracks, Metal1 to Metal5        0.48 um in x, 0.42 um in y
+Global route layer adjustment   0.3
+CTS_CLUSTER_SIZE                8
+CTS_BUF_DISTANCE                100 um
+Fill cells                      sg13g2_fill_1 and sg13g2_fill_2, no decap
+==============================  ===============================================
+
+The run ``signoff sim signoff/lowifpole.toml flow --out build/signoff/flow_run``
+took 43 s on two cores and gave the figures below. The routed register holds
+15 flip-flops in 50 cells of 1141 um2 (12 % of the core). Violations are
+summed from the detailed router's DRC report, the antenna check, the placement
+checks, the slew, capacitance and fanout limits, the flow's own setup and hold
+counts and the kit's DRC deck on the final GDS.
+
+===========================  =========  ===========
+Figure                       Limit      Value
+===========================  =========  ===========
+violations                   max 0      0
+setup slack, slow (ns)       min 0      48.615
+hold slack, slow (ns)        min 0      0.314
+setup slack, fast (ns)       min 0      49.426
+hold slack, fast (ns)        min 0      0.132
+===========================  =========  ===========
+
+No LVS of the register was run, because the flow's own ``make lvs`` fails as
+installed.
+
+9.1 Density errors in the kit's DRC deck
+----------------------------------------
+
+The kit's minimal deck on the first ``6_final.gds`` (the flow's ``make drc``)
+reported 15 errors. Every one was a global density or coverage rule (Activ,
+GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) marked on the whole die.
+These rules hold for a whole chip after its fill, and a 140 um block cannot
+meet them alone. ``flow/run.sh`` now runs the deck with its own switch
+``densityRules=false``, which left no error.
