@@ -182,6 +182,48 @@ section 4.
 
 .. end generated codes
 
+6. Serial interface
+===================
+
+The trim register ``lowifpole_trim`` holds the code and drives t4..t0. A frame
+is five bits on sdi, MSB first, each sampled on the rising edge of sclk. The
+rising edge of sen then latches the frame into t4..t0, but only when exactly
+five sclk edges came since the previous sen edge or reset. Any other count
+leaves the code as it was, and the next frame starts afresh. A sen pulse with
+no clock after reset therefore keeps code 16. The register resets
+asynchronously to code 16 while rst_n is low.
+
+.. code-block:: text
+
+    rst_n  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    sclk   ___/‾‾\___/‾‾\___/‾‾\___/‾‾\___/‾‾\______________
+    sdi    ==X  t4 X  t3 X  t2 X  t1 X  t0 X===============
+    sen    ______________________________________/‾‾‾‾‾‾\___
+    t4..t0 old code                              X new code
+
+The register is timed for the figures in the following table, at the slow
+and fast corners of the cell library with a 5 % derate.
+
+==================================================  ==========  =======
+Parameter                                           Min         Unit
+==================================================  ==========  =======
+sclk period                                         100         ns
+sdi set-up before the rising sclk edge              50          ns
+sen rise after the last rising sclk edge            50          ns
+sen high                                            100         ns
+rst_n released with sclk and sen idle               required
+==================================================  ==========  =======
+
+rst_n has no synchroniser, so its release is not timed and must fall while
+sclk and sen are idle. The register is 15 flip-flops and goes through the
+kit's stock OpenROAD flow (``flow/``, ``make flow``) routed with no violation.
+The slacks of the run named in section 4 are given in the following table.
+
+.. begin generated flow
+
+.. end generated flow
+
+
 8. Layout
 =========
 

@@ -150,6 +150,22 @@ def codes_table(run):
     return rst_table(header, rows)
 
 
+def flow_table(run):
+    values = figures(run, "flow", "tt")
+    header = ["Corner", "Setup slack (ns)", "Hold slack (ns)"]
+    rows = []
+    for corner in ("slow", "fast"):
+        names = [f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns"]
+        for name in names:
+            if name not in values:
+                raise RunError(f"flow printed no {name}")
+        rows.append([corner] + [f"{values[name]:.3f}" for name in names])
+    if "violations" not in values:
+        raise RunError("flow printed no violations")
+    return rst_table(header, rows) + [
+        "", f"Violations of routing, antenna, DRC and design rules: {values['violations']:.0f}."]
+
+
 def replace_block(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
@@ -285,6 +301,7 @@ def main(argv=None):
         text = replace_block(text, "characteristics", characteristics_table(run))
         text = replace_block(text, "mismatch", mismatch_table(run))
         text = replace_block(text, "codes", codes_table(run))
+        text = replace_block(text, "flow", flow_table(run))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)
