@@ -19,9 +19,11 @@ module lowifpole_trim (
     logic       frame_end;
     logic       frame_seen;
 
-    // Every rising edge of sen ends a frame and toggles frame_end. The first
-    // clock after it restarts the count, so a frame that fails to latch does
-    // not spoil the next one.
+    // Every rising edge of sen ends a frame by setting frame_end unlike
+    // frame_seen. The first clock after it restarts the count, so a frame that
+    // fails to latch does not spoil the next one. frame_end is not toggled,
+    // because a second sen edge with no clock between would then reopen the
+    // old frame and let its count go on.
     wire frame_open = (frame_seen == frame_end);
 
     // shift and count, sclk domain
@@ -49,7 +51,7 @@ module lowifpole_trim (
         end else begin
             if (frame_open && count == FRAME_CLOCKS)
                 t <= shift;
-            frame_end <= ~frame_end;
+            frame_end <= ~frame_seen;
         end
     end
 
