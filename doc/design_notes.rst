@@ -152,3 +152,144 @@ extracted netlist simulates, counts each bend differently and gave a
 resistor about 0.8 % short. The legs are drawn 52.06 um long, which the model
 reads as 1055 um. LVS then reads 1063.6 um, 0.8 % long and inside its 1 %
 tolerance. A leg of 52.2 um failed LVS.
+
+9. Trim register
+================
+
+The trim register ``lowifpole_trim`` holds the five-bit code on the filter's
+pins t4..t0 and is written through a three-wire serial port. Bits are shifted
+in on sdi, MSB first, at each rising edge of sclk. A rising edge of sen
+latches the frame into t only when exactly five rising sclk edges came since
+the previous rising sen edge or reset. Every rising sen edge ends a frame, so
+a frame of the wrong length leaves the code as it was and does not spoil the
+next one. rst_n clears the register asynchronously to code 16, and a bare sen
+pulse after reset keeps that code.
+
+The ports are listed in the table below.
+
+======  =========  ===================================================
+Port    Direction  Function
+======  =========  ===================================================
+rst_n   in         Asynchronous reset to code 16, active low
+sclk    in         Serial clock, sdi sampled on its rising edge
+sdi     in         Serial data, five bits, MSB first
+sen     in         Idles low, its rising edge latches a valid frame
+t[4:0]  out        Trim code to t4..t0 (t[4] is the MSB)
+======  =========  ===================================================
+
+The register is built for the port timing below, at a supply of 1.2 V.
+
+=====================================  ========
+Parameter                              Value
+=====================================  ========
+sclk period                            100 ns
+sdi setup before a rising sclk edge    50 ns
+sen rise after the last rising sclk    >= 50 ns
+sen high                               >= 100 ns
+=====================================  ========
+
+9.1 Testbench
+-------------
+
+The ``logic`` bench (``python3 -m lowifpole.logic``) runs the register in
+Icarus inside ngspice through d_cosim, beside the whole filter on transistors
+at tt, with inputs idle at 0.6 V behind 5 kOhm and 1 pF on each output. The
+port is driven by PWL sources with 5 ns edges through 1 kOhm into 0.1 pF and
+adc_bridge inputs. The register's outputs reach t4..t0 through a dac_bridge
+with 5 ns edges and 1 kOhm. The same stimulus is replayed in plain Icarus, and
+both must read the same code at every check. The filter is named in one line
+of the bench (``FILTER``), so that the Verilog-A model can take the place of
+the transistors.
+
+The checks are listed in the table below. Each code is read on the filter's
+pins at the end of its slot.
+
+=====================  ================================================  ========
+Check                  Stimulus                                          Expected
+=====================  ================================================  ========
+reset                  rst_n low for 800 ns after power-up               16
+bare_sen               sen pulse with no clock                           16
+four / six clocks      frames of 4 and 6 clocks after reset              16
+split_frame            3 clocks, sen, sen, 2 clocks, sen                 16
+code_00 to code_31     every code in turn, MSB first                     the code
+four / six at 31       frames of 4 and 6 clocks at code 31               31
+code_16_msb_first      code 16 sent after code 31                        16
+=====================  ================================================  ========
+
+At codes 0 to 31 the pole current is checked as well. It must lie within 2 %
+of the DAC law (16 + code)/32 relative to code 16, 6 us after each code change
+(20 us after the first). The part of the supply current that no code moves
+(reference, buffer chain and followers) is taken from the straight line
+through codes 0 and 31. It is about 45 uA of the 129 uA drawn at code 16.
+
+The reset test (``benches/lowifpole_trim_reset_tb.sv``, compiled with
+``iverilog -g2012``) asserts rst_n while every other input is still x, toggles
+the port during reset and resets once more in the middle of a frame. It counts
+output bits that are x or z after reset (reset_unknowns) and wrong codes
+(reset_errors), and exits non-zero on either. The ``logic`` bench runs it and
+adds its wrong codes to its own failures.
+
+The results of ``signoff sim signoff/lowifpole.toml logic --out
+build/signoff/logic_run`` (pole 2 extracted, the other blocks schematic) are
+given below.
+
+============================================  ===========
+Figure                                        Value
+============================================  ===========
+failures                                      0 of 113
+reset_unknowns                                0
+supply current at code 16                     128.99 uA
+worst pole current error against the law      0.70 %
+simulated time                                261 us
+run time                                      46 s
+============================================  ===========
+
+The planted fault ``tests/faults/trim_lsb_first.patch`` shifts the frame in
+LSB first. The bench reads 57 failures under it, among them code 16 read back
+as 1.
+
+9.2 A second sen edge reopened a failed frame
+---------------------------------------------
+
+The first register latched code 7 after a frame of three clocks, two sen
+pulses, two more clocks and a third sen pulse. Only two clocks came after the
+previous sen edge, so nothing should have latched. The ``logic`` bench read
+``failures = 1`` on that register (check split_frame), and the plain Icarus
+replay read code 7 as well.
+
+Each sen edge toggled frame_end, and the first clock after it copied frame_end
+into frame_seen and restarted the count. Two sen edges with no clock between
+them toggled frame_end back to frame_seen, which reopened the old frame with
+its count of three. A sen edge now sets frame_end to the inverse of
+frame_seen, so the frame stays closed until the next clock. The ports and the
+timing are unchanged.
+
+9.3 PWL times rounded in the bench
+----------------------------------
+
+The first ``logic`` run read 40 failures. Codes 11 to 15 read back as 10 and
+codes 22 to 27 as 21, while the plain Icarus replay read every code right.
+
+The bench wrote the PWL times with four significant digits. Past 10 us the
+two corners of a 5 ns edge then fell on the same time, ngspice printed 647
+warnings of non-increasing PWL time points, and sclk reached Icarus with edges
+lost or moved. The times are now written in ns with three
+decimals. The bench fails on that warning and on d_cosim's warnings about
+time.
+
+9.4 Threshold band of the input bridges
+---------------------------------------
+
+In a short deck with the register alone, run outside the project, adc_bridge inputs with in_low 0.3 V
+and in_high 0.9 V passed each sclk edge through x for one 10 ns unit. Icarus
+took 0 to x and x to 1 as two rising edges, so the count went up twice a
+clock. Both thresholds are now vdd/2.
+
+9.5 Reset from time zero
+------------------------
+
+In the same deck, with rst_n low from time zero, the trim pins stayed at 0 V
+for the whole run instead of code 16. The register resets on a falling edge
+of rst_n in simulation, and an input that is low from time zero has none.
+rst_n now starts high and falls 100 ns into the run. The reset test in Icarus
+drives rst_n from x to low, which is a falling edge.

@@ -1,0 +1,75 @@
+* ----------------------------------------------------------------------------
+* logic.sp : trim register in Icarus driving the filter
+* ----------------------------------------------------------------------------
+
+.option num_threads=1 method=gear reltol=1e-4
+
+* supply
+vsupply  vdd    0      dc {vdd}
+
+* reference current, mirror output resistance and pin capacitance
+ireference vdd  iref   dc 2u
+rreference vdd  iref   20meg
+creference iref 0      0.2p
+
+* ---- Serial port -------------------------------------------------------------
+
+* pad drivers with real edges
+vrst_n   rst_n_source  0      {rst_n}
+vsclk    sclk_source   0      {sclk}
+vsdi     sdi_source    0      {sdi}
+vsen     sen_source    0      {sen}
+rrst_n   rst_n_source  rst_n_pin  {rsource}
+rsclk    sclk_source   sclk_pin   {rsource}
+rsdi     sdi_source    sdi_pin    {rsource}
+rsen     sen_source    sen_pin    {rsource}
+crst_n   rst_n_pin     0      {cpin}
+csclk    sclk_pin      0      {cpin}
+csdi     sdi_pin       0      {cpin}
+csen     sen_pin       0      {cpin}
+
+* in_low equals in_high on purpose. With a band between them each rising sclk
+* passed through x, and Icarus counted 0 to x and x to 1 as two clocks.
+aport    [rst_n_pin sclk_pin sdi_pin sen_pin] [rst_n sclk sdi sen]  port_bridge
+.model port_bridge adc_bridge in_low={threshold} in_high={threshold}
+
+* ---- Register ----------------------------------------------------------------
+
+aregister [rst_n sclk sdi sen] [t4q t3q t2q t1q t0q]  trim_register
+.model trim_register d_cosim simulation="ivlng" sim_args=["{vvp}"]
+
+* output drivers, register output resistance
+atrim    [t4q t3q t2q t1q t0q] [t4d t3d t2d t1d t0d]  trim_bridge
+.model trim_bridge dac_bridge out_low=0 out_high={vdd} out_undef={threshold}
++ t_rise={edge} t_fall={edge}
+rt4      t4d    t4     1k
+rt3      t3d    t3     1k
+rt2      t2d    t2     1k
+rt1      t1d    t1     1k
+rt0      t0d    t0     1k
+
+* ---- Filter ------------------------------------------------------------------
+
+* source, 5 kOhm a pin, inputs idle at the mixer's common mode
+vinip    sourceip  0      dc {input_cm}
+vinin    sourcein  0      dc {input_cm}
+vinqp    sourceqp  0      dc {input_cm}
+vinqn    sourceqn  0      dc {input_cm}
+rsip     sourceip  inip   5k
+rsin     sourcein  inin   5k
+rsqp     sourceqp  inqp   5k
+rsqn     sourceqn  inqn   5k
+
+xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
++    {filter}
+
+* ADC load
+cadcip   outip  0      1p
+cadcin   outin  0      1p
+cadcqp   outqp  0      1p
+cadcqn   outqn  0      1p
+
+.control
+tran {step} {stop} 0 {max_step}
+write {raw} i(vsupply) v(t4) v(t3) v(t2) v(t1) v(t0)
+.endc

@@ -1,0 +1,402 @@
+# ----------------------------------------------------------------------------
+# logic.py : trim register bench beside the filter
+# ----------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from lowifpole import rawfile, runner, trim
+
+BENCHES = runner.ROOT / "benches"
+RTL = runner.ROOT / "rtl" / "lowifpole_trim.sv"
+
+# filter beside the register, by subcircuit and its own include
+FILTER = ("lowifpole", None)
+
+# Port timing, seconds. A tick is half an sclk period.
+TICK = 50e-9
+EDGE = 5e-9
+SOURCE_RESISTANCE = "1k"
+PIN_CAPACITANCE = "0.1p"
+
+# Settling after each step. The pole gates follow a code change with a time
+# constant near 1.6 us, and the first code of the sweep is a step of 16.
+SETTLE_RESET = 15e-6
+SETTLE_FIRST_CODE = 20e-6
+SETTLE_CODE = 6e-6
+SETTLE_FRAME = 2e-6
+AVERAGE_WINDOW = 1e-6
+
+CURRENT_TOLERANCE = 0.02
+INPUT_CM = 0.6
+MAX_STEP = 0.2e-6
+
+# Icarus in d_cosim needs a unit equal to its precision. With 1ns/1ps the
+# outputs landed on the wrong nodes.
+COSIM_TIMESCALE = "10ns/10ns"
+ICARUS_TIMEOUT_S = 300
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Stimulus
+# ============================================================================
+
+@dataclasses.dataclass
+class Check:
+    name: str
+    tick: int
+    code: int
+    current: bool = False
+
+
+class Stimulus:
+    """Port levels (rst_n, sclk, sdi, sen) a tick, and the reads taken at
+    the end of chosen ticks."""
+
+    def __init__(self):
+        self.rows = []
+        self.checks = []
+
+    def hold(self, ticks, rst_n=1, sclk=0, sdi=0, sen=0):
+        self.rows.extend([(rst_n, sclk, sdi, sen)] * ticks)
+
+    def clocks(self, bits):
+        for bit in bits:
+            self.hold(1, sdi=bit)
+            self.hold(1, sclk=1, sdi=bit)
+
+    def sen_pulse(self):
+        # sen rises as sclk falls, half a period after the last rising edge,
+        # and stays high for one period
+        self.hold(2, sen=1)
+        self.hold(1)
+
+    def frame(self, bits):
+        self.clocks(bits)
+        self.sen_pulse()
+
+    def settle(self, seconds, name, code, current=False):
+        self.hold(max(1, round(seconds / TICK)))
+        self.checks.append(Check(name, len(self.rows) - 1, code, current))
+
+    @property
+    def stop(self):
+        return len(self.rows) * TICK
+
+
+def plan():
+    stimulus = Stimulus()
+
+    # reset after power-up
+    # rst_n falls 100 ns into the run. Held low from time zero it never reset
+    # the co-simulated register, which left every pin at 0 V.
+    stimulus.hold(2)
+    stimulus.hold(16, rst_n=0)
+    stimulus.settle(SETTLE_RESET, "reset", trim.RESET_CODE)
+
+    stimulus.sen_pulse()
+    stimulus.settle(SETTLE_FRAME, "bare_sen", trim.RESET_CODE)
+
+    # short, long and split frames from reset, each of which would latch
+    # another code
+    stimulus.frame([0, 1, 1, 1])
+    stimulus.settle(SETTLE_FRAME, "four_clocks_after_reset", trim.RESET_CODE)
+    stimulus.frame([1, 0, 0, 1, 0, 1])
+    stimulus.settle(SETTLE_FRAME, "six_clocks_after_reset", trim.RESET_CODE)
+    stimulus.frame([0, 0, 1])
+    stimulus.sen_pulse()
+    stimulus.frame([1, 1])
+    stimulus.settle(SETTLE_FRAME, "split_frame", trim.RESET_CODE)
+
+    # every code, one step at a time
+    for code in range(trim.CODES):
+        stimulus.frame(trim.bits(code))
+        settle = SETTLE_FIRST_CODE if code == 0 else SETTLE_CODE
+        stimulus.settle(settle, f"code_{code:02d}", code, current=True)
+
+    # bad frames from the top code, then 16 from 31
+    stimulus.frame([0, 0, 0, 0])
+    stimulus.settle(SETTLE_FRAME, "four_clocks_at_31", trim.CODES - 1)
+    stimulus.frame([0, 1, 0, 1, 0, 1])
+    stimulus.settle(SETTLE_FRAME, "six_clocks_at_31", trim.CODES - 1)
+    stimulus.frame(trim.bits(trim.RESET_CODE))
+    stimulus.settle(SETTLE_FRAME, "code_16_msb_first", trim.RESET_CODE)
+    return stimulus
+
+
+def pwl(levels, vdd):
+    """PWL text of one pin from its level a tick, with EDGE-long edges."""
+    points = [(0.0, levels[0])]
+    for tick in range(1, len(levels)):
+        if levels[tick] != levels[tick - 1]:
+            start = tick * TICK
+            points += [(start, levels[tick - 1]), (start + EDGE, levels[tick])]
+    points.append((len(levels) * TICK, levels[-1]))
+    body = " ".join(f"{time * 1e9:.3f}n {vdd * level:.4g}" for time, level in points)
+    return f"pwl({body})"
+
+
+# ============================================================================
+# Icarus
+# ============================================================================
+
+def run_tool(command, work, what):
+    try:
+        proc = subprocess.run(command, cwd=work, capture_output=True, text=True,
+                              timeout=ICARUS_TIMEOUT_S)
+    except FileNotFoundError as err:
+        raise LogicError(f"{command[0]} is not on PATH") from err
+    except subprocess.TimeoutExpired as err:
+        raise LogicError(f"{what} timed out") from err
+    (work / f"{what}.log").write_text(proc.stdout + proc.stderr)
+    return proc
+
+
+def compile_sv(sources, output, work, extra=()):
+    command = ["iverilog", "-g2012", *extra, "-o", str(output), *map(str, sources)]
+    proc = run_tool(command, work, f"compile_{output.stem}")
+    if proc.returncode != 0 or not output.is_file():
+        raise LogicError(f"iverilog failed on {output.stem}:\n{proc.stderr.strip()}")
+    return output
+
+
+TICK_LINE = re.compile(r"^tick (\d+) ([01xz]{5})$")
+COUNT_LINE = re.compile(r"^ticks = (\d+)$")
+
+
+def parse_ticks(text, expected):
+    """t after every tick of the plain Icarus replay, as five-character
+    strings; a missing, repeated or unreadable tick fails."""
+    codes = {}
+    count = None
+    for line in text.splitlines():
+        line = line.strip()
+        found = TICK_LINE.match(line)
+        if found:
+            tick = int(found.group(1))
+            if tick in codes:
+                raise LogicError(f"tick {tick} printed twice")
+            codes[tick] = found.group(2)
+            continue
+        found = COUNT_LINE.match(line)
+        if found:
+            count = int(found.group(1))
+            continue
+        if line:
+            raise LogicError(f"unreadable replay line: {line!r}")
+    if count is None:
+        raise LogicError("replay log has no tick count")
+    if count != expected or sorted(codes) != list(range(expected)):
+        raise LogicError(f"replay printed {len(codes)} ticks of {expected}")
+    return [codes[tick] for tick in range(expected)]
+
+
+def parse_figures(text, names):
+    """Integer figures "name = N", each exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise LogicError(f"{name} printed {len(found)} times")
+        if not re.fullmatch(r"\d+", found[0]):
+            raise LogicError(f"{name} is not a count: {found[0]!r}")
+        figures[name] = int(found[0])
+    return figures
+
+
+def replay(stimulus, work):
+    table = work / "stimulus.txt"
+    table.write_text("".join(f"{a}{b}{c}{d}\n" for a, b, c, d in stimulus.rows))
+    vvp = compile_sv([BENCHES / "lowifpole_trim_tb.sv", RTL], work / "replay.vvp", work)
+    proc = run_tool(["vvp", "-n", str(vvp), f"+stimulus={table}"], work, "replay")
+    if proc.returncode != 0:
+        raise LogicError(f"Icarus replay failed:\n{proc.stdout[-2000:]}{proc.stderr}")
+    return parse_ticks(proc.stdout, len(stimulus.rows))
+
+
+def reset_test(work):
+    """Reset test figures. The test exits non-zero on any fault it counts,
+    which is a result here, not a run that failed."""
+    vvp = compile_sv([BENCHES / "lowifpole_trim_reset_tb.sv", RTL], work / "reset.vvp",
+                     work)
+    proc = run_tool(["vvp", "-n", str(vvp)], work, "reset")
+    figures = parse_figures(proc.stdout, ["reset_unknowns", "reset_errors"])
+    faults = figures["reset_unknowns"] + figures["reset_errors"]
+    if (proc.returncode != 0) != (faults > 0):
+        raise LogicError(f"reset test exit {proc.returncode} with {faults} faults")
+    return figures
+
+
+# ============================================================================
+# Co-simulation
+# ============================================================================
+
+def deck_text(stimulus, vdd, vvp, raw):
+    subcircuit, include = FILTER
+    lines = ["* lowifpole trim register bench"]
+    lines += runner.header_lines() + runner.netlist_lines()
+    if include:
+        lines.append(f".include {runner.ROOT / include}")
+    pins = dict(zip(("rst_n", "sclk", "sdi", "sen"), zip(*stimulus.rows)))
+    body = (BENCHES / "logic.sp").read_text().format(
+        vdd=vdd, threshold=vdd / 2, edge=EDGE, rsource=SOURCE_RESISTANCE,
+        cpin=PIN_CAPACITANCE, input_cm=INPUT_CM, filter=subcircuit, vvp=vvp,
+        step=TICK / 5, stop=stimulus.stop, max_step=MAX_STEP, raw=raw.name,
+        **{pin: pwl(levels, vdd) for pin, levels in pins.items()})
+    return "\n".join(lines) + "\n" + body + "\n.end\n"
+
+
+# d_cosim and PWL messages after which the run does not show the register
+COSIM_TROUBLE = re.compile(
+    r"non-increasing pwl|failed to load simulation|no entry function|mismatched xspice"
+    r"|event is in the past|time is behind vtime|impossible delay", re.I)
+
+
+def check_log(log):
+    trouble = [line.strip() for line in log.splitlines() if COSIM_TROUBLE.search(line)]
+    if trouble:
+        raise LogicError(f"co-simulation log has {len(trouble)} warnings, first: {trouble[0]}")
+
+
+def cosimulate(stimulus, work):
+    vdd = runner.supply()
+    options = work / "cosim.f"
+    options.write_text(f"+timescale+{COSIM_TIMESCALE}\n")
+    vvp = compile_sv([RTL], work / "cosim.vvp", work, extra=["-c", str(options)])
+    raw = work / "logic.raw"
+    deck = work / "logic.sp"
+    deck.write_text(deck_text(stimulus, vdd, vvp, raw))
+    check_log(runner.run_ngspice(deck, raw, work))
+    return rawfile.read(raw), vdd
+
+
+def read_pins(data, vdd, times):
+    """Codes on the filter's t4..t0 pins at each time; a pin between 10 %
+    and 90 % of vdd reads None."""
+    time = data.vector("time").real
+    if np.any(np.diff(time) < 0) or times[-1] > time[-1] * (1 + 1e-9):
+        raise LogicError("co-simulation time axis is short or out of order")
+    levels = np.array([np.interp(times, time, data.vector(f"v(t{k})").real)
+                       for k in (4, 3, 2, 1, 0)]) / vdd
+    codes = []
+    for column in levels.T:
+        if np.any((column > 0.1) & (column < 0.9)):
+            codes.append(None)
+        else:
+            codes.append(int("".join("1" if level > 0.5 else "0" for level in column), 2))
+    return codes
+
+
+def mean_current(data, start, stop):
+    time = data.vector("time").real
+    current = -data.vector("i(vsupply)").real
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LogicError(f"no supply current samples from {start:g} to {stop:g} s")
+    return np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+# ============================================================================
+# Checks
+# ============================================================================
+
+def pole_current_errors(currents):
+    """Relative error of each code's pole current against the DAC law
+    (16 + code)/32 of the current at code 16. The supply current also holds
+    a part that no code moves (reference, buffer chain, followers), taken
+    from the straight line through codes 0 and 31. A current that does not
+    rise over the codes gives an infinite error at every code."""
+    low, high = currents[0], currents[trim.CODES - 1]
+    fixed = low - trim.FIXED_UNITS * (high - low) / (trim.CODES - 1)
+    reference = currents[trim.RESET_CODE] - fixed
+    errors = {}
+    for code, current in sorted(currents.items()):
+        if not (high > low and reference > 0):
+            errors[code] = np.inf
+            continue
+        law = trim.dac_units(code) / trim.dac_units(trim.RESET_CODE)
+        errors[code] = (current - fixed) / reference / law - 1
+    return errors
+
+
+def judge(checks, read, replayed, current_errors):
+    """Failures as (check name, reason), from the codes read on the filter's
+    pins, the plain Icarus replay at the same ticks and the pole current
+    errors by code."""
+    failures = []
+    for check in checks:
+        got = read[check.name]
+        if got != check.code:
+            failures.append((check.name, f"pins read {got}, expected {check.code}"))
+        icarus = replayed[check.name]
+        if icarus != got:
+            failures.append((f"{check.name}/replay",
+                             f"plain Icarus read {icarus}, co-simulation {got}"))
+    for code, error in current_errors.items():
+        if not abs(error) <= CURRENT_TOLERANCE:
+            failures.append((f"code_{code:02d}/current",
+                             f"pole current {100 * error:+.2f} % off the DAC law"))
+    return failures
+
+
+def code_of(bits):
+    return int(bits, 2) if re.fullmatch(r"[01]{5}", bits) else None
+
+
+def run(work):
+    stimulus = plan()
+    reset = reset_test(work)
+    ticks = replay(stimulus, work)
+    data, vdd = cosimulate(stimulus, work)
+
+    ends = np.array([(check.tick + 1) * TICK for check in stimulus.checks])
+    read = dict(zip((check.name for check in stimulus.checks),
+                    read_pins(data, vdd, ends - EDGE)))
+    replayed = {check.name: code_of(ticks[check.tick]) for check in stimulus.checks}
+    currents = {check.code: mean_current(data, end - AVERAGE_WINDOW, end)
+                for check, end in zip(stimulus.checks, ends) if check.current}
+    errors = pole_current_errors(currents)
+
+    failures = judge(stimulus.checks, read, replayed, errors)
+    failures += [("reset_test", "wrong code after reset")] * reset["reset_errors"]
+    for name, reason in failures:
+        print(f"fail {name}: {reason}", file=sys.stderr)
+
+    figures = {
+        "failures": len(failures),
+        "reset_unknowns": reset["reset_unknowns"],
+        "checks": 2 * len(stimulus.checks) + len(errors) + 1,
+        "supply_code16_ua": currents[trim.RESET_CODE] * 1e6,
+    }
+    worst = max(abs(error) for error in errors.values())
+    if np.isfinite(worst):
+        figures["current_error_pct"] = 100 * worst
+    figures["simulated_us"] = stimulus.stop * 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trim register bench")
+    parser.parse_args(argv)
+    try:
+        work = runner.work_dir("logic")
+        figures = run(work)
+    except (LogicError, runner.SimulationError, rawfile.RawError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -97,6 +97,7 @@ The project needs these tools on the machine.
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | Devices sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and rhigh. |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk | Measurement, trim, plots, layout and tests (`requirements.txt`). |
 | Python with the klayout module (`$PYTHON_EXE`) | Makes the kit's PCells for the layout, one at a time. |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | The trim register's reset test and plain replay, and its co-simulation inside ngspice through d_cosim (`ivlng.so`). |
 | spicelib | A PyPI library that reads SPICE raw files. `lowifpole/rawfile.py` reads every ngspice result through it and rejects empty, non-finite or unequal vectors. |
 
 ## 4. Layout of the repository
@@ -106,8 +107,9 @@ The folders are laid out as follows.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_buffer`, and the top level `lowifpole` |
-| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), and the deck parts of the command benches: the fixture around the filter and the analyses |
-| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner and the command benches (`python3 -m lowifpole.bench ac`) |
+| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), the deck parts of the command benches (the fixture around the filter, the analyses and the trim register's co-simulation `logic.sp`), and the trim register's SystemVerilog testbenches |
+| `rtl/` | The trim register `lowifpole_trim` in SystemVerilog |
+| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.logic`) |
 | `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot and the crossing table writer |
 | `layout/` | gdstk script of the drawn pole 2 (`make layout`), its PCell helper and the layout plot |
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
