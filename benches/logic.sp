@@ -19,14 +19,14 @@ vrst_n   rst_n_source  0      {rst_n}
 vsclk    sclk_source   0      {sclk}
 vsdi     sdi_source    0      {sdi}
 vsen     sen_source    0      {sen}
-rrst_n   rst_n_source  rst_n_pin  {rsource}
-rsclk    sclk_source   sclk_pin   {rsource}
-rsdi     sdi_source    sdi_pin    {rsource}
-rsen     sen_source    sen_pin    {rsource}
-crst_n   rst_n_pin     0      {cpin}
-csclk    sclk_pin      0      {cpin}
-csdi     sdi_pin       0      {cpin}
-csen     sen_pin       0      {cpin}
+rrst_n   rst_n_source  rst_n_pin  {source_resistance}
+rsclk    sclk_source   sclk_pin   {source_resistance}
+rsdi     sdi_source    sdi_pin    {source_resistance}
+rsen     sen_source    sen_pin    {source_resistance}
+crst_n   rst_n_pin     0      {pin_capacitance}
+csclk    sclk_pin      0      {pin_capacitance}
+csdi     sdi_pin       0      {pin_capacitance}
+csen     sen_pin       0      {pin_capacitance}
 
 * in_low equals in_high on purpose. With a band between them each rising sclk
 * passed through x, and Icarus counted 0 to x and x to 1 as two clocks.

@@ -248,8 +248,8 @@ def deck_text(stimulus, vdd, vvp, raw):
         lines.append(f".include {runner.ROOT / include}")
     pins = dict(zip(("rst_n", "sclk", "sdi", "sen"), zip(*stimulus.rows)))
     body = (BENCHES / "logic.sp").read_text().format(
-        vdd=vdd, threshold=vdd / 2, edge=EDGE, rsource=SOURCE_RESISTANCE,
-        cpin=PIN_CAPACITANCE, input_cm=INPUT_CM, filter=subcircuit, vvp=vvp,
+        vdd=vdd, threshold=vdd / 2, edge=EDGE, source_resistance=SOURCE_RESISTANCE,
+        pin_capacitance=PIN_CAPACITANCE, input_cm=INPUT_CM, filter=subcircuit, vvp=vvp,
         step=TICK / 5, stop=stimulus.stop, max_step=MAX_STEP, raw=raw.name,
         **{pin: pwl(levels, vdd) for pin, levels in pins.items()})
     return "\n".join(lines) + "\n" + body + "\n.end\n"
