@@ -270,20 +270,20 @@ timing are unchanged.
 The first ``logic`` run read 40 failures. Codes 11 to 15 read back as 10 and
 codes 22 to 27 as 21, while the plain Icarus replay read every code right.
 
-The bench wrote the PWL times with four significant digits. Past 10 us the
-two corners of a 5 ns edge then fell on the same time, ngspice printed 647
-warnings of non-increasing PWL time points, and sclk reached Icarus with edges
-lost or moved. The times are now written in ns with three
+The bench wrote the PWL times with four significant digits. Past 10 us the two
+corners of a 5 ns edge then fell on the same time or out of order, ngspice
+printed 647 warnings of non-increasing PWL time points, and sclk reached
+Icarus with edges lost or moved. The times are now written in ns with three
 decimals. The bench fails on that warning and on d_cosim's warnings about
 time.
 
 9.4 Threshold band of the input bridges
 ---------------------------------------
 
-In a short deck with the register alone, run outside the project, adc_bridge inputs with in_low 0.3 V
-and in_high 0.9 V passed each sclk edge through x for one 10 ns unit. Icarus
-took 0 to x and x to 1 as two rising edges, so the count went up twice a
-clock. Both thresholds are now vdd/2.
+In a short deck with the register alone, run outside the project, adc_bridge
+inputs with in_low 0.3 V and in_high 0.9 V passed each sclk edge through x for
+one 10 ns unit. Icarus took 0 to x and x to 1 as two rising edges, so the
+count went up twice a clock. The bench sets both thresholds to vdd/2.
 
 9.5 Reset from time zero
 ------------------------
@@ -291,5 +291,5 @@ clock. Both thresholds are now vdd/2.
 In the same deck, with rst_n low from time zero, the trim pins stayed at 0 V
 for the whole run instead of code 16. The register resets on a falling edge
 of rst_n in simulation, and an input that is low from time zero has none.
-rst_n now starts high and falls 100 ns into the run. The reset test in Icarus
+In the bench rst_n starts high and falls 100 ns into the run. The reset test
 drives rst_n from x to low, which is a falling edge.
