@@ -4,6 +4,7 @@
 
 import argparse
 import dataclasses
+import glob
 import re
 import subprocess
 import sys
@@ -15,8 +16,9 @@ from lowifpole import rawfile, runner, trim
 BENCHES = runner.ROOT / "benches"
 RTL = runner.ROOT / "rtl" / "lowifpole_trim.sv"
 
-# filter beside the register, by subcircuit and its own include
-FILTER = ("lowifpole", None)
+# filter beside the register: subcircuit, its own includes and compiled
+# Verilog-A, paths from the project's root
+FILTER = ("lowifpole", (), ())
 
 # Port timing, seconds. A tick is half an sclk period.
 TICK = 50e-9
@@ -240,12 +242,24 @@ def reset_test(work):
 # Co-simulation
 # ============================================================================
 
+def load_compiled(work):
+    """Add the filter's compiled Verilog-A to the run folder's .spiceinit."""
+    _, _, patterns = FILTER
+    lines = []
+    for pattern in patterns:
+        found = sorted(glob.glob(str(runner.ROOT / pattern)))
+        if not found:
+            raise LogicError(f"no compiled model {pattern}: run make model")
+        lines += [f"osdi '{path}'\n" for path in found]
+    with open(work / ".spiceinit", "a") as spiceinit:
+        spiceinit.writelines(lines)
+
+
 def deck_text(stimulus, vdd, vvp, raw):
-    subcircuit, include = FILTER
+    subcircuit, includes, _ = FILTER
     lines = ["* lowifpole trim register bench"]
     lines += runner.header_lines() + runner.netlist_lines()
-    if include:
-        lines.append(f".include {runner.ROOT / include}")
+    lines += [f".include {runner.ROOT / path}" for path in includes]
     pins = dict(zip(("rst_n", "sclk", "sdi", "sen"), zip(*stimulus.rows)))
     body = (BENCHES / "logic.sp").read_text().format(
         vdd=vdd, threshold=vdd / 2, edge=EDGE, source_resistance=SOURCE_RESISTANCE,
@@ -272,6 +286,7 @@ def cosimulate(stimulus, work):
     options = work / "cosim.f"
     options.write_text(f"+timescale+{COSIM_TIMESCALE}\n")
     vvp = compile_sv([RTL], work / "cosim.vvp", work, extra=["-c", str(options)])
+    load_compiled(work)
     raw = work / "logic.raw"
     deck = work / "logic.sp"
     deck.write_text(deck_text(stimulus, vdd, vvp, raw))

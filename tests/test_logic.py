@@ -226,6 +226,28 @@ def test_judge_counts_each_kind():
     assert [name for name, _ in failures] == ["a", "a/replay", "b/replay", "code_05/current"]
 
 
+def test_model_filter_lines(monkeypatch, tmp_path):
+    compiled = tmp_path / "model.osdi"
+    compiled.write_bytes(b"")
+    monkeypatch.setattr(logic, "FILTER", ("lowifpole_model", ("model/model.sp",),
+                                          (str(compiled),)))
+    (tmp_path / ".spiceinit").write_text("osdi 'kit.osdi'\n")
+    (tmp_path / "header.spice").write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    logic.load_compiled(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().splitlines() == [
+        "osdi 'kit.osdi'", f"osdi '{compiled}'"]
+    deck = logic.deck_text(logic.plan(), VDD, tmp_path / "cosim.vvp", tmp_path / "x.raw")
+    assert "model/model.sp" in deck and "+    lowifpole_model" in deck
+
+
+def test_missing_compiled_model_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic, "FILTER", ("lowifpole_model", (), ("build/nowhere/*.osdi",)))
+    with pytest.raises(logic.LogicError):
+        logic.load_compiled(tmp_path)
+
+
 # ============================================================================
 # Testbenches in Icarus
 # ============================================================================
