@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid unit layout extract signoff test crossings doc-plots clean
+.PHONY: all response gmid model unit layout extract signoff test crossings doc-plots clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -20,7 +20,17 @@ response: extract
 gmid:
 	$(PYTHON) tools/gmid.py --out $(BUILD)/gmid --png $(BUILD)/gmid/gmid.png
 
-unit:
+# Verilog-A model of the filter, compiled by OpenVAF
+MODEL_SOURCES := $(wildcard model/*.va)
+MODEL_OSDI    := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(MODEL_SOURCES))
+
+model: $(MODEL_OSDI)
+
+$(BUILD)/model/%.osdi: model/%.va model/lowifpole_curve.vams
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 # drawn pole 2, with its devices from the kit's PCells
@@ -37,7 +47,7 @@ signoff:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: gmid unit layout signoff
+test: gmid model unit layout signoff
 
 # block and filter benches at the corner crossings, run by hand
 # The sim's own status is not used: a run that fails at a corner leaves its

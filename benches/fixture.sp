@@ -34,7 +34,7 @@ rsqn     sourceqn  inqn   5k
 
 * filter
 xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
-+    lowifpole
++    {cell}
 
 * ADC load
 cadcip   outip  0      1p

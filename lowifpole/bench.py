@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # bench.py : command benches of the whole filter
 # ----------------------------------------------------------------------------
-"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise [--code N]
+"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|model|im3 [--code N]
 
 Prints figures as "name = number". Exits non-zero on any failure."""
 
@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from lowifpole import measure, rawfile, runner, trim
+from lowifpole import characterise, measure, model, netlist, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
 
@@ -44,8 +44,14 @@ def template(name):
     return (BENCHES / name).read_text()
 
 
-def deck_text(body):
-    lines = ["* lowifpole bench"] + runner.header_lines() + runner.netlist_lines()
+def deck_text(body, model_files=None):
+    """Deck around the transistors, or around the model when model_files
+    names its parameter file and netlist."""
+    lines = ["* lowifpole bench"] + runner.header_lines()
+    if model_files:
+        lines += [f".include {path}" for path in model_files]
+    else:
+        lines += runner.netlist_lines()
     return "\n".join(lines) + "\n" + body + "\n.end\n"
 
 
@@ -65,8 +71,8 @@ def ac_drives(sequence):
     }
 
 
-def fixture(code, vdd, drives, supply=None, pins=None):
-    values = {"supply": supply or f"dc {vdd}"}
+def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole"):
+    values = {"supply": supply or f"dc {vdd}", "cell": cell}
     values.update(pins or trim_sources(code, vdd))
     values.update(drives)
     return template("fixture.sp").format(**values)
@@ -82,22 +88,27 @@ def differential(data):
 # AC sweeps
 # ============================================================================
 
-def ac_sweep(work, code, sequence, tag):
+def filter_cell(model_files):
+    return "lowifpole_model" if model_files else "lowifpole"
+
+
+def ac_sweep(work, code, sequence, tag, model_files=None):
     vdd = runner.supply()
     raw = work / f"{tag}.raw"
-    body = fixture(code, vdd, ac_drives(sequence)) + template("ac.sp").format(
-        points=SWEEP_POINTS, start=SWEEP_START, stop=SWEEP_STOP, raw=raw.name)
+    body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files))
+    body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
+                                     stop=SWEEP_STOP, raw=raw.name)
     deck = work / f"{tag}.sp"
-    deck.write_text(deck_text(body))
+    deck.write_text(deck_text(body, model_files))
     runner.run_ngspice(deck, raw, work)
     data = rawfile.read(raw)
     freq = data.vector("frequency").real
     return freq, differential(data)
 
 
-def response_figures(work, code, tag):
-    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive")
-    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative")
+def response_figures(work, code, tag, model_files=None):
+    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive", model_files)
+    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative", model_files)
     h_pos = measure.check_positive(freq, *positive)
     f0, bw = measure.passband(freq, h_pos)
     return {
@@ -111,8 +122,8 @@ def response_figures(work, code, tag):
     }, (freq, positive, negative)
 
 
-def trimmed_code(work):
-    freq, positive = ac_sweep(work, trim.RESET_CODE, "positive", "trim")
+def trimmed_code(work, model_files=None):
+    freq, positive = ac_sweep(work, trim.RESET_CODE, "positive", "trim", model_files)
     h_pos = measure.check_positive(freq, *positive)
     f0, _ = measure.passband(freq, h_pos)
     return trim.pick_code(f0), f0
@@ -325,6 +336,58 @@ def bench_noise(work, args):
 
 
 # ============================================================================
+# Model
+# ============================================================================
+
+def prepare_model(work, seed=None):
+    """Characterise at this corner, compile the model and write its
+    parameter file and netlist; returns the model's run folder and files."""
+    folder = work / "model"
+    folder.mkdir(exist_ok=True)
+    osdi = model.compile_model(folder / "osdi")
+    measured = work / "characterise"
+    measured.mkdir(exist_ok=True)
+    runner.write_spiceinit(measured)
+    parameters, report = characterise.characterise(measured)
+    corner = runner.os.environ.get("SIGNOFF_CORNER", "tt")
+    parameters_path = folder / "lowifpole_params.inc"
+    parameters_path.write_text(model.parameter_text(
+        parameters, f"lowifpole model cards, corner {corner}",
+        "python3 -m lowifpole.bench model"))
+    (folder / "characterisation.txt").write_text(
+        "".join(f"{name} = {value:.6g}\n" for name, value in report.items()))
+    mismatch = None
+    if seed is not None:
+        mismatch = model.draw_mismatch(model.read_sigmas(), seed)
+    netlist_path = folder / "lowifpole_model.sp"
+    netlist_path.write_text(model.netlist_text(mismatch))
+    runner.write_spiceinit(folder, extra=osdi)
+    return folder, [parameters_path, netlist_path]
+
+
+def bench_model(work, args):
+    transistor_code, _ = trimmed_code(work)
+    freq, positive = ac_sweep(work, transistor_code, "positive", "transistors")
+    f0_transistors, _ = measure.passband(freq, measure.check_positive(freq, *positive))
+
+    folder, files = prepare_model(work, args.seed)
+    model_code, _ = trimmed_code(folder, files)
+    result, _ = response_figures(folder, model_code, "model", files)
+    f0_model = result["f0_mhz"] * 1e6
+    return {
+        "f0_error_pct": 100 * abs(f0_model - f0_transistors) / f0_transistors,
+        "f0_mhz": result["f0_mhz"],
+        "bw_mhz": result["bw_mhz"],
+        "irr_db": result["irr_db"],
+        "rej5_db": result["rej5_db"],
+        "gain_db": result["gain_db"],
+        "code": model_code,
+        "code_transistors": transistor_code,
+        "f0_transistors_mhz": f0_transistors / 1e6,
+    }
+
+
+# ============================================================================
 # Entry
 # ============================================================================
 
@@ -334,6 +397,7 @@ BENCH_FUNCTIONS = {
     "cmloop": bench_cmloop,
     "tran": bench_tran,
     "noise": bench_noise,
+    "model": bench_model,
 }
 
 
@@ -342,11 +406,13 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCH_FUNCTIONS))
     parser.add_argument("--code", type=int, help="trim code instead of the trim")
     parser.add_argument("--csv", help="write |H+| and |H-| of the sweep here")
+    parser.add_argument("--seed", type=int, help="model: mismatch draw of this seed")
     args = parser.parse_args(argv)
     try:
         work = runner.work_dir(args.bench)
         figures = BENCH_FUNCTIONS[args.bench](work, args)
     except (runner.SimulationError, rawfile.RawError, measure.MeasureError,
+            characterise.CharacterisationError, model.ModelError, netlist.NetlistError,
             ValueError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

@@ -2,9 +2,11 @@
 # runner.py : ngspice decks and runs for the benches
 # ----------------------------------------------------------------------------
 
+import contextlib
 import os
 import pathlib
 import subprocess
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["lowifpole_bias", "lowifpole_pole1", "lowifpole_pole2", "lowifpole_buffer"]
@@ -33,10 +35,12 @@ def model_lib(name):
     return str(kit() / "libs.tech" / "ngspice" / "models" / name)
 
 
-def write_spiceinit(folder):
-    """OSDI device models; the header that signoff writes loads none."""
+def write_spiceinit(folder, extra=()):
+    """OSDI device models, and any compiled model in extra; the header that
+    signoff writes loads none."""
     osdi = kit() / "libs.tech" / "ngspice" / "osdi"
     lines = [f"osdi '{osdi / name}'" for name in OSDI]
+    lines += [f"osdi '{path}'" for path in extra]
     pathlib.Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -51,6 +55,49 @@ def typical_header(temp=27, vdd=1.2):
     lines = ["* tt"] + [f".lib {model_lib(f)} {s}" for f, s in libs]
     lines += [f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+LIMITS = ROOT / "signoff" / "lowifpole.limits.toml"
+
+
+def corner_header(name, seed=None):
+    """Header of a corner of the locked limits, written as signoff writes
+    its own, for runs outside signoff; with a seed, one mismatch sample."""
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise SimulationError(f"no corner {name} in {LIMITS.name}")
+    corner = corners[name]
+    process = corner["process"]
+    passive = {key: corner.get(key, "typ") for key in ("res", "cap", "hbt")}
+    libs = [("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"),
+            ("cornerRES.lib", f"res_{passive['res']}"), ("cornerCAP.lib", f"cap_{passive['cap']}"),
+            ("cornerHBT.lib", f"hbt_{passive['hbt']}"), ("cornerDIO.lib", f"dio_{process}")]
+    if seed is not None:
+        libs = [(f, s + "_mismatch" if f[6:9] in ("MOS", "RES", "CAP") else s) for f, s in libs]
+    lines = [f"* {name}"] + [f".lib {model_lib(f)} {s}" for f, s in libs]
+    lines += [f".include {model_lib('sg13g2_bondpad.lib')}", f".option seed={seed or 1}",
+              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n", corner
+
+
+@contextlib.contextmanager
+def corner_environment(name, header, folder):
+    """Environment of a command bench at one corner, outside signoff."""
+    text, corner = header
+    path = pathlib.Path(folder) / "header.spice"
+    path.write_text(text)
+    values = {"SIGNOFF_HEADER": str(path), "SIGNOFF_CORNER": name,
+              "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"])}
+    saved = {key: os.environ.get(key) for key in values}
+    os.environ.update(values)
+    try:
+        yield
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
 
 
 def cell_netlist(cell):

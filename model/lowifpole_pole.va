@@ -1,0 +1,184 @@
+// ----------------------------------------------------------------------------
+// lowifpole_pole.va : complex pole, I and Q node pairs
+// ----------------------------------------------------------------------------
+
+`include "disciplines.vams"
+
+module lowifpole_pole_va(inip, inin, inqp, inqn, oip, oin, oqp, oqn,
+                         cip, cin, cqp, cqn, vbp, vdd, vss);
+
+inout inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn, vbp, vdd, vss;
+electrical inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn, vbp, vdd, vss;
+electrical gip, gin, gqp, gqn;
+
+// ============================================================================
+// Parameters
+// ============================================================================
+
+// window of the node device curves, x = (v_gate - load_centre)/load_scale
+parameter real load_centre = 0.4;
+parameter real load_scale  = 0.2 from (0:inf);
+parameter real load_ymax   = 0.16 from (0:inf);
+
+// M_RE, diode: I(v)
+parameter real re_c0 = -13.0;
+parameter real re_c1 = 3.0;
+parameter real re_c2 = 0.0;
+parameter real re_c3 = 0.0;
+parameter real re_c4 = 0.0;
+parameter real re_c5 = 0.0;
+parameter real re_c6 = 0.0;
+
+// M_NEG, gate on the opposite node: I(v_gate, v_drain - v_gate)
+parameter real neg_c0 = -13.0;
+parameter real neg_c1 = 3.0;
+parameter real neg_c2 = 0.0;
+parameter real neg_c3 = 0.0;
+parameter real neg_c4 = 0.0;
+parameter real neg_c5 = 0.0;
+parameter real neg_c6 = 0.0;
+parameter real neg_a0 = 0.3;
+parameter real neg_a1 = 0.0;
+parameter real neg_a2 = 0.0;
+parameter real neg_b0 = 0.0;
+parameter real neg_b1 = 0.0;
+
+// M_IM, gate on the other channel's node: I(v_gate, v_drain - v_gate)
+parameter real im_c0 = -13.0;
+parameter real im_c1 = 3.0;
+parameter real im_c2 = 0.0;
+parameter real im_c3 = 0.0;
+parameter real im_c4 = 0.0;
+parameter real im_c5 = 0.0;
+parameter real im_c6 = 0.0;
+parameter real im_a0 = 0.3;
+parameter real im_a1 = 0.0;
+parameter real im_a2 = 0.0;
+parameter real im_b0 = 0.0;
+parameter real im_b1 = 0.0;
+
+// M_IN, PMOS from vdd: I(v_source_gate, v_source_drain - in_reference)
+parameter real in_centre    = 0.5;
+parameter real in_scale     = 0.1 from (0:inf);
+parameter real in_reference = 0.8;
+parameter real in_ymax      = 0.3 from (0:inf);
+parameter real in_c0 = -12.0;
+parameter real in_c1 = 1.5;
+parameter real in_c2 = 0.0;
+parameter real in_c3 = 0.0;
+parameter real in_c4 = 0.0;
+parameter real in_c5 = 0.0;
+parameter real in_c6 = 0.0;
+parameter real in_a0 = 0.1;
+parameter real in_a1 = 0.0;
+parameter real in_a2 = 0.0;
+parameter real in_b0 = 0.0;
+parameter real in_b1 = 0.0;
+
+// node and coupling network, from admittances at f_p
+parameter real c_node       = 4.0e-12 from (0:inf);   // node to vss
+parameter real c_pair       = 0.0;                    // between the nodes of a channel
+parameter real c_cross      = 0.0 from [0:inf);       // c port to vss, M_IM gate
+parameter real c_excess     = 0.0;                    // M_IM excess phase, as transcapacitance
+parameter real c_input      = 2.0e-12 from (0:inf);   // coupling MIM, input pin to gate
+parameter real c_gate       = 0.5e-12 from [0:inf);   // gate to vdd
+parameter real c_gate_drain = 0.0 from [0:inf);       // gate to node
+parameter real c_plate      = 0.0 from [0:inf);       // input pin to vss
+parameter real r_bias       = 600e3 from (0:inf);     // rppd, vbp to gate
+
+// mismatch, relative offsets of each node, set on the instance
+(* type = "instance" *) parameter real mismatch_in_ip  = 0.0;
+(* type = "instance" *) parameter real mismatch_in_in  = 0.0;
+(* type = "instance" *) parameter real mismatch_in_qp  = 0.0;
+(* type = "instance" *) parameter real mismatch_in_qn  = 0.0;
+(* type = "instance" *) parameter real mismatch_re_ip  = 0.0;
+(* type = "instance" *) parameter real mismatch_re_in  = 0.0;
+(* type = "instance" *) parameter real mismatch_re_qp  = 0.0;
+(* type = "instance" *) parameter real mismatch_re_qn  = 0.0;
+(* type = "instance" *) parameter real mismatch_neg_ip = 0.0;
+(* type = "instance" *) parameter real mismatch_neg_in = 0.0;
+(* type = "instance" *) parameter real mismatch_neg_qp = 0.0;
+(* type = "instance" *) parameter real mismatch_neg_qn = 0.0;
+(* type = "instance" *) parameter real mismatch_im_ip  = 0.0;
+(* type = "instance" *) parameter real mismatch_im_in  = 0.0;
+(* type = "instance" *) parameter real mismatch_im_qp  = 0.0;
+(* type = "instance" *) parameter real mismatch_im_qn  = 0.0;
+(* type = "instance" *) parameter real mismatch_c_ip   = 0.0;
+(* type = "instance" *) parameter real mismatch_c_in   = 0.0;
+(* type = "instance" *) parameter real mismatch_c_qp   = 0.0;
+(* type = "instance" *) parameter real mismatch_c_qn   = 0.0;
+
+// ============================================================================
+// Device curves
+// ============================================================================
+
+`include "lowifpole_curve.vams"
+
+analog function real diode_current;
+    input v;
+    real v;
+    diode_current = fitted_current((v - load_centre) / load_scale, 0.0,
+                                   re_c0, re_c1, re_c2, re_c3, re_c4, re_c5, re_c6,
+                                   0.0, 0.0, 0.0, 0.0, 0.0, load_ymax);
+endfunction
+
+analog function real negative_current;
+    input v_gate, v_drain;
+    real v_gate, v_drain;
+    negative_current = fitted_current((v_gate - load_centre) / load_scale, v_drain - v_gate,
+                                      neg_c0, neg_c1, neg_c2, neg_c3, neg_c4, neg_c5, neg_c6,
+                                      neg_a0, neg_a1, neg_a2, neg_b0, neg_b1, load_ymax);
+endfunction
+
+analog function real rotation_current;
+    input v_gate, v_drain;
+    real v_gate, v_drain;
+    rotation_current = fitted_current((v_gate - load_centre) / load_scale, v_drain - v_gate,
+                                      im_c0, im_c1, im_c2, im_c3, im_c4, im_c5, im_c6,
+                                      im_a0, im_a1, im_a2, im_b0, im_b1, load_ymax);
+endfunction
+
+analog function real input_current;
+    input v_source_gate, v_source_drain;
+    real v_source_gate, v_source_drain;
+    input_current = fitted_current((v_source_gate - in_centre) / in_scale,
+                                   v_source_drain - in_reference,
+                                   in_c0, in_c1, in_c2, in_c3, in_c4, in_c5, in_c6,
+                                   in_a0, in_a1, in_a2, in_b0, in_b1, in_ymax);
+endfunction
+
+// ============================================================================
+// One node
+// ============================================================================
+// C dv/dt = i_in(v_g) - I_RE(v) - I_NEG(v_opposite, v) - I_IM(v_cross, v)
+
+`define NODE(pin, gate, node, opposite, cross, m_in, m_re, m_neg, m_im, m_c) \
+    I(vdd, node)  <+ (1 + m_in) * input_current(V(vdd, gate), V(vdd, node)) \
+                     * drain_factor(V(vdd, node), $vt); \
+    I(node, vss)  <+ (1 + m_re) * diode_current(V(node, vss)) \
+                     * drain_factor(V(node, vss), $vt); \
+    I(node, vss)  <+ (1 + m_neg) * negative_current(V(opposite, vss), V(node, vss)) \
+                     * drain_factor(V(node, vss), $vt); \
+    I(node, vss)  <+ (1 + m_im) * rotation_current(V(cross, vss), V(node, vss)) \
+                     * drain_factor(V(node, vss), $vt); \
+    I(node, vss)  <+ (1 + m_c) * c_node * ddt(V(node, vss)); \
+    I(node, vss)  <+ -c_excess * ddt(V(cross, vss)); \
+    I(cross, vss) <+ c_cross * ddt(V(cross, vss)); \
+    I(pin, gate)  <+ c_input * ddt(V(pin, gate)); \
+    I(pin, vss)   <+ c_plate * ddt(V(pin, vss)); \
+    I(gate, vdd)  <+ c_gate * ddt(V(gate, vdd)); \
+    I(gate, node) <+ c_gate_drain * ddt(V(gate, node)); \
+    I(vbp, gate)  <+ V(vbp, gate) / r_bias;
+
+analog begin
+    `NODE(inip, gip, oip, oin, cip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip)
+    `NODE(inin, gin, oin, oip, cin, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in)
+    `NODE(inqp, gqp, oqp, oqn, cqp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp)
+    `NODE(inqn, gqn, oqn, oqp, cqn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn)
+
+    // coupling between the two nodes of each channel
+    I(oip, oin) <+ c_pair * ddt(V(oip, oin));
+    I(oqp, oqn) <+ c_pair * ddt(V(oqp, oqn));
+end
+
+endmodule

@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# test_model.py : compiled pole model, curve fits and bad inputs
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from lowifpole import characterise, model, netlist, rawfile, runner
+
+CASES = pathlib.Path(__file__).parent / "cases"
+OSDI = runner.ROOT / "build" / "model" / "lowifpole_pole.osdi"
+SCALE = 0.2
+VT = model.thermal_voltage(27)
+
+
+# ============================================================================
+# Conductances of the compiled model
+# ============================================================================
+
+def pair_admittance(folder, g_re, gm_neg, gds_neg, gds_im, gds_in, mode):
+    """Current drawn from oip per volt, with oin driven in antiphase (DM) or
+    in phase (CM). Currents are 4 uA each at the 0.4 V operating point."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} is missing: run make model")
+    current = 4e-6
+    values = {
+        "re_c0": math.log(current), "re_c1": g_re * SCALE / current,
+        "neg_c0": math.log(current), "neg_a0": gds_neg / current,
+        "neg_c1": (gm_neg + gds_neg) * SCALE / current,
+        "im_c0": math.log(current), "im_a0": gds_im / current,
+        "in_c0": math.log(current), "in_a0": gds_in / current,
+        "ac_oin": -1 if mode == "dm" else 1, "raw": "pair.raw",
+    }
+    deck = folder / "pair.sp"
+    deck.write_text((CASES / "pole_pair.sp").read_text().format(**values))
+    (folder / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True,
+                   capture_output=True, timeout=60)
+    return -rawfile.read(folder / "pair.raw").vector("i(voip)")[0].real
+
+
+@pytest.mark.parametrize("g_re, gm_neg", [(30e-6, 20e-6), (20e-6, 30e-6)])
+def test_differential_conductance(tmp_path, g_re, gm_neg):
+    gds = {"gds_neg": 1.0e-6, "gds_im": 1.5e-6, "gds_in": 0.4e-6}
+    measured = pair_admittance(tmp_path, g_re, gm_neg, mode="dm", **gds)
+    expected = g_re - gm_neg + sum(gds.values())
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("g_re, gm_neg", [(30e-6, 20e-6), (20e-6, 30e-6)])
+def test_common_mode_conductance(tmp_path, g_re, gm_neg):
+    gds = {"gds_neg": 1.0e-6, "gds_im": 1.5e-6, "gds_in": 0.4e-6}
+    measured = pair_admittance(tmp_path, g_re, gm_neg, mode="cm", **gds)
+    expected = g_re + gm_neg + sum(gds.values())
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+# ============================================================================
+# Fits with known answers
+# ============================================================================
+
+KNOWN = model.Curve(centre=0.35, scale=0.15, c=[-12.5, 2.0, -0.4, 0.05, 0.0, 0.0, 0.0],
+                    a=[0.35, -0.05, 0.02], b=[0.3, 0.1], reference=0.0, ymax=0.12)
+
+
+def known_grid():
+    gate, drain = np.meshgrid(np.linspace(0.18, 0.52, 35), np.linspace(0.1, 0.7, 61))
+    gate, drain = gate.ravel(), drain.ravel()
+    factor = model.drain_factor(drain, VT)
+    return gate, drain, KNOWN.current(gate, drain - gate) * factor, factor
+
+
+def slopes(curve, v):
+    step = 1e-5
+    gm = (curve.current(v + step, -step) - curve.current(v - step, step)) / (2 * step)
+    gds = (curve.current(v, step) - curve.current(v, -step)) / (2 * step)
+    return gm, gds
+
+
+def test_two_dimensional_fit_returns_its_curve():
+    gate, drain, current, factor = known_grid()
+    curve, error = model.fit_curve(gate, drain - gate, current, KNOWN.centre, KNOWN.scale,
+                                   ymax=KNOWN.ymax, factor=factor)
+    assert error < 1e-6
+    for v in (0.3, 0.35, 0.4):
+        assert slopes(curve, v) == pytest.approx(slopes(KNOWN, v), rel=1e-3)
+
+
+def test_fit_sees_a_doubled_current_and_a_turned_gds():
+    gate, drain, current, factor = known_grid()
+    doubled, _ = model.fit_curve(gate, drain - gate, 2 * current, KNOWN.centre, KNOWN.scale,
+                                 ymax=KNOWN.ymax, factor=factor)
+    assert doubled.current(0.35, 0.0) == pytest.approx(2 * KNOWN.current(0.35, 0.0), rel=1e-3)
+    turned = KNOWN.current(gate, -(drain - gate)) * factor
+    curve, _ = model.fit_curve(gate, drain - gate, turned, KNOWN.centre, KNOWN.scale,
+                               ymax=KNOWN.ymax, factor=factor)
+    assert slopes(curve, 0.35)[1] == pytest.approx(-slopes(KNOWN, 0.35)[1], rel=1e-3)
+
+
+def test_one_dimensional_fit_returns_gm():
+    v = np.linspace(0.2, 0.5, 61)
+    curve = model.Curve(0.35, 0.15, [-12.0, 1.8, -0.3, 0.02, 0.0, 0.0, 0.0])
+    fitted, _ = model.fit_curve(v, None, curve.current(v), 0.35, 0.15, two_d=False)
+    for point in (0.25, 0.35, 0.45):
+        gm = (fitted.current(point + 1e-5) - fitted.current(point - 1e-5)) / 2e-5
+        expected = (curve.current(point + 1e-5) - curve.current(point - 1e-5)) / 2e-5
+        assert gm == pytest.approx(expected, rel=1e-4)
+
+
+def test_fit_refuses_a_curve_that_it_cannot_follow():
+    v = np.linspace(0.2, 0.5, 61)
+    current = 1e-6 * (1 + 0.2 * np.sign(np.sin(60 * v)))
+    with pytest.raises(model.FitError):
+        model.fit_curve(v, None, current, 0.35, 0.15, two_d=False)
+
+
+def test_input_network_returns_its_elements():
+    omega = 2 * np.pi * 2e6
+    c_input, c_gate, g_bias, c_plate = 2e-12, 0.5e-12, 1.6e-6, 16e-15
+    gate = 1j * omega * c_input / (g_bias + 1j * omega * (c_input + c_gate))
+    current = 1j * omega * (c_plate + c_input * (1 - gate))
+    found = characterise.input_network(current, gate, omega)
+    assert found["c_input"] == pytest.approx(c_input, rel=1e-9)
+    assert found["c_gate_total"] == pytest.approx(c_gate, rel=1e-9)
+    assert found["g_bias"] == pytest.approx(g_bias, rel=1e-9)
+    assert found["c_plate"] == pytest.approx(c_plate, rel=1e-6)
+
+
+# ============================================================================
+# Missing and garbled inputs
+# ============================================================================
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_cell("lowifpole_pole1")
+
+
+def test_pole_without_rotation_devices_fails(tmp_path, monkeypatch):
+    text = (runner.ROOT / "ip" / "lowifpole_pole1.sp").read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("xim_"))
+    path = tmp_path / "cells.spice"
+    path.write_text(garbled)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    with pytest.raises(characterise.CharacterisationError, match="cip"):
+        characterise.characterise_pole(tmp_path, "pole1", 1.2, VT, [0.76] * 32, (0.44, 0.08))
+
+
+def test_cell_without_ends_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lowifpole_pole1 a b\nxre a a b b sg13_lv_nmos w=1u l=2u\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_cell("lowifpole_pole1", [path])
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    good = tmp_path / "good.inc"
+    parameters = {block: {"x": 1.0} for block in model.CARDS}
+    good.write_text(model.parameter_text(parameters, "test", "test"))
+    assert model.read_parameters(good)["pole1"] == {"x": 1.0}
+    bad = tmp_path / "bad.inc"
+    bad.write_text(good.read_text().replace("= 1", "= one", 1))
+    with pytest.raises(model.ModelError):
+        model.read_parameters(bad)
+    with pytest.raises(model.ModelError):
+        model.read_parameters(tmp_path / "absent.inc")
+
+
+def test_garbled_sigma_file_fails(tmp_path):
+    path = tmp_path / "sigmas.txt"
+    path.write_text(model.SIGMAS.read_text().replace("pole2_im =", "pole2_im"))
+    with pytest.raises(model.ModelError):
+        model.read_sigmas(path)
+
+
+def test_nonpositive_current_fails():
+    v = np.linspace(0.2, 0.5, 31)
+    with pytest.raises(model.FitError):
+        model.fit_curve(v, None, -np.ones_like(v) * 1e-6, 0.35, 0.15, two_d=False)
+
+
+def test_mismatch_draw_repeats_with_its_seed():
+    sigmas = model.read_sigmas()
+    first = model.draw_mismatch(sigmas, 7)
+    assert first == model.draw_mismatch(sigmas, 7)
+    assert first != model.draw_mismatch(sigmas, 8)
+    assert len(first["pole1"]) == len(model.NODES) * len(model.MISMATCH_GROUPS)
