@@ -192,14 +192,14 @@ sen high                               >= 100 ns
 -------------
 
 The ``logic`` bench (``python3 -m lowifpole.logic``) runs the register in
-Icarus inside ngspice through d_cosim, beside the whole filter on transistors
-at tt, with inputs idle at 0.6 V behind 5 kOhm and 1 pF on each output. The
-port is driven by PWL sources with 5 ns edges through 1 kOhm into 0.1 pF and
-adc_bridge inputs. The register's outputs reach t4..t0 through a dac_bridge
-with 5 ns edges and 1 kOhm. The same stimulus is replayed in plain Icarus, and
-both must read the same code at every check. The filter is named in one line
-of the bench (``FILTER``), so that the Verilog-A model can take the place of
-the transistors.
+Icarus inside ngspice through d_cosim, beside the Verilog-A model of the whole
+filter at tt. The model takes its committed tt cards and is compiled by
+OpenVAF into the run folder. ``--filter transistors`` puts the transistor
+filter in its place. The filter's inputs idle at 0.6 V behind 5 kOhm, with
+1 pF on each output. The port is driven by PWL sources with 5 ns edges through
+1 kOhm into 0.1 pF and adc_bridge inputs. The register's outputs reach t4..t0
+through a dac_bridge with 5 ns edges and 1 kOhm. The same stimulus is replayed
+in plain Icarus, and both must read the same code at every check.
 
 The checks are listed in the table below. Each code is read on the filter's
 pins at the end of its slot.
@@ -229,24 +229,26 @@ output bits that are x or z after reset (reset_unknowns) and wrong codes
 (reset_errors), and exits non-zero on either. The ``logic`` bench runs it and
 adds its wrong codes to its own failures.
 
-The results of ``signoff sim signoff/lowifpole.toml logic --out
-build/signoff/logic_run`` (pole 2 extracted, the other blocks schematic) are
-given below.
+The results are given below. The model column comes from ``signoff sim
+signoff/lowifpole.toml logic --out build/signoff/logic_run``. The transistor
+column comes from ``python3 -m lowifpole.logic --filter transistors`` with the
+header and netlist of that run (pole 2 extracted, the other blocks
+schematic).
 
-============================================  ===========
-Figure                                        Value
-============================================  ===========
-failures                                      0 of 113
-reset_unknowns                                0
-supply current at code 16                     128.99 uA
-worst pole current error against the law      0.70 %
-simulated time                                261 us
-run time                                      46 s
-============================================  ===========
+============================================  ===========  ===========
+Figure                                        Model        Transistors
+============================================  ===========  ===========
+failures                                      0 of 113     0 of 113
+reset_unknowns                                0            0
+supply current at code 16                     128.96 uA    128.99 uA
+worst pole current error against the law      0.72 %       0.70 %
+simulated time                                261 us       261 us
+run time                                      3.3 s        43 s
+============================================  ===========  ===========
 
 The planted fault ``tests/faults/trim_lsb_first.patch`` shifts the frame in
-LSB first. The bench reads 57 failures under it, among them code 16 read back
-as 1.
+LSB first. The bench reads 57 failures under it on either filter, among them
+code 16 read back as 1.
 
 9.2 A second sen edge reopened a failed frame
 ---------------------------------------------

@@ -4,21 +4,19 @@
 
 import argparse
 import dataclasses
-import glob
+import os
 import re
 import subprocess
 import sys
 
 import numpy as np
 
-from lowifpole import rawfile, runner, trim
+from lowifpole import model, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
 RTL = runner.ROOT / "rtl" / "lowifpole_trim.sv"
 
-# filter beside the register: subcircuit, its own includes and compiled
-# Verilog-A, paths from the project's root
-FILTER = ("lowifpole", (), ())
+FILTERS = ("model", "transistors")
 
 # Port timing, seconds. A tick is half an sclk period.
 TICK = 50e-9
@@ -242,24 +240,24 @@ def reset_test(work):
 # Co-simulation
 # ============================================================================
 
-def load_compiled(work):
-    """Add the filter's compiled Verilog-A to the run folder's .spiceinit."""
-    _, _, patterns = FILTER
-    lines = []
-    for pattern in patterns:
-        found = sorted(glob.glob(str(runner.ROOT / pattern)))
-        if not found:
-            raise LogicError(f"no compiled model {pattern}: run make model")
-        lines += [f"osdi '{path}'\n" for path in found]
-    with open(work / ".spiceinit", "a") as spiceinit:
-        spiceinit.writelines(lines)
+def filter_files(work, kind):
+    """Subcircuit and includes of the filter beside the register. The model
+    takes its committed cards of the corner and is compiled into the run
+    folder."""
+    if kind == "transistors":
+        return "lowifpole", []
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    cards = model.MODEL_DIR / f"lowifpole_params_{corner}.inc"
+    if not cards.is_file():
+        raise LogicError(f"no model cards for corner {corner}: {cards}")
+    runner.write_spiceinit(work, extra=model.compile_model(work / "osdi"))
+    return "lowifpole_model", [model.NETLIST, cards]
 
 
-def deck_text(stimulus, vdd, vvp, raw):
-    subcircuit, includes, _ = FILTER
+def deck_text(stimulus, vdd, vvp, raw, subcircuit, includes):
     lines = ["* lowifpole trim register bench"]
     lines += runner.header_lines() + runner.netlist_lines()
-    lines += [f".include {runner.ROOT / path}" for path in includes]
+    lines += [f".include {path}" for path in includes]
     pins = dict(zip(("rst_n", "sclk", "sdi", "sen"), zip(*stimulus.rows)))
     body = (BENCHES / "logic.sp").read_text().format(
         vdd=vdd, threshold=vdd / 2, edge=EDGE, source_resistance=SOURCE_RESISTANCE,
@@ -281,15 +279,15 @@ def check_log(log):
         raise LogicError(f"co-simulation log has {len(trouble)} warnings, first: {trouble[0]}")
 
 
-def cosimulate(stimulus, work):
+def cosimulate(stimulus, work, kind):
     vdd = runner.supply()
     options = work / "cosim.f"
     options.write_text(f"+timescale+{COSIM_TIMESCALE}\n")
     vvp = compile_sv([RTL], work / "cosim.vvp", work, extra=["-c", str(options)])
-    load_compiled(work)
+    subcircuit, includes = filter_files(work, kind)
     raw = work / "logic.raw"
     deck = work / "logic.sp"
-    deck.write_text(deck_text(stimulus, vdd, vvp, raw))
+    deck.write_text(deck_text(stimulus, vdd, vvp, raw, subcircuit, includes))
     check_log(runner.run_ngspice(deck, raw, work))
     return rawfile.read(raw), vdd
 
@@ -367,11 +365,11 @@ def code_of(bits):
     return int(bits, 2) if re.fullmatch(r"[01]{5}", bits) else None
 
 
-def run(work):
+def run(work, kind):
     stimulus = plan()
     reset = reset_test(work)
     ticks = replay(stimulus, work)
-    data, vdd = cosimulate(stimulus, work)
+    data, vdd = cosimulate(stimulus, work, kind)
 
     ends = np.array([(check.tick + 1) * TICK for check in stimulus.checks])
     read = dict(zip((check.name for check in stimulus.checks),
@@ -401,11 +399,14 @@ def run(work):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim register bench")
-    parser.parse_args(argv)
+    parser.add_argument("--filter", choices=FILTERS, default="model",
+                        help="filter beside the register")
+    args = parser.parse_args(argv)
     try:
         work = runner.work_dir("logic")
-        figures = run(work)
-    except (LogicError, runner.SimulationError, rawfile.RawError, OSError) as err:
+        figures = run(work, args.filter)
+    except (LogicError, model.ModelError, runner.SimulationError, rawfile.RawError,
+            OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -227,25 +227,31 @@ def test_judge_counts_each_kind():
 
 
 def test_model_filter_lines(monkeypatch, tmp_path):
-    compiled = tmp_path / "model.osdi"
-    compiled.write_bytes(b"")
-    monkeypatch.setattr(logic, "FILTER", ("lowifpole_model", ("model/model.sp",),
-                                          (str(compiled),)))
-    (tmp_path / ".spiceinit").write_text("osdi 'kit.osdi'\n")
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    subcircuit, includes = logic.filter_files(tmp_path, "model")
+    assert subcircuit == "lowifpole_model"
+    assert [path.name for path in includes] == ["lowifpole_model.sp", "lowifpole_params_tt.inc"]
+    spiceinit = (tmp_path / ".spiceinit").read_text()
+    assert "psp103.osdi" in spiceinit and "lowifpole_pole.osdi" in spiceinit
+
     (tmp_path / "header.spice").write_text("* tt\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    logic.load_compiled(tmp_path)
-    assert (tmp_path / ".spiceinit").read_text().splitlines() == [
-        "osdi 'kit.osdi'", f"osdi '{compiled}'"]
-    deck = logic.deck_text(logic.plan(), VDD, tmp_path / "cosim.vvp", tmp_path / "x.raw")
-    assert "model/model.sp" in deck and "+    lowifpole_model" in deck
+    deck = logic.deck_text(logic.plan(), VDD, tmp_path / "cosim.vvp", tmp_path / "x.raw",
+                           subcircuit, includes)
+    assert "lowifpole_params_tt.inc" in deck and "+    lowifpole_model" in deck
 
 
-def test_missing_compiled_model_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(logic, "FILTER", ("lowifpole_model", (), ("build/nowhere/*.osdi",)))
+def test_transistor_filter_lines(tmp_path):
+    assert logic.filter_files(tmp_path, "transistors") == ("lowifpole", [])
+
+
+def test_missing_model_cards_fail(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
     with pytest.raises(logic.LogicError):
-        logic.load_compiled(tmp_path)
+        logic.filter_files(tmp_path, "model")
 
 
 # ============================================================================
