@@ -36,8 +36,8 @@ CURRENT_TOLERANCE = 0.02
 INPUT_CM = 0.6
 MAX_STEP = 0.2e-6
 
-# Icarus in d_cosim needs a unit equal to its precision. With 1ns/1ps the
-# outputs landed on the wrong nodes.
+# Icarus in d_cosim needs a unit equal to its precision (tool notes,
+# section 2.7)
 COSIM_TIMESCALE = "10ns/10ns"
 ICARUS_TIMEOUT_S = 300
 
