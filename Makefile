@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid model unit layout extract signoff test crossings doc-plots clean
+.PHONY: all response gmid model model-parameters unit layout extract signoff test crossings doc-plots clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -29,6 +29,17 @@ model: $(MODEL_OSDI)
 $(BUILD)/model/%.osdi: model/%.va model/lowifpole_curve.vams
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@
+
+# committed default model cards and mismatch sigmas, made again by hand
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-parameters: extract
+	for corner in $(MODEL_CORNERS); do \
+	    $(PYTHON) -m lowifpole.characterise --corner $$corner \
+	        --out model/lowifpole_params_$$corner.inc || exit 1; \
+	done
+	$(PYTHON) -m lowifpole.characterise --corner tt --mismatch 20 \
+	    --out model/lowifpole_mismatch_tt.txt
 
 unit: model
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,10 @@ lowifpole design notes
 =========================
 
 Each note gives a failure seen in simulation, the run that showed it, its
-cause and its fix. Every figure here comes from the schematic.
+cause and its fix. Notes 1 to 8 give figures of the schematic unless they
+name the extraction. Note 9 describes the Verilog-A model and says for each
+figure whether it comes from the model or from the transistors, which are the
+schematic with pole 2 from its extraction.
 
 1. Bandwidth of 1.23 MHz in the whole filter
 ============================================
@@ -152,3 +155,198 @@ extracted netlist simulates, counts each bend differently and gave a
 resistor about 0.8 % short. The legs are drawn 52.06 um long, which the model
 reads as 1055 um. LVS then reads 1063.6 um, 0.8 % long and inside its 1 %
 tolerance. A leg of 52.2 um failed LVS.
+
+9. Verilog-A model
+==================
+
+9.1 Construction
+----------------
+
+The model (``model/``) has one module per block and the subcircuit
+``lowifpole_model`` in ``model/lowifpole_model.sp``, whose ports are exactly
+those of ``lowifpole``. It is compiled by OpenVAF (``make model``) and needs
+the model cards of one corner, ``model/lowifpole_params_<corner>.inc``, which
+``make model-parameters`` writes with ``python3 -m lowifpole.characterise``.
+The ``model`` bench characterises again at every corner of its own run, so no
+committed card enters a figure of the sign-off.
+
+Each of the four nodes of a pole obeys
+
+    C dv/dt = i_in(v_g) - I_RE(v) - I_NEG(v_opp, v) - I_IM(v_cross, v)
+
+where each current is the device's own curve measured in the cell,
+
+    I = exp(P(x) + y (a0 + a1 x + a2 x^2) + y^2 (b0 + b1 x)) (1 - exp(-v_d/V_T)),
+
+with P a polynomial of sixth order in the scaled gate voltage x and y the
+drain voltage less the gate voltage (M_NEG, M_IM), or the source-drain voltage
+less its operating value (M_IN). M_RE is the same form with y = 0. The
+exponent keeps every even-order term, so a large wanted tone moves the node
+common mode and detunes the pole as in the transistors. Outside the fit
+window the exponent follows its tangent, which keeps start-up and overload
+finite. Linearised, the differential conductance of a node pair is
+G_RE - gm_NEG + gds and the common-mode conductance G_RE + gm_NEG + gds
+(``tests/test_model.py`` holds both on the compiled model with gm_NEG above
+and below G_RE).
+
+The node, coupling and gate capacitances, the bias resistor, the excess phase
+of M_IM (a transcapacitance from the c port into the node) and the gate-to-drain
+transcapacitance of M_IN come from node admittances at f_p (1.646 and
+2.354 MHz), so the same steps serve pole 1's schematic and pole 2's extraction.
+The bias module holds the DAC law I_DAC = I_iref (dac_offset + dac_step code),
+with t4..t0 read by a tanh threshold at vdd/2, the vbp and vbn_buf diodes and
+the rest of the supply current, all drawn from vdd. The pole currents flow
+from vdd through M_IN, so the supply current follows the trim code. The
+buffer module holds the follower and the sink curves, the gate divider and the
+gate network.
+
+The characterisation reads the cells from ``$SIGNOFF_NETLIST`` and finds every
+device by its nets, so the fingers of the extraction are summed. It sweeps the
+node devices over gate and drain with the nodes held, M_IN over vbp and drain,
+and the bias diodes and the iref pin over their own voltage. It fails when the
+node current is not the sum of the devices found, when a fit misses its data
+by more than 0.5 % near the operating line (2 % over the whole window), when
+the fitted slopes differ from the admittances at f_p by more than 3 %, and on
+an operating point from the transient fallback.
+
+Mismatch enters as relative offsets of each node's M_IN, M_RE, M_NEG, M_IM and
+C, set on the pole instance. Their sigmas in ``model/lowifpole_mismatch_tt.txt``
+come from 20 fixed-seed samples of both pole cells at tt, and a draw is made by
+``lowifpole.model.draw_mismatch`` from a seeded generator
+(``python3 -m lowifpole.bench model --seed N``). Three such draws at tt gave an
+irr of 29.8, 30.0 and 31.8 dB on the model. The model holds no mismatch of the
+coupling dividers, the bias or the buffer.
+
+9.2 Parameters
+--------------
+
+The table gives the lumped elements of the poles at tt, from
+``model/lowifpole_params_tt.inc``.
+
+=============== ======================================= ========= =========
+Parameter       Meaning                                 Pole 1    Pole 2
+=============== ======================================= ========= =========
+c_node          node to vss                             3.382 pF  4.028 pF
+c_pair          between the nodes of a channel          7.9 fF    12.0 fF
+c_cross         c port to vss (M_IM gate)               34.5 fF   54.4 fF
+c_excess        M_IM transcapacitance (excess phase)    12.1 fF   18.4 fF
+c_input         coupling MIM                            2.004 pF  2.007 pF
+c_gate          M_IN gate to vdd                        456 fF    657 fF
+c_gate_drain    M_IN gate to node                       10.0 fF   19.5 fF
+c_forward       M_IN gate-to-drain transcapacitance     121 fF    179 fF
+c_plate         input pin to vss                        16.0 fF   15.7 fF
+r_bias          rppd, vbp to gate                       604 kOhm  536 kOhm
+load_centre     centre of the node device window        0.344 V   0.346 V
+load_scale      half width of that window               0.119 V   0.119 V
+=============== ======================================= ========= =========
+
+The bias and buffer cards at tt give dac_offset 1.004 and dac_step 0.06256
+(ideally 1 and 0.0625), with the DAC off its straight line by at most
+0.002 LSB, and a follower body factor of 1.12.
+
+9.3 Agreement with the transistors
+----------------------------------
+
+The table gives the ``model`` bench at each corner
+(``signoff sim signoff/lowifpole.toml model --corner CORNER --samples 0``),
+where the transistors and the model are each trimmed by their own sweep at
+the reset code, and the model with both forced to the transistors' code
+(``python3 -m lowifpole.bench model --corner CORNER --code N``).
+
+============ ========== ============ ============ ============ ============
+Corner       Codes      f0_error_pct f0 model     bw model     gain model
+                        after trim   (MHz)        (MHz)        (dB)
+============ ========== ============ ============ ============ ============
+tt           12, 12     0.22         1.977        0.996        31.81
+slow_cold    9, 9       0.35         1.990        0.969        32.19
+fast_hot     14, 15     1.79         2.018        1.045        31.48
+============ ========== ============ ============ ============ ============
+
+At the transistors' own code the model's f0 lies 0.22 %, 0.35 % and 0.26 %
+below theirs at tt, slow_cold and fast_hot, its bandwidth within 0.4 % and its
+gain 0.13 to 0.19 dB lower. At fast_hot the transistors ask for code 14.49
+and the model for 14.59, so the two trims round to neighbouring codes, which
+move f0 by about 2 %. A deck made by hand that put one model block at a time
+into the transistor filter at tt moved f0 by 0.14 % with pole 2, 0.05 % with
+pole 1 and 0.02 % with the buffer.
+
+9.4 Intermodulation and in-band gain
+------------------------------------
+
+The ``im3`` bench drives the model with two positive-sequence tones of 20 mV
+differential at 5 and 8 MHz for 30 us from the operating point, takes the
+2 MHz product of V_I + j V_Q by a DFT over the last 10 us (ten common
+periods) and refers it to the input through the model's H+ at 2 MHz. The
+same bench runs on the transistors with ``--transistors`` (outside CI).
+
+The table gives the figure of each run. The model runs are
+``signoff sim signoff/lowifpole.toml im3 --corner CORNER --samples 0`` and
+the transistor run is ``python3 -m lowifpole.bench im3 --transistors``.
+
+============ =========== ==========
+Run          Corner      im3 (dBc)
+============ =========== ==========
+model        tt          69.0
+model        slow_cold   65.5
+model        fast_hot    71.9
+transistors  tt          70.0
+============ =========== ==========
+
+The gain at +2 MHz for one positive-sequence tone, by the same transient and
+DFT, came from ``python3 -m lowifpole.bench in_band`` at tt and code 12. Both
+gain about 1.8 dB from 1 mV to 3 mV and lose it again by 10 mV.
+
+==================== ================ ===========
+Drive                Transistors (dB) Model (dB)
+==================== ================ ===========
+AC sweep             31.94            31.81
+1 mV differential    32.13            32.00
+3 mV differential    33.93            33.82
+10 mV differential   29.85            30.08
+==================== ================ ===========
+
+9.5 Failures met while building the model
+-----------------------------------------
+
+A polynomial in log I over the whole 0.15 to 0.65 V range missed gm on the
+operating line by 5 to 20 %, because the moderate-inversion bend does not fit
+a low-order polynomial. The window is now centred on the node voltages at
+codes 0 and 31 with 80 mV to spare, and y runs along the drain less the gate,
+which brings the gm of the fits within 0.05 % (tt) to 0.12 % (slow_cold) of
+the admittances at f_p. With a 120 mV margin the error at slow_cold was
+0.47 %.
+
+The node current disagreed with the sum of the devices by up to 16 nA, which is
+ngspice's default reltol of 1e-3 on the branch currents. The characterisation
+runs at reltol 1e-4. At 1e-6 the sweep of pole 1 stopped with a timestep too
+small at tt, and at 1e-5 the sweeps of the extracted pole 2 fell back to
+transient operating points at fast_hot and slow_cold.
+
+At fast_hot the node devices sit at 0.24 to 0.33 V, and the window reached
+drain voltages below 0.1 V, where the devices leave saturation and the fit
+missed by 11 %. Points below 0.12 V are left out and the drain band is
++/-120 mV, which gives 0.08 % near the operating line.
+
+The follower's current against its gate-source voltage moves steeply with the
+source through the body effect, and missed by 4.7 %. The control is now
+v_gate - k v_source, with k (1.12 at tt) chosen by the fit.
+
+The first check of the node conductance read 1.2 % (pole 1) and 2.4 % (pole 2)
+below the admittance at f_p. The admittance holds M_IN's gm through the
+gate-to-node capacitance, which the model has and the check had left out.
+With it the two agree within 0.25 %.
+
+The planted fault was first a narrow M_NEG in pole 1 (1.24 um in place of
+1.42 um). The model's bandwidth after trim read 0.982 MHz at tt, since the
+band of two staggered poles hardly follows pole 1's Q, so the fault now swaps
+two digits of pole 1's node MIM (``tests/faults/pole1_mim_digits_swapped.patch``),
+which the model reads as 1.176 to 1.216 MHz.
+
+9.6 Loading the model
+---------------------
+
+``[spice] osdi`` in ``signoff/lowifpole.toml`` is not set. Every command bench
+writes its own ``.spiceinit`` in its run folder, so a global entry would not
+reach it, and the ``model`` and ``im3`` benches compile the model into their
+own folders and load it from there. No plain deck uses the model.
+

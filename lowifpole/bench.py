@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # bench.py : command benches of the whole filter
 # ----------------------------------------------------------------------------
-"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|model|im3 [--code N]
+"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|model|im3|in_band [--code N]
 
 Prints figures as "name = number". Exits non-zero on any failure."""
 
@@ -88,6 +88,14 @@ def differential(data):
 # AC sweeps
 # ============================================================================
 
+def check_model_operating_point(log, deck):
+    """The model's exponential curves start from zero volts and need gmin
+    stepping, which converges; an operating point from the transient
+    fallback would be unchecked, so it fails."""
+    if "Transient op started" in log:
+        raise runner.SimulationError(f"{deck.name}: operating point from the transient fallback")
+
+
 def filter_cell(model_files):
     return "lowifpole_model" if model_files else "lowifpole"
 
@@ -100,7 +108,9 @@ def ac_sweep(work, code, sequence, tag, model_files=None):
                                      stop=SWEEP_STOP, raw=raw.name)
     deck = work / f"{tag}.sp"
     deck.write_text(deck_text(body, model_files))
-    runner.run_ngspice(deck, raw, work)
+    log = runner.run_ngspice(deck, raw, work)
+    if model_files:
+        check_model_operating_point(log, deck)
     data = rawfile.read(raw)
     freq = data.vector("frequency").real
     return freq, differential(data)
@@ -366,12 +376,13 @@ def prepare_model(work, seed=None):
 
 
 def bench_model(work, args):
-    transistor_code, _ = trimmed_code(work)
+    """Each trimmed by its own sweep, or both at the code that --code forces."""
+    transistor_code = code_to_use(work, args)
     freq, positive = ac_sweep(work, transistor_code, "positive", "transistors")
     f0_transistors, _ = measure.passband(freq, measure.check_positive(freq, *positive))
 
     folder, files = prepare_model(work, args.seed)
-    model_code, _ = trimmed_code(folder, files)
+    model_code = trimmed_code(folder, files)[0] if args.code is None else args.code
     result, _ = response_figures(folder, model_code, "model", files)
     f0_model = result["f0_mhz"] * 1e6
     return {
@@ -388,6 +399,111 @@ def bench_model(work, args):
 
 
 # ============================================================================
+# Tones on the model
+# ============================================================================
+
+# Two tones, product 2 f1 - f2 at the centre
+IM3_TONES_HZ = (5.0e6, 8.0e6)
+IM3_AMPLITUDE = 20e-3
+IN_BAND_AMPLITUDES = (1e-3, 3e-3, 10e-3)
+
+# Transient plan: 1 MHz is the common period of every tone and product
+TONE_SETTLE = 20e-6
+TONE_RECORD = 10e-6
+TONE_MAX_STEP = "2n"
+
+
+def positive_tones(tones):
+    """Drives of each pin, positive sequence: I = A cos, Q = A sin, each
+    tone an amplitude A of differential voltage at the source."""
+    drives = {}
+    for pin, sign, phase in (("ip", 1, 90), ("in", -1, 90), ("qp", 1, 0), ("qn", -1, 0)):
+        waves = [f"sin(0 {sign * amplitude / 2} {freq} 0 0 {phase})" for freq, amplitude in tones]
+        drives[f"drive_{pin}"] = (f"dc {INPUT_CM}", waves)
+    return drives
+
+
+def tone_run(work, code, tones, tag, model_files=None):
+    """Transient of the whole filter under positive-sequence tones; returns
+    a function giving the complex amplitude of the output's e^(j 2 pi f t)
+    over the record."""
+    vdd = runner.supply()
+    drives = positive_tones(tones)
+    body = fixture(code, vdd, {name: dc for name, (dc, _) in drives.items()},
+                   cell=filter_cell(model_files))
+    body = chain_tones(body, drives)
+    raw = work / f"{tag}.raw"
+    stop = TONE_SETTLE + TONE_RECORD
+    body += template("twotone.sp").format(step="1n", stop=stop, max_step=TONE_MAX_STEP,
+                                          raw=raw.name)
+    deck = work / f"{tag}.sp"
+    deck.write_text(deck_text(body, model_files))
+    log = runner.run_ngspice(deck, raw, work)
+    if model_files:
+        check_model_operating_point(log, deck)
+    data = rawfile.read(raw)
+    time = data.vector("time").real
+    v_i, v_q = differential(data)
+
+    def amplitude(freq_hz):
+        window = (TONE_SETTLE, stop)
+        return (measure.tone(time, v_i.real, freq_hz, *window)
+                + 1j * measure.tone(time, v_q.real, freq_hz, *window)) / 2
+
+    return amplitude
+
+
+def gain_at(work, code, tag, model_files=None):
+    freq, positive = ac_sweep(work, code, "positive", tag, model_files)
+    h_pos = measure.check_positive(freq, *positive)
+    return lambda at_hz: complex(measure._at(freq, h_pos, at_hz))
+
+
+def im3_figures(work, code, model_files=None):
+    gain = gain_at(work, code, "im3_gain", model_files)
+    tones = [(freq, IM3_AMPLITUDE) for freq in IM3_TONES_HZ]
+    amplitude = tone_run(work, code, tones, "im3", model_files)
+    product_hz = 2 * IM3_TONES_HZ[0] - IM3_TONES_HZ[1]
+    referred = abs(amplitude(product_hz)) / abs(gain(product_hz))
+    if referred == 0:
+        raise measure.MeasureError("no product at all at the centre")
+    figures = {"im3_dbc": 20 * np.log10(IM3_AMPLITUDE / referred)}
+
+    # the lower tone back at the input, a check of the record
+    low = IM3_TONES_HZ[0]
+    figures["tone_referred_mv"] = abs(amplitude(low)) / abs(gain(low)) * 1e3
+    return figures
+
+
+def bench_im3(work, args):
+    if args.transistors:
+        code = code_to_use(work, args)
+        figures = im3_figures(work, code)
+    else:
+        folder, files = prepare_model(work)
+        code = trimmed_code(folder, files)[0] if args.code is None else args.code
+        figures = im3_figures(folder, code, files)
+    return dict(code=code, **figures)
+
+
+def bench_in_band(work, args):
+    """Gain of the model and of the transistors for a +2 MHz tone of each
+    amplitude, by a DFT of the transient over whole cycles."""
+    code = code_to_use(work, args)
+    folder, files = prepare_model(work)
+    figures = {"code": code}
+    for name, place, model_files in (("transistors", work, None), ("model", folder, files)):
+        figures[f"ac_gain_{name}_db"] = 20 * np.log10(abs(
+            gain_at(place, code, "in_band_gain", model_files)(CENTRE_HZ)))
+        for amplitude in IN_BAND_AMPLITUDES:
+            tag = f"in_band_{amplitude * 1e3:g}mv"
+            response = tone_run(place, code, [(CENTRE_HZ, amplitude)], tag, model_files)
+            gain = abs(response(CENTRE_HZ)) / amplitude
+            figures[f"gain_{name}_{amplitude * 1e3:g}mv_db"] = 20 * np.log10(gain)
+    return figures
+
+
+# ============================================================================
 # Entry
 # ============================================================================
 
@@ -398,6 +514,8 @@ BENCH_FUNCTIONS = {
     "tran": bench_tran,
     "noise": bench_noise,
     "model": bench_model,
+    "im3": bench_im3,
+    "in_band": bench_in_band,
 }
 
 
@@ -406,11 +524,19 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCH_FUNCTIONS))
     parser.add_argument("--code", type=int, help="trim code instead of the trim")
     parser.add_argument("--csv", help="write |H+| and |H-| of the sweep here")
-    parser.add_argument("--seed", type=int, help="model: mismatch draw of this seed")
+    parser.add_argument("--seed", type=int, help="model: mismatch draw of this seed, transistors nominal")
+    parser.add_argument("--transistors", action="store_true",
+                        help="im3: the transistors in place of the model")
+    parser.add_argument("--corner", help="outside signoff: a corner of the locked limits")
     args = parser.parse_args(argv)
     try:
-        work = runner.work_dir(args.bench)
-        figures = BENCH_FUNCTIONS[args.bench](work, args)
+        if args.corner:
+            work = runner.work_dir(f"{args.bench}_{args.corner}")
+            with runner.corner_environment(args.corner, runner.corner_header(args.corner), work):
+                figures = BENCH_FUNCTIONS[args.bench](work, args)
+        else:
+            work = runner.work_dir(args.bench)
+            figures = BENCH_FUNCTIONS[args.bench](work, args)
     except (runner.SimulationError, rawfile.RawError, measure.MeasureError,
             characterise.CharacterisationError, model.ModelError, netlist.NetlistError,
             ValueError, OSError) as err:

@@ -367,11 +367,15 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     drawn_im = -vector(ac["cross"], "i(vnode_ip)")[0]
     y_cross = -vector(ac["cross"], "i(vcross_ip)")[0]
     i_input = -vector(ac["input"], "i(vinput_ip)")[0]
+    node_from_input = vector(ac["input"], "i(vnode_ip)")[0]
     gate_from_input = vector(ac["input"], f"v(xdut.{gate})")[0]
     network = input_network(i_input, gate_from_input, omega)
     c_gate_drain = (gate_from_node * (network["g_bias"] + 1j * omega
                     * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
     c_pair = y_opposite.imag / omega
+    # M_IN's drain charge follows its gate (Cdg beyond Cgd), which the DC
+    # curve misses: 0.12 pF in pole 1 and 0.18 pF in pole 2 at tt
+    c_forward = (node_from_input / gate_from_input).imag / omega - c_gate_drain
     c_node = (y_node.imag - omega * c_pair
               - (1j * omega * c_gate_drain * (1 - gate_from_node)).imag) / omega
 
@@ -412,6 +416,7 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
         "c_node": c_node, "c_pair": c_pair, "c_cross": max(0.0, y_cross.imag / omega),
         "c_excess": -drawn_im.imag / omega, "c_input": network["c_input"],
         "c_gate": network["c_gate_total"] - c_gate_drain, "c_gate_drain": c_gate_drain,
+        "c_forward": c_forward,
         "c_plate": network["c_plate"], "r_bias": 1 / network["g_bias"],
     })
     for name in ("c_node", "c_input", "c_gate", "r_bias"):

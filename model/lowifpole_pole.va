@@ -83,6 +83,7 @@ parameter real c_excess     = 0.0;                    // M_IM excess phase, as t
 parameter real c_input      = 2.0e-12 from (0:inf);   // coupling MIM, input pin to gate
 parameter real c_gate       = 0.5e-12 from [0:inf);   // gate to vdd
 parameter real c_gate_drain = 0.0 from [0:inf);       // gate to node
+parameter real c_forward    = 0.0;                    // M_IN gate to drain current, transcapacitance
 parameter real c_plate      = 0.0 from [0:inf);       // input pin to vss
 parameter real r_bias       = 600e3 from (0:inf);     // rppd, vbp to gate
 
@@ -168,6 +169,7 @@ endfunction
     I(pin, vss)   <+ c_plate * ddt(V(pin, vss)); \
     I(gate, vdd)  <+ c_gate * ddt(V(gate, vdd)); \
     I(gate, node) <+ c_gate_drain * ddt(V(gate, node)); \
+    I(node, vss)  <+ -c_forward * ddt(V(gate, vss)); \
     I(vbp, gate)  <+ V(vbp, gate) / r_bias;
 
 analog begin

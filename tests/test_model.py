@@ -192,3 +192,47 @@ def test_mismatch_draw_repeats_with_its_seed():
     assert first == model.draw_mismatch(sigmas, 7)
     assert first != model.draw_mismatch(sigmas, 8)
     assert len(first["pole1"]) == len(model.NODES) * len(model.MISMATCH_GROUPS)
+
+
+# ============================================================================
+# Committed model cards
+# ============================================================================
+
+TT_FILES = [model.MODEL_DIR / "lowifpole_params_tt.inc", model.NETLIST]
+
+
+def compiled_model(folder):
+    compiled = [runner.ROOT / "build" / "model" / name.replace(".va", ".osdi")
+                for name in model.SOURCES]
+    missing = [str(path) for path in compiled if not path.is_file()]
+    if missing:
+        pytest.fail(f"missing {', '.join(missing)}: run make model")
+    runner.write_spiceinit(folder, extra=compiled)
+
+
+def test_committed_cards_give_the_passband(tmp_path):
+    from lowifpole import bench, measure
+    compiled_model(tmp_path)
+    files = TT_FILES
+    freq, positive = bench.ac_sweep(tmp_path, 12, "positive", "committed", files)
+    f0, bw = measure.passband(freq, measure.check_positive(freq, *positive))
+    assert f0 == pytest.approx(1.98e6, rel=0.02)
+    assert bw == pytest.approx(1.0e6, rel=0.1)
+
+
+def test_supply_current_follows_the_code(tmp_path):
+    from lowifpole import bench
+    compiled_model(tmp_path)
+    drives = {f"drive_{pin}": "dc 0.6" for pin in ("ip", "in", "qp", "qn")}
+    currents = []
+    for code in (0, 15, 16, 31):
+        body = bench.fixture(code, 1.2, drives, cell="lowifpole_model")
+        body += f"\n.option num_threads=1\n.control\nop\nwrite op{code}.raw i(vsupply)\n.endc\n"
+        deck = tmp_path / f"op{code}.sp"
+        deck.write_text(bench.deck_text(body, TT_FILES))
+        runner.run_ngspice(deck, tmp_path / f"op{code}.raw", tmp_path)
+        currents.append(-rawfile.read(tmp_path / f"op{code}.raw").vector("i(vsupply)")[0].real)
+    assert currents == sorted(currents)
+    # pole currents scale with 16 + code, the fixed branches do not
+    assert currents[3] / currents[0] == pytest.approx(1.9, rel=0.1)
+

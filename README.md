@@ -94,6 +94,7 @@ The project needs these tools on the machine.
 |---|---|
 | `signoff` | The project's sign-off command. It runs the benches at every corner and over mismatch and holds each figure to the specification. Only its last line SIGNOFF PASS is signed off. |
 | ngspice 45 | Every simulation, with the kit's OSDI models. |
+| OpenVAF | Compiles the Verilog-A model of the filter (`make model`). |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | Devices sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and rhigh. |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk | Measurement, trim, plots, layout and tests (`requirements.txt`). |
 | Python with the klayout module (`$PYTHON_EXE`) | Makes the kit's PCells for the layout, one at a time. |
@@ -107,7 +108,8 @@ The folders are laid out as follows.
 |---|---|
 | `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_buffer`, and the top level `lowifpole` |
 | `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), and the deck parts of the command benches: the fixture around the filter and the analyses |
-| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner and the command benches (`python3 -m lowifpole.bench ac`) |
+| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`) |
+| `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot and the crossing table writer |
 | `layout/` | gdstk script of the drawn pole 2 (`make layout`), its PCell helper and the layout plot |
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
