@@ -201,7 +201,9 @@ buffer module holds the follower and the sink curves, the gate divider and the
 gate network.
 
 The characterisation reads the cells from ``$SIGNOFF_NETLIST`` and finds every
-device by its nets, so the fingers of the extraction are summed. It sweeps the
+device by its nets, so the fingers of the extraction are summed. The I+ node
+of each pole is characterised and stands for all four, so the small
+differences between the extracted nodes' wiring are not in the model. It sweeps the
 node devices over gate and drain with the nodes held, M_IN over vbp and drain,
 and the bias diodes and the iref pin over their own voltage. It fails when the
 node current is not the sum of the devices found, when a fit misses its data

@@ -13,9 +13,9 @@ import numpy as np
 from lowifpole import model, netlist, rawfile, runner, trim
 
 POLES = {"pole1": ("lowifpole_pole1", 1.646e6), "pole2": ("lowifpole_pole2", 2.354e6)}
-BUFFER_HZ = 2.0e6
-INPUT_CM = 0.6
-REFERENCE_A = 2e-6
+BUFFER_HZ       = 2.0e6
+INPUT_CM        = 0.6
+REFERENCE_A     = 2e-6
 REFERENCE_SHUNT = 20e6
 
 # each node, its opposite node and its c port
@@ -25,21 +25,21 @@ NODES = {"ip": ("oip", "oin", "cip"), "in": ("oin", "oip", "cin"),
 CROSS_WIRING = ["oqp", "oqn", "oin", "oip"]
 
 # fit windows (V)
-LOAD_MARGIN = 0.08
-LOAD_YMAX = 0.12
-# node devices leave saturation below this drain voltage, where only a
-# start-up goes, so the fit leaves it out
-DRAIN_FLOOR = 0.12
-INPUT_MARGIN = 0.04
-INPUT_YMAX = 0.25
+LOAD_MARGIN     = 0.08
+LOAD_YMAX       = 0.12
+INPUT_MARGIN    = 0.04
+INPUT_YMAX      = 0.25
 DIODE_HALF_SPAN = 0.08
-FOLLOWER_SCALE = 0.1
-BUFFER_YMAX = 0.3
-SINK_SCALE = 0.06
+FOLLOWER_SCALE  = 0.1
+BUFFER_YMAX     = 0.3
+SINK_SCALE      = 0.06
+
+# Node devices leave saturation below this drain voltage, where only a
+# start-up goes, so the fit leaves it out.
+DRAIN_FLOOR = 0.12
 
 # the AC conductances must agree with the slopes of the fitted curves
 SLOPE_TOLERANCE = 0.03
-
 
 # Branch currents converge only to reltol, 0.1 % by default, which is as much
 # as the gds terms of the fits, so the characterisation runs at 1e-4. At 1e-5
@@ -54,10 +54,6 @@ class CharacterisationError(RuntimeError):
 
 def temperature():
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
-
-
-def vector(data, name):
-    return data.vector(name)
 
 
 # ============================================================================
@@ -79,7 +75,12 @@ def run(work, name, body, last_raw):
 
 
 def summed(name, probes):
-    """Control lines that sum device currents into one vector."""
+    """Control lines that sum device currents into one vector.
+
+    PSP's ids is positive whichever terminal the extraction names the drain,
+    so the sums hold only while every channel conducts one way, as in these
+    sweeps. In the pole sweeps the sum is also checked against the node's
+    source."""
     if not probes:
         raise CharacterisationError(f"no devices for {name}")
     lines = [f"let {name} = {probes[0]}"]
@@ -97,7 +98,7 @@ def devices(cell, kind, gate, channel):
     if not found:
         raise CharacterisationError(
             f"{cell.name}: no {kind} with gate {gate} between {channel[0]} and {channel[1]}")
-    return [device for device, _ in found]
+    return found
 
 
 def input_devices(cell, node):
@@ -139,10 +140,10 @@ xdut iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0 lowifpole_bias
     points = {"vbp": [], "vbn": [], "iref": [], "supply": []}
     for code in range(trim.CODES):
         data = rawfile.read(work / f"bias_op_{code}.raw")
-        points["vbp"].append(vector(data, "v(vbp)")[0].real)
-        points["vbn"].append(vector(data, "v(vbn_buf)")[0].real)
-        points["iref"].append(vector(data, "v(iref)")[0].real)
-        points["supply"].append(-vector(data, "i(vsupply)")[0].real)
+        points["vbp"].append(data.vector("v(vbp)")[0].real)
+        points["vbn"].append(data.vector("v(vbn_buf)")[0].real)
+        points["iref"].append(data.vector("v(iref)")[0].real)
+        points["supply"].append(-data.vector("i(vsupply)")[0].real)
     points = {name: np.array(values) for name, values in points.items()}
 
     # diode curves with the node forced, at the reset code
@@ -193,18 +194,18 @@ write bias_ac_vbn.raw i(vforce_vbn)
 
     fits = {}
     data = rawfile.read(work / "bias_vbp.raw")
-    v = vdd - vector(data, "v(vbp)").real
-    fits["vbp"], _ = model.fit_curve(v, None, vector(data, "i_diode").real, centre, scale,
+    v = vdd - data.vector("v(vbp)").real
+    fits["vbp"], _ = model.fit_curve(v, None, data.vector("i_diode").real, centre, scale,
                                      two_d=False, factor=model.drain_factor(v, vt),
                                      name="vbp diode")
-    for name, node in (("vbn", "v(vbn_buf)"), ("ref", "v(iref)")):
-        data = rawfile.read(work / ("bias_vbn.raw" if name == "vbn" else "bias_iref.raw"))
-        v = vector(data, node).real
-        current = vector(data, "i_diode" if name == "vbn" else "i_pin").real
-        middle = points["vbn" if name == "vbn" else "iref"][reset]
-        fits[name], _ = model.fit_curve(v, None, current, middle, DIODE_HALF_SPAN,
-                                        two_d=False, factor=model.drain_factor(v, vt),
-                                        name=f"{name} diode")
+    for name, raw, node, current, middle in (
+            ("vbn", "bias_vbn.raw", "v(vbn_buf)", "i_diode", points["vbn"][reset]),
+            ("ref", "bias_iref.raw", "v(iref)", "i_pin", points["iref"][reset])):
+        data = rawfile.read(work / raw)
+        v = data.vector(node).real
+        fits[name], _ = model.fit_curve(v, None, data.vector(current).real, middle,
+                                        DIODE_HALF_SPAN, two_d=False,
+                                        factor=model.drain_factor(v, vt), name=f"{name} diode")
 
     # DAC law and fixed branches against the pin current
     codes = np.arange(trim.CODES)
@@ -220,7 +221,7 @@ write bias_ac_vbn.raw i(vforce_vbn)
     capacitance = {}
     for name in ("iref", "vbp", "vbn"):
         data = rawfile.read(work / f"bias_ac_{name}.raw")
-        capacitance[name] = max(0.0, -vector(data, f"i(vforce_{name})")[0].imag / omega)
+        capacitance[name] = max(0.0, -data.vector(f"i(vforce_{name})")[0].imag / omega)
 
     parameters = {}
     parameters.update(fits["ref"].parameters("ref", two_d=False))
@@ -272,7 +273,7 @@ def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):
     levels = {}
     for code in codes:
         data = rawfile.read(work / f"{tag}_op_{code}.raw")
-        values = [vector(data, f"v({node})")[0].real for node in ("oip", "oin", "oqp", "oqn")]
+        values = [data.vector(f"v({node})")[0].real for node in ("oip", "oin", "oqp", "oqn")]
         if np.ptp(values) > 0.01:
             raise CharacterisationError(f"{tag} nodes differ at code {code}: {values}")
         levels[code] = float(np.mean(values))
@@ -320,10 +321,10 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     run(work, f"{tag}_curves", body, f"{tag}_input.raw")
 
     data = rawfile.read(work / f"{tag}_loads.raw")
-    v_drain = vector(data, f"v({node})").real
-    v_gate = vector(data, f"v({opposite})").real
-    currents = {name: vector(data, f"i_{name}").real for name in ("re", "neg", "im", "in")}
-    port = vector(data, "i_port").real
+    v_drain = data.vector(f"v({node})").real
+    v_gate = data.vector(f"v({opposite})").real
+    currents = {name: data.vector(f"i_{name}").real for name in ("re", "neg", "im", "in")}
+    port = data.vector("i_port").real
     missing = currents["in"] - currents["re"] - currents["neg"] - currents["im"] - port
     if np.max(np.abs(missing)) > 1e-3 * np.max(np.abs(currents["in"])):
         raise CharacterisationError(
@@ -339,10 +340,10 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
                                         load_scale, ymax=LOAD_YMAX, factor=factor,
                                         name=f"{tag} M_{name.upper()}", keep=keep)
     data = rawfile.read(work / f"{tag}_input.raw")
-    v_node = vector(data, f"v({node})").real
-    vsg = vdd - vector(data, "v(vbp)").real
+    v_node = data.vector(f"v({node})").real
+    vsg = vdd - data.vector("v(vbp)").real
     vsd = vdd - v_node
-    fits["in"], _ = model.fit_curve(vsg, vsd, vector(data, "i_in").real, in_centre, in_scale,
+    fits["in"], _ = model.fit_curve(vsg, vsd, data.vector("i_in").real, in_centre, in_scale,
                                     reference=vdd - reset, ymax=INPUT_YMAX,
                                     factor=model.drain_factor(vsd, vt), name=f"{tag} M_IN")
 
@@ -361,14 +362,14 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     ac = {name: rawfile.read(work / f"{tag}_ac_{name}.raw") for name, _, _ in runs}
     omega = 2 * np.pi * pole_hz
 
-    y_node = -vector(ac["node"], "i(vnode_ip)")[0]
-    gate_from_node = vector(ac["node"], f"v(xdut.{gate})")[0]
-    y_opposite = vector(ac["opposite"], "i(vnode_ip)")[0]
-    drawn_im = -vector(ac["cross"], "i(vnode_ip)")[0]
-    y_cross = -vector(ac["cross"], "i(vcross_ip)")[0]
-    i_input = -vector(ac["input"], "i(vinput_ip)")[0]
-    node_from_input = vector(ac["input"], "i(vnode_ip)")[0]
-    gate_from_input = vector(ac["input"], f"v(xdut.{gate})")[0]
+    y_node = -ac["node"].vector("i(vnode_ip)")[0]
+    gate_from_node = ac["node"].vector(f"v(xdut.{gate})")[0]
+    y_opposite = ac["opposite"].vector("i(vnode_ip)")[0]
+    drawn_im = -ac["cross"].vector("i(vnode_ip)")[0]
+    y_cross = -ac["cross"].vector("i(vcross_ip)")[0]
+    i_input = -ac["input"].vector("i(vinput_ip)")[0]
+    node_from_input = ac["input"].vector("i(vnode_ip)")[0]
+    gate_from_input = ac["input"].vector(f"v(xdut.{gate})")[0]
     network = input_network(i_input, gate_from_input, omega)
     c_gate_drain = (gate_from_node * (network["g_bias"] + 1j * omega
                     * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
@@ -473,9 +474,9 @@ write buffer_op.raw v(outip) v(xdut.{gate}) i(vsupply) i_followers
 .endc"""
     run(work, "buffer_op", body, "buffer_op.raw")
     data = rawfile.read(work / "buffer_op.raw")
-    v_out = vector(data, "v(outip)")[0].real
-    v_gate = vector(data, f"v(xdut.{gate})")[0].real
-    divider = -vector(data, "i(vsupply)")[0].real - vector(data, "i_followers")[0].real
+    v_out = data.vector("v(outip)")[0].real
+    v_gate = data.vector(f"v(xdut.{gate})")[0].real
+    divider = -data.vector("i(vsupply)")[0].real - data.vector("i_followers")[0].real
     if not divider > 0:
         raise CharacterisationError("buffer: no divider current left over")
 
@@ -502,13 +503,13 @@ vgate xdut.{gate} 0 dc {v_gate}
 .endc"""
     run(work, "buffer_curves", body, "buffer_sink.raw")
     data = rawfile.read(work / "buffer_follower.raw")
-    source = vector(data, "v(outip)").real
-    gate_voltage = vector(data, f"v(xdut.{gate})").real
-    follower, body_factor = fit_follower(gate_voltage, source, vector(data, "i_follower").real,
+    source = data.vector("v(outip)").real
+    gate_voltage = data.vector(f"v(xdut.{gate})").real
+    follower, body_factor = fit_follower(gate_voltage, source, data.vector("i_follower").real,
                                   v_gate, v_out, model.drain_factor(vdd - source, vt))
     data = rawfile.read(work / "buffer_sink.raw")
-    drain = vector(data, "v(outip)").real
-    sink, _ = model.fit_curve(vector(data, "v(vbn_buf)").real, drain, vector(data, "i_sink").real,
+    drain = data.vector("v(outip)").real
+    sink, _ = model.fit_curve(data.vector("v(vbn_buf)").real, drain, data.vector("i_sink").real,
                               vbn, SINK_SCALE, reference=v_out, ymax=BUFFER_YMAX,
                               factor=model.drain_factor(drain, vt), name="sink")
 
@@ -531,11 +532,11 @@ write buffer_ac_output.raw i(voutput) v(xdut.{gate})
     run(work, "buffer_ac", body, "buffer_ac_output.raw")
     omega = 2 * np.pi * BUFFER_HZ
     data = rawfile.read(work / "buffer_ac_input.raw")
-    network = input_network(-vector(data, "i(vinput_ip)")[0],
-                            vector(data, f"v(xdut.{gate})")[0], omega)
+    network = input_network(-data.vector("i(vinput_ip)")[0],
+                            data.vector(f"v(xdut.{gate})")[0], omega)
     data = rawfile.read(work / "buffer_ac_output.raw")
-    y_out = -vector(data, "i(voutput)")[0]
-    gate_from_out = vector(data, f"v(xdut.{gate})")[0]
+    y_out = -data.vector("i(voutput)")[0]
+    gate_from_out = data.vector(f"v(xdut.{gate})")[0]
     c_gate_source = (gate_from_out * (network["g_bias"] + 1j * omega
                      * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
     c_output = (y_out.imag - (1j * omega * c_gate_source * (1 - gate_from_out)).imag) / omega
@@ -626,7 +627,7 @@ def pole_sample(work, tag, vdd, vbp, node_dc):
     for pin, (node, opposite, cross) in NODES.items():
         def current(source):
             data = rawfile.read(work / f"{tag}_sample_{source}.raw")
-            return vector(data, f"i(vnode_{pin})")[0]
+            return data.vector(f"i(vnode_{pin})")[0]
         y_node = -current(f"vnode_{pin}")
         values["re"].append(y_node.real)
         values["c"].append(y_node.imag / omega)

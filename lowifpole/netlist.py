@@ -35,19 +35,14 @@ class Cell:
 
     def mos(self, kind, gate, channel):
         """Transistors of one kind whose gate is on `gate` and whose channel
-        joins the two nets of `channel`, each with the sign that turns its
-        ids into current from channel[0] to channel[1]."""
+        joins the two nets of `channel`, drawn either way round."""
         found = []
         for device in self.devices:
             if MOS_MODELS.get(device.model) != kind:
                 continue
             drain, device_gate, source = device.nets[:3]
-            if device_gate != gate:
-                continue
-            if (drain, source) == tuple(channel):
-                found.append((device, 1.0))
-            elif (source, drain) == tuple(channel):
-                found.append((device, -1.0))
+            if device_gate == gate and sorted((drain, source)) == sorted(channel):
+                found.append(device)
         return found
 
 
