@@ -342,7 +342,7 @@ The planted fault was first a narrow M_NEG in pole 1 (1.24 um in place of
 1.42 um). The model's bandwidth after trim read 0.982 MHz at tt, since the
 band of two staggered poles hardly follows pole 1's Q, so the fault now swaps
 two digits of pole 1's node MIM (``tests/faults/pole1_mim_digits_swapped.patch``),
-which the model reads as 1.176 to 1.216 MHz.
+which the model reads as 1.177 to 1.217 MHz.
 
 9.6 Loading the model
 ---------------------
