@@ -265,8 +265,10 @@ fast_hot     14, 15     1.79         2.018        1.045        31.48
 ============ ========== ============ ============ ============ ============
 
 At the transistors' own code the model's f0 lies 0.22 %, 0.35 % and 0.26 %
-below theirs at tt, slow_cold and fast_hot, its bandwidth within 0.4 % and its
-gain 0.13 to 0.19 dB lower. At fast_hot the transistors ask for code 14.49
+below theirs at tt, slow_cold and fast_hot. Against the transistors' ``ac``
+bench at the same codes (``signoff sim signoff/lowifpole.toml ac --corner
+CORNER --samples 0``) its bandwidth lies within 0.4 % and its gain 0.13 to
+0.19 dB lower. At fast_hot the transistors ask for code 14.49
 and the model for 14.59, so the two trims round to neighbouring codes, which
 move f0 by about 2 %. A deck made by hand that put one model block at a time
 into the transistor filter at tt moved f0 by 0.14 % with pole 2, 0.05 % with
