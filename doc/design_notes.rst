@@ -203,9 +203,10 @@ gate network.
 The characterisation reads the cells from ``$SIGNOFF_NETLIST`` and finds every
 device by its nets, so the fingers of the extraction are summed. The I+ node
 of each pole is characterised and stands for all four, so the small
-differences between the extracted nodes' wiring are not in the model. It sweeps the
-node devices over gate and drain with the nodes held, M_IN over vbp and drain,
-and the bias diodes and the iref pin over their own voltage. It fails when the
+differences between the extracted nodes' wiring are not in the model. The
+node devices are swept over gate and drain with the nodes held, M_IN over vbp
+and drain, and the bias diodes and the iref pin over their own voltage. The
+characterisation fails when the
 node current is not the sum of the devices found, when a fit misses its data
 by more than 0.5 % near the operating line (2 % over the whole window), when
 the fitted slopes differ from the admittances at f_p by more than 3 %, and on
