@@ -30,7 +30,7 @@ $(BUILD)/model/%.osdi: model/%.va model/lowifpole_curve.vams
 	mkdir -p $(BUILD)/model
 	openvaf $< -o $@
 
-# committed default model cards and mismatch sigmas, made again by hand
+# committed default model cards and mismatch sigmas, written again outside CI
 MODEL_CORNERS := tt slow_cold fast_hot
 
 model-parameters: extract
@@ -64,7 +64,7 @@ signoff:
 
 test: gmid model unit layout signoff
 
-# block and filter benches at the corner crossings, run by hand
+# block and filter benches at the corner crossings, run outside CI
 # The sim's own status is not used: a run that fails at a corner leaves its
 # message in the log, and the table script exits non-zero on every missing figure.
 CROSSINGS_CONFIG  := crossings/lowifpole_crossings.toml

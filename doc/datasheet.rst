@@ -224,6 +224,68 @@ The slacks of the run named in section 4 are given in the following table.
 .. end generated flow
 
 
+7. Verilog-A model
+==================
+
+``model/lowifpole_model.sp`` holds ``lowifpole_model``, a behavioural model of
+the whole filter with the pins of ``lowifpole``. It is meant for system runs
+against mixer and ADC models, which are too long for the transistors. Each
+pole node obeys
+
+    C dv/dt = i_in(v_g) - I_RE(v) - I_NEG(v_opp, v) - I_IM(v_cross, v)
+
+where M_RE, M_NEG and M_IM each follow their own I(V) curve measured in the
+cell at the corner, with even-order terms, so a large wanted tone pulls the
+node common mode down and detunes the pole as the transistors do. The input
+transconductor is fitted to a DC sweep, node capacitance and the excess phase
+of M_IM come from node admittances at f_p, and the bias model holds the DAC
+law. Every current is drawn from vdd, so the model's supply current follows
+the code. The model uses continuous-time constructs only.
+
+To use it, compile the Verilog-A with ``make model``, load the three files
+``build/model/*.osdi`` (``osdi`` lines in ``.spiceinit``), and include the cards
+of one corner and the netlist:
+
+.. code-block:: text
+
+    .include model/lowifpole_params_tt.inc
+    .include model/lowifpole_model.sp
+    xfilter inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
+    +       lowifpole_model
+
+The cards of tt, slow_cold and fast_hot are committed and are written again by
+``make model-parameters``. Mismatch enters as instance parameters (relative
+offsets of each node's conductances, gm_IM and C). Their sigmas come from 20
+fixed-seed samples of the blocks at tt, and ``python3 -m lowifpole.bench model
+--seed N`` draws one set from a seeded generator.
+
+The ``model`` bench characterises the blocks at each corner, with pole 2 from
+its extraction, trims the transistors and the model from one sweep each and
+compares them. ``im3`` is the model's two-tone product at 2 MHz from 20 mV
+tones at 5 and 8 MHz, referred to the input. The following table gives the
+model's figures after its own trim and its f0 error against the
+transistors.
+
+.. begin generated model
+
+.. end generated model
+
+.. image:: datasheet_model.png
+   :alt: H+ of transistors and model at three corners
+
+The gain at +2 MHz for a single in-band tone was compared outside CI
+(``python3 -m lowifpole.bench in_band``, tt, code 12, schematic with pole 2
+extracted against the model). The following table gives both.
+
+==================  ================  ==========
+Drive               Transistors (dB)  Model (dB)
+==================  ================  ==========
+AC sweep            31.94             31.81
+1 mV differential   32.13             32.00
+3 mV differential   33.93             33.82
+10 mV differential  29.85             30.08
+==================  ================  ==========
+
 8. Layout
 =========
 

@@ -272,8 +272,8 @@ bench at the same codes (``signoff sim signoff/lowifpole.toml ac --corner
 CORNER --samples 0``) its bandwidth lies within 0.4 % and its gain 0.13 to
 0.19 dB lower. At fast_hot the transistors ask for code 14.49
 and the model for 14.59, so the two trims round to neighbouring codes, which
-move f0 by about 2 %. A deck made by hand that put one model block at a time
-into the transistor filter at tt moved f0 by 0.14 % with pole 2, 0.05 % with
+move f0 by about 2 %. A one-off deck, not kept, that put one model block at a
+time into the transistor filter at tt moved f0 by 0.14 % with pole 2, 0.05 % with
 pole 1 and 0.02 % with the buffer.
 
 9.4 Intermodulation and in-band gain

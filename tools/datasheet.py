@@ -166,6 +166,24 @@ def flow_table(run):
         "", f"Violations of routing, antenna, DRC and design rules: {values['violations']:.0f}."]
 
 
+def model_table(run):
+    header = ["Corner", "Code", "f0 (MHz)", "bw (MHz)", "Gain (dB)", "irr (dB)",
+              "rej5 (dB)", "im3 (dBc)", "f0 error (%)"]
+    rows = []
+    for corner in CORNERS:
+        values = figures(run, "model", corner)
+        names = ["code", "f0_mhz", "bw_mhz", "gain_db", "irr_db", "rej5_db", "f0_error_pct"]
+        for name in names:
+            if name not in values:
+                raise RunError(f"model/{corner} printed no {name}")
+        im3 = figure(run, "im3", corner, "im3_dbc")
+        rows.append([corner, f"{values['code']:.0f}", f"{values['f0_mhz']:.3f}",
+                     f"{values['bw_mhz']:.3f}", f"{values['gain_db']:.2f}",
+                     f"{values['irr_db']:.1f}", f"{values['rej5_db']:.1f}", f"{im3:.1f}",
+                     f"{values['f0_error_pct']:.2f}"])
+    return rst_table(header, rows)
+
+
 def replace_block(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
@@ -263,11 +281,35 @@ def plot_noise(plt, run, png):
     fig.savefig(png)
 
 
+def plot_model(plt, run, png):
+    fig, axis = new_figure(plt)
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / corner
+        transistors = rawfile.read(folder / "transistors.raw")
+        model = rawfile.read(folder / "model" / "model_positive.raw")
+        colour = COLOURS[corner]
+        for data, style, label in ((transistors, "-", corner), (model, "--", None)):
+            freq = data.vector("frequency").real / 1e6
+            v_i, v_q = differential(data)
+            axis.plot(freq, 20 * np.log10(np.abs(v_i + 1j * v_q) / 2), color=colour,
+                      linestyle=style, label=label)
+    axis.set_xlim(0, 6)
+    axis.set_ylim(0, 40)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("|H+| (dB)")
+    axis.set_title("transistors (solid), Verilog-A model (dashed), each after its own trim",
+                   fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
 CURVES = [
     ("datasheet_response.png", plot_response),
     ("datasheet_irr.png", plot_irr),
     ("datasheet_startup.png", plot_startup),
     ("datasheet_noise.png", plot_noise),
+    ("datasheet_model.png", plot_model),
 ]
 
 
@@ -302,6 +344,7 @@ def main(argv=None):
         text = replace_block(text, "mismatch", mismatch_table(run))
         text = replace_block(text, "codes", codes_table(run))
         text = replace_block(text, "flow", flow_table(run))
+        text = replace_block(text, "model", model_table(run))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)

@@ -77,11 +77,21 @@ writes `build/response/response.png`:
 
     python3 -m pip install -r requirements.txt && make
 
-The tests, which CI runs through `.ci/run`, build the gm/ID tables, run the unit tests,
-draw pole 2, run the sign-off of the filter and of the drawn pole 2 and print the pending
-list:
+The tests, which CI runs through `.ci/run`, build the gm/ID tables, compile the
+Verilog-A model, run the unit tests, draw pole 2, run the sign-off of the filter and of
+the drawn pole 2 and print the pending list:
 
     make test
+
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make model` | Compiles the Verilog-A model into `build/model/*.osdi` |
+| `make model-parameters` | Characterises the blocks at the three corners and writes the committed model cards and mismatch sigmas |
+| `make flow` | Runs the trim register through the kit's stock OpenROAD flow into `build/flow` |
+| `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
+| `make crossings` | Runs the block and filter benches at eleven corner crossings |
 
 The last CI run on a clean clone with an empty HOME took 146 s on 8 cores, against a
 target of 30 minutes.
@@ -114,13 +124,15 @@ The folders are laid out as follows.
 | `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
 | `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `flow/` | Settings, constraints and script of the register's OpenROAD flow (`make flow`), and its timing at each corner |
-| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot and the crossing table writer |
+| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot, the crossing table writer and the datasheet generator |
 | `layout/` | gdstk script of the drawn pole 2 (`make layout`), its PCell helper and the layout plot |
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
 | `signoff/` | Configurations of the filter and of the drawn pole 2, the copies of the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
-| `doc/` | Design review, design notes, crossing table, layout description and plots |
+| `doc/` | Datasheet, design review, design notes, crossing table, layout description and plots |
 
 `doc/gmid.png` is written by `tools/gmid.py`, and `doc/response.png` and
 `doc/layout.png` by `make doc-plots`. `doc/layout.rst` describes the layout of
-pole 2.
+pole 2. `doc/datasheet.rst` is the datasheet. Its tables and its curves
+(`doc/datasheet_*.png`) are written by `make datasheet` from the run folders
+that `make signoff` leaves.
