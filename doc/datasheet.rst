@@ -25,8 +25,8 @@ signal only, and M_IM, driven from the other channel, rotates the pole to
 5-bit current DAC sets every pole current and trims f0 over process,
 temperature and capacitance. Source followers drive the ADC.
 
-The filter draws 142 uW at 1.2 V and 27 C after trim, and occupies about
-0.03 mm² a pole.
+The filter draws 142 uW at 1.2 V and 27 C after trim. The drawn pole 2
+occupies 0.031 mm².
 
 .. code-block:: text
 
@@ -95,6 +95,8 @@ passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 85 C).
 
 .. begin generated run
 
+Figures and curves: the CI run of 2026-12-23 on a clean clone (signoff run signoff/lowifpole.toml within make test).
+
 .. end generated run
 
 Pole 2 is simulated from the capacitance extraction of its layout, and pole
@@ -105,12 +107,41 @@ over the three corners and the typical value at tt.
 
 .. begin generated characteristics
 
+====================================  =====  =====  =====  =====  ======
+Parameter                             Min    Typ    Max    Unit   Source
+====================================  =====  =====  =====  =====  ======
+Centre frequency at code 16           2.062  2.154  2.332  MHz    S+X
+Trim code picked                      9      12     14            S+X
+Centre frequency after trim           1.982  1.982  1.997  MHz    S+X
+Bandwidth (-3 dB) after trim          0.966  0.994  1.024  MHz    S+X
+Gain at +2 MHz                        31.5   31.9   32.4   dB     S+X
+Rejection at +5 MHz                   27.7   28.5   28.8   dB     S+X
+Image rejection at 2 MHz, nominal     33.1   33.8   34.1   dB     S+X
+Phase fall of H+ from 1 to 3 MHz      268    271    271    deg    S+X
+Input-referred noise, 1.5 to 2.5 MHz  21.2   25.2   28.7   uVrms  S+X
+Supply power, idle                    112.7  142.5  171.9  uW     S+X
+Start-up from a 10 us supply ramp     9.2    13.0   17.6   us     S+X
+Image rejection in transient          33.1   33.8   34.3   dB     S+X
+Common-mode loop gain, pole 1         0.520  0.532  0.536         S+X
+Common-mode loop gain, pole 2         0.563  0.598  0.618         S+X
+====================================  =====  =====  =====  =====  ======
+
 .. end generated characteristics
 
 Mismatch is run with 30 fixed-seed samples at each corner, each trimmed on
 its own. The following table gives the statistics over the samples.
 
 .. begin generated mismatch
+
+======================================  =====  =========  ========  ====
+Parameter                               tt     slow_cold  fast_hot  Unit
+======================================  =====  =========  ========  ====
+Image rejection at 2 MHz, worst sample  25.7   24.6       26.4      dB
+Image rejection at 2 MHz, mean          29.7   29.1       29.8      dB
+Phase fall of H+, worst sample          264    263        264       deg
+Centre frequency after trim, lowest     1.976  1.976      1.980     MHz
+Centre frequency after trim, highest    2.024  2.035      2.023     MHz
+======================================  =====  =========  ========  ====
 
 .. end generated mismatch
 
@@ -180,6 +211,14 @@ section 4.
 
 .. begin generated codes
 
+=========  ===================  ====  ===================
+Corner     f0 at code 16 (MHz)  Code  f0 after trim (MHz)
+=========  ===================  ====  ===================
+tt         2.154                12    1.982
+slow_cold  2.332                9     1.997
+fast_hot   2.062                14    1.982
+=========  ===================  ====  ===================
+
 .. end generated codes
 
 6. Serial interface
@@ -214,12 +253,29 @@ sen high                                            100         ns
 rst_n released with sclk and sen idle               required
 ==================================================  ==========  =======
 
-rst_n has no synchroniser, so its release is not timed and must fall while
-sclk and sen are idle. The register is 15 flip-flops and goes through the
-kit's stock OpenROAD flow (``flow/``, ``make flow``) routed with no violation.
-The slacks of the run named in section 4 are given in the following table.
+rst_n has no synchroniser, so its release is not timed and must come while
+sclk and sen are idle. The register is 15 flip-flops.
+
+.. begin generated logic
+
+The register's testbench ran 113 checks beside the model with 0 failures, and its reset test in Icarus left 0 unknown output bits.
+
+.. end generated logic
+
+It goes through the kit's stock OpenROAD flow (``flow/``, ``make flow``)
+routed with no violation. The slacks of the run named in section 4 are given
+in the following table.
 
 .. begin generated flow
+
+======  ================  ===============
+Corner  Setup slack (ns)  Hold slack (ns)
+======  ================  ===============
+slow    48.603            0.303
+fast    49.419            0.127
+======  ================  ===============
+
+Violations of routing, antenna, DRC and design rules: 0.
 
 .. end generated flow
 
@@ -267,6 +323,14 @@ model's figures after its own trim and its f0 error against the
 transistors.
 
 .. begin generated model
+
+=========  ====  ========  ========  =========  ========  =========  =========  ============
+Corner     Code  f0 (MHz)  bw (MHz)  Gain (dB)  irr (dB)  rej5 (dB)  im3 (dBc)  f0 error (%)
+=========  ====  ========  ========  =========  ========  =========  =========  ============
+tt         12    1.977     0.996     31.81      33.8      28.5       69.0       0.22
+slow_cold  9     1.990     0.969     32.19      34.0      28.8       65.5       0.35
+fast_hot   15    2.018     1.045     31.48      33.0      27.2       71.9       1.79
+=========  ====  ========  ========  =========  ========  =========  =========  ============
 
 .. end generated model
 

@@ -368,6 +368,11 @@ a frame of the wrong length leaves the code as it was and does not spoil the
 next one. rst_n clears the register asynchronously to code 16, and a bare sen
 pulse after reset keeps that code.
 
+The count restarts at every sen edge rather than only at a latch. Counted
+from the last latch, one frame of the wrong length would leave more than five
+clocks before every later sen edge, so the register would take no code until
+the next reset.
+
 The ports are listed in the table below.
 
 ======  =========  ===================================================

@@ -184,6 +184,16 @@ def model_table(run):
     return rst_table(header, rows)
 
 
+def logic_lines(run):
+    values = figures(run, "logic", "tt")
+    for name in ("failures", "checks", "reset_unknowns"):
+        if name not in values:
+            raise RunError(f"logic printed no {name}")
+    return [f"The register's testbench ran {values['checks']:.0f} checks beside the model "
+            f"with {values['failures']:.0f} failures, and its reset test in Icarus left "
+            f"{values['reset_unknowns']:.0f} unknown output bits."]
+
+
 def replace_block(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
@@ -345,6 +355,7 @@ def main(argv=None):
         text = replace_block(text, "codes", codes_table(run))
         text = replace_block(text, "flow", flow_table(run))
         text = replace_block(text, "model", model_table(run))
+        text = replace_block(text, "logic", logic_lines(run))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)

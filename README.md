@@ -18,12 +18,13 @@ the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0.
 ## 1. Results
 
 The table gives every row of the specification. The figures come from the run
-`signoff run signoff/lowifpole.toml` in the CI run of 2026-12-22 on a clean clone, after trim
+`signoff run signoff/lowifpole.toml` in the CI run of 2026-12-23 on a clean clone, after trim
 at each corner unless the row says otherwise. Pole 2 is simulated from the capacitance
 extraction of its layout, and pole 1, the bias block and the buffer from their schematics
 with estimated wire loads, so every row of the whole filter holds on the extracted pole 2.
-Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V,
-85 C).
+The model rows come from the Verilog-A model, with its parameters characterised in the same
+run from the same blocks. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -35,24 +36,36 @@ Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.
 | cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.532 | 0.520 | 0.536 | met |
 | cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.598 | 0.563 | 0.618 | met, extracted pole 2 |
 | startup (us) | at most 50 | 13.0 | 17.6 | 9.2 | met, extracted pole 2 |
-| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 25.1 | 21.1 | 28.6 | met, extracted pole 2 |
+| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 25.2 | 21.2 | 28.7 | met, extracted pole 2 |
 | power (uW) | at most 220 at tt | 142.5 | | | met, extracted pole 2 |
 | function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.154 | | | met, extracted pole 2 |
 | function, transient irr (dB) | at least 21 | 33.8 | 34.3 | 33.1 | met, extracted pole 2 |
+| model_f0, model against transistors (%) | at most 3 | 0.22 | 0.35 | 1.79 | met, model against extracted pole 2 |
+| im3, model (dBc), stretch | at least 45 | 69.0 | 65.5 | 71.9 | met, model |
+| logic_bench, failures of 113 checks | 0 | 0 | | | met, register in Icarus beside the model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met, Icarus |
+| flow_violations | 0 | 0 | | | met, routed register |
+| setup / hold slack, slow corner (ns) | at least 0 | 48.60 / 0.303 | | | met, routed register |
+| setup / hold slack, fast corner (ns) | at least 0 | 49.42 / 0.127 | | | met, routed register |
 | ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 264.1 | 262.9 | 264.4 | met, extracted pole 2 |
 | trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.976 to 2.001 | | met, extracted pole 2 |
 | trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.953 to 2.038 | met, extracted pole 2 |
-| model_f0 (%) | at most 3 | | | | pending, no model yet |
-| im3 (dBc), stretch | at least 45 | | | | not measured, no model yet |
-| logic_bench, logic_reset | 0 | | | | pending, no trim register yet |
-| flow_violations, slacks | 0 | | | | pending, no flow yet |
+| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 1.977 | 1.990 | 2.018 | met, model |
+| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 0.996 | 0.969 | 1.045 | met, model |
 
-The verdict of that run is SIGNOFF OPEN, because the model, the trim register and its flow
-are not built yet. Every failing item stands on `signoff/pending`, which CI prints. Both
-planted circuit faults were caught.
+The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty. The four planted
+faults were caught: pole 1's M_NEG wired as a diode by rej5 (22.8 dB), pole 1's M_NEG made
+too wide by ac_stable, two digits of pole 1's node MIM swapped by the model's bandwidth
+row (1.18 to 1.22 MHz), and the register shifting LSB first by logic_bench (57 failures).
+signoff labels the whole-filter and model rows "met on the schematic" because pole 1, the
+bias block and the buffer stay schematic by design. The run's netlist takes pole 2 from its
+extraction. The slow corner of the flow is the library's 1.08 V, 125 C view and the fast
+corner its 1.32 V, -40 C view, with the register timed for an sclk period of 100 ns.
+
+The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
 The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
-CI run of 2026-12-22 on a clean clone ended in SIGNOFF PASS on the extracted cell.
+CI run of 2026-12-23 on a clean clone ended in SIGNOFF PASS on the extracted cell.
 
 | Item | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -93,7 +106,7 @@ Other targets are listed below.
 | `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
 
-The last CI run on a clean clone with an empty HOME took 146 s on 8 cores, against a
+The last CI run on a clean clone with an empty HOME took 300 s on 8 cores, against a
 target of 30 minutes.
 
 ## 3. Tools
