@@ -319,8 +319,9 @@ The ``model`` bench characterises the blocks at each corner, with pole 2 from
 its extraction, trims the transistors and the model from one sweep each and
 compares them. ``im3`` is the model's two-tone product at 2 MHz from 20 mV
 tones at 5 and 8 MHz, referred to the input. The following table gives the
-model's figures after its own trim and its f0 error against the
-transistors.
+model's figures after its own trim and its f0 error against the transistors
+(S+X). Every figure but the error comes from the model, with cards
+characterised in the same run.
 
 .. begin generated model
 
