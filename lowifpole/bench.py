@@ -545,8 +545,7 @@ def main(argv=None):
             ValueError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    runner.print_figures(figures)
     return 0
 
 

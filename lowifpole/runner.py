@@ -183,3 +183,9 @@ def run_ngspice(deck_path, raw_path, work):
     if not raw_path.is_file() or raw_path.stat().st_size == 0:
         raise SimulationError(f"ngspice wrote no raw file for {deck_path.name}")
     return log
+
+
+def print_figures(figures):
+    """Figures as "name = number", the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
