@@ -437,11 +437,12 @@ output bits that are x or z after reset (reset_unknowns) and wrong codes
 (reset_errors), and exits non-zero on either. The ``logic`` bench runs it and
 adds its wrong codes to its own failures.
 
-The results are given below. The model column comes from ``signoff sim
-signoff/lowifpole.toml logic --out build/signoff/logic_run``. The transistor
-column comes from ``python3 -m lowifpole.logic --filter transistors`` with the
-header and netlist of that run (pole 2 extracted, the other blocks
-schematic).
+The results are given below. The model column comes from the ``logic`` bench
+in the CI run of 2026-12-23, with the final model cards. The transistor column
+comes from an earlier ``python3 -m lowifpole.logic --filter transistors``
+with the header and netlist of a ``signoff sim`` run (pole 2 extracted, the
+other blocks schematic). An earlier fit of the model read 0.72 % for the
+worst current error.
 
 ============================================  ===========  ===========
 Figure                                        Model        Transistors
@@ -449,7 +450,7 @@ Figure                                        Model        Transistors
 failures                                      0 of 113     0 of 113
 reset_unknowns                                0            0
 supply current at code 16                     128.96 uA    128.99 uA
-worst pole current error against the law      0.72 %       0.70 %
+worst pole current error against the law      0.75 %       0.70 %
 simulated time                                261 us       261 us
 run time                                      3.3 s        43 s
 ============================================  ===========  ===========
@@ -547,21 +548,22 @@ CTS_BUF_DISTANCE                100 um
 Fill cells                      sg13g2_fill_1 and sg13g2_fill_2, no decap
 ==============================  ===============================================
 
-The run ``signoff sim signoff/lowifpole.toml flow --out build/signoff/flow_run``
-took 43 s on two cores and gave the figures below. The routed register holds
-15 flip-flops in 50 cells of 1141 um2 (12 % of the core). Violations are
-summed from the detailed router's DRC report, the antenna check, the placement
-checks, the slew, capacitance and fanout limits, the flow's own setup and hold
-counts and the kit's DRC deck on the final GDS.
+The ``flow`` bench in the CI run of 2026-12-23 gave the figures below. A
+``signoff sim`` run of the same bench took 43 s on two cores. The routed
+register holds 15 flip-flops in 50 cells of 1141 um2 (12 % of the core), as
+read from that earlier run. Violations are summed from the detailed router's
+DRC report, the antenna check, the placement checks, the slew, capacitance and
+fanout limits, the flow's own setup and hold counts and the kit's DRC deck on
+the final GDS.
 
 ===========================  =========  ===========
 Figure                       Limit      Value
 ===========================  =========  ===========
 violations                   max 0      0
-setup slack, slow (ns)       min 0      48.615
-hold slack, slow (ns)        min 0      0.314
-setup slack, fast (ns)       min 0      49.426
-hold slack, fast (ns)        min 0      0.132
+setup slack, slow (ns)       min 0      48.603
+hold slack, slow (ns)        min 0      0.303
+setup slack, fast (ns)       min 0      49.419
+hold slack, fast (ns)        min 0      0.127
 ===========================  =========  ===========
 
 No LVS of the register was run, because the flow's own ``make lvs`` fails as
