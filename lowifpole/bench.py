@@ -99,22 +99,28 @@ def check_model_operating_point(log, deck):
         raise runner.SimulationError(f"{deck.name}: operating point from the transient fallback")
 
 
+def run_filter(work, tag, body, model_files):
+    """Write and run one deck of the filter, transistors or model, whose
+    body writes TAG.raw; returns its raw data."""
+    raw = work / f"{tag}.raw"
+    deck = work / f"{tag}.sp"
+    deck.write_text(deck_text(body, model_files))
+    log = runner.run_ngspice(deck, raw, work)
+    if model_files:
+        check_model_operating_point(log, deck)
+    return rawfile.read(raw)
+
+
 def filter_cell(model_files):
     return "lowifpole_model" if model_files else "lowifpole"
 
 
 def ac_sweep(work, code, sequence, tag, model_files=None):
     vdd = runner.supply()
-    raw = work / f"{tag}.raw"
     body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files))
     body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
-                                     stop=SWEEP_STOP, raw=raw.name)
-    deck = work / f"{tag}.sp"
-    deck.write_text(deck_text(body, model_files))
-    log = runner.run_ngspice(deck, raw, work)
-    if model_files:
-        check_model_operating_point(log, deck)
-    data = rawfile.read(raw)
+                                     stop=SWEEP_STOP, raw=f"{tag}.raw")
+    data = run_filter(work, tag, body, model_files)
     freq = data.vector("frequency").real
     return freq, differential(data)
 
@@ -435,16 +441,10 @@ def tone_run(work, code, tones, tag, model_files=None):
     body = fixture(code, vdd, {name: dc for name, (dc, _) in drives.items()},
                    cell=filter_cell(model_files))
     body = chain_tones(body, drives)
-    raw = work / f"{tag}.raw"
     stop = TONE_SETTLE + TONE_RECORD
     body += template("twotone.sp").format(step="1n", stop=stop, max_step=TONE_MAX_STEP,
-                                          raw=raw.name)
-    deck = work / f"{tag}.sp"
-    deck.write_text(deck_text(body, model_files))
-    log = runner.run_ngspice(deck, raw, work)
-    if model_files:
-        check_model_operating_point(log, deck)
-    data = rawfile.read(raw)
+                                          raw=f"{tag}.raw")
+    data = run_filter(work, tag, body, model_files)
     time = data.vector("time").real
     v_i, v_q = differential(data)
 

@@ -213,6 +213,16 @@ def new_figure(plt, height=3.2):
     return fig, axis
 
 
+def finish(fig, axis, png, xlabel, ylabel, title=None):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if title:
+        axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
 def plot_response(plt, run, png):
     fig, axis = new_figure(plt)
     for corner in CORNERS:
@@ -228,11 +238,7 @@ def plot_response(plt, run, png):
         axis.plot(-freq, 20 * np.log10(h_minus), color=colour)
     axis.set_xlim(-10, 10)
     axis.set_ylim(-30, 40)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("|H| (dB)")
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
+    finish(fig, axis, png, "frequency (MHz)", "|H| (dB)")
 
 
 def plot_irr(plt, run, png):
@@ -243,11 +249,7 @@ def plot_irr(plt, run, png):
         axis.hist(values, bins=bins, histtype="step", linewidth=1.5,
                   color=COLOURS[corner], label=corner)
     axis.axvline(21, color="black", linestyle="--", linewidth=1)
-    axis.set_xlabel("image rejection at 2 MHz (dB)")
-    axis.set_ylabel("samples")
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
+    finish(fig, axis, png, "image rejection at 2 MHz (dB)", "samples")
 
 
 def plot_startup(plt, run, png):
@@ -263,12 +265,8 @@ def plot_startup(plt, run, png):
                   linestyle="--", linewidth=1)
         axis.plot(time[shown], data.vector("v(outip)").real[shown], color=colour,
                   label=corner)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_title("supply (dotted), pole 2 node (dashed), output outip", fontsize=9)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
+    finish(fig, axis, png, "time (us)", "voltage (V)",
+           "supply (dotted), pole 2 node (dashed), output outip")
 
 
 def plot_noise(plt, run, png):
@@ -284,11 +282,7 @@ def plot_noise(plt, run, png):
         axis.plot(freq / 1e6, density / np.abs(v_i) * 1e9, color=COLOURS[corner],
                   label=corner)
     axis.axvspan(1.5, 2.5, color="grey", alpha=0.15)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("input-referred noise (nV/rtHz)")
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
+    finish(fig, axis, png, "frequency (MHz)", "input-referred noise (nV/rtHz)")
 
 
 def plot_model(plt, run, png):
@@ -305,13 +299,8 @@ def plot_model(plt, run, png):
                       linestyle=style, label=label)
     axis.set_xlim(0, 6)
     axis.set_ylim(0, 40)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("|H+| (dB)")
-    axis.set_title("transistors (solid), Verilog-A model (dashed), each after its own trim",
-                   fontsize=9)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(png)
+    finish(fig, axis, png, "frequency (MHz)", "|H+| (dB)",
+           "transistors (solid), Verilog-A model (dashed), each after its own trim")
 
 
 CURVES = [
