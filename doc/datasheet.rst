@@ -25,7 +25,7 @@ signal only, and M_IM, driven from the other channel, rotates the pole to
 5-bit current DAC sets every pole current and trims f0 over process,
 temperature and capacitance. Source followers drive the ADC.
 
-The filter draws 142 uW at 1.2 V and 27 C after trim. The drawn pole 2
+The filter draws 142 uW at 1.2 V and 27 C after trim (section 4). The drawn pole 2
 occupies 0.031 mm².
 
 .. code-block:: text
@@ -263,8 +263,11 @@ The register's testbench ran 113 checks beside the model with 0 failures, and it
 .. end generated logic
 
 It goes through the kit's stock OpenROAD flow (``flow/``, ``make flow``)
-routed with no violation. The slacks of the run named in section 4 are given
-in the following table.
+routed with no violation. The kit's DRC deck runs on the routed register with
+its density rules off, because those rules hold for a whole chip after fill
+and a block of 140 um cannot meet them alone. No LVS of the register is run,
+because the flow's own LVS target fails as installed. The slacks of the run
+named in section 4 are given in the following table.
 
 .. begin generated flow
 
@@ -354,12 +357,13 @@ AC sweep            31.94             31.81
 8. Layout
 =========
 
-Pole 2 is drawn (``layout/lowifpole_pole2.py``) and is clean in the kit's DRC
+Pole 2 is drawn (``layout/lowifpole_pole2.py``). In the CI run of 2026-12-23
+(``signoff run signoff/lowifpole_pole2.toml``) it is clean in the kit's DRC
 deck and its maximal deck, and matches its schematic in LVS (28 devices, 15
 ports). The cell measures 115.4 um by 265.8 um (30,671 um²). The M_RE and
 M_NEG pairs of each channel are common-centroid columns with dummies, the I
 and Q halves are mirror images, and the MIMs sit beside the transistors. The
-extraction adds about 630 fF of wiring to the cell, and the figures of
+extraction of that run adds 630 fF of wiring to the cell, and the figures of
 section 4 are simulated with it.
 
 .. image:: layout.png
