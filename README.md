@@ -60,7 +60,10 @@ row (1.18 to 1.22 MHz), and the register shifting LSB first by logic_bench (57 f
 signoff labels the whole-filter and model rows "met on the schematic" because pole 1, the
 bias block and the buffer stay schematic by design. The run's netlist takes pole 2 from its
 extraction. The slow corner of the flow is the library's 1.08 V, 125 C view and the fast
-corner its 1.32 V, -40 C view, with the register timed for an sclk period of 100 ns.
+corner its 1.32 V, -40 C view, with the register timed for an sclk period of 100 ns. The
+flow's bench also runs the kit's DRC deck on the routed register, with its density rules
+off because they hold for a whole chip after fill. No LVS of the register is run, because
+the flow's own LVS target fails as installed.
 
 The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
