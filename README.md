@@ -109,7 +109,7 @@ Other targets are listed below.
 | `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
 
-The last CI run on a clean clone with an empty HOME took 313 s on 8 cores, against a
+The last CI run on a clean clone with an empty HOME took 384 s on 8 cores, against a
 target of 30 minutes.
 
 ## 3. Tools
