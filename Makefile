@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid model model-parameters unit layout extract flow signoff test crossings doc-plots datasheet clean
+.PHONY: all response gmid model model-parameters unit layout extract flow signoff test crossings yield doc-plots datasheet clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -77,6 +77,16 @@ crossings: layout
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) \
 	    --log $(BUILD)/crossings.log --runs $(BUILD)/crossings/spec \
 	    --command "$(CROSSINGS_RUN)" doc/crossings.rst
+
+# 300 mismatch samples of the trimmed filter at the three corners, outside CI
+YIELD_CONFIG := yield/lowifpole_yield.toml
+YIELD_RUN    := signoff sim $(YIELD_CONFIG) ac --out $(BUILD)/yield
+
+yield: extract
+	mkdir -p $(BUILD)
+	$(YIELD_RUN) 2>&1 | tee $(BUILD)/yield.log
+	$(PYTHON) tools/yield_table.py --config $(YIELD_CONFIG) --log $(BUILD)/yield.log \
+	    --values $(BUILD)/yield/spec/values.csv --command "$(YIELD_RUN)" doc/yield.rst
 
 # committed plots, made again from the runs above
 doc-plots: gmid response layout
