@@ -20,62 +20,62 @@ BUILD = os.path.join(ROOT, "build", "layout")
 CELL = "lowifpole_pole2"
 
 # ============================================================================
-# Device sizes (um), as in ip/lowifpole_pole2.sp
+# Device sizes, as in ip/lowifpole_pole2.sp
 # ============================================================================
-COUPLE_SIDE   = 36.5     # xcouple, cap_cmim
-LOAD_SIDE     = 51.3     # xload, cap_cmim
-BIAS_WIDTH    = 0.5      # xbias, rppd
-BIAS_LENGTH   = 1055.0
-BIAS_BENDS    = 19
-IN_WIDTH      = 42.0     # xin, sg13_lv_pmos
-IN_FINGERS    = 21
-RE_WIDTH      = 2.345    # xre, sg13_lv_nmos
-NEG_WIDTH     = 2.06     # xneg
-IM_WIDTH      = 3.75     # xim
-IM_FINGERS    = 3
-LENGTH        = 2.0      # every MOS
-TAP_LENGTH    = IN_FINGERS * (LENGTH + 0.38) + 0.3   # PMOS active, PCell pitch l + 0.38
+# A new size set is entered here and nowhere else in the script.
+#                w (um)     l (um)  fingers
+IN            = (42.0,      2.0,    21)    # xin, sg13_lv_pmos
+RE            = ( 2.345,    2.0,     1)    # xre, sg13_lv_nmos, also the load group's dummies
+NEG           = ( 2.06,     2.0,     1)    # xneg
+IM            = ( 3.75,     2.0,     3)    # xim, also the M_IM column's dummies
+#                w (um)     l (um)
+LOAD          = (51.3,     51.3)           # xload, cap_cmim
+COUPLE        = (36.5,     36.5)           # xcouple, cap_cmim
+BIAS          = ( 0.5,   1055.0)           # xbias, rppd
+
+LOAD_W, LOAD_L           = LOAD
+COUPLE_W, COUPLE_L       = COUPLE
+BIAS_WIDTH, BIAS_LENGTH  = BIAS
 
 # The kit's rppd model adds 2 w / 1.85 + ps to the length at every bend, so
 # the legs are shortened by that to simulate the schematic's resistance. LVS
 # counts about 1.18 um a bend and reads the result 0.8% long, inside its 1%.
+BIAS_BENDS    = 19
 BIAS_SPACE    = 0.18
 BEND_LENGTH   = 2 * (BIAS_WIDTH + 0.006) / 1.85 + BIAS_SPACE
 BIAS_LEG      = round((BIAS_LENGTH - BIAS_BENDS * BEND_LENGTH) / (BIAS_BENDS + 1) / 0.005) * 0.005
 
 # ============================================================================
-# Floorplan (um)
+# Floorplan rules (um)
 # ============================================================================
 # u runs from the I/Q mirror line into a channel, v from the +/- mirror line
 # into a node. The centre holds the matched NMOS groups, each quadrant holds
-# one node's PMOS, load MIM, coupling MIM and bias resistor. Places past the
-# PMOS follow the MIM sizes, so a retuned MIM needs no other edit.
+# one node's PMOS, load MIM, coupling MIM and bias resistor. Every place
+# follows from the devices and the spacings below (see Floorplan).
 GRID          = 0.005
 PLATE_OVER    = 0.6      # MIM bottom plate past the MIM
 CENTRE_GAP    = 1.5      # I/Q mirror line to a MIM bottom plate
 NWELL_OVER    = 0.31
-ROW_PITCH     = 4.5      # rows of both NMOS groups
-BUS_U         = {"p": 6.0, "n": 7.5}
-BUS_JOIN_U    = 6.75     # both node buses once out of the centre
-GROUP_INNER   = 9.0      # drain edge of the M_RE/M_NEG group
-RING_U        = 13.0     # ptap ring round the centre
-RING_V        = 13.9
 STRIP         = 0.6      # ptap strip width
-JOG_V         = 15.2
-TAP_V         = 16.0     # ntap under each PMOS
 PMOS_U        = 2.5
-PMOS_V        = 17.6
-OUT_STACK_V   = 21.5
-LOAD_U        = CENTRE_GAP + PLATE_OVER
-LOAD_V        = 23.5
-LOAD_TOP      = LOAD_V + LOAD_SIDE + PLATE_OVER
-GATE_U        = max(LOAD_U + LOAD_SIDE + PLATE_OVER, PMOS_U + TAP_LENGTH + NWELL_OVER) + 1.2
-VDD_U         = GATE_U + 1.0
-OUTER_U       = GATE_U + 1.8                          # ptap ring round the cell
-BIAS_V        = LOAD_TOP + 2.9
-COUPLE_V      = LOAD_TOP + 3.6
-OUTER_V       = max(BIAS_V + BIAS_LEG + 1.1, COUPLE_V + COUPLE_SIDE + PLATE_OVER) + 0.8
-C_STUB_U      = 5.0      # end of each M_IM gate stub, past the column
+
+# centre, across
+STUB_PAST     = 0.4      # M_IM gate stub end past the column's vss line
+STUB_TO_BUS   = 1.0
+BUS_PITCH     = 1.5      # p bus to n bus to the load group
+RING_GAP      = 0.5      # vss line to the ptap ring
+
+# centre, along
+ROW_GAP       = 0.6      # gate bar of one row to the source rail of the next
+RING_GAP_V    = 0.8      # outer gate bar to the ptap ring
+
+# quadrant, along
+JOG_PAST      = 0.7      # ptap ring to the node bus jog
+TAP_PAST      = 0.8      # jog to the NWell tie
+PMOS_PAST     = 1.6      # NWell tie to the PMOS active
+STACK_PAST    = 1.9      # PMOS active to the node via stack
+LOAD_PAST     = 2.0      # node via stack to the load MIM
+GATE_PAST     = 1.2      # quadrant devices to the gate bus
 
 # MOS wiring, local to a device whose active area starts at (0, 0)
 GATE_GAP      = 0.25     # active edge to gate poly bar
@@ -124,6 +124,10 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+def grid_up(value, step):
+    return round(math.ceil(round(value / step, 6)) * step, 3)
+
+
 # ============================================================================
 # Kit devices
 # ============================================================================
@@ -131,22 +135,21 @@ def um(value):
     return f"{value:g}u"
 
 
-DEVICES = {
-    "pole2_in": ["pmos", {"w": um(IN_WIDTH), "l": um(LENGTH), "ng": IN_FINGERS}],
-    "pole2_re": ["nmos", {"w": um(RE_WIDTH), "l": um(LENGTH), "ng": 1}],
-    "pole2_neg": ["nmos", {"w": um(NEG_WIDTH), "l": um(LENGTH), "ng": 1}],
-    "pole2_im": ["nmos", {"w": um(IM_WIDTH), "l": um(LENGTH), "ng": IM_FINGERS}],
-    "pole2_load": ["cmim", {"w": um(LOAD_SIDE), "l": um(LOAD_SIDE)}],
-    "pole2_couple": ["cmim", {"w": um(COUPLE_SIDE), "l": um(COUPLE_SIDE)}],
+def mos(kind, size):
+    width, length, fingers = size
+    return [kind, {"w": um(width), "l": um(length), "ng": fingers}]
+
+
+SIZED = {
+    "pole2_in": mos("pmos", IN),
+    "pole2_re": mos("nmos", RE),
+    "pole2_neg": mos("nmos", NEG),
+    "pole2_im": mos("nmos", IM),
+    "pole2_load": ["cmim", {"w": um(LOAD_W), "l": um(LOAD_L)}],
+    "pole2_couple": ["cmim", {"w": um(COUPLE_W), "l": um(COUPLE_L)}],
     "pole2_bias": ["rppd", {"w": um(BIAS_WIDTH), "l": um(BIAS_LEG), "b": BIAS_BENDS,
                            "ps": um(BIAS_SPACE)}],
-    "pole2_ntap": ["ntap1", {"w": um(TAP_LENGTH), "l": "1u"}],
 }
-
-
-def add_ptap(name, width, height):
-    DEVICES[name] = ["ptap1", {"w": um(width), "l": um(height)}]
-    return name
 
 
 class Device:
@@ -160,6 +163,7 @@ class Device:
         if active:
             self.active = max(active, key=lambda r: (r[2] - r[0]) * (r[3] - r[1]))
             self.finger_width = self.active[3] - self.active[1]
+        self.right = cell.bounding_box()[1][0]
 
     def rects(self, layer):
         found = set()
@@ -181,17 +185,86 @@ class Device:
         frame.rect(METAL1, x0, y0, x1, y1)
 
 
-def make_devices():
+def make_devices(specs):
     folder = os.path.join(BUILD, "devices")
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     helper = os.path.join(ROOT, "layout", "pcells.py")
-    subprocess.run([python, helper, folder], input=json.dumps(DEVICES), text=True, check=True)
+    subprocess.run([python, helper, folder], input=json.dumps(specs), text=True, check=True)
     devices = {}
-    for name in DEVICES:
+    for name in specs:
         library = gdstk.read_gds(os.path.join(folder, name + ".gds"))
         cell = next(c for c in library.cells if c.name == name)
         devices[name] = Device(cell)
     return devices
+
+
+def tie_specs(plan, pmos):
+    """ptap rings, the spoke between them and the NWell tie under each PMOS."""
+    def ptap(width, height):
+        return ["ptap1", {"w": um(width), "l": um(height)}]
+
+    return {
+        "pole2_ring_across": ptap(2 * (plan.ring_u + STRIP), STRIP),
+        "pole2_ring_up": ptap(STRIP, 2 * plan.ring_v - 0.8),
+        "pole2_outer_across": ptap(2 * (plan.outer_u + STRIP), STRIP),
+        "pole2_outer_up": ptap(STRIP, 2 * plan.outer_v - 0.8),
+        "pole2_spoke": ptap(plan.outer_u - plan.ring_u - STRIP - 0.8, STRIP),
+        "pole2_ntap": ["ntap1", {"w": um(pmos.active[2]), "l": "1u"}],
+    }
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+class Floorplan:
+    """Places of the cell, from the sized devices outwards."""
+
+    def __init__(self, devices):
+        pmos, im = devices["pole2_in"], devices["pole2_im"]
+        loads = [devices["pole2_re"], devices["pole2_neg"]]
+
+        # centre, across: M_IM column, gate stubs, node buses, load group, ring
+        self.im_half = im.active[2] / 2
+        self.c_stub_u = grid_up(self.im_half + EDGE_GAP + EDGE + STUB_PAST, 0.5)
+        p_bus = self.c_stub_u + STUB_TO_BUS
+        self.bus_u = {"p": p_bus, "n": p_bus + BUS_PITCH}
+        self.bus_join_u = p_bus + BUS_PITCH / 2
+        group_inner = p_bus + 2 * BUS_PITCH
+        self.group_outer = group_inner + max(device.active[2] for device in loads)
+        self.ring_u = grid_up(self.group_outer + EDGE_GAP + EDGE + RING_GAP, 0.5)
+
+        # centre, along: rows of both groups, ring
+        widest = max(device.finger_width for device in loads + [im])
+        self.row_pitch = grid_up(widest + GATE_GAP + GATE_BAR + RAIL_GAP + RAIL + ROW_GAP, 0.1)
+        row_top = (len(LOAD_ROWS) - 1) / 2 * self.row_pitch + widest / 2 + GATE_GAP + GATE_BAR
+        self.ring_v = grid_up(row_top + RING_GAP_V, 0.1)
+
+        # quadrant, along: jog, NWell tie, PMOS, via stack, load MIM, resistor
+        self.jog_v = self.ring_v + STRIP + JOG_PAST
+        self.tap_v = self.jog_v + TAP_PAST
+        self.pmos_v = self.tap_v + PMOS_PAST
+        self.out_stack_v = snap(self.pmos_v + pmos.finger_width + STACK_PAST)
+        self.load_v = self.out_stack_v + LOAD_PAST
+        self.load_top = self.load_v + LOAD_L + PLATE_OVER
+        self.bias_v = self.load_top + 2.9
+        self.couple_v = self.load_top + 3.6
+
+        # quadrant, across: the gate bus clears the load MIM, the PMOS and the
+        # coupling MIM with the resistor beside it
+        bias = devices["pole2_bias"]
+        self.bias_reach = bias.right - bias.strip_x(0)
+        self.load_u = CENTRE_GAP + PLATE_OVER
+        self.gate_u = snap(max(self.load_u + LOAD_W + PLATE_OVER,
+                               PMOS_U + pmos.active[2] + NWELL_OVER,
+                               CENTRE_GAP + 2 * PLATE_OVER + COUPLE_W + GATE_PAST
+                               + self.bias_reach) + GATE_PAST)
+        self.vdd_u = self.gate_u + 1.0
+        self.outer_u = self.gate_u + 1.8
+        self.outer_v = max(self.bias_v + BIAS_LEG + 1.1,
+                           self.couple_v + COUPLE_L + PLATE_OVER) + 0.8
+
+        if not self.bus_join_u + BUS < PMOS_U + pmos.active[2]:
+            sys.exit("lowifpole_pole2.py: the node buses no longer land on the PMOS drains")
 
 
 # ============================================================================
@@ -289,83 +362,85 @@ CHANNEL_SIGN = {"i": -1, "q": 1}
 NODE_SIGN = {"p": 1, "n": -1}
 
 
-def row_frame(frame, device, row, x_origin):
+def row_frame(plan, frame, device, row, x_origin):
     """Frame of one row's device, its gate away from the +/- mirror line."""
     centre = (len(LOAD_ROWS) - 1) / 2 - row
     flip = 1 if centre > 0 else -1
-    v0 = snap(centre * ROW_PITCH - flip * device.finger_width / 2)
-    middle = round(flip * (centre * ROW_PITCH - v0), 3)
+    v0 = snap(centre * plan.row_pitch - flip * device.finger_width / 2)
+    middle = round(flip * (centre * plan.row_pitch - v0), 3)
     return frame.sub(x_origin, v0, -1, flip), middle
 
 
-def draw_load_group(top, devices, channel):
-    """M_RE and M_NEG of both nodes of a channel. Gives the heights that
-    each node bus must reach."""
+def draw_load_group(top, devices, plan, channel):
+    """M_RE and M_NEG of both nodes of a channel, sources on the outer side.
+    Gives the heights that each node bus must reach."""
     frame = Frame(top, sx=CHANNEL_SIGN[channel])
-    outer = GROUP_INNER + devices["pole2_re"].active[2]
+    outer = plan.group_outer
     edge = -EDGE_GAP - EDGE / 2
     bus_ends = {"p": [], "n": []}
     for row, (name, drain, gate) in enumerate(LOAD_ROWS):
         device = devices[name]
-        local, middle = row_frame(frame, device, row, outer)
+        strips = range(len(device.strips))
+        local, middle = row_frame(plan, frame, device, row, outer)
         local.place(device)
-        source_rail(local, device, [0, 1] if drain is None else [0], edge, device.active[2])
         if drain is None:
+            source_rail(local, device, strips, edge, device.active[2])
             gate_bar(local, device, joined_to=edge)
             continue
+        source_rail(local, device, strips[0::2], edge, device.active[2])
         gate_centres, gate_y = gate_bar(local, device)
-        drain_y = drain_bar(local, device, [1], outer - BUS_U[drain], middle)
-        local.via(outer - BUS_U[drain], drain_y, "m2", "m3")
+        drain_y = drain_bar(local, device, strips[1::2], outer - plan.bus_u[drain], middle)
+        local.via(outer - plan.bus_u[drain], drain_y, "m2", "m3")
         x_gate = gate_centres[0]
         local.via(x_gate, gate_y, "m1", "m2")
-        local.hline(METAL2, x_gate, outer - BUS_U[gate], gate_y, PAD)
-        local.via(outer - BUS_U[gate], gate_y, "m2", "m3")
+        local.hline(METAL2, x_gate, outer - plan.bus_u[gate], gate_y, PAD)
+        local.via(outer - plan.bus_u[gate], gate_y, "m2", "m3")
         bus_ends[drain].append(local.point(0, drain_y)[1])
         bus_ends[gate].append(local.point(0, gate_y)[1])
-    frame.vline(METAL1, outer + EDGE_GAP, -RING_V - STRIP / 2, RING_V + STRIP / 2, EDGE)
+    frame.vline(METAL1, outer + EDGE_GAP, -plan.ring_v - STRIP / 2, plan.ring_v + STRIP / 2, EDGE)
     return bus_ends
 
 
-def draw_im_group(top, devices, bus_ends, ports):
+def draw_im_group(top, devices, plan, bus_ends, ports):
     """The four M_IM in one column on the I/Q mirror line, each differential
     pair placed symmetrically about its centre."""
     device = devices["pole2_im"]
-    half = device.active[2] / 2
+    half = plan.im_half
     edge = half + EDGE_GAP + EDGE / 2
-    drains = [i for i in range(len(device.strips)) if i % 2 == 0]
-    sources = [i for i in range(len(device.strips)) if i % 2 == 1]
+    strips = range(len(device.strips))
+    drains, sources = strips[0::2], strips[1::2]
     for row, entry in enumerate(IM_ROWS):
         channel = entry[0] if entry else "i"
         frame = Frame(top, sx=CHANNEL_SIGN[channel])
-        local, middle = row_frame(frame, device, row, half)
+        local, middle = row_frame(plan, frame, device, row, half)
         local.place(device)
         if entry is None:
-            source_rail(local, device, drains + sources, half - edge, half + edge)
+            source_rail(local, device, strips, half - edge, half + edge)
             gate_bar(local, device)
             local.hline(METAL1, half - edge, half + edge,
                         device.finger_width + GATE_GAP + GATE_BAR / 2, GATE_BAR)
             continue
         node = entry[1]
         source_rail(local, device, sources, half - edge, half + edge)
-        drain_y = drain_bar(local, device, drains, half - BUS_U[node], middle)
-        local.via(half - BUS_U[node], drain_y, "m2", "m3")
+        drain_y = drain_bar(local, device, drains, half - plan.bus_u[node], middle)
+        local.via(half - plan.bus_u[node], drain_y, "m2", "m3")
         bus_ends[channel][node].append(local.point(0, drain_y)[1])
         gate_centres, gate_y = gate_bar(local, device)
         x_gate = gate_centres[-1]
         local.via(x_gate, gate_y, "m1", "m2")
-        local.hline(METAL2, x_gate, half + C_STUB_U, gate_y, PAD)
-        ports["c" + channel + node] = (local, METAL2, half + C_STUB_U - 0.2, gate_y)
+        local.hline(METAL2, x_gate, half + plan.c_stub_u, gate_y, PAD)
+        ports["c" + channel + node] = (local, METAL2, half + plan.c_stub_u - 0.2, gate_y)
     for side in (-1, 1):
-        Frame(top, sx=side).vline(METAL1, half + EDGE_GAP, -RING_V - STRIP / 2,
-                                  RING_V + STRIP / 2, EDGE)
+        Frame(top, sx=side).vline(METAL1, half + EDGE_GAP, -plan.ring_v - STRIP / 2,
+                                  plan.ring_v + STRIP / 2, EDGE)
 
 
-def draw_buses(frame, ends):
+def draw_buses(frame, plan, ends):
     """Node buses up the centre, then jogged onto one track for every node."""
     for node, sign in NODE_SIGN.items():
         far = min(sign * v for v in ends[node])
-        frame.vline(METAL3, BUS_U[node], *sorted((sign * far, sign * JOG_V)), BUS)
-        frame.hline(METAL3, *sorted((BUS_U[node], BUS_JOIN_U)), sign * JOG_V, BUS)
+        frame.vline(METAL3, plan.bus_u[node], *sorted((sign * far, sign * plan.jog_v)), BUS)
+        frame.hline(METAL3, *sorted((plan.bus_u[node], plan.bus_join_u)), sign * plan.jog_v, BUS)
 
 
 def draw_ptap_ring(top, devices, names, u, v):
@@ -385,67 +460,65 @@ def draw_ptap_ring(top, devices, names, u, v):
 # ============================================================================
 # Quadrants: one node's PMOS, load MIM, coupling MIM and bias resistor
 # ============================================================================
-def draw_node(top, devices, channel, node, ports):
+def draw_node(top, devices, plan, channel, node, ports):
     frame = Frame(top, sx=CHANNEL_SIGN[channel], sy=NODE_SIGN[node])
     name = channel + node
 
     # NWell tie and PMOS
     pmos, ntap = devices["pole2_in"], devices["pole2_ntap"]
-    tap_v = TAP_V + 0.5
-    frame.place(ntap, PMOS_U, TAP_V)
-    local = frame.sub(PMOS_U, PMOS_V)
+    tap_v = plan.tap_v + 0.5
+    frame.place(ntap, PMOS_U, plan.tap_v)
+    local = frame.sub(PMOS_U, plan.pmos_v)
     local.place(pmos)
-    frame.rect(NWELL, PMOS_U - NWELL_OVER, TAP_V - NWELL_OVER,
-               PMOS_U + pmos.active[2] + NWELL_OVER, PMOS_V + pmos.finger_width + NWELL_OVER)
+    frame.rect(NWELL, PMOS_U - NWELL_OVER, plan.tap_v - NWELL_OVER,
+               PMOS_U + pmos.active[2] + NWELL_OVER, plan.pmos_v + pmos.finger_width + NWELL_OVER)
     count = len(pmos.strips)
     for index in range(0, count, 2):
-        pmos.extend_strip(local, index, tap_v - PMOS_V, 0)
-    drain_y = drain_bar(local, pmos, range(1, count, 2), BUS_JOIN_U - PMOS_U, pmos.finger_width / 2)
-    local.via(BUS_JOIN_U - PMOS_U, drain_y, "m2", "m3")
-    _, gate_y = gate_bar(local, pmos, joined_to=GATE_U - PMOS_U)
-    gate_v = PMOS_V + gate_y
-    frame.via(GATE_U, gate_v, "m1", "m3")
+        pmos.extend_strip(local, index, tap_v - plan.pmos_v, 0)
+    drain_y = drain_bar(local, pmos, range(1, count, 2), plan.bus_join_u - PMOS_U,
+                        pmos.finger_width / 2)
+    local.via(plan.bus_join_u - PMOS_U, drain_y, "m2", "m3")
+    _, gate_y = gate_bar(local, pmos, joined_to=plan.gate_u - PMOS_U)
+    gate_v = plan.pmos_v + gate_y
+    frame.via(plan.gate_u, gate_v, "m1", "m3")
 
     # vdd out to the side strap
-    frame.hline(METAL1, PMOS_U + pmos.active[2] - 0.5, VDD_U + PAD / 2, tap_v, PAD)
-    frame.via(VDD_U, tap_v, "m1", "m2")
+    frame.hline(METAL1, PMOS_U + pmos.active[2] - 0.5, plan.vdd_u + PAD / 2, tap_v, PAD)
+    frame.via(plan.vdd_u, tap_v, "m1", "m2")
 
     # node bus to the load MIM top plate
     tab = PAD_SIZE["tm1"]
-    frame.vline(METAL3, BUS_JOIN_U, JOG_V - BUS / 2, OUT_STACK_V, BUS)
-    frame.via(BUS_JOIN_U, OUT_STACK_V, "m3", "tm1")
-    frame.vline(TOPMETAL1, BUS_JOIN_U, OUT_STACK_V - tab / 2, LOAD_V + 1.2, tab)
-    frame.place(devices["pole2_load"], LOAD_U, LOAD_V)
-    middle = LOAD_U + LOAD_SIDE / 2, LOAD_V + LOAD_SIDE / 2
+    frame.vline(METAL3, plan.bus_join_u, plan.jog_v - BUS / 2, plan.out_stack_v, BUS)
+    frame.via(plan.bus_join_u, plan.out_stack_v, "m3", "tm1")
+    frame.vline(TOPMETAL1, plan.bus_join_u, plan.out_stack_v - tab / 2, plan.load_v + 1.2, tab)
+    frame.place(devices["pole2_load"], plan.load_u, plan.load_v)
+    middle = plan.load_u + LOAD_W / 2, plan.load_v + LOAD_L / 2
     ports["o" + name] = (frame, TOPMETAL1, *middle)
 
     # bottom plate to the outer ptap ring
-    frame.hline(METAL5, LOAD_U + LOAD_SIDE, OUTER_U + STRIP / 2 + 0.4, middle[1], 2.0)
-    frame.via(OUTER_U + STRIP / 2, middle[1], "m1", "m5")
+    frame.hline(METAL5, plan.load_u + LOAD_W, plan.outer_u + STRIP / 2 + 0.4, middle[1], 2.0)
+    frame.via(plan.outer_u + STRIP / 2, middle[1], "m1", "m5")
 
     # bias resistor, gate head on the gate bus, vbp head to the centre
     bias = devices["pole2_bias"]
-    frame.sub(GATE_U + bias.strip_x(0), BIAS_V, -1, 1).place(bias)
-    frame.via(GATE_U, BIAS_V + bias.strip_y(0), "m1", "m3")
-    vbp_u = GATE_U + bias.strip_x(0) - bias.strip_x(1)
-    vbp_v = BIAS_V + bias.strip_y(1)
+    frame.sub(plan.gate_u + bias.strip_x(0), plan.bias_v, -1, 1).place(bias)
+    frame.via(plan.gate_u, plan.bias_v + bias.strip_y(0), "m1", "m3")
+    vbp_u = plan.gate_u + bias.strip_x(0) - bias.strip_x(1)
+    vbp_v = plan.bias_v + bias.strip_y(1)
     frame.via(vbp_u, vbp_v, "m1", "m4")
     frame.hline(METAL4, 0, vbp_u, vbp_v, PAD)
 
     # coupling MIM beside the resistor, top plate over to the gate bus
-    bias_left = GATE_U + bias.strip_x(0) - bias.cell.bounding_box()[1][0]
-    couple_u = snap(bias_left - 1.2 - PLATE_OVER - COUPLE_SIDE)
-    if couple_u - PLATE_OVER < CENTRE_GAP:
-        sys.exit("lowifpole_pole2.py: the coupling MIM no longer fits beside the bias resistor")
-    frame.place(devices["pole2_couple"], couple_u, COUPLE_V)
-    tab_v = COUPLE_V + 2.0
-    frame.hline(TOPMETAL1, couple_u + COUPLE_SIDE - 1.5, GATE_U + tab / 2, tab_v, tab)
-    frame.via(GATE_U, tab_v, "m3", "tm1")
-    frame.vline(METAL3, GATE_U, gate_v, tab_v, BUS)
-    ports["in" + name] = (frame, METAL5, couple_u + COUPLE_SIDE / 2, COUPLE_V + COUPLE_SIDE / 2)
+    couple_u = snap(plan.gate_u - plan.bias_reach - GATE_PAST - PLATE_OVER - COUPLE_W)
+    frame.place(devices["pole2_couple"], couple_u, plan.couple_v)
+    tab_v = plan.couple_v + 2.0
+    frame.hline(TOPMETAL1, couple_u + COUPLE_W - 1.5, plan.gate_u + tab / 2, tab_v, tab)
+    frame.via(plan.gate_u, tab_v, "m3", "tm1")
+    frame.vline(METAL3, plan.gate_u, gate_v, tab_v, BUS)
+    ports["in" + name] = (frame, METAL5, couple_u + COUPLE_W / 2, plan.couple_v + COUPLE_L / 2)
     if name == "ip":
         ports["vbp"] = (frame, METAL1, vbp_u, vbp_v)
-        ports["vdd"] = (frame, METAL1, VDD_U, tap_v)
+        ports["vdd"] = (frame, METAL1, plan.vdd_u, tap_v)
     return vbp_v
 
 
@@ -453,42 +526,40 @@ def draw_node(top, devices, channel, node, ports):
 # Cell
 # ============================================================================
 def build():
-    ring = (add_ptap("pole2_ring_across", 2 * (RING_U + STRIP), STRIP),
-            add_ptap("pole2_ring_up", STRIP, 2 * RING_V - 0.8))
-    outer = (add_ptap("pole2_outer_across", 2 * (OUTER_U + STRIP), STRIP),
-             add_ptap("pole2_outer_up", STRIP, 2 * OUTER_V - 0.8))
-    spoke = add_ptap("pole2_spoke", OUTER_U - RING_U - STRIP - 0.8, STRIP)
-    devices = make_devices()
+    devices = make_devices(SIZED)
+    plan = Floorplan(devices)
+    devices.update(make_devices(tie_specs(plan, devices["pole2_in"])))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell(CELL)
     ports = {}
 
     # matched NMOS in the centre
-    bus_ends = {channel: draw_load_group(top, devices, channel) for channel in CHANNEL_SIGN}
-    draw_im_group(top, devices, bus_ends, ports)
+    bus_ends = {channel: draw_load_group(top, devices, plan, channel) for channel in CHANNEL_SIGN}
+    draw_im_group(top, devices, plan, bus_ends, ports)
     for channel in CHANNEL_SIGN:
-        draw_buses(Frame(top, sx=CHANNEL_SIGN[channel]), bus_ends[channel])
+        draw_buses(Frame(top, sx=CHANNEL_SIGN[channel]), plan, bus_ends[channel])
 
     # substrate ties
-    draw_ptap_ring(top, devices, ring, RING_U, RING_V)
-    draw_ptap_ring(top, devices, outer, OUTER_U, OUTER_V)
+    draw_ptap_ring(top, devices, ("pole2_ring_across", "pole2_ring_up"), plan.ring_u, plan.ring_v)
+    draw_ptap_ring(top, devices, ("pole2_outer_across", "pole2_outer_up"),
+                   plan.outer_u, plan.outer_v)
     for side in (-1, 1):
         frame = Frame(top, sx=side)
-        frame.place(devices[spoke], RING_U + STRIP + 0.4, -STRIP / 2)
-        frame.hline(METAL1, RING_U + STRIP / 2, OUTER_U + STRIP / 2, 0, 0.16)
-    ports["vss"] = (Frame(top), METAL1, -OUTER_U - STRIP / 2, 0)
+        frame.place(devices["pole2_spoke"], plan.ring_u + STRIP + 0.4, -STRIP / 2)
+        frame.hline(METAL1, plan.ring_u + STRIP / 2, plan.outer_u + STRIP / 2, 0, 0.16)
+    ports["vss"] = (Frame(top), METAL1, -plan.outer_u - STRIP / 2, 0)
 
     # four nodes, mirrored
     for channel in CHANNEL_SIGN:
         for node in NODE_SIGN:
-            vbp_v = draw_node(top, devices, channel, node, ports)
+            vbp_v = draw_node(top, devices, plan, channel, node, ports)
 
     # straps between the mirrored halves
     Frame(top).vline(METAL4, 0, -vbp_v - PAD / 2, vbp_v + PAD / 2, PAD)
     for sign in (-1, 1):
-        Frame(top, sy=sign).hline(METAL1, -PMOS_U - 0.5, PMOS_U + 0.5, TAP_V + 0.5, PAD)
-        Frame(top, sx=sign).vline(METAL2, VDD_U, -TAP_V - 0.5, TAP_V + 0.5, PAD)
+        Frame(top, sy=sign).hline(METAL1, -PMOS_U - 0.5, PMOS_U + 0.5, plan.tap_v + 0.5, PAD)
+        Frame(top, sx=sign).vline(METAL2, plan.vdd_u, -plan.tap_v - 0.5, plan.tap_v + 0.5, PAD)
 
     # port labels
     for name, (frame, layer, x, y) in ports.items():
