@@ -6,11 +6,16 @@
 .include ../ip/lowifpole_bias.sp
 .option num_threads=1
 
-* supply and reference
+* supply
 vsupply    vdd   0     {vdd}
-ireference vdd   iref  dc 2u
-rreference vdd   iref  20meg
-creference iref  0     0.2p
+
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * trim pins
 vt4        t4d   0     0
@@ -24,7 +29,11 @@ rt2        t2d   t2    1k
 rt1        t1d   t1    1k
 rt0        t0d   t0    1k
 
-xbias      iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0              lowifpole_bias
+* power-down pin, same register, normal mode
+vpd        pdd   0     0
+rpd        pdd   pd    1k
+
+xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 
 * pole 2 M_IN, drain held at the node level
 xinput     drain vbp vdd vdd  sg13_lv_pmos  w=42u  l=2u  ng=21

@@ -6,12 +6,17 @@
 .include ../ip/lowifpole_bias.sp
 .option num_threads=1
 
-* supply and reference, the buffer on its own supply source
+* supply, the buffer on its own supply source
 vsupply    vdd   0     {vdd}
 vbuffer    vddb  0     {vdd}
-ireference vdd   iref  dc 2u
-rreference vdd   iref  20meg
-creference iref  0     0.2p
+
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * trim pins at code 16
 vt4        t4d   0     {vdd}
@@ -25,6 +30,10 @@ rt2        t2d   t2    1k
 rt1        t1d   t1    1k
 rt0        t0d   t0    1k
 
+* power-down pin, same register, normal mode
+vpd        pdd   0     0
+rpd        pdd   pd    1k
+
 * pole 2 nodes, at their level and impedance, 1 V differential a channel
 vinip      sourceip 0  dc 0.34 ac 0.5 0
 vinin      sourcein 0  dc 0.34 ac 0.5 180
@@ -35,8 +44,8 @@ rsin       sourcein in  15k
 rsqp       sourceqp qp  15k
 rsqn       sourceqn qn  15k
 
-xbias      iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0              lowifpole_bias
-xdut       ip in qp qn outip outin outqp outqn vbn_buf vddb 0 lowifpole_buffer
+xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0              lowifpole_bias
+xdut       ip in qp qn outip outin outqp outqn vbn_buf pd vddb 0 lowifpole_buffer
 
 * ADC load
 cadcip     outip 0     1p

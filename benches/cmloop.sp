@@ -4,11 +4,16 @@
 
 .option num_threads=1
 
-* supply and reference
+* supply
 vsupply  vdd    0      {vdd}
-ireference vdd  iref   dc 2u
-rreference vdd  iref   20meg
-creference iref 0      0.2p
+
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * trim pins
 vt4      t4d    0      0
@@ -22,6 +27,10 @@ rt2      t2d    t2     1k
 rt1      t1d    t1     1k
 rt0      t0d    t0     1k
 
+* power-down pin, same register, normal mode
+vpd      pdd    0      0
+rpd      pdd    pd     1k
+
 * inputs at rest
 rsip     inip   incm   5k
 rsin     inin   incm   5k
@@ -30,12 +39,12 @@ rsqn     inqn   incm   5k
 vincm    incm   0      {vcm}
 
 * blocks as in the top level, the I rotation opened
-xbias    iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0                lowifpole_bias
+xbias    iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0             lowifpole_bias
 xpole1   inip inin inqp inqn p1ip p1in p1qp p1qn
 +        x1ip x1in p1in p1ip vbp vdd 0                       lowifpole_pole1
 xpole2   p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
 +        x2ip x2in p2in p2ip vbp vdd 0                       lowifpole_pole2
-xbuffer  p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf vdd 0
+xbuffer  p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf pd vdd 0
 +                                                            lowifpole_buffer
 cadcip   outip  0      1p
 cadcin   outin  0      1p

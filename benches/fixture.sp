@@ -5,10 +5,13 @@
 * supply
 vsupply  vdd    0      {supply}
 
-* reference current, mirror output resistance and pin capacitance
-ireference vdd  iref   dc 2u
-rreference vdd  iref   20meg
-creference iref 0      0.2p
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * trim pins, register output resistance
 vt4      t4d    0      {t4}
@@ -22,6 +25,10 @@ rt2      t2d    t2     1k
 rt1      t1d    t1     1k
 rt0      t0d    t0     1k
 
+* power-down pin, same register
+vpd      pdd    0      {pd}
+rpd      pdd    pd     1k
+
 * source, 5 kOhm a pin
 vinip    sourceip  0      {drive_ip}
 vinin    sourcein  0      {drive_in}
@@ -33,7 +40,7 @@ rsqp     sourceqp  inqp   5k
 rsqn     sourceqn  inqn   5k
 
 * filter
-xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
+xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd vdd 0
 +    {cell}
 
 * ADC load

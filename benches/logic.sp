@@ -7,10 +7,13 @@
 * supply
 vsupply  vdd    0      dc {vdd}
 
-* reference current, mirror output resistance and pin capacitance
-ireference vdd  iref   dc 2u
-rreference vdd  iref   20meg
-creference iref 0      0.2p
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * ---- Serial port -------------------------------------------------------------
 
@@ -48,6 +51,10 @@ rt2      t2d    t2     1k
 rt1      t1d    t1     1k
 rt0      t0d    t0     1k
 
+* power-down pin, same register, normal mode
+vpd      pdd    0      0
+rpd      pdd    pd     1k
+
 * ---- Filter ------------------------------------------------------------------
 
 * source, 5 kOhm a pin, inputs idle at the mixer's common mode
@@ -60,7 +67,7 @@ rsin     sourcein  inin   5k
 rsqp     sourceqp  inqp   5k
 rsqn     sourceqn  inqn   5k
 
-xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
+xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd vdd 0
 +    {filter}
 
 * ADC load

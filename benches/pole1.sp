@@ -8,11 +8,16 @@
 .include ../ip/lowifpole_buffer.sp
 .option num_threads=1
 
-* supply and reference
+* supply
 vsupply    vdd   0     {vdd}
-ireference vdd   iref  dc 2u
-rreference vdd   iref  20meg
-creference iref  0     0.2p
+
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * trim pins at code 16
 vt4        t4d   0     {vdd}
@@ -26,6 +31,10 @@ rt2        t2d   t2    1k
 rt1        t1d   t1    1k
 rt0        t0d   t0    1k
 
+* power-down pin, same register, normal mode
+vpd        pdd   0     0
+rpd        pdd   pd    1k
+
 * positive sequence, 1 V differential a channel, 5 kOhm a pin
 vinip      sourceip 0  dc 0.6 ac 0.5 0
 vinin      sourcein 0  dc 0.6 ac 0.5 180
@@ -37,14 +46,14 @@ rsqp       sourceqp inqp  5k
 rsqn       sourceqn inqn  5k
 
 * rotation closed as in the top level
-xbias      iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0              lowifpole_bias
+xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn oip oin oqp oqn
 +          oqp oqn oin oip vbp vdd 0                          lowifpole_pole1
 
 * pole 2 and the buffer behind it, as in the filter
 xnext      oip oin oqp oqn nip nin nqp nqn
 +          nqp nqn nin nip vbp vdd 0                          lowifpole_pole2
-xbuffer    nip nin nqp nqn outip outin outqp outqn vbn_buf vdd 0
+xbuffer    nip nin nqp nqn outip outin outqp outqn vbn_buf pd vdd 0
 +                                                             lowifpole_buffer
 cadcip     outip 0     1p
 cadcin     outin 0     1p

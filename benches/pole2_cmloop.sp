@@ -7,11 +7,16 @@
 .include ../ip/lowifpole_buffer.sp
 .option num_threads=1
 
-* supply and reference
+* supply
 vsupply    vdd   0     {vdd}
-ireference vdd   iref  dc 2u
-rreference vdd   iref  20meg
-creference iref  0     0.2p
+
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * trim pins
 vt4        t4d   0     0
@@ -25,6 +30,10 @@ rt2        t2d   t2    1k
 rt1        t1d   t1    1k
 rt0        t0d   t0    1k
 
+* power-down pin, same register, normal mode
+vpd        pdd   0     0
+rpd        pdd   pd    1k
+
 * pole 1 outputs at rest, its node impedance
 rsip       inip  incm  15k
 rsin       inin  incm  15k
@@ -32,10 +41,10 @@ rsqp       inqp  incm  15k
 rsqn       inqn  incm  15k
 vincm      incm  0     0.34
 
-xbias      iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0              lowifpole_bias
+xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn oip oin oqp oqn
 +          xip xin oin oip vbp vdd 0                          lowifpole_pole2
-xbuffer    oip oin oqp oqn outip outin outqp outqn vbn_buf vdd 0
+xbuffer    oip oin oqp oqn outip outin outqp outqn vbn_buf pd vdd 0
 +                                                             lowifpole_buffer
 cadcip     outip 0     1p
 cadcin     outin 0     1p

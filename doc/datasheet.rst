@@ -55,6 +55,7 @@ outqp      Output     Q channel output, positive
 outqn      Output     Q channel output, negative
 iref       Input      reference current, 2 uA into the pin
 t4 .. t0   Input      trim code, t4 is the MSB, CMOS levels of vdd
+pd         Input      power-down when high, CMOS levels of vdd
 vdd        Supply     1.08 to 1.32 V
 vss        Supply     ground
 =========  =========  ==================================================
@@ -81,7 +82,7 @@ Parameter                   Value               Note
 ==========================  ==================  ===============================
 Supply vdd                  1.08 to 1.32 V      1.2 V typical
 Temperature                 -40 to 85 C         27 C typical
-Reference current iref      2 uA                from a high-impedance mirror
+Reference current iref      2 uA                a mirror, off while pd is high
 Input common mode           0.6 V               inputs are AC-coupled inside
 Source resistance           5 kOhm a pin        mixer output
 Load                        1 pF a pin          ADC input
@@ -185,6 +186,21 @@ The shaded band is the integration range.
 .. image:: datasheet_noise.png
    :alt: input-referred noise density at three corners
 
+4.5 Power-down
+--------------
+
+With pd high the bias block opens its reference input with a series switch,
+pulls the mirror gates and vbn_buf to vss and vbp to vdd, so every mirror and
+every M_IN is off. The buffer opens its gate divider, and the follower gates
+fall to vss. The filter then draws only leakage, which is largest at
+fast_hot. The reference on iref is expected to be off as well, and the
+supply current is measured with the bench's reference mirror included. The
+trim register keeps its code. After pd falls, the M_IN gates and the follower
+gates settle through their bias resistors, which sets the wake-up time.
+The characteristics table gives the supply current 50 us after pd rises and
+the time until a +2 MHz tone's envelope at the outputs is within 5 % of its
+final value.
+
 5. Trim
 =======
 
@@ -201,8 +217,8 @@ reset code 16, measures f0 and sets
 
 A code outside 0 to 31 is reported as an error rather than clamped. The
 range accepts f0 at code 16 from 1.56 to 3.16 MHz, which takes in the
-slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 28) and the
-fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1). The
+slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 28.8) and the
+fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1.0). The
 trim is in ``lowifpole/trim.py`` and every bench that measures after trim runs
 it.
 
@@ -309,7 +325,7 @@ of one corner and the netlist:
 
     .include model/lowifpole_params_tt.inc
     .include model/lowifpole_model.sp
-    xfilter inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 vdd 0
+    xfilter inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd vdd 0
     +       lowifpole_model
 
 The cards of tt, slow_cold and fast_hot are committed and are written again by

@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 
 .subckt lowifpole inip inin inqp inqn outip outin outqp outqn
-+ iref t4 t3 t2 t1 t0 vdd vss
++ iref t4 t3 t2 t1 t0 pd vdd vss
 
 * bias and trim DAC
-xbias   iref t4 t3 t2 t1 t0 vbp vbn_buf vdd vss            lowifpole_bias
+xbias   iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd vss         lowifpole_bias
 
 * first pole, 1.65 MHz
 * I nodes turn on the Q outputs, Q nodes on the inverted I outputs, which
@@ -19,7 +19,7 @@ xpole2  p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
 +       p2qp p2qn p2in p2ip vbp vdd vss                   lowifpole_pole2
 
 * output followers
-xbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf vdd vss
+xbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf pd vdd vss
 +                                                         lowifpole_buffer
 
 .ends lowifpole

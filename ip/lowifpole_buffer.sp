@@ -2,7 +2,7 @@
 * lowifpole_buffer.sp : AC-coupled source followers driving the ADC
 * ----------------------------------------------------------------------------
 
-.subckt lowifpole_buffer ip in qp qn outip outin outqp outqn vbn_buf vdd vss
+.subckt lowifpole_buffer ip in qp qn outip outin outqp outqn vbn_buf pd vdd vss
 
 * ==== Coupling capacitors ====================================================
 * 1.0 pF against about 30 fF at the gate, a loss near 0.25 dB
@@ -20,8 +20,11 @@ cbqn    qn    vss   10f
 
 * ==== Gate bias ==============================================================
 * divider to 0.84 vdd at about 1 uA, which puts the outputs near vdd/2 at tt
-xrtop   vdd   bias  vss   rhigh w=0.5u l=60u     ; about 195 kOhm
+xrtop   top   bias  vss   rhigh w=0.5u l=60u     ; about 195 kOhm
 xrbot   bias  vss   vss   rhigh w=0.5u l=310u    ; about 1.0 MOhm
+
+* pd opens the divider, so the gates fall to vss and the followers are off
+xswitch top   pd    vdd   vdd   sg13_lv_pmos w=4u l=0.5u ng=2   ; 1.8 kOhm, at most 3 mV of drop at 1.7 uA
 
 * gate resistors
 * about 1.56 MOhm each, high-pass corner 100 kHz with 1.0 pF

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # bench.py : command benches of the whole filter
 # ----------------------------------------------------------------------------
-"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|model|im3|in_band [--code N]
+"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|pd|model|im3|in_band [--code N]
 
 Prints figures as "name = number". Exits non-zero on any failure."""
 
@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from lowifpole import characterise, measure, model, netlist, rawfile, runner, trim
+from lowifpole import characterise, logic, measure, model, netlist, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
 
@@ -35,6 +35,16 @@ TONE_LENGTH = 20e-6
 TONE_SKIP = 5e-6
 TONE_AMPLITUDE = 1e-3
 SETTLE_TOLERANCE = 5e-3
+
+# Power-down plan, seconds. The current is read over the microsecond that
+# ends 50 us after pd rises, and the tone runs throughout.
+PD_RISE = 2e-6
+PD_HIGH = 52e-6
+PD_READ = 50e-6
+PD_READ_WINDOW = 1e-6
+WAKE_RECORD = 70e-6
+WAKE_FINAL = 10e-6
+WAKE_TOLERANCE = 0.05
 
 NOISE_LOW_HZ = 1.5e6
 NOISE_HIGH_HZ = 2.5e6
@@ -74,8 +84,8 @@ def ac_drives(sequence):
     }
 
 
-def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole"):
-    values = {"supply": supply or f"dc {vdd}", "cell": cell}
+def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole", pd="dc 0"):
+    values = {"supply": supply or f"dc {vdd}", "cell": cell, "pd": pd}
     values.update(pins or trim_sources(code, vdd))
     values.update(drives)
     return template("fixture.sp").format(**values)
@@ -115,9 +125,11 @@ def filter_cell(model_files):
     return "lowifpole_model" if model_files else "lowifpole"
 
 
-def ac_sweep(work, code, sequence, tag, model_files=None):
+def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
+    """Sweep under one drive sequence; extra holds netlist lines such as a
+    nodeset."""
     vdd = runner.supply()
-    body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files))
+    body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files)) + extra
     body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
                                      stop=SWEEP_STOP, raw=f"{tag}.raw")
     data = run_filter(work, tag, body, model_files)
@@ -125,9 +137,9 @@ def ac_sweep(work, code, sequence, tag, model_files=None):
     return freq, differential(data)
 
 
-def response_figures(work, code, tag, model_files=None):
-    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive", model_files)
-    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative", model_files)
+def response_figures(work, code, tag, model_files=None, extra=""):
+    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive", model_files, extra)
+    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative", model_files, extra)
     h_pos = measure.check_positive(freq, *positive)
     f0, bw = measure.passband(freq, h_pos)
     return {
@@ -328,6 +340,91 @@ def chain_tones(body, drives):
 
 
 # ============================================================================
+# Power-down
+# ============================================================================
+
+def crossing(time, wave, level, rising):
+    """Time of the first crossing of level in one direction."""
+    above = wave >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = [i for i in index if above[i + 1] == rising]
+    if not index:
+        raise measure.MeasureError("pd never crosses vdd/2 that way")
+    i = index[0]
+    return float(time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i]))
+
+
+def nodeset_lines(state):
+    """The node voltages that wrnodev left, as a nodeset of the filter's
+    nodes; the bench's tone nodes are not in the sweep's deck."""
+    lines = []
+    for line in state.read_text().splitlines():
+        words = line.split()
+        if words[:1] != [".ic"] or "_tone" in line:
+            continue
+        lines.append(".nodeset " + " ".join(words[1:]))
+    if not lines:
+        raise runner.SimulationError(f"{state.name} holds no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def bench_pd(work, args):
+    """Supply current with pd high, wake-up of a +2 MHz tone, and the
+    response after a pd cycle against the response without one."""
+    vdd = runner.supply()
+    code = code_to_use(work, args)
+    plain, _ = response_figures(work, code, "plain")
+
+    drives = positive_tones([(CENTRE_HZ, TONE_AMPLITUDE)])
+    fall = PD_RISE + PD_HIGH
+    stop = fall + WAKE_RECORD
+    edge = logic.EDGE
+    pd = f"pwl(0 0 {PD_RISE} 0 {PD_RISE + edge} {vdd} {fall} {vdd} {fall + edge} 0)"
+    body = fixture(code, vdd, {name: dc for name, (dc, _) in drives.items()}, pd=pd)
+    body = chain_tones(body, drives)
+    raw = work / "pd.raw"
+    state = work / "pd_state.txt"
+    body += template("pd.sp").format(step="10n", stop=stop, max_step="20n", raw=raw.name,
+                                     state=state.name)
+    deck = work / "pd.sp"
+    deck.write_text(deck_text(body))
+    runner.run_ngspice(deck, raw, work)
+    data = rawfile.read(raw)
+
+    time = data.vector("time").real
+    pin = data.vector("v(pd)").real
+    rise_at = crossing(time, pin, vdd / 2, rising=True)
+    fall_at = crossing(time, pin, vdd / 2, rising=False)
+    read = (time >= rise_at + PD_READ - PD_READ_WINDOW) & (time <= rise_at + PD_READ)
+    current = -data.vector("i(vsupply)").real
+    pd_current = np.trapezoid(current[read], time[read]) / (time[read][-1] - time[read][0])
+
+    v_i, v_q = differential(data)
+    times, envelope = measure.tone_envelope(time, v_i.real, v_q.real, CENTRE_HZ,
+                                            rise_at, stop)
+    final_window = (stop - WAKE_FINAL, stop)
+    final = np.mean(envelope[times >= final_window[0]])
+    wakeup = measure.settle_time(times, [envelope], fall_at, final_window,
+                                 WAKE_TOLERANCE * final)
+
+    cycled, _ = response_figures(work, code, "cycled", extra=nodeset_lines(state))
+    return {
+        "code": code,
+        "pd_current_na": pd_current * 1e9,
+        "wakeup_us": wakeup * 1e6,
+        "f0_mhz": cycled["f0_mhz"],
+        "bw_mhz": cycled["bw_mhz"],
+        "irr_db": cycled["irr_db"],
+        "f0_plain_mhz": plain["f0_mhz"],
+        "bw_plain_mhz": plain["bw_mhz"],
+        "irr_plain_db": plain["irr_db"],
+        "d_f0_pct": 100 * (cycled["f0_mhz"] / plain["f0_mhz"] - 1),
+        "d_bw_pct": 100 * (cycled["bw_mhz"] / plain["bw_mhz"] - 1),
+        "d_irr_db": cycled["irr_db"] - plain["irr_db"],
+    }
+
+
+# ============================================================================
 # Noise
 # ============================================================================
 
@@ -516,6 +613,7 @@ BENCH_FUNCTIONS = {
     "cmloop": bench_cmloop,
     "tran": bench_tran,
     "noise": bench_noise,
+    "pd": bench_pd,
     "model": bench_model,
     "im3": bench_im3,
     "in_band": bench_in_band,

@@ -132,7 +132,8 @@ def characterise_bias(work, vdd, vt):
 ireference vdd iref dc {REFERENCE_A}
 rreference vdd iref {REFERENCE_SHUNT}
 {pins}
-xdut iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0 lowifpole_bias
+vpd pd 0 dc 0
+xdut iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0 lowifpole_bias
 .control
 {chr(10).join(steps)}
 .endc"""
@@ -166,7 +167,8 @@ vforce_iref iref 0 dc {points['iref'][reset]}
 vforce_vbp vbp 0 dc {points['vbp'][reset]}
 vforce_vbn vbn_buf 0 dc {points['vbn'][reset]}
 {pins}
-xdut iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0 lowifpole_bias
+vpd pd 0 dc 0
+xdut iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0 lowifpole_bias
 .control
 save v(vbp) v(vbn_buf) v(iref) i(vforce_iref) i(vforce_vbp) i(vforce_vbn) {' '.join(probes_vbp + probes_vbn)}
 dc vforce_vbp {' '.join(map(str, vbp_sweep))}
@@ -458,7 +460,8 @@ def characterise_buffer(work, vdd, vt, vbn, node_dc):
              and "vdd" in device.nets[0:3:2]]
     probes_follower = [device.probe("xdut") for device in followers]
     probes_sink = [device.probe("xdut") for device in sinks]
-    instance = "xdut ip in qp qn outip outin outqp outqn vbn_buf vdd 0 lowifpole_buffer"
+    instance = ("vpd pd 0 dc 0\n"
+                "xdut ip in qp qn outip outin outqp outqn vbn_buf pd vdd 0 lowifpole_buffer")
     inputs = "\n".join(f"vinput_{pin} {pin} 0 dc {node_dc} ac 0" for pin in ("ip", "in", "qp", "qn"))
 
     # operating point, outputs free

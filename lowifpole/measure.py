@@ -196,6 +196,30 @@ def tran_image_rejection_db(time, outputs, freq_hz, wanted, image):
     return min(ratios)
 
 
+def tone_envelope(time, v_i, v_q, freq_hz, start, stop):
+    """Amplitude of the positive-sequence tone in V_I + j V_Q, by a DFT
+    over the one cycle that ends at each returned time. Over a whole cycle
+    the tone on negative frequencies and any offset cancel."""
+    time = np.asarray(time, dtype=float)
+    if len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time axis is missing or out of order")
+    v_i = _vector(v_i, len(time), "V_I").real
+    v_q = _vector(v_q, len(time), "V_Q").real
+    samples = 64
+    step = 1 / (freq_hz * samples)
+    count = int(np.floor((stop - start) / step + 1e-9)) + 1
+    if count <= samples:
+        raise MeasureError("window shorter than one cycle")
+    if start < time[0] or start + (count - 1) * step > time[-1] * (1 + 1e-12):
+        raise MeasureError("window lies outside the record")
+    grid = start + step * np.arange(count)
+    turned = ((np.interp(grid, time, v_i) + 1j * np.interp(grid, time, v_q))
+              * np.exp(-2j * np.pi * freq_hz * grid))
+    total = np.concatenate([[0], np.cumsum(turned)])
+    cycle = (total[samples:] - total[:-samples]) / samples
+    return grid[samples - 1:], np.abs(cycle)
+
+
 def settle_time(time, waves, start, final_window, tolerance):
     """Time after start from which every wave stays within tolerance of its
     mean over final_window (start, stop)."""

@@ -4,10 +4,10 @@
 
 `include "disciplines.vams"
 
-module lowifpole_bias_va(iref, t4, t3, t2, t1, t0, vbp, vbn_buf, vdd, vss);
+module lowifpole_bias_va(iref, t4, t3, t2, t1, t0, pd, vbp, vbn_buf, vdd, vss);
 
-inout iref, t4, t3, t2, t1, t0, vbp, vbn_buf, vdd, vss;
-electrical iref, t4, t3, t2, t1, t0, vbp, vbn_buf, vdd, vss;
+inout iref, t4, t3, t2, t1, t0, pd, vbp, vbn_buf, vdd, vss;
+electrical iref, t4, t3, t2, t1, t0, pd, vbp, vbn_buf, vdd, vss;
 
 // ============================================================================
 // Parameters
@@ -51,6 +51,9 @@ parameter real dac_offset = 1.0;
 parameter real dac_step   = 0.0625;
 parameter real bit_width  = 0.02 from (0:inf);    // smooth threshold at vdd/2
 
+// power-down switches on vbp and vbn_buf
+parameter real g_off      = 1e-4 from (0:inf);
+
 // fixed branches as multiples of I_iref
 parameter real vbn_ratio  = 1.0 from [0:inf);     // into the vbn_buf diode
 parameter real aux_ratio  = 0.125 from [0:inf);   // vdd to vss, the rest
@@ -77,12 +80,15 @@ analog function real bit_value;
     bit_value = 0.5 * (1 + tanh((v - v_supply / 2) / bit_width));
 endfunction
 
-real i_ref, code, i_dac;
+real off, i_ref, code, i_dac;
 
 analog begin
+    // power-down opens the reference, so every current below follows it off
+    off = bit_value(V(pd, vss), V(vdd, vss));
+
     // reference
-    i_ref = curve_1d((V(iref, vss) - ref_centre) / ref_scale,
-                     ref_c0, ref_c1, ref_c2, ref_c3, ref_c4, ref_c5, ref_c6)
+    i_ref = (1 - off) * curve_1d((V(iref, vss) - ref_centre) / ref_scale,
+                                 ref_c0, ref_c1, ref_c2, ref_c3, ref_c4, ref_c5, ref_c6)
             * drain_factor(V(iref, vss), $vt);
     I(iref, vss) <+ i_ref;
 
@@ -106,6 +112,10 @@ analog begin
 
     // rest of the supply current
     I(vdd, vss) <+ aux_ratio * i_ref * drain_factor(V(vdd, vss), $vt);
+
+    // power-down switches
+    I(vdd, vbp)     <+ off * g_off * V(vdd, vbp);
+    I(vbn_buf, vss) <+ off * g_off * V(vbn_buf, vss);
 
     I(iref, vss)    <+ c_iref * ddt(V(iref, vss));
     I(vbp, vss)     <+ c_vbp * ddt(V(vbp, vss));

@@ -4,10 +4,10 @@
 
 `include "disciplines.vams"
 
-module lowifpole_buffer_va(ip, in, qp, qn, outip, outin, outqp, outqn, vbn_buf, vdd, vss);
+module lowifpole_buffer_va(ip, in, qp, qn, outip, outin, outqp, outqn, vbn_buf, pd, vdd, vss);
 
-inout ip, in, qp, qn, outip, outin, outqp, outqn, vbn_buf, vdd, vss;
-electrical ip, in, qp, qn, outip, outin, outqp, outqn, vbn_buf, vdd, vss;
+inout ip, in, qp, qn, outip, outin, outqp, outqn, vbn_buf, pd, vdd, vss;
+electrical ip, in, qp, qn, outip, outin, outqp, outqn, vbn_buf, pd, vdd, vss;
 electrical gip, gin, gqp, gqn, bias;
 
 // ============================================================================
@@ -61,6 +61,7 @@ parameter real c_plate       = 0.0 from [0:inf);     // input pin to vss
 parameter real c_gate        = 0.0 from [0:inf);     // gate to vss
 parameter real c_gate_source = 0.0 from [0:inf);     // gate to output
 parameter real c_output      = 0.0 from [0:inf);     // output to vss
+parameter real pd_width      = 0.02 from (0:inf);    // smooth threshold of pd at vdd/2
 
 // ============================================================================
 // Curves
@@ -104,8 +105,12 @@ endfunction
                      * drain_factor(V(out, vss), $vt); \
     I(out, vss)   <+ c_output * ddt(V(out, vss));
 
+real on;
+
 analog begin
-    I(vdd, bias) <+ V(vdd, bias) / r_top;
+    // pd opens the divider at its top, and the gates fall to vss
+    on = 0.5 * (1 - tanh((V(pd, vss) - V(vdd, vss) / 2) / pd_width));
+    I(vdd, bias) <+ on * V(vdd, bias) / r_top;
     I(bias, vss) <+ V(bias, vss) / r_bottom;
 
     `FOLLOWER(ip, gip, outip)

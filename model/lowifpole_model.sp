@@ -6,9 +6,9 @@
 * of one corner (model/lowifpole_params_<corner>.inc).
 
 .subckt lowifpole_model inip inin inqp inqn outip outin outqp outqn
-+ iref t4 t3 t2 t1 t0 vdd vss
++ iref t4 t3 t2 t1 t0 pd vdd vss
 
-nbias   iref t4 t3 t2 t1 t0 vbp vbn_buf vdd vss             lowifpole_bias_model
+nbias   iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd vss          lowifpole_bias_model
 
 * I nodes turn on the Q outputs, Q nodes on the inverted I outputs
 npole1  inip inin inqp inqn p1ip p1in p1qp p1qn
@@ -16,7 +16,7 @@ npole1  inip inin inqp inqn p1ip p1in p1qp p1qn
 npole2  p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
 +       p2qp p2qn p2in p2ip vbp vdd vss                      lowifpole_pole2_model
 
-nbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf vdd vss
+nbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf pd vdd vss
 +                                                            lowifpole_buffer_model
 
 .ends lowifpole_model

@@ -192,6 +192,39 @@ def test_settle_time_of_exponential():
     assert settle == pytest.approx(5e-6 * np.log(100), rel=0.01)
 
 
+def wake_record(tau):
+    """+2 MHz tone whose amplitude rises as 1 - exp(-t/tau), with an image
+    tone of 0.1 and an offset of 0.2 on each output."""
+    time = np.linspace(0, 100e-6, 200001)
+    omega = 2 * np.pi * 2e6
+    amplitude = 1 - np.exp(-time / tau)
+    v_i = amplitude * np.cos(omega * time) + 0.1 * np.cos(omega * time + 1) + 0.2
+    v_q = amplitude * np.sin(omega * time) - 0.1 * np.sin(omega * time + 1) - 0.2
+    return time, v_i, v_q
+
+
+def test_envelope_ignores_image_and_offset():
+    time, v_i, v_q = wake_record(5e-6)
+    times, envelope = measure.tone_envelope(time, v_i, v_q, 2e6, 0.0, 100e-6)
+    assert times[0] == pytest.approx(0.5e-6 - 0.5e-6 / 64)
+    late = times > 80e-6
+    assert envelope[late] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_envelope_settles_like_its_amplitude():
+    time, v_i, v_q = wake_record(5e-6)
+    times, envelope = measure.tone_envelope(time, v_i, v_q, 2e6, 0.0, 100e-6)
+    settle = measure.settle_time(times, [envelope], 0.0, (90e-6, 100e-6), 0.05)
+    # a cycle's average lags the amplitude by about half a cycle
+    assert settle == pytest.approx(5e-6 * np.log(20) + 0.25e-6, abs=0.05e-6)
+
+
+def test_envelope_window_outside_record_fails():
+    time, v_i, v_q = wake_record(5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_envelope(time, v_i, v_q, 2e6, 90e-6, 110e-6)
+
+
 def test_unsettled_record_fails():
     time = np.linspace(0, 100e-6, 10001)
     wave = 0.5 * (1 - np.exp(-time / 50e-6))

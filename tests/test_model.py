@@ -236,3 +236,23 @@ def test_supply_current_follows_the_code(tmp_path):
     # pole currents scale with 16 + code, the fixed branches do not
     assert currents[3] / currents[0] == pytest.approx(1.9, rel=0.1)
 
+
+
+def test_power_down_turns_every_current_off(tmp_path):
+    from lowifpole import bench
+    compiled_model(tmp_path)
+    drives = {f"drive_{pin}": "dc 0.6" for pin in ("ip", "in", "qp", "qn")}
+    body = bench.fixture(16, 1.2, drives, cell="lowifpole_model", pd="dc 1.2")
+    body += ("\n.option num_threads=1\n.control\nop\n"
+             "write pd.raw i(vsupply) v(xdut.vbp) v(xdut.vbn_buf)\n.endc\n")
+    deck = tmp_path / "pd.sp"
+    deck.write_text(bench.deck_text(body, TT_FILES))
+    runner.run_ngspice(deck, tmp_path / "pd.raw", tmp_path)
+    data = rawfile.read(tmp_path / "pd.raw")
+
+    # The curves follow their tangents far below the fit windows, so the model
+    # leaves about 10 nA where the transistors leak 0.1 nA; the buffer's
+    # divider alone would draw 1 uA.
+    assert -data.vector("i(vsupply)")[0].real < 50e-9
+    assert data.vector("v(xdut.vbp)")[0].real == pytest.approx(1.2, abs=1e-3)
+    assert data.vector("v(xdut.vbn_buf)")[0].real == pytest.approx(0, abs=1e-3)

@@ -46,6 +46,8 @@ CHARACTERISTICS = [
     ("Image rejection in transient",         "tran",   "irr_db",         "dB",    "{:.1f}", "S+X"),
     ("Common-mode loop gain, pole 1",        "cmloop", "gain_pole1",     "",      "{:.3f}", "S+X"),
     ("Common-mode loop gain, pole 2",        "cmloop", "gain_pole2",     "",      "{:.3f}", "S+X"),
+    ("Supply current with pd high",          "pd",     "pd_current_na",  "nA",    "{:.1f}", "S+X"),
+    ("Wake-up after pd falls",               "pd",     "wakeup_us",      "us",    "{:.1f}", "S+X"),
 ]
 
 # parameter, bench, figure, unit, format, statistic
