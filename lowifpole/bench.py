@@ -126,7 +126,7 @@ def filter_cell(model_files):
 
 
 def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
-    """Sweep under one drive sequence; extra holds netlist lines such as a
+    """Sweep under one drive sequence, with extra netlist lines such as a
     nodeset."""
     vdd = runner.supply()
     body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files)) + extra
@@ -355,8 +355,8 @@ def crossing(time, wave, level, rising):
 
 
 def nodeset_lines(state):
-    """The node voltages that wrnodev left, as a nodeset of the filter's
-    nodes; the bench's tone nodes are not in the sweep's deck."""
+    """The node voltages that wrnodev left, as a nodeset. The tone sources'
+    nodes are left out, because the sweep's deck has none."""
     lines = []
     for line in state.read_text().splitlines():
         words = line.split()

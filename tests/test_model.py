@@ -251,7 +251,7 @@ def test_power_down_turns_every_current_off(tmp_path):
     data = rawfile.read(tmp_path / "pd.raw")
 
     # The curves follow their tangents far below the fit windows, so the model
-    # leaves about 10 nA where the transistors leak 0.1 nA; the buffer's
+    # leaves about 10 nA where the transistors leak 0.1 nA. The buffer's
     # divider alone would draw 1 uA.
     assert -data.vector("i(vsupply)")[0].real < 50e-9
     assert data.vector("v(xdut.vbp)")[0].real == pytest.approx(1.2, abs=1e-3)
