@@ -44,21 +44,21 @@ The analog block ``lowifpole`` (``ip/lowifpole.sp``) and its model
 ``lowifpole_model`` (``model/lowifpole_model.sp``) have the same pins in the
 same order.
 
-=========  =========  ==================================================
-Pin        Direction  Function
-=========  =========  ==================================================
-inip, inin Input      I channel, differential, from the mixer
-inqp, inqn Input      Q channel, differential, lagging I for +f
-outip      Output     I channel output, positive
-outin      Output     I channel output, negative
-outqp      Output     Q channel output, positive
-outqn      Output     Q channel output, negative
-iref       Input      reference current, 2 uA into the pin
-t4 .. t0   Input      trim code, t4 is the MSB, CMOS levels of vdd
-pd         Input      power-down when high, CMOS levels of vdd
-vdd        Supply     1.08 to 1.32 V
-vss        Supply     ground
-=========  =========  ==================================================
+==========  =========  ==================================================
+Pin         Direction  Function
+==========  =========  ==================================================
+inip, inin  Input      I channel, differential, from the mixer
+inqp, inqn  Input      Q channel, differential, lagging I for +f
+outip       Output     I channel output, positive
+outin       Output     I channel output, negative
+outqp       Output     Q channel output, positive
+outqn       Output     Q channel output, negative
+iref        Input      reference current, 2 uA into the pin
+t4 .. t0    Input      trim code, t4 is the MSB, CMOS levels of vdd
+pd          Input      power-down when high, CMOS levels of vdd
+vdd         Supply     1.08 to 1.32 V
+vss         Supply     ground
+==========  =========  ==================================================
 
 The trim register ``lowifpole_trim`` (``rtl/lowifpole_trim.sv``) drives t4..t0.
 
