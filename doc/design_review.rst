@@ -182,7 +182,53 @@ The same review found that a package which the project does not import had
 been fetched for a lint pass. None is fetched now. gdstk, which the layout
 script imports, is in the requirements.
 
-4. Runs
+4. Findings of the review of yield margin, power-down and calibration
+=====================================================================
+
+The additions for yield margin, power-down and the f0 calibration loop were
+reviewed by reading and hand calculation before they were built. The table
+below keeps each finding with its fix and what covers it. The calibration
+loop is not built yet, so its findings are planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - Y1
+     - Power-down shunted the bench's 2 uA reference to vss, twenty times the
+       100 nA row at tt.
+     - pd opens the iref path with a PMOS series switch in the bias block,
+       and every bench feeds iref from a mirror whose input pd turns off.
+       The supply current counts the reference's branches.
+     - Rows pd_current_tt and pd_current of
+       ``signoff run signoff/lowifpole.toml`` at every corner, and the
+       planted fault that leaves the buffer's divider on. Design notes,
+       section 12.
+   * - Y2
+     - The detector's integrator had no common-mode path, so a 10 pF pair
+       saturates in 6 us.
+     - NMOS sinks with common-mode feedback ahead of the chopper.
+     - Planned, with the calibration loop: the detector bench at each
+       corner.
+   * - Y3
+     - pd or cal_en changing during a calibration loaded a wrong code.
+     - pd or a falling cal_en aborts the search and keeps the old code.
+     - Planned, with the calibration loop: logic bench cases.
+   * - Y4
+     - The injection phase followed the impedance on the input pins.
+     - A transmission gate across each input pair during calibration.
+     - Planned, with the calibration loop: calibration rows at 5 kOhm and
+       one run at 50 kOhm.
+   * - Y5
+     - The calibration rows would have cost 1 to 3 CPU-hours.
+     - The loop runs on the model in CI, on transistors in a make target.
+     - Planned, with the calibration loop: CI time in the README.
+
+5. Runs
 =======
 
 The runs below were made outside CI with ``python3 -m lowifpole.bench``, with
@@ -190,7 +236,7 @@ the corner headers and netlists that ``signoff run signoff/lowifpole.toml``
 wrote on 2026-12-22, so pole 2 comes from its extraction and the other blocks
 from their schematics.
 
-4.1 Start-up at the ends of the trim range
+5.1 Start-up at the ends of the trim range
 ------------------------------------------
 
 The ``tran`` bench was run with the trim code forced to 0 and to 31. Start-up
@@ -226,7 +272,7 @@ within 5 mV.
      - 231.4
      - 29.9
 
-4.2 A growing pole under the AC sweep
+5.2 A growing pole under the AC sweep
 -------------------------------------
 
 This run was made earlier, on pole 2's schematic with its estimated wire
