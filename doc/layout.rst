@@ -9,8 +9,10 @@ lowifpole_pole2 layout
 ``lowifpole_pole2`` is drawn on IHP SG13G2 by ``layout/lowifpole_pole2.py``,
 a gdstk script that places the kit's PCells and wires them. The PCells are
 made one after another by ``layout/pcells.py`` under the klayout module of
-``$PYTHON_EXE``. The cell measures 115.4 um by 265.8 um (30,671 um²), and
-``make layout`` writes it to ``build/layout/lowifpole_pole2.gds``.
+``$PYTHON_EXE``. ``flock /tmp/lowifpole_pcells.lock make layout`` writes the
+cell to ``build/layout/lowifpole_pole2.gds``. In the run of 2026-12-23 it
+measured 114.9 um by 257.6 um (29,610 um²), the area that
+``signoff run signoff/lowifpole_pole2.toml`` also reports for the drawn cell.
 
 .. image:: layout.png
    :alt: layout of lowifpole_pole2
@@ -55,8 +57,8 @@ Each node is wired as follows.
 2. Matched groups
 =================
 
-Each group is one column of single devices at a 4.5 um pitch, with dummies
-of the neighbouring size at both ends. Every pin of a dummy is on vss, so LVS
+Each group is one column of devices at a 3.8 um row pitch, with dummies of
+the neighbouring size at both ends. Every pin of a dummy is on vss, so LVS
 drops them. The two groups are listed top to bottom.
 
 .. list-table::
@@ -70,11 +72,12 @@ drops them. The two groups are listed top to bottom.
      - dummy, M_IM ip, M_IM qp, M_IM qn, M_IM in, dummy
 
 Each + device and its - partner are placed symmetrically about the column's
-centre, so every differential pair has its centroid there. A three-finger
-M_IM cannot have its own centroid on that point, so the common centroid holds
-for the pairs (ip with in, qp with qn). The drains of an M_IM face its own
-channel and its gate stub faces the other channel, where the level above
-joins it to the crossed node.
+centre, so every differential pair has its centroid there. An M_IM has six
+fingers with a drain at both ends, so it is symmetric about the vertical
+centre line and the M_IM of I and Q are mirror images of each other. The
+drain bar of an M_IM runs to its own channel's node bus and its gate stub
+runs into the other channel, where the level above joins it to the crossed
+node.
 
 3. Ports
 ========
@@ -109,19 +112,104 @@ Every port is a text label in the top cell, on the metal listed below.
 4. Devices
 ==========
 
-The sizes are those of ``ip/lowifpole_pole2.sp`` and are named constants at the
-top of the script. The rppd is drawn with 19 bends and 20 legs of 52.06 um.
-The kit's model counts 2 (w + 0.006 um) / 1.85 + ps of length at each bend,
-which gives the schematic's 1055 um. LVS counts about 1.18 um a bend and reads
-1063.6 um, 0.8 % long, which is inside its 1 % tolerance.
+The sizes are those of ``ip/lowifpole_pole2.sp``. Every node holds the devices
+below, so the cell holds four of each.
 
-5. Sign-off results
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Instance
+     - Model
+     - w (um)
+     - l (um)
+     - Fingers
+   * - M_IN
+     - xin
+     - sg13_lv_pmos
+     - 35.805
+     - 2
+     - 21
+   * - M_RE
+     - xre
+     - sg13_lv_nmos
+     - 4.665
+     - 3.5
+     - 3
+   * - M_NEG
+     - xneg
+     - sg13_lv_nmos
+     - 4.155
+     - 3.5
+     - 3
+   * - M_IM
+     - xim
+     - sg13_lv_nmos
+     - 7.5
+     - 3.5
+     - 6
+   * - load MIM
+     - xload
+     - cap_cmim
+     - 49.61
+     - 49.61
+     -
+   * - coupling MIM
+     - xcouple
+     - cap_cmim
+     - 36.5
+     - 36.5
+     -
+   * - bias resistor
+     - xbias
+     - rppd
+     - 0.5
+     - 1055
+     -
+
+The load group adds four dummies of M_RE's size and the M_IM column two of
+M_IM's size. The extracted layout of the run of 2026-12-23 holds 84 PMOS
+fingers, 48 NMOS fingers and 24 dummy fingers, 8 MIMs and 4 resistors, and
+LVS matches them as 28 devices.
+
+The rppd is drawn with 19 bends and 20 legs of 52.06 um. The kit's model
+counts 2 (w + 0.006 um) / 1.85 + ps of length at each bend, which gives the
+schematic's 1055 um. LVS counts about 1.18 um a bend and reads 1063.6 um,
+0.8 % long, which is inside its 1 % tolerance.
+
+5. Layout script
+================
+
+The script takes the width, length and finger count of M_IN, M_RE, M_NEG and
+M_IM, the sides of both MIMs and the size of the rppd from one table at its
+top, and a new size set is entered there and in ``ip/lowifpole_pole2.sp``
+only. The row pitch of the matched groups, the M_IM gate stubs, the node
+buses, both ptap rings, the PMOS row and every place in a quadrant follow
+from the devices that the kit's PCells draw for that table. The M_RE and
+M_NEG of a column are aligned on their source side, so the two may have
+different finger counts.
+
+The gate bus is placed to clear the widest of the load MIM, the PMOS row and
+the coupling MIM with the resistor beside it, and the cell grows in width
+only when one of them grows. With the present sizes the coupling MIM and the
+resistor set the width.
+
+The kit's PCell library writes to a fixed temporary file, so every build of
+the layout must hold ``/tmp/lowifpole_pcells.lock``. The faults check of
+``signoff run signoff/lowifpole_pole2.toml`` runs ``make layout`` in a copy of
+the project, so the whole sign-off run was also made under that lock.
+
+No DRC violation and no LVS mismatch was met with the present sizes. The
+planted fault ``tests/faults/layout_neg_gate_on_drain.patch`` applies at its
+recorded place and is caught by LVS.
+
+6. Sign-off results
 ===================
 
 The table gives the figures of ``signoff run signoff/lowifpole_pole2.toml``
-in the CI run of 2026-12-22 on a clean clone, which ends in SIGNOFF PASS. The
-cm_loop row is simulated on the extracted cell, with the bias block and the
-buffer from their schematics.
+in the run of 2026-12-23, which ends in SIGNOFF PASS. The cm_loop row is
+simulated on the extracted layout, with the bias block and the buffer from
+their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -133,37 +221,77 @@ buffer from their schematics.
    * - lvs
      - 28 devices and 15 ports match
    * - pex, wiring capacitance
-     - 630 fF
+     - 686.8 fF
    * - cm_loop at tt, slow_cold, fast_hot (limit 0.7)
-     - 0.598, 0.563, 0.618
+     - 0.640, 0.630, 0.641
    * - fault ``layout_neg_gate_on_drain``
      - caught by lvs
 
-The common-mode loop is measured at 10 Hz, so the extracted cell reads the
-schematic's values. The wiring capacitance of each signal node in the
-netlist written by ``signoff extract signoff/lowifpole_pole2.toml`` is given
-below, against 3.95 pF of load MIM and 2 pF of
-coupling MIM.
+The common-mode loop is measured at 10 Hz, so the wiring capacitance hardly
+changes it. ``signoff sim signoff/lowifpole_pole2.toml cmloop --schematic``
+on the same day gave 0.640 at tt and 0.641 at fast_hot from the schematic,
+and its operating point at slow_cold did not converge.
+
+The wiring capacitance of each signal net in the netlist written by
+``signoff extract signoff/lowifpole_pole2.toml`` on 2026-12-23 is given below,
+split by the net on the far side. All figures are from the extracted layout.
 
 .. list-table::
    :header-rows: 1
 
-   * - Node
-     - ip
-     - in
-     - qp
-     - qn
-   * - o (fF)
-     - 26.6
-     - 26.3
-     - 26.6
-     - 26.3
-   * - g (fF)
-     - 41.9
-     - 41.9
-     - 41.9
-     - 41.9
+   * - Net
+     - vss (fF)
+     - vdd (fF)
+     - other nets (fF)
+     - total (fF)
+   * - oip
+     - 23.4
+     - 2.4
+     - 12.5
+     - 38.3
+   * - oin
+     - 23.2
+     - 2.4
+     - 12.4
+     - 38.0
+   * - oqp
+     - 23.1
+     - 2.4
+     - 12.9
+     - 38.4
+   * - oqn
+     - 22.8
+     - 2.4
+     - 12.8
+     - 38.0
+   * - gip, gin, gqp, gqn
+     - 15.6
+     - 13.8
+     - 10.3
+     - 39.7
+   * - cip
+     - 8.5
+     - 0.0
+     - 1.7
+     - 10.1
+   * - cin
+     - 8.5
+     - 0.0
+     - 1.6
+     - 10.1
+   * - cqp
+     - 8.3
+     - 0.0
+     - 1.9
+     - 10.2
+   * - cqn
+     - 8.3
+     - 0.0
+     - 1.9
+     - 10.2
 
-The largest parts are o to vss (15 fF), g to vss (16 fF), g to vdd (15 fF)
-and g to o (5.6 fF). Each resistor body is extracted as a floating net with
-70 fF to vss, held by a 1e15 ohm resistor to ground.
+The largest couplings to other nets are g to o (5.3 fF), g to the input pin
+(3.1 fF), o to the partner node (3.4 fF in I, 3.8 fF in Q), o to the same
+node of the other channel (1.9 fF) and c to its node (1.3 fF). Each resistor
+body is extracted as a floating net with 70 fF to vss, held by a 1e15 ohm
+resistor to ground.

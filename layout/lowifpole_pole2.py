@@ -24,12 +24,12 @@ CELL = "lowifpole_pole2"
 # ============================================================================
 # A new size set is entered here and nowhere else in the script.
 #                w (um)     l (um)  fingers
-IN            = (42.0,      2.0,    21)    # xin, sg13_lv_pmos
-RE            = ( 2.345,    2.0,     1)    # xre, sg13_lv_nmos, also the load group's dummies
-NEG           = ( 2.06,     2.0,     1)    # xneg
-IM            = ( 3.75,     2.0,     3)    # xim, also the M_IM column's dummies
+IN            = (35.805,    2.0,    21)    # xin, sg13_lv_pmos
+RE            = ( 4.665,    3.5,     3)    # xre, sg13_lv_nmos, also the load group's dummies
+NEG           = ( 4.155,    3.5,     3)    # xneg
+IM            = ( 7.5,      3.5,     6)    # xim, also the M_IM column's dummies
 #                w (um)     l (um)
-LOAD          = (51.3,     51.3)           # xload, cap_cmim
+LOAD          = (49.61,    49.61)          # xload, cap_cmim
 COUPLE        = (36.5,     36.5)           # xcouple, cap_cmim
 BIAS          = ( 0.5,   1055.0)           # xbias, rppd
 
