@@ -7,8 +7,10 @@ vsupply  vdd    0      {supply}
 
 * reference, the system's PMOS mirror, whose 2 uA input pd turns off
 * Its devices are left out of the mismatch draw, because the accuracy of the
-* reference is the system's, not the filter's.
-breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
+* reference is the system's, not the filter's. The input gives way below
+* 50 mV as a sink transistor does, because an ideal 2 uA drove refgate to
+* nan while source stepping ramped vdd from zero.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02)) * tanh(v(refgate) / 0.05)
 xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 creference        iref    0       0.2p
