@@ -35,8 +35,10 @@ BUFFER_YMAX     = 0.3
 SINK_SCALE      = 0.06
 
 # Node devices leave saturation below this drain voltage, where only a
-# start-up goes, so the fit leaves it out.
-DRAIN_FLOOR = 0.12
+# start-up goes, so the fit leaves it out. The 4 um node devices of pole 1
+# reach their knee higher than the earlier 2 um ones, and at fast_hot the fit
+# of M_NEG missed the window's low-drain edge by 2.2 % with 0.12 V.
+DRAIN_FLOOR = 0.13
 
 # the AC conductances must agree with the slopes of the fitted curves
 SLOPE_TOLERANCE = 0.03
