@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid model model-parameters unit layout extract flow signoff test crossings doc-plots datasheet clean
+.PHONY: all response gmid model model-parameters unit layout extract flow signoff test crossings tails doc-plots datasheet clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -77,6 +77,14 @@ crossings: layout
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS_CONFIG) \
 	    --log $(BUILD)/crossings.log --runs $(BUILD)/crossings/spec \
 	    --command "$(CROSSINGS_RUN)" doc/crossings.rst
+
+# irr and bw spread after trim by device group, run outside CI
+# Pole 2 comes from its extraction unless TAILS_FLAGS holds --schematic, so
+# run make extract first under the PCell lock.
+TAILS_FLAGS ?= --corner slow_cold --samples 40
+
+tails:
+	$(PYTHON) tools/tails.py $(TAILS_FLAGS) --out $(BUILD)/tails
 
 # committed plots, made again from the runs above
 doc-plots: gmid response layout

@@ -27,7 +27,7 @@ rt0        t0d   t0    1k
 xbias      iref t4 t3 t2 t1 t0 vbp vbn_buf vdd 0              lowifpole_bias
 
 * pole 2 M_IN, drain held at the node level
-xinput     drain vbp vdd vdd  sg13_lv_pmos  w=42u  l=2u  ng=21
+xinput     drain vbp vdd vdd  sg13_lv_pmos  w=35.805u  l=2u  ng=21
 vdrain     drain 0     0.34
 
 .control

@@ -14,57 +14,64 @@ xcouple_in  gin   inin  cap_cmim  w=36.5u  l=36.5u
 xcouple_qp  gqp   inqp  cap_cmim  w=36.5u  l=36.5u
 xcouple_qn  gqn   inqn  cap_cmim  w=36.5u  l=36.5u
 
-* 620 kOhm, 100 kHz corner with 2 pF plus 0.5 pF of M_IN gate
-xbias_ip    vbp   gip   vss  rppd  w=0.5u  l=1190u
-xbias_in    vbp   gin   vss  rppd  w=0.5u  l=1190u
-xbias_qp    vbp   gqp   vss  rppd  w=0.5u  l=1190u
-xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=1190u
+* 450 kOhm, 100 kHz corner with 2 pF plus 1.5 pF of M_IN gate
+xbias_ip    vbp   gip   vss  rppd  w=0.5u  l=870u
+xbias_in    vbp   gin   vss  rppd  w=0.5u  l=870u
+xbias_qp    vbp   gqp   vss  rppd  w=0.5u  l=870u
+xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=870u
 
 * ============================================================================
 * Input transconductors
 * ============================================================================
-* 1.94 x the 14.4u/2u bias diode, 7.8 uA a node at I_DAC 4 uA
-* gm/ID 15 at L 2 um, 0.25 uA/um, sigma(ID)/ID about 0.5 % at 28u x 2u
-xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
-xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
-xin_qp      oqp   gqp   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
-xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=28u     l=2u  ng=14
+* 2.05 x the 14.4u/2u bias diode, 8.2 uA a node at I_DAC 4 uA
+* gm/ID 15, 0.15 uA/um at L 4 um, sigma(ID)/ID about 0.2 % at 54.88u x 4u.
+* L 4 um rather than 2 um halves M_IN's share of the irr tail.
+xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
+xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
+xin_qp      oqp   gqp   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
+xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
 
 * ============================================================================
 * Node loads
 * ============================================================================
-* gm/ID 13.5 at L 2 um, 1.2 uA/um, so a node sits at 0.34 V (0.28 V at
-* fast_hot). Widths split the 7 uA in the ratio of the target gm values.
+* L 4 um and three times the fingers of the 2 um design give six times its
+* gate area, which the irr and bw tails call for. The fingers keep their
+* widths (1.77, 1.42 and 1.25 um), so the node devices keep the narrow-width
+* shifts of the 2 um design and the pole tracks pole 2 over temperature.
+* gm/ID 15.4 at tt after trim (code 12), node at 0.30 V (0.24 V at
+* fast_hot). Widths split the 7.2 uA in the ratio of the target gm values.
 
-* diode, gm_RE 30.0 uS at tt after trim (code 12), sets the common mode
-xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
-xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
-xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
-xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=1.77u   l=2u  ng=1
+* diode, gm_RE 35.1 uS at tt after trim, sets the common mode
+xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
+xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
+xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
+xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
 
-* cross-coupled, gm_NEG 23.7 uS at tt, sets bw over the whole filter at tt
-xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
-xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
-xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
-xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=1.42u   l=2u  ng=1
+* cross-coupled, gm_NEG 27.7 uS at tt, sets Q 2.31 (tt, code 16)
+xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
+xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
+xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
+xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
 
-* rotation, gm_IM 41.4 uS at tt for 1.646 MHz on the loaded node
-* Two 1.25 um fingers are used on purpose. Their narrow-width threshold
+* rotation, gm_IM 48.4 uS at tt for 1.646 MHz on the loaded node
+* 1.25 um fingers are used on purpose. Their narrow-width threshold
 * shift lowers gm_IM against M_RE and M_NEG when cold and raises it when
 * hot, which offsets the drift of NMOS gds/gm and holds Q over the corners.
-xim_ip      oip   cip   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
-xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
-xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
-xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=2.5u    l=2u  ng=2
+* At L 4 um the excess phase at 1.646 MHz is 0.011 to 0.015 rad.
+xim_ip      oip   cip   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
+xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
+xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
+xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 
-* 3.3 pF, because pole2's input network adds about 0.55 pF and 0.9 uS
-* to each node in the whole filter. 46.95 um rather than 47.05 um centres bw
-* after trim on the filter with pole 2 extracted, where the stagger follows
-* this MIM steeply.
-xload_ip    oip   vss   cap_cmim  w=46.95u  l=46.95u
-xload_in    oin   vss   cap_cmim  w=46.95u  l=46.95u
-xload_qp    oqp   vss   cap_cmim  w=46.95u  l=46.95u
-xload_qn    oqn   vss   cap_cmim  w=46.95u  l=46.95u
+* 3.78 pF, with 0.40 pF of node gates and about 0.55 pF and 0.9 uS from
+* pole 2's input network. This MIM and M_IN were raised together, by about
+* 14 % and 24 %, which keeps f_p and lowers the node gm/ID from 16.4 to 15.4
+* for the irr tail. 50.16 um centres bw after trim on the schematic with
+* pole 2's estimated wire loads, where the stagger follows this MIM steeply.
+xload_ip    oip   vss   cap_cmim  w=50.16u  l=50.16u
+xload_in    oin   vss   cap_cmim  w=50.16u  l=50.16u
+xload_qp    oqp   vss   cap_cmim  w=50.16u  l=50.16u
+xload_qn    oqn   vss   cap_cmim  w=50.16u  l=50.16u
 
 * ============================================================================
 * Parasitic estimates

@@ -14,7 +14,7 @@ xcouple_in  gin   inin  cap_cmim  w=36.5u  l=36.5u
 xcouple_qp  gqp   inqp  cap_cmim  w=36.5u  l=36.5u
 xcouple_qn  gqn   inqn  cap_cmim  w=36.5u  l=36.5u
 
-* 570 kOhm, 100 kHz corner with 2 pF plus 0.8 pF of M_IN gate
+* 570 kOhm, 110 kHz corner with 2 pF plus 0.5 pF of M_IN gate
 xbias_ip    vbp   gip   vss  rppd  w=0.5u  l=1055u
 xbias_in    vbp   gin   vss  rppd  w=0.5u  l=1055u
 xbias_qp    vbp   gqp   vss  rppd  w=0.5u  l=1055u
@@ -23,48 +23,92 @@ xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=1055u
 * ============================================================================
 * Input transconductors
 * ============================================================================
-* 2.92 x the 14.4u/2u bias diode, 11.7 uA a node at I_DAC 4 uA
-* gm/ID 15 at L 2 um, 0.25 uA/um
-xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=42u     l=2u  ng=21
-xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=42u     l=2u  ng=21
-xin_qp      oqp   gqp   vdd  vdd   sg13_lv_pmos  w=42u     l=2u  ng=21
-xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=42u     l=2u  ng=21
+* 2.49 x the 14.4u/2u bias diode, 10.5 uA a node at I_DAC 4 uA
+* gm/ID 15 at L 2 um, 0.29 uA/um
+xin_ip      oip   gip   vdd  vdd   sg13_lv_pmos  w=35.805u  l=2u  ng=21
+xin_in      oin   gin   vdd  vdd   sg13_lv_pmos  w=35.805u  l=2u  ng=21
+xin_qp      oqp   gqp   vdd  vdd   sg13_lv_pmos  w=35.805u  l=2u  ng=21
+xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=35.805u  l=2u  ng=21
 
 * ============================================================================
 * Node loads
 * ============================================================================
-* gm/ID 13.2 at L 2 um, 1.3 uA/um, so a node sits at 0.34 V (0.28 V at
-* fast_hot). Widths split the 10.5 uA in the ratio of the target gm values.
+* L 3.5 um and twice the gate width of the 2 um design give 3.5 times its
+* gate area, for the bw tail. M_RE and M_NEG take three fingers of about
+* pole 1's widths, because single 4.7 um and 4.2 um fingers closed the
+* stagger by 1 % from 85 C to -40 C. gm/ID 14.7 at tt after trim (code
+* 12), node at 0.31 V (0.26 V at fast_hot). Widths split the 9.2 uA in the
+* ratio of the target gm values.
 
-* diode, gm_RE 41.4 uS at tt after trim (code 12), sets the common mode
-xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=2.345u  l=2u  ng=1
-xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=2.345u  l=2u  ng=1
-xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=2.345u  l=2u  ng=1
-xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=2.345u  l=2u  ng=1
+* diode, gm_RE 38.8 uS at tt after trim, sets the common mode
+xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
+xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
+xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
+xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
 
-* cross-coupled, gm_NEG 35.9 uS at tt, sets bw over the whole filter at tt
-xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=2.06u   l=2u  ng=1
-xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=2.06u   l=2u  ng=1
-xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=2.06u   l=2u  ng=1
-xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=2.06u   l=2u  ng=1
+* cross-coupled, gm_NEG 34.3 uS at tt, sets Q 3.34 (tt, code 16)
+xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
+xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
+xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
+xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
 
-* rotation, gm_IM 63.1 uS at tt for 2.354 MHz
-* Three 1.25 um fingers are used on purpose, the finger of pole1's M_IM.
+* rotation, gm_IM 61.7 uS at tt for 2.354 MHz
+* 1.25 um fingers are used on purpose, the finger of pole1's M_IM.
 * Their narrow-width threshold shift lowers gm_IM against M_RE and M_NEG
 * when cold and raises it when hot, which offsets the drift of NMOS gds/gm.
 * With equal fingers both poles drift alike, so the stagger holds after trim.
-xim_ip      oip   cip   vss  vss   sg13_lv_nmos  w=3.75u  l=2u  ng=3
-xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=3.75u  l=2u  ng=3
-xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=3.75u  l=2u  ng=3
-xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=3.75u  l=2u  ng=3
+* At L 3.5 um the excess phase at 2.354 MHz is 0.012 to 0.015 rad.
+xim_ip      oip   cip   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
+xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
+xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
+xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 
-* 3.95 pF, placed against pole1 for a 1 MHz band in the whole filter
-xload_ip    oip   vss   cap_cmim  w=51.3u  l=51.3u
-xload_in    oin   vss   cap_cmim  w=51.3u  l=51.3u
-xload_qp    oqp   vss   cap_cmim  w=51.3u  l=51.3u
-xload_qn    oqn   vss   cap_cmim  w=51.3u  l=51.3u
+* 3.70 pF with 0.35 pF of node gates, placed against pole1 for a 1 MHz band
+xload_ip    oip   vss   cap_cmim  w=49.61u  l=49.61u
+xload_in    oin   vss   cap_cmim  w=49.61u  l=49.61u
+xload_qp    oqp   vss   cap_cmim  w=49.61u  l=49.61u
+xload_qn    oqn   vss   cap_cmim  w=49.61u  l=49.61u
 
-* No wire loads here, because the cell is drawn and its extraction supplies
-* them. An ideal capacitor would also fail LVS.
+* ============================================================================
+* Estimated wire loads
+* ============================================================================
+* What the extraction of the cell drawn at the earlier sizes added, split by
+* the net on the far side: 26.5 fF on each node and 41.9 fF on each M_IN
+* gate in all. They go once the cell is drawn again at these sizes and its
+* extraction supplies them, because an ideal capacitor also fails LVS.
+
+* coupling cap bottom plate and input routes
+cplate_ip   inip  vss   15.3f
+cplate_in   inin  vss   15.3f
+cplate_qp   inqp  vss   15.3f
+cplate_qn   inqn  vss   15.3f
+
+* node wiring
+cwire_ip    oip   vss   17.8f
+cwire_in    oin   vss   17.8f
+cwire_qp    oqp   vss   17.8f
+cwire_qn    oqn   vss   17.8f
+
+* gate wiring
+cwire_gip   gip   vss   32.4f
+cwire_gin   gin   vss   32.4f
+cwire_gqp   gqp   vss   32.4f
+cwire_gqn   gqn   vss   32.4f
+cinput_ip   gip   inip  3.1f
+cinput_in   gin   inin  3.1f
+cinput_qp   gqp   inqp  3.1f
+cinput_qn   gqn   inqn  3.1f
+
+* M_IN gate to its node, which the node feeds back to the gate
+cgate_ip    gip   oip   5.6f
+cgate_in    gin   oin   5.6f
+cgate_qp    gqp   oqp   5.6f
+cgate_qn    gqn   oqn   5.6f
+
+* between nodes
+cpair_i     oip   oin   1.0f
+cpair_q     oqp   oqn   1.2f
+ccross_p    oip   oqp   1.5f
+ccross_n    oin   oqn   1.5f
 
 .ends lowifpole_pole2

@@ -35,8 +35,9 @@ BUFFER_YMAX     = 0.3
 SINK_SCALE      = 0.06
 
 # Node devices leave saturation below this drain voltage, where only a
-# start-up goes, so the fit leaves it out.
-DRAIN_FLOOR = 0.12
+# start-up goes, so the fit leaves it out. At 0.12 V pole 1's 4 um node
+# devices missed by 2.2 % at fast_hot, at a drain 0.12 V under the gate.
+DRAIN_FLOOR = 0.14
 
 # the AC conductances must agree with the slopes of the fitted curves
 SLOPE_TOLERANCE = 0.03

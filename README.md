@@ -108,6 +108,7 @@ Other targets are listed below.
 | `make flow` | Runs the trim register through the kit's stock OpenROAD flow into `build/flow` |
 | `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
+| `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
 
 The last CI run on a clean clone with an empty HOME took 384 s on 8 cores, against a
 target of 30 minutes.
