@@ -36,8 +36,8 @@ xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
 * ============================================================================
 * L 4 um and three times the fingers of the 2 um design give six times its
 * gate area, which the irr and bw tails call for. The fingers keep their
-* widths (1.77, 1.42 and 1.25 um), so every node device has the same VGS
-* and narrow-width shift and the pole tracks pole 2 over temperature.
+* widths (1.77, 1.42 and 1.25 um), so the node devices keep the narrow-width
+* shifts of the 2 um design and the pole tracks pole 2 over temperature.
 * gm/ID 15.4 at tt after trim (code 12), node at 0.30 V (0.24 V at
 * fast_hot). Widths split the 7.2 uA in the ratio of the target gm values.
 
@@ -64,11 +64,10 @@ xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 
 * 3.78 pF, with 0.40 pF of node gates and about 0.55 pF and 0.9 uS from
-* pole 2's input network. M_IN carries 1.24 times the current that f_p
-* alone would need at this width, which lowers the node gm/ID from 16.4 to
-* 15.4 for the irr tail, and the MIM grows with it. 50.16 um centres bw
-* after trim on the schematic with pole 2's estimated wire loads, where the
-* stagger follows this MIM steeply.
+* pole 2's input network. This MIM and M_IN were raised together, by about
+* 14 % and 24 %, which keeps f_p and lowers the node gm/ID from 16.4 to 15.4
+* for the irr tail. 50.16 um centres bw after trim on the schematic with
+* pole 2's estimated wire loads, where the stagger follows this MIM steeply.
 xload_ip    oip   vss   cap_cmim  w=50.16u  l=50.16u
 xload_in    oin   vss   cap_cmim  w=50.16u  l=50.16u
 xload_qp    oqp   vss   cap_cmim  w=50.16u  l=50.16u
