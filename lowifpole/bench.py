@@ -125,14 +125,64 @@ def filter_cell(model_files):
     return "lowifpole_model" if model_files else "lowifpole"
 
 
+# bias, gate and node levels of the transistors, checked after every op
+OP_PROBES = ["v(xdut.vbp)", "v(xdut.vbn_buf)"] + [
+    f"v(xdut.p{pole}{pin})" for pole in (1, 2) for pin in ("ip", "in", "qp", "qn")] + [
+    f"v(xdut.x{block}.g{pin})" for block in ("pole1", "pole2", "buffer")
+    for pin in ("ip", "in", "qp", "qn")]
+OP_MARGIN = 0.1
+STARTUP_STOP = 60e-6
+
+
+def operating_point_outside(data, vdd):
+    """Probes whose operating point lies outside the rails."""
+    return [name for name in OP_PROBES
+            if not -OP_MARGIN <= data.vector(name)[0].real <= vdd + OP_MARGIN]
+
+
+def startup_nodeset(work, code, tag):
+    """Node voltages at the end of a supply ramp, as a nodeset."""
+    vdd = runner.supply()
+    pins = {f"t{k}": f"pwl(0 0 {RAMP} {vdd * bit})"
+            for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code))}
+    body = fixture(code, vdd, {name: f"dc {INPUT_CM}" for name in ac_drives("positive")},
+                   supply=f"pwl(0 0 {RAMP} {vdd})", pins=pins)
+    state = work / f"{tag}_startup.txt"
+    body += template("startup.sp").format(step="10n", stop=STARTUP_STOP, max_step="50n",
+                                          raw=f"{tag}_startup.raw", state=state.name)
+    run_filter(work, f"{tag}_startup", body, None)
+    return nodeset_lines(state)
+
+
 def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
     """Sweep under one drive sequence, with extra netlist lines such as a
-    nodeset."""
+    nodeset.
+
+    From its zero start the operating point can settle where an r3_cmc
+    resistor saturates at thousands of volts, which ngspice reports as
+    converged. Such a point is run again from the end of a supply ramp, and
+    fails if it stays outside the rails."""
     vdd = runner.supply()
-    body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files)) + extra
-    body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
-                                     stop=SWEEP_STOP, raw=f"{tag}.raw")
-    data = run_filter(work, tag, body, model_files)
+    probes = "" if model_files else " ".join(OP_PROBES)
+
+    def sweep(lines, name):
+        body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files)) + lines
+        body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
+                                         stop=SWEEP_STOP, raw=f"{name}.raw",
+                                         op_raw=f"{name}_op.raw", probes=probes)
+        data = run_filter(work, name, body, model_files)
+        outside = [] if model_files else operating_point_outside(
+            rawfile.read(work / f"{name}_op.raw"), vdd)
+        return data, outside
+
+    data, outside = sweep(extra, tag)
+    if outside:
+        print(f"note: {tag} operating point outside the rails at {', '.join(outside)}; "
+              "run again from the end of a supply ramp", file=sys.stderr)
+        data, outside = sweep(extra + startup_nodeset(work, code, tag), f"{tag}_seeded")
+        if outside:
+            raise runner.SimulationError(
+                f"{tag}: operating point outside the rails at {', '.join(outside)}")
     freq = data.vector("frequency").real
     return freq, differential(data)
 
