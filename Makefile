@@ -86,7 +86,7 @@ yield: extract
 	mkdir -p $(BUILD)
 	$(YIELD_RUN) 2>&1 | tee $(BUILD)/yield.log
 	$(PYTHON) tools/yield_table.py --config $(YIELD_CONFIG) --log $(BUILD)/yield.log \
-	    --values $(BUILD)/yield/spec/values.csv --command "$(YIELD_RUN)" doc/yield.rst
+	    --runs $(BUILD)/yield/spec/ac --command "$(YIELD_RUN)" doc/yield.rst
 
 # irr and bw spread after trim by device group, run outside CI
 # Pole 2 comes from its extraction unless TAILS_FLAGS holds --schematic, so

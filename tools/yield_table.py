@@ -5,10 +5,9 @@
 """python3 tools/yield_table.py --config TOML --log LOG --values CSV
        --command TEXT DOC
 
-Exits non-zero when a corner lacks any sample, after writing DOC."""
+Exits non-zero when a sample gave no figure, after writing DOC."""
 
 import argparse
-import csv
 import datetime
 import pathlib
 import re
@@ -27,7 +26,6 @@ FIGURES = [
     ("rej5", "rej5 (dB)", "{:.1f}"),
 ]
 
-WHERE = re.compile(r"^(\w+) sample (\d+)$")
 
 
 class YieldError(ValueError):
@@ -38,25 +36,38 @@ class YieldError(ValueError):
 # Reading the run
 # ============================================================================
 
-def read_samples(path, rows, corners):
-    """(row, corner) -> {sample: value} from signoff's values.csv."""
-    samples = {(row, corner): {} for row in rows for corner in corners}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise YieldError(f"{path}: not a values table")
-        for record in reader:
-            match = WHERE.match(record["where"])
-            if record["row"] not in rows or match is None or match[1] not in corners:
+FIGURE_LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf|-inf)$")
+
+
+def read_samples(runs, config, corners):
+    """(row, corner) -> {sample: value} from the command log of every run
+    folder; a sample whose bench failed has no figure and is listed."""
+    specs = {spec["name"]: spec for spec in config["spec"]}
+    samples = {(row, corner): {} for row in specs for corner in corners}
+    failed = []
+    for corner in corners:
+        for sample in range(1, max(spec["samples"] for spec in specs.values()) + 1):
+            log = runs / f"{corner}_sample_{sample}" / "command.log"
+            if not log.is_file():
+                failed.append((corner, sample, "no run folder"))
                 continue
-            try:
-                value = float(record["value"])
-            except ValueError as err:
-                raise YieldError(f"{path}: garbled value {record['value']!r}") from err
-            if not np.isfinite(value):
-                raise YieldError(f"{path}: {record['row']} at {record['where']} is {value}")
-            samples[record["row"], match[1]][int(match[2])] = value
-    return samples
+            printed = {}
+            for line in log.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line.strip())
+                if match:
+                    printed[match[1]] = float(match[2])
+            errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                      if line.startswith("error:")]
+            for row, spec in specs.items():
+                name = spec["figure"].split(".", 1)[1]
+                if name not in printed:
+                    continue
+                if not np.isfinite(printed[name]):
+                    raise YieldError(f"{log}: {name} is {printed[name]}")
+                samples[row, corner][sample] = printed[name]
+            if errors:
+                failed.append((corner, sample, errors[-1]))
+    return samples, failed
 
 
 def statistics(values):
@@ -74,7 +85,7 @@ def outside(values, limits):
 # Table
 # ============================================================================
 
-def generated_part(config_path, config, samples, command, log_text, date):
+def generated_part(config_path, config, samples, failed, command, log_text, date):
     corners = [corner["name"] for corner in config["corner"]]
     specs = {spec["name"]: spec for spec in config["spec"]}
     count = max(spec["samples"] for spec in specs.values())
@@ -110,12 +121,11 @@ def generated_part(config_path, config, samples, command, log_text, date):
     text += simple_table(["Figure", "Corner", "Limit", "Samples", "Least", "1 %", "Mean",
                           "Sigma", "Greatest", "Outside"], rows)
     text.append("")
-    if short:
-        text += wrap("These figures lack samples, because the bench failed on them "
-                     "(the run log gives each error):")
+    if failed:
+        text += wrap("These samples gave no figure, each with the error of its run:")
         text.append("")
-        for name, corner, got in short:
-            text += wrap(f"- ``{name}`` at {corner}: {got} of {count} samples", indent="  ")
+        for corner, sample, error in failed:
+            text += wrap(f"- {corner} sample {sample}: {error}", indent="  ")
     else:
         text.append("Every sample gave every figure at every corner.")
     return text, short
@@ -129,7 +139,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", required=True)
     parser.add_argument("--log", required=True)
-    parser.add_argument("--values", required=True)
+    parser.add_argument("--runs", required=True, help="the bench's run folders, spec/ac")
     parser.add_argument("--command", required=True)
     parser.add_argument("doc")
     args = parser.parse_args(argv)
@@ -137,15 +147,16 @@ def main(argv=None):
     with open(args.config, "rb") as handle:
         config = tomllib.load(handle)
     log_path = pathlib.Path(args.log)
-    values_path = pathlib.Path(args.values)
-    for path in (log_path, values_path):
-        if not path.is_file():
-            sys.exit(f"error: no file at {path}")
+    runs = pathlib.Path(args.runs)
+    if not log_path.is_file():
+        sys.exit(f"error: no file at {log_path}")
+    if not runs.is_dir():
+        sys.exit(f"error: no run folders at {runs}")
     log_text = log_path.read_text(errors="replace")
     date = datetime.date.fromtimestamp(log_path.stat().st_mtime).isoformat()
     corners = [corner["name"] for corner in config["corner"]]
     try:
-        samples = read_samples(values_path, [name for name, _, _ in FIGURES], corners)
+        samples, failed = read_samples(runs, config, corners)
     except YieldError as err:
         sys.exit(f"error: {err}")
 
@@ -155,7 +166,8 @@ def main(argv=None):
         sys.exit(f"error: {doc_path} lacks the lines '{BEGIN}' and '{END}'")
     head, rest = doc.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    text, short = generated_part(args.config, config, samples, args.command, log_text, date)
+    text, short = generated_part(args.config, config, samples, failed, args.command,
+                                 log_text, date)
     doc_path.write_text(head + BEGIN + "\n\n" + "\n".join(text) + "\n\n" + END + tail)
 
     print(f"{doc_path}: {len(FIGURES)} figures at {len(corners)} corners, "
