@@ -71,8 +71,10 @@ bench itself, which requires the + and - nodes of each channel to agree within
 
 The planted fault that wires pole2's M_NEG as a second diode was first aimed at
 the bw row. That fault run passed: the trim moved to code 25 and the band,
-now pole1 alone with a wide pole2 behind it, read 1.00 MHz. The fault is now
-aimed at the rej5 row, which reads 16.7 dB at tt under it.
+now pole1 alone with a wide pole2 behind it, read 1.00 MHz. The fault was
+then aimed at the rej5 row, which read 16.7 dB at tt under it. It later moved
+to pole 1, and after the resizing of note 13 it is aimed at the bw row again
+(note 14.3).
 
 5. Trim range ran out at the slow, hot end
 ==========================================
@@ -346,9 +348,10 @@ With it the two agree within 0.25 %.
 
 The planted fault was first a narrow M_NEG in pole 1 (1.24 um in place of
 1.42 um). The model's bandwidth after trim read 0.982 MHz at tt, since the
-band of two staggered poles hardly follows pole 1's Q, so the fault now swaps
-two digits of pole 1's node MIM (``tests/faults/pole1_mim_digits_swapped.patch``),
-which the model reads as 1.177 to 1.217 MHz.
+band of two staggered poles hardly follows pole 1's Q, so the fault then
+swapped two digits of pole 1's node MIM, which the model read as 1.177 to
+1.217 MHz. On the resized pole 1 it mistypes one digit instead
+(``tests/faults/pole1_mim_digit_mistyped.patch``, note 14.3).
 
 9.6 Loading the model
 ---------------------
