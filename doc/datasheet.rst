@@ -146,6 +146,15 @@ Centre frequency after trim, highest    2.024  2.035      2.023     MHz
 
 .. end generated mismatch
 
+At slow_cold, where the spread is widest, the sign-off also runs 300
+fixed-seed samples, the first 30 of them those above. The following table
+gives the statistics over those samples. The same 300 samples at tt and
+fast_hot are run outside CI and given in the yield report of the filter
+(lowifpole yield over 300 mismatch samples, section 2).
+
+.. begin generated yield
+.. end generated yield
+
 4.1 Frequency response
 ----------------------
 

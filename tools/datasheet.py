@@ -24,6 +24,8 @@ from lowifpole import rawfile  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SAMPLES = 30
+YIELD_CORNER = "slow_cold"
+YIELD_SAMPLES = 300
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 BEGIN = ".. begin generated {name}"
 END = ".. end generated {name}"
@@ -88,9 +90,9 @@ def figure(run, bench, folder, name):
     return values[name]
 
 
-def sample_values(run, bench, corner, name):
+def sample_values(run, bench, corner, name, samples=SAMPLES):
     return [figure(run, bench, f"{corner}_sample_{k}", name)
-            for k in range(1, SAMPLES + 1)]
+            for k in range(1, samples + 1)]
 
 
 def raw(run, bench, folder, name):
@@ -136,6 +138,22 @@ def mismatch_table(run):
             values = np.array(sample_values(run, bench, corner, name))
             row.append(fmt.format(getattr(np, statistic)(values)))
         rows.append(row + [unit])
+    return rst_table(header, rows)
+
+
+def yield_table(run):
+    header = ["Parameter", "Value", "Unit"]
+    irr = np.array(sample_values(run, "ac", YIELD_CORNER, "irr_db", YIELD_SAMPLES))
+    bw = np.array(sample_values(run, "ac", YIELD_CORNER, "bw_mhz", YIELD_SAMPLES))
+    f0 = np.array(sample_values(run, "ac", YIELD_CORNER, "f0_mhz", YIELD_SAMPLES))
+    rows = [
+        ["Image rejection at 2 MHz, worst sample", f"{irr.min():.1f}", "dB"],
+        ["Image rejection at 2 MHz, 1 % quantile", f"{np.quantile(irr, 0.01):.1f}", "dB"],
+        ["Image rejection at 2 MHz, mean", f"{irr.mean():.1f}", "dB"],
+        ["Bandwidth after trim, lowest to highest", f"{bw.min():.3f} to {bw.max():.3f}", "MHz"],
+        ["Centre frequency after trim, lowest to highest",
+         f"{f0.min():.3f} to {f0.max():.3f}", "MHz"],
+    ]
     return rst_table(header, rows)
 
 
@@ -343,6 +361,7 @@ def main(argv=None):
         text = replace_block(text, "run", [f"Figures and curves: {name}."])
         text = replace_block(text, "characteristics", characteristics_table(run))
         text = replace_block(text, "mismatch", mismatch_table(run))
+        text = replace_block(text, "yield", yield_table(run))
         text = replace_block(text, "codes", codes_table(run))
         text = replace_block(text, "flow", flow_table(run))
         text = replace_block(text, "model", model_table(run))
