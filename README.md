@@ -5,15 +5,29 @@ IHP SG13G2. It is a second-order gm-C polyphase bandpass at +2 MHz, 1 MHz wide, 
 from two staggered current-recycling complex poles (1.65 MHz with Q 2.3 and 2.35 MHz with
 Q 3.3). In each pole a cross-coupled M_NEG beside the diode load M_RE cancels part of the
 load's differential conductance to set Q, while the diode alone sets the common mode, so
-the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0.
+the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0, and the pin
+`pd` powers the whole filter down.
 
 ```
  inI+- --5k--[ pole1 1.65 MHz ]--[ pole2 2.35 MHz ]--[ buffer, 4 SF ]-- outI+- -- 1 pF
  inQ+- --5k--[  Q 2.3         ]--[  Q 3.3         ]--[              ]-- outQ+- -- 1 pF
-                   ^ vbp               ^ vbp                ^ vbn_buf
+                   ^ vbp               ^ vbp                ^ vbn_buf   ^ pd
                    +-------------------+---------+----------+
- iref 2 uA ------------------------> [ lowifpole_bias: 5-bit mirror DAC ] <-- t4..t0
+ iref 2 uA ------------------------> [ lowifpole_bias: 5-bit mirror DAC ] <-- t4..t0, pd
 ```
+
+The node devices of both poles are long (L 4 um in pole 1 and 3.5 um in pole 2) and keep
+the finger widths of the first design, so that mismatch leaves at least 25 dB of image
+rejection and a bandwidth within 10 % on every one of 300 samples after trim.
+
+The trim code must follow the die temperature. At a fixed code, f0 follows gm_IM/C, and
+gm_IM falls as the die warms: at tt and code 16, f0 reads 2.639 MHz at -40 C, 2.137 MHz
+at 27 C and 1.795 MHz at 85 C (`signoff sim signoff/lowifpole.toml ac_reset --corner tt
+--at temp=-40,27,85`, run of 2026-12-23 on the extracted pole 2). A code picked once at
+room temperature therefore leaves f0 about 24 % high when the die is cold and 16 % low
+when it is hot, outside the 10 % of the specification. f0 moves by 0.28 to 0.35 % a
+degree, so until the filter calibrates itself the system must trim again before the die
+temperature has moved by 28 C, and every 6 C keeps f0 within one code step (about 2 %).
 
 ## 1. Results
 
@@ -109,6 +123,7 @@ Other targets are listed below.
 | `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
 | `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
+| `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
 
 The last CI run on a clean clone with an empty HOME took 384 s on 8 cores, against a
 target of 30 minutes.
@@ -141,12 +156,13 @@ The folders are laid out as follows.
 | `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
 | `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `flow/` | Settings, constraints and script of the register's OpenROAD flow (`make flow`), and its timing at each corner |
-| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot, the crossing table writer and the datasheet generator |
+| `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot, the crossing and yield table writers, the mismatch breakdown by device group, the operating-point report and the datasheet generator |
 | `layout/` | gdstk script of the drawn pole 2 (`make layout`), its PCell helper and the layout plot |
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
 | `signoff/` | Configurations of the filter and of the drawn pole 2, the copies of the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
-| `doc/` | Datasheet, design review, design notes, crossing table, layout description and plots |
+| `yield/` | Configuration of the 300-sample run at the three corners (`make yield`), kept out of `signoff/` for the same reason |
+| `doc/` | Datasheet, design review, design notes, crossing table, yield table, layout description and plots |
 
 `doc/gmid.png` is written by `tools/gmid.py`, and `doc/response.png` and
 `doc/layout.png` by `make doc-plots`. `doc/layout.rst` describes the layout of
