@@ -79,7 +79,7 @@ other blocks from their schematics.
 
 .. begin generated figures
 
-The run of 2026-12-22 simulated lowifpole_pole2 from its capacitance
+The run of 2026-12-23 simulated lowifpole_pole2 from its capacitance
 extraction and lowifpole_bias, lowifpole_pole1, lowifpole_buffer from their
 schematics, with estimated wire loads. It was made by ``make crossings``,
 which runs the following command from the project's root.
@@ -114,32 +114,32 @@ corner.
 ===================================  =====  =========  ========  =============  ==============  =======  ======  =============  ============  ============  =============
 Figure                               tt     slow_cold  fast_hot  fast_hot_1v08  slow_cold_1v32  tt_cold  tt_hot  slow_cold_bcs  fast_hot_wcs  slow_hot_wcs  fast_cold_bcs
 ===================================  =====  =========  ========  =============  ==============  =======  ======  =============  ============  ============  =============
-bias: M_IN current at code 16 (uA)   12.15  11.93      12.41     12.23          12.15           12.14    12.19   11.93          12.41         12.00         12.34
-bias: step 15 to 16 (LSB)            1.000  1.000      1.000     1.000          1.000           1.000    1.000   1.000          1.000         1.000         0.999
-bias: smallest step (LSB)            0.996  0.997      0.996     0.996          0.996           0.996    0.996   0.997          0.996         0.997         0.995
-pole1: f_p (MHz)                     1.807  1.967      1.727     1.710          1.992           2.204    1.533   2.340          1.451         1.375         2.491
-pole1: Q                             2.14   2.14       2.09      2.08           2.16            2.20     2.08    2.12           2.12          2.06          2.25
-pole1: peak gain (dB)                18.6   18.4       18.6      18.5           18.6            18.4     18.8    18.0           19.1          18.8          18.3
-pole1: node level (V)                0.351  0.417      0.289     0.288          0.419           0.374    0.330   0.417          0.289         0.373         0.333
-pole2: f_p (MHz)                     2.618  2.800      2.539     2.515          2.835           3.187    2.222   3.385          2.101         1.966         3.664
-pole2: Q                             2.67   2.70       2.53      2.50           2.75            2.76     2.55    2.63           2.63          2.56          2.81
-pole2: peak gain (dB)                20.1   20.2       19.7      19.6           20.4            20.0     20.2    19.5           20.5          20.5          19.7
-pole2: node level (V)                0.353  0.418      0.292     0.291          0.419           0.375    0.333   0.418          0.292         0.375         0.335
-buffer: gain at 2 MHz (dB)           -1.71  -1.60      -1.83     -1.91          -1.52           -1.60    -1.81   -1.71          -1.70         -1.81         -1.61
+bias: M_IN current at code 16 (uA)   10.40  10.13      10.64     10.51          10.36           10.40    10.41   10.13          10.64         10.22         10.67
+bias: step 15 to 16 (LSB)            1.000  1.000      0.999     0.999          1.000           0.999    1.000   1.000          0.999         1.000         0.999
+bias: smallest step (LSB)            0.996  0.997      0.995     0.995          0.996           0.995    0.996   0.997          0.995         0.997         0.994
+pole1: f_p (MHz)                     1.765  1.944      1.662     1.651          1.968           2.175    1.487   2.291          1.411         1.340         2.447
+pole1: Q                             2.30   2.25       2.28      2.27           2.27            2.36     2.23    2.24           2.29          2.17          2.47
+pole1: peak gain (dB)                14.7   14.5       14.6      14.5           14.5            14.3     14.9    13.7           15.4          15.1          14.1
+pole1: node level (V)                0.307  0.374      0.242     0.242          0.375           0.335    0.280   0.374          0.242         0.319         0.298
+pole2: f_p (MHz)                     2.535  2.770      2.410     2.391          2.810           3.120    2.137   3.306          2.021         1.912         3.541
+pole2: Q                             3.36   3.45       3.13      3.09           3.50            3.55     3.15    3.37           3.25          3.14          3.64
+pole2: peak gain (dB)                21.3   21.3       20.9      20.8           21.5            21.3     21.2    20.7           21.6          21.4          21.1
+pole2: node level (V)                0.321  0.387      0.258     0.257          0.388           0.347    0.296   0.387          0.258         0.336         0.309
+buffer: gain at 2 MHz (dB)           -1.71  -1.60      -1.83     -1.91          -1.52           -1.60    -1.81   -1.71          -1.71         -1.81         -1.61
 buffer: high-pass corner (kHz)       97     61         163       162            61              84       111     123            81            81            123
-buffer: low-pass corner (MHz)        28.1   31.1       26.1      25.3           32.8            33.3     24.6    31.2           25.9          23.2          35.6
-buffer: output common mode (V)       0.614  0.450      0.775     0.593          0.631           0.583    0.643   0.450          0.775         0.511         0.715
-buffer: sink VDS over VDsat (V)      0.467  0.332      0.601     0.419          0.513           0.464    0.469   0.332          0.601         0.338         0.596
-buffer: follower VDS over VDsat (V)  0.459  0.530      0.395     0.337          0.589           0.515    0.408   0.531          0.394         0.423         0.501
-filter: f0 at code 16 (MHz)          2.154  2.332      2.062     2.040          2.363           2.629    1.824   2.786          1.729         1.629         2.990
-filter: trim code                    12     9          14        15             9               5        21      3              24            28            1
-filter: f0 after trim (MHz)          1.982  1.997      1.982     2.001          2.023           2.016    1.994   2.000          1.978         1.980         2.004
-filter: bw after trim (MHz)          0.994  0.966      1.024     1.034          0.978           1.000    1.008   0.993          0.997         0.980         1.020
-filter: irr (dB)                     33.8   34.1       33.1      33.0           34.1            33.9     33.5    33.4           33.8          33.8          33.8
-filter: rej5 (dB)                    28.5   28.8       27.7      27.4           28.6            28.3     28.1    27.9           28.6          28.6          28.2
-filter: gain at 2 MHz (dB)           31.9   32.4       31.5      31.4           32.7            31.8     32.4    31.1           33.0          33.1          31.0
-filter: CM loop pole 1, worst code   0.532  0.520      0.536     0.535          0.522           0.530    0.531   0.520          0.536         0.524         0.540
-filter: CM loop pole 2, worst code   0.598  0.563      0.618     0.616          0.565           0.586    0.603   0.563          0.618         0.587         0.609
+buffer: low-pass corner (MHz)        27.9   30.8       25.8      25.1           32.6            33.1     24.4    30.9           25.7          23.1          35.5
+buffer: output common mode (V)       0.613  0.450      0.773     0.591          0.631           0.582    0.642   0.449          0.774         0.510         0.714
+buffer: sink VDS over VDsat (V)      0.467  0.333      0.600     0.418          0.513           0.464    0.469   0.332          0.601         0.337         0.595
+buffer: follower VDS over VDsat (V)  0.460  0.531      0.396     0.338          0.589           0.515    0.409   0.532          0.395         0.424         0.502
+filter: f0 at code 16 (MHz)          2.137  2.356      2.009     1.992          2.389           2.639    1.795   2.788          1.702         1.616         2.976
+filter: trim code                    13     9          16        16             8               5        22      3              25            29            1
+filter: f0 after trim (MHz)          2.009  2.017      2.009     1.992          1.994           2.025    1.996   2.004          1.979         1.994         1.996
+filter: bw after trim (MHz)          1.001  0.983      1.019     1.007          0.976           0.998    0.998   1.002          0.982         0.984         0.996
+filter: irr (dB)                     35.4   35.5       34.9      34.9           35.7            35.6     35.2    34.9           35.6          35.4          35.8
+filter: rej5 (dB)                    30.3   30.5       29.6      29.8           30.8            30.4     30.2    29.9           30.8          30.5          30.7
+filter: gain at 2 MHz (dB)           28.2   28.4       27.7      27.5           28.6            27.9     28.6    26.9           29.3          29.3          27.3
+filter: CM loop pole 1, worst code   0.542  0.527      0.549     0.548          0.528           0.540    0.541   0.527          0.549         0.533         0.553
+filter: CM loop pole 2, worst code   0.640  0.630      0.641     0.640          0.633           0.640    0.637   0.630          0.641         0.631         0.652
 ===================================  =====  =========  ========  =============  ==============  =======  ======  =============  ============  ============  =============
 
 Every bench printed every figure at every corner.

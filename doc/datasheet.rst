@@ -231,6 +231,23 @@ fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1.0). The
 trim is in ``lowifpole/trim.py`` and every bench that measures after trim runs
 it.
 
+The code must follow the die temperature, because at a fixed code f0 follows
+gm_IM/C and gm_IM falls as the die warms. The following table gives f0 at
+code 16 at tt with the constant 2 uA reference (``signoff sim
+signoff/lowifpole.toml ac_reset --corner tt --at temp=-40,27,85``, run of
+2026-12-23, pole 2 extracted).
+
+===============  ======  ======  ======
+Temperature (C)  -40     27      85
+===============  ======  ======  ======
+f0 (MHz)         2.639   2.137   1.795
+===============  ======  ======  ======
+
+A code picked once at 27 C leaves f0 24 % high at -40 C and 16 % low at 85 C.
+f0 moves by 0.28 to 0.35 % a degree, so the system must trim again before the
+die temperature has moved by 28 C, and trimming every 6 C keeps f0 within one
+code step (about 2 %).
+
 The following table gives the codes that the trim picked in the run named in
 section 4.
 
