@@ -27,7 +27,7 @@ The table below lists the benches of the crossing run.
      - Figures
    * - ``bias``
      - ``lowifpole_bias`` from the 2 uA reference, codes 0 to 31. A kit
-       ``sg13_lv_pmos`` of pole 2's M_IN size (w=42u l=2u ng=21) takes its
+       ``sg13_lv_pmos`` of pole 2's M_IN size (w=35.805u l=2u ng=21) takes its
        gate from vbp, with its drain held at 0.34 V.
      - M_IN current at code 16 (uA), the 15 to 16 step and the smallest step,
        both in units of the mean step from code 0 to 31 (LSB)
@@ -149,23 +149,24 @@ Every bench printed every figure at every corner.
 3. Behaviour of the blocks
 ==========================
 
-The notes below read the run of 2026-12-22 in section 2. ``make crossings``
+The notes below read the run of 2026-12-23 in section 2, made on the resized
+poles with pole 2 from the extraction of its redrawn cell. ``make crossings``
 rewrites only section 2, so they must be checked against a new run.
 
 3.1 Bias DAC
 ------------
 
-The DAC is monotonic at every crossing. The smallest step is 0.995 LSB (at
+The DAC is monotonic at every crossing. The smallest step is 0.994 LSB (at
 fast_cold_bcs) and the 15 to 16 step lies between 0.999 and 1.000 LSB. The
-current of pole 2's M_IN at code 16 lies between 11.93 uA (slow_cold) and
-12.41 uA (fast_hot). These steps carry no mismatch, which the bench does not
-draw.
+current of pole 2's M_IN at code 16 lies between 10.13 uA (slow_cold) and
+10.67 uA (fast_cold_bcs). These steps carry no mismatch, which the bench does
+not draw.
 
 3.2 Poles
 ---------
 
 Neither pole latched, grew or moved to negative frequencies at any crossing.
-Both poles sit under their planned Q at every corner, pole 2 by more.
+Both poles now sit near their planned Q.
 
 .. list-table::
    :header-rows: 1
@@ -177,40 +178,36 @@ Both poles sit under their planned Q at every corner, pole 2 by more.
      - Q over the crossings
    * - 1
      - 1.646 MHz, 2.33
-     - 1.807 MHz, 2.14
-     - 2.06 (slow_hot_wcs) to 2.25 (fast_cold_bcs)
+     - 1.765 MHz, 2.30
+     - 2.17 (slow_hot_wcs) to 2.47 (fast_cold_bcs)
    * - 2
      - 2.354 MHz, 3.33
-     - 2.618 MHz, 2.67
-     - 2.50 (fast_hot_1v08) to 2.81 (fast_cold_bcs)
+     - 2.535 MHz, 3.36
+     - 3.09 (fast_hot_1v08) to 3.64 (fast_cold_bcs)
 
-The stagger was set in the whole filter, where the bandwidth after trim lies
-between 0.966 and 1.034 MHz at every crossing and rej5 between 27.4 and
-28.8 dB, 2.3 to 3.7 dB under an exact Butterworth pair (31.1 dB) and inside
-its row. The ratio of the two f_p stays between 1.42
-and 1.47, so the trim moves both poles together. The nodes sit between
-0.288 V (fast_hot_1v08) and 0.419 V (slow_cold_1v32), which leaves M_IN at
-least 0.66 V (slow_cold). The common-mode loops read 0.520 to 0.540 for pole 1
-and 0.563 to 0.618 for pole 2, highest at fast_hot and fast_hot_wcs, under the
-limit of 0.7 everywhere.
+The ratio of the two f_p stays between 1.43 and 1.45, so the trim moves both
+poles together. The nodes sit between 0.242 V (fast_hot, fast_hot_1v08 and
+fast_hot_wcs) and 0.388 V (slow_cold_1v32). The common-mode loops read 0.527
+to 0.553 for pole 1 and 0.630 to 0.652 for pole 2, highest at fast_cold_bcs,
+under the limit of 0.7 everywhere.
 
 3.3 Buffer
 ----------
 
 The followers work at every crossing. The gain at 2 MHz is -1.52 to -1.91 dB
-and the low-pass corner 23.2 MHz (slow_hot_wcs) or more. The high-pass corner
+and the low-pass corner 23.1 MHz (slow_hot_wcs) or more. The high-pass corner
 spreads from 61 kHz (slow_cold, slow_cold_1v32) to 163 kHz (fast_hot) with the
 rhigh gate resistors, around 97 kHz at tt. The output common mode runs from
-0.450 V (slow_cold) to 0.775 V (fast_hot). The sink keeps at least 0.332 V over
-VDsat (slow_cold) and the follower at least 0.337 V (fast_hot_1v08), so
-neither runs out of headroom.
+0.449 V (slow_cold_bcs) to 0.774 V (fast_hot_wcs). The sink keeps at least
+0.332 V over VDsat (slow_cold_bcs) and the follower at least 0.338 V
+(fast_hot_1v08), so neither runs out of headroom.
 
 3.4 Whole filter and trim
 -------------------------
 
-After trim, f0 lies between 1.978 and 2.023 MHz, bw between 0.966 and
-1.034 MHz and rej5 between 27.4 and 28.8 dB at every crossing. f0 at code 16
-spans 1.629 MHz (slow_hot_wcs) to 2.990 MHz (fast_cold_bcs), and the trim
-picks codes 28 and 1 there. The trim refuses a code past either end of its
+After trim, f0 lies between 1.979 and 2.025 MHz, bw between 0.976 and
+1.019 MHz and rej5 between 29.6 and 30.8 dB at every crossing. f0 at code 16
+spans 1.616 MHz (slow_hot_wcs) to 2.976 MHz (fast_cold_bcs), and the trim
+picks codes 29 and 1 there. The trim refuses a code past either end of its
 range, and it did not have to at any crossing. Both ends of the trim range
 are rows of the filter's own configuration, with 30 mismatch samples each.

@@ -95,8 +95,9 @@ CI run of 2026-12-23 on a clean clone ended in SIGNOFF PASS on the extracted cel
 ![Layout of pole 2](doc/layout.png)
 
 The blocks and the whole filter were also run once at eleven corners and crossings of the
-ranges (`make crossings`, outside CI), with every figure in `doc/crossings.rst`. After trim,
-bw lies between 0.966 and 1.034 MHz and f0 between 1.978 and 2.023 MHz there.
+ranges (`make crossings`, outside CI, run of 2026-12-23 on the redrawn pole 2), with every
+figure in `doc/crossings.rst`. After trim, bw lies between 0.976 and 1.019 MHz and f0
+between 1.979 and 2.025 MHz there.
 
 ## 2. Use
 
