@@ -226,8 +226,10 @@ reset code 16, measures f0 and sets
 
 A code outside 0 to 31 is reported as an error rather than clamped. The
 range accepts f0 at code 16 from 1.56 to 3.16 MHz, which takes in the
-slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 28.8) and the
-fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1.0). The
+slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 28.9) and the
+fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1.0), as
+``signoff sim signoff/lowifpole.toml ac --corner slow_cold --at temp=85
+--samples 0`` and the same at fast_hot and -40 C read on 2026-12-23. The
 trim is in ``lowifpole/trim.py`` and every bench that measures after trim runs
 it.
 
