@@ -45,6 +45,7 @@ def read_samples(runs, config, corners):
     specs = {spec["name"]: spec for spec in config["spec"]}
     samples = {(row, corner): {} for row in specs for corner in corners}
     failed = []
+    retried = []
     for corner in corners:
         for sample in range(1, max(spec["samples"] for spec in specs.values()) + 1):
             log = runs / f"{corner}_sample_{sample}" / "command.log"
@@ -58,6 +59,8 @@ def read_samples(runs, config, corners):
                     printed[match[1]] = float(match[2])
             errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
                       if line.startswith("error:")]
+            if "run again from the end of a supply ramp" in log.read_text(errors="replace"):
+                retried.append((corner, sample))
             for row, spec in specs.items():
                 name = spec["figure"].split(".", 1)[1]
                 if name not in printed:
@@ -67,7 +70,7 @@ def read_samples(runs, config, corners):
                 samples[row, corner][sample] = printed[name]
             if errors:
                 failed.append((corner, sample, errors[-1]))
-    return samples, failed
+    return samples, failed, retried
 
 
 def statistics(values):
@@ -85,7 +88,8 @@ def outside(values, limits):
 # Table
 # ============================================================================
 
-def generated_part(config_path, config, samples, failed, command, log_text, date):
+def generated_part(config_path, config, samples, failed, retried, command, log_text,
+                   date):
     corners = [corner["name"] for corner in config["corner"]]
     specs = {spec["name"]: spec for spec in config["spec"]}
     count = max(spec["samples"] for spec in specs.values())
@@ -121,6 +125,12 @@ def generated_part(config_path, config, samples, failed, command, log_text, date
     text += simple_table(["Figure", "Corner", "Limit", "Samples", "Least", "1 %", "Mean",
                           "Sigma", "Greatest", "Outside"], rows)
     text.append("")
+    if retried:
+        listed = ", ".join(f"{corner} sample {sample}" for corner, sample in retried)
+        text += wrap(f"The operating point of {listed} first settled outside the rails "
+                     "and was run again from the end of a supply ramp, as the bench "
+                     "does for any such point.")
+        text.append("")
     if failed:
         text += wrap("These samples gave no figure, each with the error of its run:")
         text.append("")
@@ -156,7 +166,7 @@ def main(argv=None):
     date = datetime.date.fromtimestamp(log_path.stat().st_mtime).isoformat()
     corners = [corner["name"] for corner in config["corner"]]
     try:
-        samples, failed = read_samples(runs, config, corners)
+        samples, failed, retried = read_samples(runs, config, corners)
     except YieldError as err:
         sys.exit(f"error: {err}")
 
@@ -166,8 +176,8 @@ def main(argv=None):
         sys.exit(f"error: {doc_path} lacks the lines '{BEGIN}' and '{END}'")
     head, rest = doc.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    text, short = generated_part(args.config, config, samples, failed, args.command,
-                                 log_text, date)
+    text, short = generated_part(args.config, config, samples, failed, retried,
+                                 args.command, log_text, date)
     doc_path.write_text(head + BEGIN + "\n\n" + "\n".join(text) + "\n\n" + END + tail)
 
     print(f"{doc_path}: {len(FIGURES)} figures at {len(corners)} corners, "
