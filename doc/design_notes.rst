@@ -1166,6 +1166,36 @@ at the same width raised its current through the PMOS narrow-width shift,
 and bw after trim at tt fell by 3 % (the ac command). The width was then set
 again, to 54.88 um in 1.96 um fingers, with the finger count fixed.
 
+13.5 The model over mismatch
+----------------------------
+
+The model's mismatch sigmas were taken again from the new sizes (``make
+model-parameters``, 20 seeds at tt). The node devices of pole 1 now read half
+their earlier relative sigma (M_RE 0.68 %, M_NEG 0.90 % and M_IM 0.66 %
+against 1.39, 1.84 and 1.34 %), pole 2's about three quarters. The table
+compares the model's image rejection over 30 draws with that of the
+transistors over the 30 samples of the sign-off at tt. The model's figures
+come from ``python3 -m lowifpole.spread --corner tt --draws 30`` (seeds 1 to
+30 of its own generator), and the transistors' from seeds 1 to 30 of the
+``make yield`` run of 2026-12-23, with pole 2 extracted, which are the samples
+of the sign-off's irr row.
+
+=====================  ============  ===========
+irr at tt, 30 samples  Transistors   Model
+=====================  ============  ===========
+mean (dB)              32.45         33.46
+sigma (dB)             2.11          1.56
+worst (dB)             28.48         29.51
+bw sigma (kHz)         12.8          9.4
+=====================  ============  ===========
+
+The model reads a spread about a quarter narrower than the transistors. Its
+mismatch moves each node's conductances and capacitance, but not the DC
+offset with which a device shifts its node and with it every gm of the pair
+(section 13.2), and it leaves out the bias block, the buffer and the coupling
+networks. A system bench that depends on the irr tail must therefore use the
+transistors or widen the model's sigmas.
+
 14. The whole filter on the redrawn pole 2
 ==========================================
 
