@@ -1172,7 +1172,7 @@ again, to 54.88 um in 1.96 um fingers, with the finger count fixed.
 The model's mismatch sigmas were taken again from the new sizes (``make
 model-parameters``, 20 seeds at tt). The node devices of pole 1 now read half
 their earlier relative sigma (M_RE 0.68 %, M_NEG 0.90 % and M_IM 0.66 %
-against 1.39, 1.84 and 1.34 %), pole 2's about three quarters. The table
+against 1.39, 1.84 and 1.34 %), pole 2's 60 to 76 % of theirs. The table
 compares the model's image rejection over 30 draws with that of the
 transistors over the 30 samples of the sign-off at tt. The model's figures
 come from ``python3 -m lowifpole.spread --corner tt --draws 30`` (seeds 1 to
