@@ -229,8 +229,10 @@ their schematics.
 
 The common-mode loop is measured at 10 Hz, so the wiring capacitance hardly
 changes it. ``signoff sim signoff/lowifpole_pole2.toml cmloop --schematic``
-on the same day gave 0.640 at tt and 0.641 at fast_hot from the schematic,
-and its operating point at slow_cold did not converge.
+on the same day gave 0.640 at tt and 0.641 at fast_hot from the schematic.
+Its operating point at slow_cold first did not converge, because the bench's
+reference went to nan during source stepping. With that mended (design notes,
+section 14.1) the schematic reads 0.630 there too.
 
 The wiring capacitance of each signal net in the netlist written by
 ``signoff extract signoff/lowifpole_pole2.toml`` on 2026-12-23 is given below,
