@@ -1175,7 +1175,7 @@ their earlier relative sigma (M_RE 0.68 %, M_NEG 0.90 % and M_IM 0.66 %
 against 1.39, 1.84 and 1.34 %), pole 2's 60 to 76 % of theirs. The table
 compares the model's image rejection over 30 draws with that of the
 transistors over the 30 samples of the sign-off at tt. The model's figures
-come from ``python3 -m lowifpole.spread --corner tt --draws 30`` (seeds 1 to
+come from ``python3 -m lowifpole.bench spread --corner tt --draws 30`` (seeds 1 to
 30 of its own generator), and the transistors' from seeds 1 to 30 of the
 ``make yield`` run of 2026-12-23, with pole 2 extracted, which are the samples
 of the sign-off's irr row.

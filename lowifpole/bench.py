@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # bench.py : command benches of the whole filter
 # ----------------------------------------------------------------------------
-"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|pd|model|im3|in_band [--code N]
+"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|pd|model|im3|in_band|spread [--code N]
 
 Prints figures as "name = number". Exits non-zero on any failure."""
 
@@ -432,14 +432,10 @@ def bench_pd(work, args):
     pd = f"pwl(0 0 {PD_RISE} 0 {PD_RISE + edge} {vdd} {fall} {vdd} {fall + edge} 0)"
     body = fixture(code, vdd, {name: dc for name, (dc, _) in drives.items()}, pd=pd)
     body = chain_tones(body, drives)
-    raw = work / "pd.raw"
     state = work / "pd_state.txt"
-    body += template("pd.sp").format(step="10n", stop=stop, max_step="20n", raw=raw.name,
+    body += template("pd.sp").format(step="10n", stop=stop, max_step="20n", raw="pd.raw",
                                      state=state.name)
-    deck = work / "pd.sp"
-    deck.write_text(deck_text(body))
-    runner.run_ngspice(deck, raw, work)
-    data = rawfile.read(raw)
+    data = run_filter(work, "pd", body, None)
 
     time = data.vector("time").real
     pin = data.vector("v(pd)").real
@@ -552,6 +548,36 @@ def bench_model(work, args):
         "code_transistors": transistor_code,
         "f0_transistors_mhz": f0_transistors / 1e6,
     }
+
+
+def bench_spread(work, args):
+    """The model characterised once, then trimmed and swept at each draw of
+    its mismatch (seeds 1 to --draws); mean, sigma and least of irr, bw and
+    f0 over the draws."""
+    if args.draws < 2:
+        raise ValueError("--draws needs at least 2 for a sigma")
+    folder, files = prepare_model(work)
+    sigmas = model.read_sigmas()
+    results = []
+    for seed in range(1, args.draws + 1):
+        netlist_path = folder / f"lowifpole_model_draw{seed}.sp"
+        netlist_path.write_text(model.netlist_text(model.draw_mismatch(sigmas, seed)))
+        draw_files = [files[0], netlist_path]
+        code = trimmed_code(folder, draw_files)[0]
+        result, _ = response_figures(folder, code, f"draw{seed}", draw_files)
+        results.append(result)
+        print(f"draw {seed}: code = {code}, " + ", ".join(
+            f"{name} = {result[name]:.4g}" for name in SPREAD_FIGURES))
+    summary = {"draws": args.draws}
+    for name in SPREAD_FIGURES:
+        values = np.array([result[name] for result in results])
+        summary[f"{name}_mean"] = float(values.mean())
+        summary[f"{name}_sigma"] = float(values.std(ddof=1))
+        summary[f"{name}_least"] = float(values.min())
+    return summary
+
+
+SPREAD_FIGURES = ("irr_db", "bw_mhz", "f0_mhz")
 
 
 # ============================================================================
@@ -667,6 +693,7 @@ BENCH_FUNCTIONS = {
     "model": bench_model,
     "im3": bench_im3,
     "in_band": bench_in_band,
+    "spread": bench_spread,
 }
 
 
@@ -679,6 +706,7 @@ def main(argv=None):
     parser.add_argument("--transistors", action="store_true",
                         help="im3: the transistors in place of the model")
     parser.add_argument("--corner", help="outside signoff: a corner of the locked limits")
+    parser.add_argument("--draws", type=int, default=30, help="spread: mismatch draws of the model")
     args = parser.parse_args(argv)
     try:
         if args.corner:

@@ -175,6 +175,16 @@ def generated_part(config, corners, results, runs, command, log_text, date):
     return text, missing
 
 
+def write_generated(doc_path, lines):
+    """Put lines between the generated-figure markers of doc_path."""
+    doc = doc_path.read_text()
+    if BEGIN not in doc or END not in doc:
+        sys.exit(f"error: {doc_path} lacks the lines '{BEGIN}' and '{END}'")
+    head, rest = doc.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    doc_path.write_text(head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail)
+
+
 def wrap(paragraph, indent=""):
     return textwrap.wrap(paragraph, width=78, subsequent_indent=indent,
                          break_long_words=False, break_on_hyphens=False)
@@ -214,15 +224,9 @@ def main(argv=None):
     results = read_results(log_text, benches, names)
 
     doc_path = pathlib.Path(args.doc)
-    doc = doc_path.read_text()
-    if BEGIN not in doc or END not in doc:
-        sys.exit(f"error: {doc_path} lacks the lines '{BEGIN}' and '{END}'")
-    head, rest = doc.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-
     text, missing = generated_part(args.config, corners, results, pathlib.Path(args.runs),
                                    args.command, log_text, date)
-    doc_path.write_text(head + BEGIN + "\n\n" + "\n".join(text) + "\n\n" + END + tail)
+    write_generated(doc_path, text)
 
     print(f"{doc_path}: {len(FIGURES)} figures at {len(corners)} corners, "
           f"{len(missing)} failed or missing")

@@ -16,7 +16,7 @@ import tomllib
 
 import numpy as np
 
-from crossings_table import BEGIN, END, netlists, simple_table, wrap
+from crossings_table import netlists, simple_table, wrap, write_generated
 
 # row of the configuration, label, format
 FIGURES = [
@@ -171,14 +171,9 @@ def main(argv=None):
         sys.exit(f"error: {err}")
 
     doc_path = pathlib.Path(args.doc)
-    doc = doc_path.read_text()
-    if BEGIN not in doc or END not in doc:
-        sys.exit(f"error: {doc_path} lacks the lines '{BEGIN}' and '{END}'")
-    head, rest = doc.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
     text, short = generated_part(args.config, config, samples, failed, retried,
                                  args.command, log_text, date)
-    doc_path.write_text(head + BEGIN + "\n\n" + "\n".join(text) + "\n\n" + END + tail)
+    write_generated(doc_path, text)
 
     print(f"{doc_path}: {len(FIGURES)} figures at {len(corners)} corners, "
           f"{len(short)} short of samples")
