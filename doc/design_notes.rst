@@ -1242,9 +1242,15 @@ diode-wired M_NEG now leaves rej5 at 25.1 to 26.0 dB after trim, just above
 its 25 dB limit, because the restored Q of pole 2 carries the band's skirt.
 The bandwidth falls to 0.59 to 0.66 MHz, so that fault is now aimed at the bw
 row (``signoff sim signoff/lowifpole.toml ac --samples 0`` on a patched copy,
-three corners). The too-wide M_NEG is 7.2 um in place of 4.26 um, the same
-ratio to M_RE as before, and gives a phase fall of H+ of -45 to 19 degrees
-after trim. The node MIM fault of the model bench no longer moves bw past
+three corners). The too-wide M_NEG was first drawn 7.2 um in place of
+4.26 um, the same ratio to M_RE as before. It gave a phase fall of H+ of -45
+to 19 degrees after trim, but its f0 at code 16 fell to 1.58 MHz at
+fast_hot, and in the fault run of CI two of the 90 samples asked the trim for
+a code past 31, so the row had no value to fail. Between 5.6 and 6.4 um the
+trim ran out at fast_hot even without mismatch. At 9.0 um f0 at code 16 lies
+between 1.97 and 2.52 MHz and the phase fall between 48 and 83 degrees over
+30 samples at each corner (``signoff sim signoff/lowifpole.toml ac --samples
+30`` on a patched copy), so the fault now draws 9.0 um. The node MIM fault of the model bench no longer moves bw past
 1.1 MHz with two digits swapped (50.16 to 51.06 um gave 1.05 to 1.09 MHz),
 so it now types one wrong digit (53.16 um), which adds 12 % as the earlier
 swap did and reads 1.21 to 1.23 MHz.
