@@ -25,8 +25,8 @@ signal only, and M_IM, driven from the other channel, rotates the pole to
 5-bit current DAC sets every pole current and trims f0 over process,
 temperature and capacitance. Source followers drive the ADC.
 
-The filter draws 142 uW at 1.2 V and 27 C after trim (section 4). The drawn pole 2
-occupies 0.031 mm².
+The filter draws 140 uW at 1.2 V and 27 C after trim and 9 nA in power-down
+(section 4). The drawn pole 2 occupies 0.030 mm².
 
 .. code-block:: text
 
@@ -111,20 +111,22 @@ over the three corners and the typical value at tt.
 ====================================  =====  =====  =====  =====  ======
 Parameter                             Min    Typ    Max    Unit   Source
 ====================================  =====  =====  =====  =====  ======
-Centre frequency at code 16           2.062  2.154  2.332  MHz    S+X
-Trim code picked                      9      12     14            S+X
-Centre frequency after trim           1.982  1.982  1.997  MHz    S+X
-Bandwidth (-3 dB) after trim          0.966  0.994  1.024  MHz    S+X
-Gain at +2 MHz                        31.5   31.9   32.4   dB     S+X
-Rejection at +5 MHz                   27.7   28.5   28.8   dB     S+X
-Image rejection at 2 MHz, nominal     33.1   33.8   34.1   dB     S+X
-Phase fall of H+ from 1 to 3 MHz      268    271    271    deg    S+X
-Input-referred noise, 1.5 to 2.5 MHz  21.2   25.2   28.7   uVrms  S+X
-Supply power, idle                    112.7  142.5  171.9  uW     S+X
-Start-up from a 10 us supply ramp     9.2    13.0   17.6   us     S+X
-Image rejection in transient          33.1   33.8   34.3   dB     S+X
-Common-mode loop gain, pole 1         0.520  0.532  0.536         S+X
-Common-mode loop gain, pole 2         0.563  0.598  0.618         S+X
+Centre frequency at code 16           2.009  2.137  2.356  MHz    S+X
+Trim code picked                      9      13     16            S+X
+Centre frequency after trim           2.009  2.009  2.017  MHz    S+X
+Bandwidth (-3 dB) after trim          0.983  1.001  1.019  MHz    S+X
+Gain at +2 MHz                        27.7   28.2   28.4   dB     S+X
+Rejection at +5 MHz                   29.6   30.3   30.5   dB     S+X
+Image rejection at 2 MHz, nominal     34.9   35.4   35.5   dB     S+X
+Phase fall of H+ from 1 to 3 MHz      287    290    290    deg    S+X
+Input-referred noise, 1.5 to 2.5 MHz  28.3   34.2   39.8   uVrms  S+X
+Supply power, idle                    108.4  139.9  171.1  uW     S+X
+Start-up from a 10 us supply ramp     8.5    12.1   16.5   us     S+X
+Image rejection in transient          34.9   35.5   35.7   dB     S+X
+Common-mode loop gain, pole 1         0.527  0.542  0.549         S+X
+Common-mode loop gain, pole 2         0.630  0.640  0.641         S+X
+Supply current with pd high           5.5    8.7    215.7  nA     S+X
+Wake-up after pd falls                10.0   13.3   16.5   us     S+X
 ====================================  =====  =====  =====  =====  ======
 
 .. end generated characteristics
@@ -137,11 +139,11 @@ its own. The following table gives the statistics over the samples.
 ======================================  =====  =========  ========  ====
 Parameter                               tt     slow_cold  fast_hot  Unit
 ======================================  =====  =========  ========  ====
-Image rejection at 2 MHz, worst sample  25.7   24.6       26.4      dB
-Image rejection at 2 MHz, mean          29.7   29.1       29.8      dB
-Phase fall of H+, worst sample          264    263        264       deg
-Centre frequency after trim, lowest     1.976  1.976      1.980     MHz
-Centre frequency after trim, highest    2.024  2.035      2.023     MHz
+Image rejection at 2 MHz, worst sample  28.5   27.3       29.2      dB
+Image rejection at 2 MHz, mean          32.5   32.0       32.5      dB
+Phase fall of H+, worst sample          286    284        287       deg
+Centre frequency after trim, lowest     1.979  1.967      1.984     MHz
+Centre frequency after trim, highest    2.034  2.024      2.020     MHz
 ======================================  =====  =========  ========  ====
 
 .. end generated mismatch
@@ -153,6 +155,17 @@ fast_hot are run outside CI and given in the yield report of the filter
 (lowifpole yield over 300 mismatch samples, section 2).
 
 .. begin generated yield
+
+==============================================  ==============  ====
+Parameter                                       Value           Unit
+==============================================  ==============  ====
+Image rejection at 2 MHz, worst sample          26.9            dB
+Image rejection at 2 MHz, 1 % quantile          27.7            dB
+Image rejection at 2 MHz, mean                  32.4            dB
+Bandwidth after trim, lowest to highest         0.919 to 1.029  MHz
+Centre frequency after trim, lowest to highest  1.964 to 2.037  MHz
+==============================================  ==============  ====
+
 .. end generated yield
 
 4.1 Frequency response
@@ -258,9 +271,9 @@ section 4.
 =========  ===================  ====  ===================
 Corner     f0 at code 16 (MHz)  Code  f0 after trim (MHz)
 =========  ===================  ====  ===================
-tt         2.154                12    1.982
-slow_cold  2.332                9     1.997
-fast_hot   2.062                14    1.982
+tt         2.137                13    2.009
+slow_cold  2.356                9     2.017
+fast_hot   2.009                16    2.009
 =========  ===================  ====  ===================
 
 .. end generated codes
@@ -375,9 +388,9 @@ characterised in the same run.
 =========  ====  ========  ========  =========  ========  =========  =========  ============
 Corner     Code  f0 (MHz)  bw (MHz)  Gain (dB)  irr (dB)  rej5 (dB)  im3 (dBc)  f0 error (%)
 =========  ====  ========  ========  =========  ========  =========  =========  ============
-tt         12    1.977     0.996     31.81      33.8      28.5       69.0       0.22
-slow_cold  9     1.990     0.969     32.19      34.0      28.8       65.5       0.35
-fast_hot   15    2.018     1.045     31.48      33.0      27.2       71.9       1.79
+tt         13    2.004     1.001     28.06      35.5      30.4       75.4       0.25
+slow_cold  9     2.007     0.983     28.19      35.6      30.6       71.4       0.52
+fast_hot   16    2.006     1.018     27.61      34.9      29.6       78.3       0.14
 =========  ====  ========  ========  =========  ========  =========  =========  ============
 
 .. end generated model
@@ -401,14 +414,15 @@ AC sweep            31.94             31.81
 8. Layout
 =========
 
-Pole 2 is drawn (``layout/lowifpole_pole2.py``). In the CI run of 2026-12-23
-(``signoff run signoff/lowifpole_pole2.toml``) it is clean in the kit's DRC
-deck and its maximal deck, and matches its schematic in LVS (28 devices, 15
-ports). The cell measures 115.4 um by 265.8 um (30,671 um²). The M_RE and
-M_NEG pairs of each channel are common-centroid columns with dummies, the I
-and Q halves are mirror images, and the MIMs sit beside the transistors. The
-extraction of that run adds 630 fF of wiring to the cell, and the figures of
-section 4 are simulated with it.
+Pole 2 is drawn (``layout/lowifpole_pole2.py``) at the sizes of the yield
+margin. In the CI run of 2026-12-23 (``signoff run
+signoff/lowifpole_pole2.toml``) it is clean in the kit's DRC deck and its
+maximal deck, and matches its schematic in LVS (28 devices, 15 ports). The
+cell measures 114.9 um by 257.6 um (29,610 um²). The M_RE and M_NEG pairs of
+each channel are common-centroid columns with dummies, the I and Q halves are
+mirror images, and the MIMs sit beside the transistors. The extraction of that
+run adds 687 fF of wiring to the cell, and the figures of section 4 are
+simulated with it.
 
 .. image:: layout.png
    :alt: layout of pole 2

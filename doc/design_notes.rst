@@ -658,6 +658,12 @@ slow_cold  9     5.4                  13.1          0.015     0.08      -0.008
 fast_hot   15    215.0                8.0           0.001     0.007     -0.001
 =========  ====  ===================  ============  ========  ========  ==========
 
+These figures were taken on the poles before their resizing (note 13). The CI
+run of 2026-12-23 on the resized filter with the redrawn pole 2 reads a supply
+current of 8.7, 5.5 and 215.7 nA and a wake-up of 13.3, 16.5 and 10.0 us at
+tt, slow_cold and fast_hot, with f0, bw and irr after a pd cycle within
+0.004 %, 0.023 % and 0.003 dB of those without one.
+
 The following table gives the new devices and the reference with pd low, from
 the operating point of the bench's deck with pd low and the tone off (a
 one-off deck, not kept).

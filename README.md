@@ -31,65 +31,83 @@ temperature has moved by 28 C, and every 6 C keeps f0 within one code step (abou
 
 ## 1. Results
 
-The table gives every row of the specification. The figures come from the run
-`signoff run signoff/lowifpole.toml` in the CI run of 2026-12-23 on a clean clone, after trim
-at each corner unless the row says otherwise. Pole 2 is simulated from the capacitance
-extraction of its layout, and pole 1, the bias block and the buffer from their schematics
-with estimated wire loads, so every row of the whole filter holds on the extracted pole 2.
-The model rows come from the Verilog-A model, with its parameters characterised in the same
-run from the same blocks. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
-fast_hot (ff, 1.32 V, 85 C).
+The table gives every row of the specification and the project's own rows. The figures
+come from the run `signoff run signoff/lowifpole.toml` in the CI run of 2026-12-23 on a
+clean clone, after trim at each corner unless the row says otherwise. Pole 2 is simulated
+from the capacitance extraction of its redrawn layout, and pole 1, the bias block and the
+buffer from their schematics with estimated wire loads, so every row of the whole filter
+holds on the extracted pole 2. The model rows come from the Verilog-A model, with its
+parameters characterised in the same run from the same blocks. Corners are tt (1.2 V,
+27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 (MHz) | 1.8 to 2.2 | 1.982 | 1.997 | 1.982 | met, extracted pole 2 |
-| bw (MHz) | 0.9 to 1.1 | 0.994 | 0.966 | 1.024 | met, extracted pole 2 |
-| irr, worst of 30 samples (dB) | at least 21 | 25.7 | 24.6 | 26.4 | met, extracted pole 2 |
-| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 29.7 | 29.1 | 29.8 | met, extracted pole 2 |
-| rej5 (dB) | at least 25 | 28.5 | 28.8 | 27.7 | met, extracted pole 2 |
-| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.532 | 0.520 | 0.536 | met |
-| cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.598 | 0.563 | 0.618 | met, extracted pole 2 |
-| startup (us) | at most 50 | 13.0 | 17.6 | 9.2 | met, extracted pole 2 |
-| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 25.2 | 21.2 | 28.7 | met, extracted pole 2 |
-| power (uW) | at most 220 at tt | 142.5 | | | met, extracted pole 2 |
-| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.154 | | | met, extracted pole 2 |
-| function, transient irr (dB) | at least 21 | 33.8 | 34.3 | 33.1 | met, extracted pole 2 |
-| model_f0, model against transistors (%) | at most 3 | 0.22 | 0.35 | 1.79 | met, model against extracted pole 2 |
-| im3, model (dBc), stretch | at least 45 | 69.0 | 65.5 | 71.9 | met, model |
+| f0 (MHz) | 1.8 to 2.2 | 2.009 | 2.017 | 2.009 | met, extracted pole 2 |
+| bw (MHz) | 0.9 to 1.1 | 1.001 | 0.983 | 1.019 | met, extracted pole 2 |
+| irr, worst of 30 samples (dB) | at least 21 | 28.5 | 27.3 | 29.2 | met, extracted pole 2 |
+| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 32.5 | 32.0 | 32.5 | met, extracted pole 2 |
+| rej5 (dB) | at least 25 | 30.3 | 30.5 | 29.6 | met, extracted pole 2 |
+| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.542 | 0.527 | 0.549 | met |
+| cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.640 | 0.630 | 0.641 | met, extracted pole 2 |
+| startup (us) | at most 50 | 12.1 | 16.5 | 8.5 | met, extracted pole 2 |
+| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 34.2 | 28.3 | 39.8 | met, extracted pole 2 |
+| power (uW) | at most 220 at tt | 139.9 | | | met, extracted pole 2 |
+| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.137 | | | met, extracted pole 2 |
+| function, transient irr (dB) | at least 21 | 35.5 | 35.7 | 34.9 | met, extracted pole 2 |
+| model_f0, model against transistors (%) | at most 3 | 0.25 | 0.52 | 0.14 | met, model against extracted pole 2 |
+| im3, model (dBc), stretch | at least 45 | 75.4 | 71.4 | 78.3 | met, model |
 | logic_bench, failures of 113 checks | 0 | 0 | | | met, register in Icarus beside the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met, Icarus |
 | flow_violations | 0 | 0 | | | met, routed register |
 | setup / hold slack, slow corner (ns) | at least 0 | 48.60 / 0.303 | | | met, routed register |
 | setup / hold slack, fast corner (ns) | at least 0 | 49.42 / 0.127 | | | met, routed register |
-| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 264.1 | 262.9 | 264.4 | met, extracted pole 2 |
-| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.976 to 2.001 | | met, extracted pole 2 |
-| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.953 to 2.038 | met, extracted pole 2 |
-| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 1.977 | 1.990 | 2.018 | met, model |
-| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 0.996 | 0.969 | 1.045 | met, model |
+| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 285.9 | 283.9 | 286.7 | met, extracted pole 2 |
+| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.980 to 2.001 | | met, extracted pole 2 |
+| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.951 to 2.035 | met, extracted pole 2 |
+| irr_yield, worst of 300 samples (dB), own row | at least 25 | | 26.9 | | met, extracted pole 2 |
+| bw_yield, 300 samples (MHz), own row | 0.9 to 1.1 | | 0.919 to 1.029 | | met, extracted pole 2 |
+| f0_yield, 300 samples (MHz), own row | 1.8 to 2.2 | | 1.964 to 2.037 | | met, extracted pole 2 |
+| irr_mean_aim, mean of 30 samples (dB), own stretch row | at least 31 | 32.5 | 32.0 | 32.5 | met, extracted pole 2 |
+| rej5_aim (dB), own stretch row | at least 30 | 30.3 | 30.5 | 29.6 | missed at fast_hot by 0.36 dB, extracted pole 2 |
+| pd_current_tt, supply current with pd high (nA), own row | at most 100 at tt | 8.7 | | | met, extracted pole 2 |
+| pd_current, supply current with pd high (nA), own row | at most 1000 | 8.7 | 5.5 | 215.7 | met, extracted pole 2 |
+| wakeup, pd falling to the tone's envelope within 5 % (us), own row | at most 50 | 13.3 | 16.5 | 10.0 | met, extracted pole 2 |
+| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 2.004 | 2.007 | 2.006 | met, model |
+| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 1.001 | 0.983 | 1.018 | met, model |
 
-The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty. The four planted
-faults were caught: pole 1's M_NEG wired as a diode by rej5 (22.8 dB), pole 1's M_NEG made
-too wide by ac_stable, two digits of pole 1's node MIM swapped by the model's bandwidth
-row (1.18 to 1.22 MHz), and the register shifting LSB first by logic_bench (57 failures).
-signoff labels the whole-filter and model rows "met on the schematic" because pole 1, the
-bias block and the buffer stay schematic by design. The run's netlist takes pole 2 from its
-extraction. The slow corner of the flow is the library's 1.08 V, 125 C view and the fast
-corner its 1.32 V, -40 C view, with the register timed for an sclk period of 100 ns. The
-flow's bench also runs the kit's DRC deck on the routed register, with its density rules
-off because they hold for a whole chip after fill. No LVS of the register is run, because
-the flow's own LVS target fails as installed.
+The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty. The rej5 aim of
+30 dB is a stretch row of the project's own, which gates nothing: it is missed at
+fast_hot, where pole 2's Q falls to 3.12. The 300-sample rows run at slow_cold, where the
+spread is widest. The same 300 samples at tt and fast_hot (`make yield`, outside CI,
+table in `doc/yield.rst`) give irr from 28.0 and 28.7 dB and bw from 0.958 to 1.037 MHz
+and from 0.986 to 1.043 MHz. Before the resizing, 300 samples at slow_cold read irr from
+21.7 dB and bw from 0.877 MHz. f0, bw and irr after a pd cycle differ from those without
+one by at most 0.004 %, 0.023 % and 0.003 dB (the `pd` bench).
+
+The five planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.59 to
+0.66 MHz), pole 1's M_NEG made too wide by ac_stable, one digit of pole 1's node MIM
+mistyped by the model's bandwidth row (1.21 to 1.23 MHz), the buffer's divider left on in
+power-down by pd_current_tt (1019 nA), and the register shifting LSB first by logic_bench
+(57 failures). signoff labels the whole-filter and model rows "met on the schematic"
+because pole 1, the bias block and the buffer stay schematic by design. The run's netlist
+takes pole 2 from its extraction. The slow corner of the flow is the library's 1.08 V,
+125 C view and the fast corner its 1.32 V, -40 C view, with the register timed for an sclk
+period of 100 ns. The flow's bench also runs the kit's DRC deck on the routed register,
+with its density rules off because they hold for a whole chip after fill. No LVS of the
+register is run, because the flow's own LVS target fails as installed.
 
 The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
 The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
-CI run of 2026-12-23 on a clean clone ended in SIGNOFF PASS on the extracted cell.
+CI run of 2026-12-23 on a clean clone ended in SIGNOFF PASS on the cell redrawn at the
+sizes of the yield margin.
 
 | Item | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | DRC, kit deck and maximal deck | 0 errors | 0 | | | met |
 | LVS against `ip/lowifpole_pole2.sp` | match | 28 devices, 15 ports | | | met |
-| cm_loop, worst of codes 0 to 31, extracted cell | at most 0.7 | 0.598 | 0.563 | 0.618 | met |
-| area (um2) | | 30671 (115.4 x 265.8 um) | | | |
+| cm_loop, worst of codes 0 to 31, extracted cell | at most 0.7 | 0.640 | 0.630 | 0.641 | met |
+| area (um2) | | 29610 (114.9 x 257.6 um) | | | |
 | layout fault (an M_NEG gate on its own drain) | caught | by LVS | | | met |
 
 ![Layout of pole 2](doc/layout.png)
