@@ -399,16 +399,17 @@ fast_hot   16    2.006     1.018     27.61      34.9      29.6       78.3       
    :alt: H+ of transistors and model at three corners
 
 The gain at +2 MHz for a single in-band tone was compared outside CI
-(``python3 -m lowifpole.bench in_band``, tt, code 12, schematic with pole 2
-extracted against the model). The following table gives both.
+(``python3 -m lowifpole.bench in_band --corner tt``, run of 2026-12-23, code
+13, schematic with pole 2 extracted against the model). The following table
+gives both.
 
 ==================  ================  ==========
 Drive               Transistors (dB)  Model (dB)
 ==================  ================  ==========
-AC sweep            31.94             31.81
-1 mV differential   32.13             32.00
-3 mV differential   33.93             33.82
-10 mV differential  29.85             30.08
+AC sweep            28.16             28.06
+1 mV differential   28.28             28.19
+3 mV differential   29.56             29.49
+10 mV differential  27.71             27.68
 ==================  ================  ==========
 
 8. Layout

@@ -315,6 +315,14 @@ AC sweep             31.94            31.81
 10 mV differential   29.85            30.08
 ==================== ================ ===========
 
+These runs were made on the poles before their resizing (note 13). On the
+resized filter the model reads im3 of 75.4, 71.4 and 78.3 dBc at tt,
+slow_cold and fast_hot (CI run of 2026-12-23), and the in-band run at code 13
+gives 28.28 and 28.19 dB at 1 mV, 29.56 and 29.49 dB at 3 mV and 27.71 and
+27.68 dB at 10 mV for the transistors and the model
+(``python3 -m lowifpole.bench in_band --corner tt``, run of 2026-12-23). The
+transistor two-tone run was not repeated.
+
 9.5 Failures met while building the model
 -----------------------------------------
 
