@@ -85,7 +85,7 @@ and from 0.986 to 1.043 MHz. Before the resizing, 300 samples at slow_cold read 
 one by at most 0.004 %, 0.023 % and 0.003 dB (the `pd` bench).
 
 The five planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.59 to
-0.66 MHz), pole 1's M_NEG made too wide by ac_stable, one digit of pole 1's node MIM
+0.66 MHz), pole 1's M_NEG made too wide by ac_stable (48 to 83 deg), one digit of pole 1's node MIM
 mistyped by the model's bandwidth row (1.21 to 1.23 MHz), the buffer's divider left on in
 power-down by pd_current_tt (1019 nA), and the register shifting LSB first by logic_bench
 (57 failures). signoff labels the whole-filter and model rows "met on the schematic"
@@ -144,7 +144,7 @@ Other targets are listed below.
 | `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME took 384 s on 8 cores, against a
+The last CI run on a clean clone with an empty HOME took 636 s on 8 cores, against a
 target of 30 minutes.
 
 ## 3. Tools
