@@ -600,7 +600,9 @@ The pin ``pd`` (high = off) is added to the top level ``lowifpole``, to
 ``lowifpole_model``. Every figure below comes from the schematic of pole 1,
 the bias block and the buffer with pole 2 from its extraction, unless it says
 that it comes from the model. No mismatch sample, crossing or whole sign-off
-was run for these notes.
+was run for these notes. These figures were taken on the poles at
+their earlier sizes, before note 13, except where a sentence names the CI
+run of the resized filter.
 
 12.1 Construction
 -----------------
