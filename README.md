@@ -144,7 +144,7 @@ Other targets are listed below.
 | `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME took 636 s on 8 cores, against a
+The last CI run on a clean clone with an empty HOME took 672 s on 8 cores, against a
 target of 30 minutes.
 
 ## 3. Tools
