@@ -52,7 +52,7 @@ layout:
 extract: layout
 	signoff extract signoff/lowifpole_pole2.toml
 
-# trim register through the kit's stock OpenROAD flow, into build/flow
+# control block through the kit's stock OpenROAD flow, into build/flow
 flow:
 	$(PYTHON) -m lowifpole.flow
 

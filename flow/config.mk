@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------------
-# config.mk : stock OpenROAD flow settings of the trim register
+# config.mk : stock OpenROAD flow settings of the control block
 # ----------------------------------------------------------------------------
 
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 
-export DESIGN_NAME     = lowifpole_trim
-export DESIGN_NICKNAME = lowifpole_trim
+export DESIGN_NAME     = lowifpole_ctrl
+export DESIGN_NICKNAME = lowifpole_ctrl
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/lowifpole_trim.sv
-export SDC_FILE           = $(FLOW_DIR)/lowifpole_trim.sdc
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/lowifpole_trim.sv \
+                            $(FLOW_DIR)/../rtl/lowifpole_cal.sv \
+                            $(FLOW_DIR)/../rtl/lowifpole_ctrl.sv
+export SDC_FILE           = $(FLOW_DIR)/lowifpole_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # two cores on a shared machine
@@ -25,8 +27,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # ---- Floorplan --------------------------------------------------------------
 
 # The platform's power ring needs a core of 100 um or more, 20 um inside the die
-export DIE_AREA      = 0 0 140 140
-export CORE_AREA     = 20 20 120 120
+export DIE_AREA      = 0 0 160 160
+export CORE_AREA     = 20 20 140 140
 export PLACE_DENSITY = 0.5
 
 # Tracks on the cells' grid, which the platform's tracks miss, and a global

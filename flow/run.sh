@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# run.sh : trim register through the kit's stock OpenROAD flow
+# run.sh : control block through the kit's stock OpenROAD flow
 # ----------------------------------------------------------------------------
 set -euo pipefail
 cd "$(dirname "$0")/.."

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# slack.tcl : worst slack of the routed register at one corner
+# slack.tcl : worst slack of the routed block at one corner
 # ----------------------------------------------------------------------------
 
 foreach name {ODB SDC SPEF LIB} {
@@ -24,7 +24,8 @@ set_cmd_units -time ns
 
 # ---- Constraint checks ------------------------------------------------------
 
-# rst_n has no input delay on purpose (false path), so that check is left out
+# rst_n, cal_en and pd have no input delay on purpose (false paths), so that
+# check is left out
 if {![check_setup -verbose -no_clock -unconstrained_endpoints -loops \
         -generated_clocks -no_output_delay]} {
   error "slack.tcl: the constraints leave part of the design untimed"

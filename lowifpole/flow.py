@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# flow.py : OpenROAD flow bench of the trim register
+# flow.py : OpenROAD flow bench of the control block
 # ----------------------------------------------------------------------------
 """python3 -m lowifpole.flow [--no-run]
 
@@ -20,8 +20,8 @@ from lowifpole.runner import ROOT
 SCRIPT = ROOT / "flow" / "run.sh"
 WORK = ROOT / "build" / "flow"
 LOG = ROOT / "build" / "flow.log"
-STAGES = WORK / "logs" / "ihp-sg13g2" / "lowifpole_trim" / "base"
-REPORTS = WORK / "reports" / "ihp-sg13g2" / "lowifpole_trim" / "base"
+STAGES = WORK / "logs" / "ihp-sg13g2" / "lowifpole_ctrl" / "base"
+REPORTS = WORK / "reports" / "ihp-sg13g2" / "lowifpole_ctrl" / "base"
 CORNERS = ("slow", "fast")
 FLOW_TIMEOUT_S = 480
 

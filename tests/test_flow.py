@@ -22,8 +22,8 @@ violation type: Short
 LYRDB_HEAD = """\
 <?xml version="1.0" encoding="utf-8"?>
 <report-database>
- <description>design rules: sg13g2_minimal | layout cell: lowifpole_trim</description>
- <top-cell>lowifpole_trim</top-cell>
+ <description>design rules: sg13g2_minimal | layout cell: lowifpole_ctrl</description>
+ <top-cell>lowifpole_ctrl</top-cell>
  <categories>
   <category>
    <name>M1.b</name>
@@ -32,7 +32,7 @@ LYRDB_HEAD = """\
  </categories>
  <cells>
   <cell>
-   <name>lowifpole_trim</name>
+   <name>lowifpole_ctrl</name>
   </cell>
  </cells>
 """
@@ -41,7 +41,7 @@ LYRDB_ITEM = """\
   <item>
    <tags/>
    <category>'M1.b'</category>
-   <cell>lowifpole_trim</cell>
+   <cell>lowifpole_ctrl</cell>
    <visited>false</visited>
    <multiplicity>{multiplicity}</multiplicity>
    <values>
