@@ -11,9 +11,10 @@ cause and its fix. Notes 1 to 8 give figures of the schematic unless they
 name the extraction. Note 9 describes the Verilog-A model and says for each
 figure whether it comes from the model or from the transistors, which are the
 schematic with pole 2 from its extraction. Notes 10 and 11 cover the trim
-register and its flow, note 12 the power-down mode, note 13 the resizing of
-both poles for the mismatch tails and note 14 the failures met once pole 2
-was drawn again at its new sizes.
+register and the flow of the control block, note 12 the power-down mode,
+note 13 the resizing of both poles for the mismatch tails, note 14 the
+failures met once pole 2 was drawn again at its new sizes and note 15 the f0
+calibrator.
 
 1. Bandwidth of 1.23 MHz in the whole filter
 ============================================
@@ -443,12 +444,13 @@ of the DAC law (16 + code)/32 relative to code 16, 6 us after each code change
 (reference, buffer chain and followers) is taken from the straight line
 through codes 0 and 31. It is about 45 uA of the 129 uA drawn at code 16.
 
-The reset test (``benches/lowifpole_trim_reset_tb.sv``, compiled with
-``iverilog -g2012``) asserts rst_n while every other input is still x, toggles
-the port during reset and resets once more in the middle of a frame. It counts
-output bits that are x or z after reset (reset_unknowns) and wrong codes
-(reset_errors), and exits non-zero on either. The ``logic`` bench runs it and
-adds its wrong codes to its own failures.
+The reset test is now that of the control block (note 15.4). It asserts
+rst_n while every other input is still x, toggles the port during reset and
+resets once more in the middle of a frame. It counts output bits that are x
+or z after reset (reset_unknowns) and wrong values (reset_errors), and exits
+non-zero on either. The ``logic`` bench runs it and adds its wrong values to
+its own failures. The figures in the table below were read with the trim
+register's own reset test.
 
 The results are given below. The model column comes from the ``logic`` bench
 in the CI run of 2026-12-23, with the final model cards. The transistor column
@@ -518,19 +520,37 @@ of rst_n in simulation, and an input that is low from time zero has none.
 In the bench rst_n starts high and falls 100 ns into the run. The reset test
 drives rst_n from x to low, which is a falling edge.
 
-11. Trim register through the OpenROAD flow
+11. Control block through the OpenROAD flow
 ===========================================
 
-The trim register (``rtl/lowifpole_trim.sv``) is taken through the kit's stock
-OpenROAD-flow-scripts with PLATFORM ihp-sg13g2 by ``flow/run.sh``, which
+The control block ``lowifpole_ctrl`` (note 15) is taken through the kit's
+stock OpenROAD-flow-scripts with PLATFORM ihp-sg13g2 by ``flow/run.sh``, which
 ``make flow`` and the ``flow`` bench run. Every output is written under
-``build/flow``. The register is timed for an sclk period of 100 ns (10 MHz).
-sen is constrained as a second 100 ns clock whose rising edge lies midway
-between sclk edges, which gives each crossing between the two domains half a
-period. sdi has an input delay of half a period, and t has an output delay of
-zero against sen and a load of 1 pF. The register has no reset synchroniser,
-so rst_n must be released while sclk and sen are idle, and its recovery and
-removal are not timed.
+``build/flow``. Before the calibrator was added the flow took the trim
+register alone, with the same settings on a 140 um die.
+
+The block is timed for a clk_ref period of 62.5 ns (16 MHz) and an sclk
+period of 100 ns (10 MHz). sen is constrained as a third clock of 100 ns
+whose rising edge lies midway between sclk edges, which gives each crossing
+between sclk and sen half a period. sdi has an input delay of half an sclk
+period and decision one of half a clk_ref period. t has an output delay of
+zero against sen and against clk_ref and a load of 1 pF, and the squares,
+rst, clk_cmp and cal_done a delay of zero against clk_ref and a load of
+0.2 pF. The timing exceptions are listed below.
+
+==========================================  ==================================
+Exception                                   Reason
+==========================================  ==================================
+false path from rst_n, cal_en and pd        They reset the logic at once. The
+                                            calibrator's release is timed from
+                                            its synchroniser on.
+false path between sclk or sen and clk_ref  The two marks of note 15.3 are
+                                            static when the other side reads
+                                            them.
+==========================================  ==================================
+
+The trim register has no reset synchroniser, so rst_n must be released while
+sclk and sen are idle, and its recovery and removal are not timed.
 
 The flow repairs both corners of the table at once (CORNERS = slow fast) under
 a derate of 0.95 early and 1.05 late, with a hold margin of 0.1 ns. After
@@ -545,14 +565,16 @@ fast         sg13g2_stdcell_fast_1p32V_m40C.lib
 ===========  ===================================
 
 The floorplan and the settings that differ from the platform's are given
-below. The core is 100 um wide for the power ring, and the clock tree's leaf
-clusters are held to the Liberty fanout limit of 8.
+below. On the core of 100 um that the power ring needs, the calibrator filled
+60 % of the core and the placer could not keep its target density of 0.5, so
+the die grew to 160 um. The clock tree's leaf clusters are held to the
+Liberty fanout limit of 8.
 
 ==============================  ===============================================
 Setting                         Value
 ==============================  ===============================================
-Die                             140 x 140 um
-Core                            100 x 100 um, 20 um inside the die
+Die                             160 x 160 um
+Core                            120 x 120 um, 20 um inside the die
 Place density                   0.5
 Tracks, Metal1 to Metal5        0.48 um in x, 0.42 um in y
 Global route layer adjustment   0.3
@@ -561,26 +583,30 @@ CTS_BUF_DISTANCE                100 um
 Fill cells                      sg13g2_fill_1 and sg13g2_fill_2, no decap
 ==============================  ===============================================
 
-The ``flow`` bench in the CI run of 2026-12-23 gave the figures below. A
-``signoff sim`` run of the same bench took 43 s on two cores. The routed
-register holds 15 flip-flops in 50 cells of 1141 um2 (12 % of the core), as
-read from that earlier run. Violations are summed from the detailed router's
-DRC report, the antenna check, the placement checks, the slew, capacitance and
-fanout limits, the flow's own setup and hold counts and the kit's DRC deck on
-the final GDS.
+The ``flow`` bench (``signoff sim signoff/lowifpole.toml flow --corner tt``)
+gave the figures below in 80 s on two cores. The routed block holds 60
+flip-flops and one latch in 5675 um2 of cells (41 % of the core). Violations
+are summed from the detailed router's DRC report, the antenna check, the
+placement checks, the slew, capacitance and fanout limits, the flow's own
+setup and hold counts and the kit's DRC deck on the final GDS. The trim
+register alone had read 48.603 and 49.419 ns of setup slack and 0.303 and
+0.127 ns of hold slack.
 
 ===========================  =========  ===========
 Figure                       Limit      Value
 ===========================  =========  ===========
 violations                   max 0      0
-setup slack, slow (ns)       min 0      48.603
-hold slack, slow (ns)        min 0      0.303
-setup slack, fast (ns)       min 0      49.419
-hold slack, fast (ns)        min 0      0.127
+setup slack, slow (ns)       min 0      30.165
+hold slack, slow (ns)        min 0      0.288
+setup slack, fast (ns)       min 0      30.799
+hold slack, fast (ns)        min 0      0.122
 ===========================  =========  ===========
 
-No LVS of the register was run, because the flow's own ``make lvs`` fails as
-installed.
+The worst setup path at both corners runs from the calibrator's state into
+the latch of its clock gate, which must settle before clk_ref falls, so it
+has half a clk_ref period. OpenSTA infers a clock-gating check on the gate's
+AND, with 30.5 ns of setup slack at the slow corner. No LVS of the block was
+run, because the flow's own ``make lvs`` fails as installed.
 
 11.1 Density errors in the kit's DRC deck
 -----------------------------------------
@@ -1271,3 +1297,168 @@ between 1.97 and 2.52 MHz and the phase fall between 48 and 83 degrees over
 so it now types one wrong digit (53.16 um), which adds 12 % as the earlier
 swap did and reads 1.21 to 1.23 MHz.
 
+
+15. f0 calibrator
+=================
+
+The control block ``lowifpole_ctrl`` (``rtl/lowifpole_ctrl.sv``) holds the
+trim register ``lowifpole_trim`` and the SAR calibrator ``lowifpole_cal``
+(``rtl/lowifpole_cal.sv``) side by side. During a search t shows the trial
+code. At any other time it shows the code loaded last, from a serial frame or
+from a calibration. The ports are listed in the table below.
+
+==========  =========  =====================================================
+Port        Direction  Function
+==========  =========  =====================================================
+rst_n       in         Asynchronous reset of the whole block, active low
+sclk        in         Serial clock of the trim register
+sdi         in         Serial data, five bits, MSB first
+sen         in         Rising edge latches a valid frame
+clk_ref     in         16 MHz reference of the calibrator
+cal_en      in         High starts a search, low aborts one under way
+pd          in         High aborts a search under way
+decision    in         Comparator output, 1 for a lead (f0 above 2 MHz)
+cal_done    out        High from the loaded result to the next search
+sq_i, sq_q  out        2 MHz squares, sq_q a quarter period behind sq_i
+sq_ib       out        Complement of sq_i
+sq_qb       out        Complement of sq_q
+rst         out        High holds the detector's integrator in reset
+clk_cmp     out        Comparator clock, decides on its rising edge
+t[4:0]      out        Trim code to t4..t0 (t[4] is the MSB)
+==========  =========  =====================================================
+
+The parameter CODE_OFFSET (a signed integer, 0 until it is characterised) is
+added to the SAR result, and the sum is clamped to 0..31 before it is loaded.
+
+15.1 Sequence
+-------------
+
+A search starts whenever cal_en is high and pd is low, that is when cal_en
+rises or when pd falls while cal_en stays high. Its first square edge comes
+on the third rising edge of clk_ref after that. The trial code starts at 16
+and the bits are decided MSB first. A decision of 1 clears the bit under
+trial. Every bit takes 2305 cycles, counted as in the table below.
+
+============  =========  ===  =======  ============================================
+Count         Phase      rst  clk_cmp  Note
+============  =========  ===  =======  ============================================
+0             settle     1    1        previous bit's decision applied (clk_cmp
+                                       is low at count 0 of bit 4)
+1 to 255      settle     1    0        new trial code on t
+256 to 2303   integrate  0    0        2048 cycles, 256 periods of the squares
+2304          compare    0    1        decision sampled at the end of the cycle
+============  =========  ===  =======  ============================================
+
+clk_cmp therefore rises exactly 2048 cycles after rst falls and stays high
+for two cycles. rst stays low through the compare cycle, so that the
+integrator is not sent into reset while the comparator samples it. The
+decision is taken into a flop 62.5 ns after clk_cmp rises and used one cycle
+later, which gives the comparator's output a full cycle to resolve. The trial
+code of bits 3 to 0 therefore settles for 255 cycles. After bit 0 one further
+cycle, with clk_cmp still high, loads the result and raises cal_done. A
+search takes 5 x 2305 + 1 = 11526 cycles from its first square edge, and
+cal_done rises 720.5 us after cal_en.
+
+The squares come from a four-bit twisted ring that steps once a cycle from
+the search's start to the loaded result. sq_i is its first bit and sq_q its
+third, two cycles later, and the complements are flops of their own. A bit is
+2305 cycles long, one more than a whole number of periods, so each window
+starts 45 degrees later in the square's period than the one before. Every
+window holds whole periods, so the chopped integral does not depend on that.
+Outside a search (idle, after the result or aborted) sq_i and sq_q are low,
+sq_ib and sq_qb high, rst high and clk_cmp low.
+
+15.2 Abort and clock gate
+-------------------------
+
+rst_n, cal_en and pd combine into one reset of the search, which is asserted
+at once and released through two flops on clk_ref. A low cal_en or a high pd
+therefore stops a search even if clk_ref has already stopped. The state, the
+counters, the squares, rst and clk_cmp return to their idle values, and t
+returns to the code loaded last because no search is under way. The result
+register, cal_done and the calibrator's mark are reset by rst_n alone, so an
+aborted search leaves cal_done low (it was cleared when the search started)
+and the next search starts at the MSB.
+
+The calibrator's flops run on a gated clk_ref. The gate is a latch,
+transparent while clk_ref is low, ahead of an AND, and the flow maps them to
+sg13g2_dllrq_1 and sg13g2_and2_1. The kit's own clock-gate cells are on the
+platform's list of cells not to use. The gate is open from the release of
+the search's reset until the result is loaded, and the two flops of the
+synchroniser are the only ones on the free clk_ref. Icarus sees a behavioural
+latch and a continuous AND. The gated flops wake in the same time step as the
+edge of clk_ref and read the values from before it, because every flop is
+written with non-blocking assignments.
+
+15.3 Crossing between the serial port and the calibrator
+--------------------------------------------------------
+
+Two one-bit marks decide which code is the later. The trim register gained
+an output frame_full, the condition under which a sen edge latches a frame,
+which its own latch uses as well. The serial frame is unchanged. The marks
+are listed in the table below.
+
+============  =======  ==================================  ==========================
+Mark          Clock    Loaded                              With
+============  =======  ==================================  ==========================
+serial_mark   sen      on a sen edge that latches a frame  cal_mark
+cal_mark      clk_ref  when a result is loaded             the inverse of serial_mark
+============  =======  ==================================  ==========================
+
+Equal marks show the serial code, unequal ones the calibrated code. Each mark
+is read only on its own side's load and changes only on the other side's, so
+the crossing holds as long as a serial write does not fall within a few
+nanoseconds of the cycle that loads a result. The system must not write a
+frame during a search. One that does is still shown if the search is aborted,
+and replaced if the search ends. The flow times no path between the two
+clocks (note 11).
+
+15.4 Testbenches
+----------------
+
+The reset test (``benches/lowifpole_ctrl_reset_tb.sv``) holds every output of
+the block (t, cal_done, the squares, rst and clk_cmp) to its reset value:
+with every other input still x, with the serial port, clk_ref, cal_en and
+decision toggled during reset, within a frame, within a search and after a
+whole calibration. It read ``reset_unknowns = 0`` and ``reset_errors = 0``.
+
+The self-checking testbench (``benches/lowifpole_ctrl_tb.sv``) runs three
+copies of the block with CODE_OFFSET 0, +4 and -4 on the same inputs, each
+with a detector that answers 1 when its trial code lies above a threshold.
+The answer comes 5 ns after clk_cmp rises and reads x while clk_cmp is low. A
+monitor holds every output of every copy to the cycle of the search from its
+first square edge on (squares and their phase, rst, clk_cmp, trial code and
+cal_done). The cases are listed in the table below.
+
+========================================  ==========================================
+Case                                      Expected
+========================================  ==========================================
+reset, then idle with clk_ref running     code 16, outputs static
+one search, timed from its edges          256 settle and 2048 integration cycles a
+                                          bit, 5 windows, sq_q 2 of 8 cycles behind
+                                          sq_i, cal_done 720.5 us after cal_en
+thresholds -1 to 32                       the threshold clamped to 0..31, plus the
+                                          offset and clamped again, and static
+                                          outputs after cal_done
+serial write after cal_done, bad frames   the written code, bad frames change nothing
+second calibration after a write          the calibrated code
+pd mid-search, then pd low                old code and cal_done low at once, then a
+                                          new search from the MSB
+cal_en low mid-search                     the last calibration kept
+cal_en low with clk_ref stopped           old code and static outputs at once
+serial write during a search              replaced at the end, kept if aborted
+pd pulse while idle                       code and cal_done kept
+========================================  ==========================================
+
+``python3 -m pytest tests/test_ctrl.py`` runs it in plain Icarus and fails on
+any failure, a missing count or an Icarus message. It read ``989 passed, 0
+failed`` in 24 s.
+
+The planted fault ``tests/faults/cal_decision_inverted.patch`` inverts the
+decision where the calibrator samples it. Every search then runs to an end of
+the range. Thresholds -1 to 15 land on code 31 and thresholds 16 to 32 on
+code 0 (before the offset), and the testbench reads 372 failures. The unit
+test applies the fault to a copy and requires more than half of the 34
+searches to land wrong. Under the trim register's fault
+``tests/faults/trim_lsb_first.patch`` the same testbench reads code 28 after a
+write of 7.
