@@ -138,7 +138,7 @@ Other targets are listed below.
 |---|---|
 | `make model` | Compiles the Verilog-A model into `build/model/*.osdi` |
 | `make model-parameters` | Characterises the blocks at the three corners and writes the committed model cards and mismatch sigmas |
-| `make flow` | Runs the trim register through the kit's stock OpenROAD flow into `build/flow` |
+| `make flow` | Runs the control block (trim register and calibrator) through the kit's stock OpenROAD flow into `build/flow` |
 | `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
 | `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
@@ -159,8 +159,8 @@ The project needs these tools on the machine.
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | Devices sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and rhigh. |
 | Python 3.11 with numpy, matplotlib, pytest, gdstk | Measurement, trim, plots, layout and tests (`requirements.txt`). |
 | Python with the klayout module (`$PYTHON_EXE`) | Makes the kit's PCells for the layout, one at a time. |
-| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | The kit's stock flow for the trim register (`make flow`). |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | The trim register's reset test and plain replay, and its co-simulation inside ngspice through d_cosim (`ivlng.so`). |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | The kit's stock flow for the control block (`make flow`). |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | The control block's reset test and testbench, the trim register's plain replay, and the co-simulation inside ngspice through d_cosim (`ivlng.so`). |
 | spicelib | A PyPI library that reads SPICE raw files. `lowifpole/rawfile.py` reads every ngspice result through it and rejects empty, non-finite or unequal vectors. |
 
 ## 4. Layout of the repository
@@ -170,8 +170,8 @@ The folders are laid out as follows.
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_buffer`, and the top level `lowifpole` |
-| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), the deck parts of the command benches (the fixture around the filter, the analyses and the trim register's co-simulation `logic.sp`), and the trim register's SystemVerilog testbenches |
-| `rtl/` | The trim register `lowifpole_trim` in SystemVerilog |
+| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), the deck parts of the command benches (the fixture around the filter, the analyses and the trim register's co-simulation `logic.sp`), and the SystemVerilog testbenches of the control block and the trim register |
+| `rtl/` | The control block `lowifpole_ctrl` in SystemVerilog: the trim register `lowifpole_trim` and the calibrator `lowifpole_cal` |
 | `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
 | `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `flow/` | Settings, constraints and script of the register's OpenROAD flow (`make flow`), and its timing at each corner |
