@@ -15,7 +15,6 @@ from lowifpole import model, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
 RTL = runner.ROOT / "rtl" / "lowifpole_trim.sv"
-CTRL_RTL = [runner.ROOT / "rtl" / f"lowifpole_{name}.sv" for name in ("trim", "cal", "ctrl")]
 
 FILTERS = ("model", "transistors")
 
@@ -227,8 +226,8 @@ def replay(stimulus, work):
 def reset_test(work):
     """Reset test figures. The test exits non-zero on any fault it counts,
     which is a result here, not a run that failed."""
-    vvp = compile_sv([BENCHES / "lowifpole_ctrl_reset_tb.sv", *CTRL_RTL], work / "reset.vvp",
-                     work)
+    sources = [BENCHES / "lowifpole_ctrl_reset_tb.sv", *sorted(RTL.parent.glob("*.sv"))]
+    vvp = compile_sv(sources, work / "reset.vvp", work)
     proc = run_tool(["vvp", "-n", str(vvp)], work, "reset")
     figures = parse_figures(proc.stdout, ["reset_unknowns", "reset_errors"])
     faults = figures["reset_unknowns"] + figures["reset_errors"]
