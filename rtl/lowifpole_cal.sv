@@ -47,8 +47,9 @@ module lowifpole_cal #(
     // ---- Run request ----------------------------------------------------------
 
     // pd or a low cal_en resets the search at once, whether or not clk_ref
-    // runs, and the release is synchronised to clk_ref. A search therefore
-    // starts two edges after cal_en is high with pd low.
+    // runs, and the release is synchronised to clk_ref. The search's first
+    // step therefore comes on the third rising edge of clk_ref after cal_en
+    // is high with pd low.
     wire  arm_n = rst_n & cal_en & ~pd;
     logic [1:0] arm_sync;
 
@@ -63,9 +64,9 @@ module lowifpole_cal #(
 
     // ---- Clock gate -----------------------------------------------------------
 
-    // A latch open while clk_ref is low ahead of an AND, so the gated clock
-    // carries no glitch. It runs from the search's start until the result is
-    // loaded.
+    // A latch, transparent while clk_ref is low, ahead of an AND keeps the
+    // gated clock free of glitches. It runs from the search's start until the
+    // result is loaded.
     logic gate_open;
     logic clk_run;
     wire  gate_enable = run_n && state != DONE;
