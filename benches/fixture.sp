@@ -31,6 +31,27 @@ rt0      t0d    t0     1k
 vpd      pdd    0      {pd}
 rpd      pdd    pd     1k
 
+* calibration pins, same register
+vcal_en  cal_end  0      {cal_en}
+vsq_i    sq_id    0      {sq_i}
+vsq_ib   sq_ibd   0      {sq_ib}
+vsq_q    sq_qd    0      {sq_q}
+vsq_qb   sq_qbd   0      {sq_qb}
+vrst     rstd     0      {rst}
+vclk_cmp clk_cmpd 0      {clk_cmp}
+rcal_en  cal_end  cal_en   1k
+rsq_i    sq_id    sq_i     1k
+rsq_ib   sq_ibd   sq_ib    1k
+rsq_q    sq_qd    sq_q     1k
+rsq_qb   sq_qbd   sq_qb    1k
+rrst     rstd     rst      1k
+rclk_cmp clk_cmpd clk_cmp  1k
+
+* decision into the calibrator, one CMOS input and its wire
+xdecision_p  decision_b decision vdd vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 mm_ok=0
+xdecision_n  decision_b decision 0   0    sg13_lv_nmos w=0.3u l=0.13u ng=1 mm_ok=0
+cdecision    decision   0        20f
+
 * source, 5 kOhm a pin
 vinip    sourceip  0      {drive_ip}
 vinin    sourcein  0      {drive_in}
@@ -42,8 +63,8 @@ rsqp     sourceqp  inqp   5k
 rsqn     sourceqn  inqn   5k
 
 * filter
-xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd vdd 0
-+    {cell}
+xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd
++    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd 0 {cell}
 
 * ADC load
 cadcip   outip  0      1p

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lowifpole_pole1 inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn
-+ vbp vdd vss
++ inj_ip inj_in inj_qp inj_qn vbp vdd vss
 
 * ============================================================================
 * Input coupling
@@ -19,6 +19,26 @@ xbias_ip    vbp   gip   vss  rppd  w=0.5u  l=870u
 xbias_in    vbp   gin   vss  rppd  w=0.5u  l=870u
 xbias_qp    vbp   gqp   vss  rppd  w=0.5u  l=870u
 xbias_qn    vbp   gqn   vss  rppd  w=0.5u  l=870u
+
+* calibration injection, two minimum MIMs in series, about 1.1 fF against
+* 3.6 pF at the gate, 0.22 mV of fundamental a gate
+xinject_ip_a  gip     mid_ip  cap_cmim  w=1.14u  l=1.14u
+xinject_ip_b  mid_ip  inj_ip  cap_cmim  w=1.14u  l=1.14u
+xinject_in_a  gin     mid_in  cap_cmim  w=1.14u  l=1.14u
+xinject_in_b  mid_in  inj_in  cap_cmim  w=1.14u  l=1.14u
+xinject_qp_a  gqp     mid_qp  cap_cmim  w=1.14u  l=1.14u
+xinject_qp_b  mid_qp  inj_qp  cap_cmim  w=1.14u  l=1.14u
+xinject_qn_a  gqn     mid_qn  cap_cmim  w=1.14u  l=1.14u
+xinject_qn_b  mid_qn  inj_qn  cap_cmim  w=1.14u  l=1.14u
+
+* The node between the MIMs needs a DC path. Left floating it is an antenna
+* in processing, and ngspice's operating point goes singular there and
+* settles about 1 % off in f0. Each bleeder is a minimum NMOS, off, to the
+* driven side.
+xbleed_ip     mid_ip  vss  inj_ip  vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+xbleed_in     mid_in  vss  inj_in  vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+xbleed_qp     mid_qp  vss  inj_qp  vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+xbleed_qn     mid_qn  vss  inj_qn  vss   sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 * ============================================================================
 * Input transconductors

@@ -84,8 +84,25 @@ def ac_drives(sequence):
     }
 
 
-def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole", pd="dc 0"):
-    values = {"supply": supply or f"dc {vdd}", "cell": cell, "pd": pd}
+# calibration pins idle: squares at rest, integrator in reset, comparator low
+CALIBRATION_IDLE_HIGH = ("sq_ib", "sq_qb", "rst")
+CALIBRATION_IDLE_LOW = ("cal_en", "sq_i", "sq_q", "clk_cmp")
+
+
+def calibration_idle(supply):
+    """Idle levels of the calibration pins; the high ones follow the supply
+    source, ramp included, as outputs of a register on vdd do."""
+    levels = {name: "dc 0" for name in CALIBRATION_IDLE_LOW}
+    levels.update({name: supply for name in CALIBRATION_IDLE_HIGH})
+    return levels
+
+
+def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole", pd="dc 0",
+            calibration=None):
+    supply = supply or f"dc {vdd}"
+    values = {"supply": supply, "cell": cell, "pd": pd}
+    values.update(calibration_idle(supply))
+    values.update(calibration or {})
     values.update(pins or trim_sources(code, vdd))
     values.update(drives)
     return template("fixture.sp").format(**values)

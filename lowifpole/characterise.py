@@ -258,9 +258,14 @@ def pole_sources(vdd, vbp, node_dc, forced_gate=False):
     return "\n".join(lines)
 
 
+# pole 1's injection ports at their idle levels, as the inverters hold them
+INJECTION_IDLE = {"lowifpole_pole1": "0 vdd 0 vdd"}
+
+
 def pole_instance(cell, wired=False):
     cross = " ".join(CROSS_WIRING) if wired else "cip cin cqp cqn"
-    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross} vbp vdd 0 {cell}"
+    inject = f" {INJECTION_IDLE[cell]}" if cell in INJECTION_IDLE else ""
+    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp vdd 0 {cell}"
 
 
 def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):

@@ -9,7 +9,8 @@ import subprocess
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEAF_CELLS = ["lowifpole_bias", "lowifpole_pole1", "lowifpole_pole2", "lowifpole_buffer"]
+LEAF_CELLS = ["lowifpole_bias", "lowifpole_inject", "lowifpole_pole1", "lowifpole_pole2",
+              "lowifpole_detector", "lowifpole_buffer"]
 
 # drawn cells, simulated from their extraction as in the sign-off
 EXTRACTED = {"lowifpole_pole2": ROOT / "build" / "extracted" / "lowifpole_pole2.spice"}
