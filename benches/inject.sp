@@ -38,11 +38,15 @@ vpd        pdd   0     0
 rpd        pdd   pd    1k
 
 * ---- Calibration pins ------------------------------------------------------------
-* cal_en high, squares from 1 us at 2 MHz, sq_q a quarter period behind sq_i
+* cal_en rises at 0.5 us, squares from 1 us at 2 MHz, sq_q a quarter period
+* behind sq_i. The deck starts idle, as the calibrator does, because the
+* operating point with the pairs held or offset fails from zero volts. With
+* pole 2 extracted it can still end on ngspice's transient fallback, which
+* the figures, taken after 20 us, do not see, since the deck has no latch.
 .param tsq = 1u
 .param edge = 2n
 .param half = 250n
-vcal_en    cal_end  0  {vdd}
+vcal_en    cal_end  0  pwl(0 0 0.5u 0 {0.5u + edge} {vdd})
 vsq_i      sq_id    0  pulse(0 {vdd} {tsq} {edge} {edge} {half - edge} 500n)
 vsq_ib     sq_ibd   0  pulse({vdd} 0 {tsq} {edge} {edge} {half - edge} 500n)
 vsq_q      sq_qd    0  pulse(0 {vdd} {tsq + 125n} {edge} {edge} {half - edge} 500n)
@@ -54,13 +58,13 @@ rsq_q      sq_qd    sq_q    1k
 rsq_qb     sq_qbd   sq_qb   1k
 
 * ---- Inputs ----------------------------------------------------------------------
-* 5 kOhm a pin at the mixer's common mode, each pair 10 mV apart, which
-* drives about 1 uA through each closed gate
+* 5 kOhm a pin at the mixer's common mode. With cal_en, each pair moves
+* 10 mV apart, which drives about 1 uA through each closed gate.
 .param offset = 5m
-vinip      sourceip 0  {0.6 + offset}
-vinin      sourcein 0  {0.6 - offset}
-vinqp      sourceqp 0  {0.6 + offset}
-vinqn      sourceqn 0  {0.6 - offset}
+vinip      sourceip 0  pwl(0 0.6 0.5u 0.6 0.6u {0.6 + offset})
+vinin      sourcein 0  pwl(0 0.6 0.5u 0.6 0.6u {0.6 - offset})
+vinqp      sourceqp 0  pwl(0 0.6 0.5u 0.6 0.6u {0.6 + offset})
+vinqn      sourceqn 0  pwl(0 0.6 0.5u 0.6 0.6u {0.6 - offset})
 rsip       sourceip inip  5k
 rsin       sourcein inin  5k
 rsqp       sourceqp inqp  5k
@@ -83,11 +87,19 @@ cadcqp     outqp 0     1p
 cadcqn     outqn 0     1p
 
 .control
-op
+* Hold resistance and fundamental of each gate pair over 20 whole periods
+* after 20 us, which leaves 12 time constants of the gate network.
+tran 2n 41u 0 5n
 let current_i = (v(sourceip) - v(inip)) / 5k
 let current_q = (v(sourceqp) - v(inqp)) / 5k
-let ron_i_ohm = (v(inip) - v(inin)) / current_i
-let ron_q_ohm = (v(inqp) - v(inqn)) / current_q
+let across_i = v(inip) - v(inin)
+let across_q = v(inqp) - v(inqn)
+meas tran mean_current_i avg current_i from=21u to=41u
+meas tran mean_current_q avg current_q from=21u to=41u
+meas tran mean_across_i avg across_i from=21u to=41u
+meas tran mean_across_q avg across_q from=21u to=41u
+let ron_i_ohm = mean_across_i / mean_current_i
+let ron_q_ohm = mean_across_q / mean_current_q
 let ron_ohm = ron_i_ohm
 if ron_q_ohm > ron_i_ohm
   let ron_ohm = ron_q_ohm
@@ -96,9 +108,6 @@ echo "ron_i_ohm = $&ron_i_ohm"
 echo "ron_q_ohm = $&ron_q_ohm"
 echo "ron_ohm = $&ron_ohm"
 
-* Fundamental of each gate pair over 20 whole periods after 20 us, which
-* leaves 12 time constants of the gate network.
-tran 2n 41u 0 5n
 let omega = 2 * pi * 2meg
 let gate_i = v(xpole1.gip) - v(xpole1.gin)
 let gate_q = v(xpole1.gqp) - v(xpole1.gqn)

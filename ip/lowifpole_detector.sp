@@ -10,9 +10,11 @@
 * ============================================================================
 * 0.5 uA from the 2 uA vbn_buf diode (2u/2u), mirrored 1:2 into each tail.
 * en low opens the NMOS branch and pulls the PMOS gates to vdd, which leaves
-* leakage only while the filter runs.
+* leakage only while the filter runs. The switch then holds the whole
+* supply, and at fast_hot this kit's NMOS leaks least at minimum length
+* (1.9 nA/um, against 13 nA/um at 0.5 um).
 xref_mirror     ref_low   bias      vss       vss      sg13_lv_nmos  w=0.5u  l=2u     ng=1
-xref_switch     pgate     en        ref_low   vss      sg13_lv_nmos  w=0.5u  l=0.5u   ng=1
+xref_switch     pgate     en        ref_low   vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 xref_diode      pgate     pgate     vdd       vdd      sg13_lv_pmos  w=1u    l=2u     ng=1
 xref_off        pgate     en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0.5u   ng=1
 
@@ -74,12 +76,12 @@ xreset          int_p     rst       int_n     vss      sg13_lv_nmos  w=1u    l=0
 * PMOS StrongARM, since the plates sit low. clk_cmp low resets every
 * internal node to vss and turns the tail off. cmp_on wins when int_n is
 * the lower plate, which a lead at pole 2 leaves.
-xclk_inv_p      clk_b     clk_cmp   vdd       vdd      sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xclk_inv_n      clk_b     clk_cmp   vss       vss      sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xclk_inv_p      clk_b     clk_cmp   vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
+xclk_inv_n      clk_b     clk_cmp   vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
-* The tail is 0.3 um long to hold its leakage into the reset stack at
+* The tail is 0.5 um long to hold its leakage into the reset stack at
 * fast_hot with en low.
-xcmp_tail       cmp_tail  clk_b     vdd       vdd      sg13_lv_pmos  w=2u    l=0.3u   ng=1
+xcmp_tail       cmp_tail  clk_b     vdd       vdd      sg13_lv_pmos  w=2u    l=0.5u   ng=1
 xcmp_in_p       cmp_xp    int_p     cmp_tail  vdd      sg13_lv_pmos  w=4u    l=0.5u   ng=2
 xcmp_in_n       cmp_xn    int_n     cmp_tail  vdd      sg13_lv_pmos  w=4u    l=0.5u   ng=2
 xcmp_latch_pp   cmp_op    cmp_on    cmp_xp    vdd      sg13_lv_pmos  w=1u    l=0.13u  ng=1
@@ -91,15 +93,18 @@ xcmp_reset_on   cmp_on    clk_b     vss       vss      sg13_lv_nmos  w=0.5u  l=0
 xcmp_reset_xp   cmp_xp    clk_b     vss       vss      sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 xcmp_reset_xn   cmp_xn    clk_b     vss       vss      sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
+* Idle leakage at fast_hot sets the gates: NMOS at minimum length, where
+* this kit's NMOS leaks least, and PMOS 0.5 um long (0.3 nA/um).
+
 * equal loads on both outputs
-xout_op_p       cmp_opb   cmp_op    vdd       vdd      sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xout_op_n       cmp_opb   cmp_op    vss       vss      sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xout_on_p       cmp_onb   cmp_on    vdd       vdd      sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xout_on_n       cmp_onb   cmp_on    vss       vss      sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xout_op_p       cmp_opb   cmp_op    vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
+xout_op_n       cmp_opb   cmp_op    vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xout_on_p       cmp_onb   cmp_on    vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
+xout_on_n       cmp_onb   cmp_on    vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
 * decision, high for a lead
-xdecision_p     decision  cmp_onb   vdd       vdd      sg13_lv_pmos  w=2u    l=0.13u  ng=1
-xdecision_n     decision  cmp_onb   vss       vss      sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xdecision_p     decision  cmp_onb   vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
+xdecision_n     decision  cmp_onb   vss       vss      sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 * ============================================================================
 * Estimated wire loads

@@ -22,7 +22,10 @@ SETTLE_CYCLES = 256
 WINDOW_CYCLES = 2048
 COMPARE_CYCLES = 8
 
-# Pin plan, seconds
+# Pin plan, seconds. cal_en rises after the operating point, as the radio
+# raises it, because with the input pairs held ngspice's operating point fails
+# from zero volts and ends on its transient fallback.
+CAL_EN_RISE = 0.5e-6
 START = 1e-6
 EDGE = 2e-9
 READ_BEFORE_FALL = CLOCK_REF_S
@@ -79,13 +82,13 @@ def square_steps(delay_cycles, invert):
 
 
 def calibration_pins(vdd):
-    """cal_en high from the start, squares from START, one settling slot
-    with rst high, one window with rst low, then one comparison."""
+    """cal_en rising, squares from START, one settling slot with rst high,
+    one window with rst low, then one comparison."""
     window_start = START + SETTLE_CYCLES * CLOCK_REF_S
     compare = compare_time()
     release = compare + COMPARE_CYCLES * CLOCK_REF_S
     return {
-        "cal_en": f"dc {vdd}",
+        "cal_en": pwl([(CAL_EN_RISE, 1)], vdd, 0),
         "sq_i": pwl(square_steps(0, 0), vdd, 0),
         "sq_ib": pwl(square_steps(0, 1), vdd, 1),
         "sq_q": pwl(square_steps(Q_DELAY_CYCLES, 0), vdd, 0),
@@ -108,25 +111,42 @@ def window_deck(code, vdd, tag, extra=""):
     return body
 
 
+def start_faults(data, log, vdd):
+    """What is wrong with the point a window starts from: probes outside
+    the rails, or a point taken from ngspice's transient fallback."""
+    faults = [name for name in bench.OP_PROBES
+              if not -bench.OP_MARGIN <= data.vector(name)[0].real <= vdd + bench.OP_MARGIN]
+    if "Transient op started" in log:
+        faults.append("operating point from the transient fallback")
+    return faults
+
+
+def simulate(work, tag, body):
+    raw = work / f"{tag}.raw"
+    deck = work / f"{tag}.sp"
+    deck.write_text(bench.deck_text(body))
+    log = runner.run_ngspice(deck, raw, work)
+    return rawfile.read(raw), log
+
+
 def run_window(work, code):
     """One settling slot, one window and one comparison at code; returns
     the decision and the integrator's differential voltage at the end of
-    the window."""
+    the window. A start outside the rails or from the transient fallback is
+    run again from the end of a supply ramp."""
     vdd = runner.supply()
     tag = f"window_code{code}"
-    data = bench.run_filter(work, tag, window_deck(code, vdd, tag), None)
-    outside = [name for name in bench.OP_PROBES
-               if not -bench.OP_MARGIN <= data.vector(name)[0].real <= vdd + bench.OP_MARGIN]
-    if outside:
-        print(f"note: code {code} started outside the rails at {', '.join(outside)}; "
-              "run again from the end of a supply ramp", file=sys.stderr)
+    data, log = simulate(work, tag, window_deck(code, vdd, tag))
+    faults = start_faults(data, log, vdd)
+    if faults:
+        print(f"note: code {code}: {'; '.join(faults)}; run again from the end of a "
+              "supply ramp", file=sys.stderr)
         tag = f"{tag}_seeded"
         seed = bench.startup_nodeset(work, code, tag)
-        data = bench.run_filter(work, tag, window_deck(code, vdd, tag, seed), None)
-        outside = [name for name in bench.OP_PROBES
-                   if not -bench.OP_MARGIN <= data.vector(name)[0].real <= vdd + bench.OP_MARGIN]
-        if outside:
-            raise DetectorError(f"code {code}: start outside the rails at {', '.join(outside)}")
+        data, log = simulate(work, tag, window_deck(code, vdd, tag, seed))
+        faults = start_faults(data, log, vdd)
+        if faults:
+            raise DetectorError(f"code {code}: bad start, {'; '.join(faults)}")
     return read_window(data, vdd, code)
 
 
