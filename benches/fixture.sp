@@ -2,6 +2,12 @@
 * fixture.sp : whole filter between source, reference and ADC load
 * ----------------------------------------------------------------------------
 
+* 1 TOhm from every node to ground. The calibration blocks leave a few nodes
+* held only by leakage while idle, and from zero volts ngspice's operating
+* point then ended on its transient fallback, with pole 1's gates unsettled
+* and f0 about 1.6 % high. The shunt moves f0 by under 0.01 %.
+.option rshunt=1e12
+
 * supply
 vsupply  vdd    0      {supply}
 

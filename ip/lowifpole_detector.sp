@@ -21,6 +21,15 @@ xref_off        pgate     en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0
 xtail           tail      pgate     vdd       vdd      sg13_lv_pmos  w=2u    l=2u     ng=2
 xdummy_tail     dtail     pgate     vdd       vdd      sg13_lv_pmos  w=2u    l=2u     ng=2
 
+* With en low every node of the detector is tied to a rail rather than held
+* by leakage alone.
+xen_inv_p       en_b      en        vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
+xen_inv_n       en_b      en        vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xtail_off       tail      en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0.5u   ng=1
+xdummy_tail_off dtail     en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0.5u   ng=1
+xint_p_off      int_p     en_b      vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xint_n_off      int_n     en_b      vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
 * ============================================================================
 * Sense pair and its dummy
 * ============================================================================
@@ -79,9 +88,9 @@ xreset          int_p     rst       int_n     vss      sg13_lv_nmos  w=1u    l=0
 xclk_inv_p      clk_b     clk_cmp   vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
 xclk_inv_n      clk_b     clk_cmp   vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
-* The tail is 0.5 um long to hold its leakage into the reset stack at
+* The tail is 0.3 um long to hold its leakage into the reset stack at
 * fast_hot with en low.
-xcmp_tail       cmp_tail  clk_b     vdd       vdd      sg13_lv_pmos  w=2u    l=0.5u   ng=1
+xcmp_tail       cmp_tail  clk_b     vdd       vdd      sg13_lv_pmos  w=2u    l=0.3u   ng=1
 xcmp_in_p       cmp_xp    int_p     cmp_tail  vdd      sg13_lv_pmos  w=4u    l=0.5u   ng=2
 xcmp_in_n       cmp_xn    int_n     cmp_tail  vdd      sg13_lv_pmos  w=4u    l=0.5u   ng=2
 xcmp_latch_pp   cmp_op    cmp_on    cmp_xp    vdd      sg13_lv_pmos  w=1u    l=0.13u  ng=1

@@ -126,15 +126,17 @@ def check_model_operating_point(log, deck):
         raise runner.SimulationError(f"{deck.name}: operating point from the transient fallback")
 
 
-def run_filter(work, tag, body, model_files):
+def run_filter(work, tag, body, model_files, with_log=False):
     """Write and run one deck of the filter, transistors or model, whose
-    body writes TAG.raw; returns its raw data."""
+    body writes TAG.raw; returns its raw data, and the log if asked."""
     raw = work / f"{tag}.raw"
     deck = work / f"{tag}.sp"
     deck.write_text(deck_text(body, model_files))
     log = runner.run_ngspice(deck, raw, work)
     if model_files:
         check_model_operating_point(log, deck)
+    if with_log:
+        return rawfile.read(raw), log
     return rawfile.read(raw)
 
 
@@ -177,8 +179,9 @@ def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
 
     From its zero start the operating point can settle where an r3_cmc
     resistor saturates at thousands of volts, which ngspice reports as
-    converged. Such a point is run again from the end of a supply ramp, and
-    fails if it stays outside the rails."""
+    converged. A point from ngspice's transient fallback is not settled
+    either (pole 1's gates lagged and f0 read 1.6 % high). Either is run
+    again from the end of a supply ramp, and fails if it stays so."""
     vdd = runner.supply()
     probes = "" if model_files else " ".join(OP_PROBES)
 
@@ -187,19 +190,21 @@ def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
         body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
                                          stop=SWEEP_STOP, raw=f"{name}.raw",
                                          op_raw=f"{name}_op.raw", probes=probes)
-        data = run_filter(work, name, body, model_files)
+        data, log = run_filter(work, name, body, model_files, with_log=True)
         outside = [] if model_files else operating_point_outside(
             rawfile.read(work / f"{name}_op.raw"), vdd)
+        if "Transient op started" in log:
+            outside.append("the transient fallback")
         return data, outside
 
     data, outside = sweep(extra, tag)
     if outside:
-        print(f"note: {tag} operating point outside the rails at {', '.join(outside)}; "
+        print(f"note: {tag} bad operating point ({', '.join(outside)}); "
               "run again from the end of a supply ramp", file=sys.stderr)
         data, outside = sweep(extra + startup_nodeset(work, code, tag), f"{tag}_seeded")
         if outside:
             raise runner.SimulationError(
-                f"{tag}: operating point outside the rails at {', '.join(outside)}")
+                f"{tag}: bad operating point ({', '.join(outside)})")
     freq = data.vector("frequency").real
     return freq, differential(data)
 

@@ -22,11 +22,13 @@ SETTLE_CYCLES = 256
 WINDOW_CYCLES = 2048
 COMPARE_CYCLES = 8
 
-# Pin plan, seconds. cal_en rises after the operating point, as the radio
-# raises it, because with the input pairs held ngspice's operating point fails
-# from zero volts and ends on its transient fallback.
-CAL_EN_RISE = 0.5e-6
-START = 1e-6
+# Pin plan, seconds. The run starts from a supply ramp, as the tran bench
+# does, because with the calibration pins in the deck ngspice's operating
+# point fails from zero volts and ends on its transient fallback, seeded or
+# not. cal_en rises once the filter has started (16.5 us at slow_cold).
+RAMP = bench.RAMP
+CAL_EN_RISE = 40e-6
+START = 41e-6
 EDGE = 2e-9
 READ_BEFORE_FALL = CLOCK_REF_S
 STOP_AFTER = 0.5e-6
@@ -58,10 +60,13 @@ def stop_time():
 
 
 def pwl(levels, vdd, initial):
-    """PWL text from (time, level) steps with EDGE-long transitions, folded
-    into continuation lines."""
-    points = [(0.0, initial)]
+    """PWL text that follows the supply ramp to its initial level, then
+    takes each (time, level) step with an EDGE-long transition, folded into
+    continuation lines."""
+    points = [(0.0, 0), (RAMP, initial)]
     for at, level in levels:
+        if at <= points[-1][0]:
+            raise ValueError(f"pin step at {at * 1e6:.3f} us is out of order")
         points += [(at, points[-1][1]), (at + EDGE, level)]
     words = [f"{at:.6e} {vdd * level:g}" for at, level in points]
     lines = [" ".join(words[k:k + 6]) for k in range(0, len(words), 6)]
@@ -102,9 +107,11 @@ def calibration_pins(vdd):
 # One window
 # ============================================================================
 
-def window_deck(code, vdd, tag, extra=""):
+def window_deck(code, vdd, tag):
     drives = {name: f"dc {bench.INPUT_CM}" for name in bench.ac_drives("positive")}
-    body = bench.fixture(code, vdd, drives, calibration=calibration_pins(vdd)) + extra
+    pins = {f"t{k}": pwl([], vdd, bit) for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code))}
+    body = bench.fixture(code, vdd, drives, supply=pwl([], vdd, 1), pins=pins,
+                         calibration=calibration_pins(vdd))
     probes = " ".join(INTEGRATOR + COMPARATOR + tuple(bench.OP_PROBES))
     body += bench.template("window.sp").format(step="2n", stop=stop_time(), max_step=MAX_STEP,
                                                raw=f"{tag}.raw", probes=probes)
@@ -112,41 +119,31 @@ def window_deck(code, vdd, tag, extra=""):
 
 
 def start_faults(data, log, vdd):
-    """What is wrong with the point a window starts from: probes outside
-    the rails, or a point taken from ngspice's transient fallback."""
+    """What is wrong with the filter when cal_en rises: probes outside the
+    rails, or a run that began on ngspice's transient fallback."""
+    time = data.vector("time").real
     faults = [name for name in bench.OP_PROBES
-              if not -bench.OP_MARGIN <= data.vector(name)[0].real <= vdd + bench.OP_MARGIN]
+              if not -bench.OP_MARGIN <= level_at(time, data.vector(name).real, CAL_EN_RISE)
+              <= vdd + bench.OP_MARGIN]
     if "Transient op started" in log:
         faults.append("operating point from the transient fallback")
     return faults
 
 
-def simulate(work, tag, body):
-    raw = work / f"{tag}.raw"
-    deck = work / f"{tag}.sp"
-    deck.write_text(bench.deck_text(body))
-    log = runner.run_ngspice(deck, raw, work)
-    return rawfile.read(raw), log
-
-
 def run_window(work, code):
     """One settling slot, one window and one comparison at code; returns
     the decision and the integrator's differential voltage at the end of
-    the window. A start outside the rails or from the transient fallback is
-    run again from the end of a supply ramp."""
+    the window."""
     vdd = runner.supply()
     tag = f"window_code{code}"
-    data, log = simulate(work, tag, window_deck(code, vdd, tag))
+    raw = work / f"{tag}.raw"
+    deck = work / f"{tag}.sp"
+    deck.write_text(bench.deck_text(window_deck(code, vdd, tag)))
+    log = runner.run_ngspice(deck, raw, work)
+    data = rawfile.read(raw)
     faults = start_faults(data, log, vdd)
     if faults:
-        print(f"note: code {code}: {'; '.join(faults)}; run again from the end of a "
-              "supply ramp", file=sys.stderr)
-        tag = f"{tag}_seeded"
-        seed = bench.startup_nodeset(work, code, tag)
-        data, log = simulate(work, tag, window_deck(code, vdd, tag, seed))
-        faults = start_faults(data, log, vdd)
-        if faults:
-            raise DetectorError(f"code {code}: bad start, {'; '.join(faults)}")
+        raise DetectorError(f"code {code}: bad start, {'; '.join(faults)}")
     return read_window(data, vdd, code)
 
 

@@ -83,3 +83,27 @@ def test_complement_is_inverted():
 
 def test_window_is_2048_cycles_after_256():
     assert detector.compare_time() - detector.START == pytest.approx((256 + 2048) * 62.5e-9)
+
+
+def pwl_points(text):
+    words = text.replace("pwl(", "").replace(")", "").replace("\n+", " ").split()
+    values = [float(word) for word in words]
+    return values[0::2], values[1::2]
+
+
+def test_pins_follow_the_supply_ramp():
+    times, levels = pwl_points(detector.pwl([(50e-6, 0)], 1.2, 1))
+    assert times[:2] == [0.0, detector.RAMP]
+    assert levels == [0.0, 1.2, 1.2, 0.0]
+    assert times[-1] - times[-2] == pytest.approx(detector.EDGE)
+
+
+def test_pin_step_out_of_order_fails():
+    with pytest.raises(ValueError):
+        detector.pwl([(1e-6, 1)], 1.2, 0)
+
+
+def test_every_pin_rises_in_time_order():
+    for text in detector.calibration_pins(1.2).values():
+        times, _ = pwl_points(text)
+        assert np.all(np.diff(times) > 0)

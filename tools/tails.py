@@ -23,14 +23,16 @@ from lowifpole import bench, measure, netlist, rawfile, runner, trim  # noqa: E4
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh"}
 POLES = {"lowifpole_pole1": "pole1", "lowifpole_pole2": "pole2"}
 POLE_GROUPS = ["M_IN", "M_RE", "M_NEG", "M_IM", "node MIM", "coupling"]
+CALIBRATION_CELLS = {"lowifpole_inject", "lowifpole_detector"}
 GROUPS = ([f"{pole} {part}" for pole in POLES.values() for part in POLE_GROUPS]
-          + ["bias and buffer"])
+          + ["bias and buffer", "calibration"])
 MAX_JOBS = 2
 
 NODES = {"oip", "oin", "oqp", "oqn"}
 GATES = {"gip", "gin", "gqp", "gqn"}
 CROSS = {"cip", "cin", "cqp", "cqn"}
 INPUTS = {"inip", "inin", "inqp", "inqn"}
+INJECTION = {"inj_ip", "inj_in", "inj_qp", "inj_qn", "mid_ip", "mid_in", "mid_qp", "mid_qn"}
 
 
 # ============================================================================
@@ -41,6 +43,8 @@ def pole_part(device):
     """Group of one kit instance of a pole cell, from its nets; None for a
     dummy with every terminal on vss."""
     nets = device.nets
+    if set(nets) & INJECTION:
+        return "calibration"
     if device.model == "cap_cmim":
         if set(nets) <= NODES | {"vss"} and len(set(nets) & NODES) == 1:
             return "node MIM"
@@ -71,9 +75,13 @@ def pole_part(device):
 
 
 def group_of(cell, device):
+    if cell in CALIBRATION_CELLS:
+        return "calibration"
     if cell in POLES:
         part = pole_part(device)
-        return None if part is None else f"{POLES[cell]} {part}"
+        if part in (None, "calibration"):
+            return part
+        return f"{POLES[cell]} {part}"
     return "bias and buffer"
 
 

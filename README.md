@@ -169,10 +169,10 @@ The folders are laid out as follows.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_buffer`, and the top level `lowifpole` |
-| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`), the deck parts of the command benches (the fixture around the filter, the analyses and the trim register's co-simulation `logic.sp`), and the trim register's SystemVerilog testbenches |
+| `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_inject`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_detector`, `lowifpole_buffer`, and the top level `lowifpole` |
+| `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`, `inject.sp`, `detector.sp`), the deck parts of the command benches (the fixture around the filter, the analyses, the calibration window and the trim register's co-simulation `logic.sp`), and the trim register's SystemVerilog testbenches |
 | `rtl/` | The trim register `lowifpole_trim` in SystemVerilog |
-| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
+| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.detector`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
 | `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `flow/` | Settings, constraints and script of the register's OpenROAD flow (`make flow`), and its timing at each corner |
 | `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot, the crossing and yield table writers, the mismatch breakdown by device group, the operating-point report and the datasheet generator |
