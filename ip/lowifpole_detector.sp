@@ -21,12 +21,11 @@ xref_off        pgate     en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0
 xtail           tail      pgate     vdd       vdd      sg13_lv_pmos  w=2u    l=2u     ng=2
 xdummy_tail     dtail     pgate     vdd       vdd      sg13_lv_pmos  w=2u    l=2u     ng=2
 
-* With en low every node of the detector is tied to a rail rather than held
-* by leakage alone.
+* With en low the plates are tied to vss rather than held by leakage alone.
+* The tails are left to leakage, because a tail pulled to vdd turns the pair
+* fully on from pole 2's 0.3 V, which drew 20 uA while idle.
 xen_inv_p       en_b      en        vdd       vdd      sg13_lv_pmos  w=1u    l=0.5u   ng=1
 xen_inv_n       en_b      en        vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-xtail_off       tail      en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0.5u   ng=1
-xdummy_tail_off dtail     en        vdd       vdd      sg13_lv_pmos  w=0.3u  l=0.5u   ng=1
 xint_p_off      int_p     en_b      vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 xint_n_off      int_n     en_b      vss       vss      sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
