@@ -1271,3 +1271,51 @@ between 1.97 and 2.52 MHz and the phase fall between 48 and 83 degrees over
 so it now types one wrong digit (53.16 um), which adds 12 % as the earlier
 swap did and reads 1.21 to 1.23 MHz.
 
+
+15. The f0 calibration blocks
+=============================
+
+The injection drivers, the input hold and the phase detector were added in
+transistors beside the filter. The detector bench decides the right way at
+the trim's code minus 2 and plus 2 at the three corners (``signoff sim
+signoff/lowifpole.toml detector --corner tt``), and the filter's own figures
+move by about 0.1 % in f0 at the reset code.
+
+15.1 A floating node between the injection MIMs
+-----------------------------------------------
+
+With pole 1's two injection MIMs in series and nothing else on the node
+between them, ngspice reported "singular matrix: check node
+xdut.xpole1.mid_qp", and the operating point it then found put f0 at the
+reset code 1 % high and bw 2.7 % high at tt. The same node would float in
+processing. A minimum NMOS, off, now ties each such node to its driven side,
+and f0 returns to within 0.01 % of the filter without the MIMs.
+
+15.2 Operating points on ngspice's transient fallback
+-----------------------------------------------------
+
+A change as small as the comparator tail's length (0.3 to 0.5 um) sent the
+operating point of every AC sweep of the whole filter through ngspice's
+transient fallback, which reports no error. Pole 1's gates were then still
+settling on their 1.6 us network, and f0 at the reset code read 1.6 % high
+at tt and 1.4 % low at slow_cold. The idle detector leaves a few nodes held
+only by leakage. The fixture now puts 1 TOhm from every node to ground,
+which moves f0 of the filter without the calibration blocks by under
+0.01 %, and every AC sweep of the transistors treats a fallback like a point
+outside the rails: it runs again from the end of a supply ramp and fails if
+the fallback stays. With the input pairs held the operating point fails
+however it is seeded, so the detector bench starts from a supply ramp and
+raises cal_en at 40 us, and the hold deck raises it at 0.5 us.
+
+15.3 Leakage of the idle detector
+---------------------------------
+
+The first cut drew 20.5 nA at fast_hot with en low against the 10 nA row.
+This kit's NMOS leaks least at minimum length (1.9 nA/um at 1.32 V and
+85 C, against 13 nA/um at 0.5 um), while the PMOS leaks less as it grows
+longer (0.3 nA/um at 0.5 um). The enable switch of the bias branch and the
+NMOS of the logic gates are therefore 0.13 um long and the logic PMOS
+0.5 um. A later cut pulled the tails to vdd while idle, which turned the
+sense pair fully on from pole 2's 0.3 V and drew 20 uA from the filter's
+supply. The tails are now left to leakage, and only the plates are tied to
+vss.
