@@ -4,6 +4,10 @@
 
 .option num_threads=1
 
+* 1 TOhm from every node to ground, as in the fixture, for the idle
+* calibration blocks' nodes that only leakage holds
+.option rshunt=1e12
+
 * supply
 vsupply  vdd    0      {vdd}
 
