@@ -1299,9 +1299,9 @@ operating point of every AC sweep of the whole filter through ngspice's
 transient fallback, which reports no error. Pole 1's gates were then still
 settling on their 1.6 us network, and f0 at the reset code read 1.6 % high
 at tt and 1.4 % low at slow_cold. The idle detector leaves a few nodes held
-only by leakage. The fixture now puts 1 TOhm from every node to ground,
-which moves f0 of the filter without the calibration blocks by under
-0.01 %, and every AC sweep of the transistors treats a fallback like a point
+only by leakage. The fixture and the common-mode loop deck now put 1 TOhm
+from every node to ground, which moves f0 of the filter without the
+calibration blocks by under 0.01 %, and every AC sweep of the transistors treats a fallback like a point
 outside the rails: it runs again from the end of a supply ramp and fails if
 the fallback stays. With the input pairs held the operating point fails
 however it is seeded, so the detector bench starts from a supply ramp and
