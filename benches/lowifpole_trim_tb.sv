@@ -13,6 +13,7 @@ module lowifpole_trim_tb;
     logic       sdi   = 1'b0;
     logic       sen   = 1'b0;
     logic [4:0] t;
+    logic       frame_full;
 
     lowifpole_trim dut (.*);
 

@@ -88,7 +88,30 @@ def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole", pd="dc 
     values = {"supply": supply or f"dc {vdd}", "cell": cell, "pd": pd}
     values.update(pins or trim_sources(code, vdd))
     values.update(drives)
-    return template("fixture.sp").format(**values)
+    body = template("fixture.sp").format(**values)
+    if cell == "lowifpole_model" and "cal_en" not in body:
+        body = idle_calibration_pins(body, vdd)
+    return body
+
+
+# calibration pins of the top level at rest: cal_en low, squares idle,
+# integrator in reset, comparator clock low
+IDLE_CALIBRATION = [("cal_en", 0), ("sq_i", 0), ("sq_ib", 1), ("sq_q", 0), ("sq_qb", 1),
+                    ("rst", 1), ("clk_cmp", 0)]
+
+
+def idle_calibration_pins(body, vdd):
+    """The model's top level in a fixture that wires only the filter's
+    older ports: its calibration pins are added, idle."""
+    old = "pd vdd 0\n+    lowifpole_model"
+    if body.count(old) != 1:
+        raise RuntimeError("fixture has no single instance of the filter to extend")
+    pins = " ".join(name for name, _ in IDLE_CALIBRATION)
+    body = body.replace(old, f"pd {pins} decision vdd 0\n+    lowifpole_model")
+    sources = [f"vidle_{name} idle_{name} 0 dc {level * vdd:.4g}"
+               for name, level in IDLE_CALIBRATION]
+    sources += [f"ridle_{name} idle_{name} {name} 1k" for name, _ in IDLE_CALIBRATION]
+    return body + "\n* calibration pins at rest\n" + "\n".join(sources) + "\n"
 
 
 def differential(data):

@@ -259,8 +259,12 @@ def pole_sources(vdd, vbp, node_dc, forced_gate=False):
 
 
 def pole_instance(cell, wired=False):
+    """The pole between the bench's sources. Injection pins, where the cell
+    has them, sit on vdd, an AC ground as the idle inverters are."""
     cross = " ".join(CROSS_WIRING) if wired else "cip cin cqp cqn"
-    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross} vbp vdd 0 {cell}"
+    ports = netlist.read_cell(cell).ports
+    inject = " vdd vdd vdd vdd" if "inj_ip" in ports else ""
+    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp vdd 0 {cell}"
 
 
 def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):

@@ -12,7 +12,8 @@ import numpy as np
 from lowifpole import runner
 
 MODEL_DIR = runner.ROOT / "model"
-SOURCES = ["lowifpole_pole.va", "lowifpole_bias.va", "lowifpole_buffer.va"]
+SOURCES = ["lowifpole_pole.va", "lowifpole_bias.va", "lowifpole_buffer.va",
+           "lowifpole_inject.va", "lowifpole_detector.va"]
 NETLIST = MODEL_DIR / "lowifpole_model.sp"
 
 BOLTZMANN = 1.380649e-23

@@ -6,17 +6,43 @@
 * of one corner (model/lowifpole_params_<corner>.inc).
 
 .subckt lowifpole_model inip inin inqp inqn outip outin outqp outqn
-+ iref t4 t3 t2 t1 t0 pd vdd vss
++ iref t4 t3 t2 t1 t0 pd cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd vss
 
 nbias   iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd vss          lowifpole_bias_model
 
+ninject inip inin inqp inqn sq_i sq_ib sq_q sq_qb
++       inj_ip inj_in inj_qp inj_qn cal_en vdd vss           lowifpole_inject_model
+
 * I nodes turn on the Q outputs, Q nodes on the inverted I outputs
 npole1  inip inin inqp inqn p1ip p1in p1qp p1qn
-+       p1qp p1qn p1in p1ip vbp vdd vss                      lowifpole_pole1_model
++       p1qp p1qn p1in p1ip inj_ip inj_in inj_qp inj_qn
++       vbp vdd vss                                          lowifpole_pole1_model
++       c_inject=1.5f
 npole2  p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
-+       p2qp p2qn p2in p2ip vbp vdd vss                      lowifpole_pole2_model
++       p2qp p2qn p2in p2ip vss vss vss vss vbp vdd vss      lowifpole_pole2_model
+
+ndetector p2ip p2in p2qp p2qn sq_q sq_qb rst clk_cmp cal_en decision
++         vbn_buf vdd vss                                    lowifpole_detector_model
 
 nbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf pd vdd vss
 +                                                            lowifpole_buffer_model
 
 .ends lowifpole_model
+
+* ============================================================================
+* Calibration blocks
+* ============================================================================
+
+.model lowifpole_inject_model lowifpole_inject_va
++ r_on     = 300
++ r_driver = 5k
++ c_driver = 2f
++ c_hold   = 5f
+
+.model lowifpole_detector_model lowifpole_detector_va
++ gm       = 10u
++ i_tail   = 2u
++ i_supply = 4u
++ c_int    = 10p
++ v_swing  = 0.4
++ c_sense  = 20f

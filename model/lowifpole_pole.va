@@ -5,10 +5,13 @@
 `include "disciplines.vams"
 
 module lowifpole_pole_va(inip, inin, inqp, inqn, oip, oin, oqp, oqn,
-                         cip, cin, cqp, cqn, vbp, vdd, vss);
+                         cip, cin, cqp, cqn, inj_ip, inj_in, inj_qp, inj_qn,
+                         vbp, vdd, vss);
 
-inout inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn, vbp, vdd, vss;
-electrical inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn, vbp, vdd, vss;
+inout inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn;
+inout inj_ip, inj_in, inj_qp, inj_qn, vbp, vdd, vss;
+electrical inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn;
+electrical inj_ip, inj_in, inj_qp, inj_qn, vbp, vdd, vss;
 electrical gip, gin, gqp, gqn;
 
 // ============================================================================
@@ -87,6 +90,9 @@ parameter real c_forward    = 0.0;                    // M_IN gate to drain curr
 parameter real c_plate      = 0.0 from [0:inf);       // input pin to vss
 parameter real r_bias       = 600e3 from (0:inf);     // rppd, vbp to gate
 
+// calibration stimulus, injection pin to gate; zero where a pole has none
+(* type = "instance" *) parameter real c_inject = 0.0 from [0:inf);
+
 // mismatch, relative offsets of each node, set on the instance
 (* type = "instance" *) parameter real mismatch_in_ip  = 0.0;
 (* type = "instance" *) parameter real mismatch_in_in  = 0.0;
@@ -153,7 +159,7 @@ endfunction
 // ============================================================================
 // C dv/dt = i_in(v_g) - I_RE(v) - I_NEG(v_opposite, v) - I_IM(v_cross, v)
 
-`define NODE(pin, gate, node, opposite, cross, m_in, m_re, m_neg, m_im, m_c) \
+`define NODE(pin, gate, node, opposite, cross, inject, m_in, m_re, m_neg, m_im, m_c) \
     I(vdd, node)  <+ (1 + m_in) * input_current(V(vdd, gate), V(vdd, node)) \
                      * drain_factor(V(vdd, node), $vt); \
     I(node, vss)  <+ (1 + m_re) * diode_current(V(node, vss)) \
@@ -166,6 +172,7 @@ endfunction
     I(node, vss)  <+ -c_excess * ddt(V(cross, vss)); \
     I(cross, vss) <+ c_cross * ddt(V(cross, vss)); \
     I(pin, gate)  <+ c_input * ddt(V(pin, gate)); \
+    I(inject, gate) <+ c_inject * ddt(V(inject, gate)); \
     I(pin, vss)   <+ c_plate * ddt(V(pin, vss)); \
     I(gate, vdd)  <+ c_gate * ddt(V(gate, vdd)); \
     I(gate, node) <+ c_gate_drain * ddt(V(gate, node)); \
@@ -173,10 +180,10 @@ endfunction
     I(vbp, gate)  <+ V(vbp, gate) / r_bias;
 
 analog begin
-    `NODE(inip, gip, oip, oin, cip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip)
-    `NODE(inin, gin, oin, oip, cin, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in)
-    `NODE(inqp, gqp, oqp, oqn, cqp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp)
-    `NODE(inqn, gqn, oqn, oqp, cqn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn)
+    `NODE(inip, gip, oip, oin, cip, inj_ip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip)
+    `NODE(inin, gin, oin, oip, cin, inj_in, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in)
+    `NODE(inqp, gqp, oqp, oqn, cqp, inj_qp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp)
+    `NODE(inqn, gqn, oqn, oqp, cqn, inj_qn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn)
 
     // coupling between the two nodes of each channel
     I(oip, oin) <+ c_pair * ddt(V(oip, oin));

@@ -7,7 +7,8 @@ module lowifpole_trim (
     input  logic       sclk,
     input  logic       sdi,
     input  logic       sen,
-    output logic [4:0] t
+    output logic [4:0] t,
+    output logic       frame_full
 );
 
     localparam logic [4:0] RESET_CODE   = 5'd16;
@@ -25,6 +26,7 @@ module lowifpole_trim (
     // because a second sen edge with no clock between would then reopen the
     // old frame and let its count go on.
     wire frame_open = (frame_seen == frame_end);
+    assign frame_full = frame_open && count == FRAME_CLOCKS;
 
     // shift and count, sclk domain
     always_ff @(posedge sclk or negedge rst_n) begin
@@ -49,7 +51,7 @@ module lowifpole_trim (
             t         <= RESET_CODE;
             frame_end <= 1'b0;
         end else begin
-            if (frame_open && count == FRAME_CLOCKS)
+            if (frame_full)
                 t <= shift;
             frame_end <= ~frame_seen;
         end

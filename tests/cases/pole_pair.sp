@@ -25,7 +25,7 @@ vinin   inin 0 dc 0.6
 vinqp   inqp 0 dc 0.6
 vinqn   inqn 0 dc 0.6
 
-npole inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn vbp vdd 0 pair
+npole inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn 0 0 0 0 vbp vdd 0 pair
 
 .control
 op
