@@ -2,19 +2,22 @@
 * calibrate.sp : f0 calibration loop, calibrator in Icarus
 * ----------------------------------------------------------------------------
 
-* reltol is left at its default of 1e-3. At 1e-4 the run took 60 % longer and
-* left the same codes.
+* reltol is left at its default of 1e-3. At 1e-4 the run at tt took 65 % longer
+* and left the same code, and Icarus ran ahead of the analog time at 36
+* rejected steps, which d_cosim cannot take back.
 .option num_threads=1 method=gear
 
 * supply
 vsupply  vdd    0      dc {vdd}
 
-* reference, 2 uA from vdd with a PMOS's compliance, off with pd
-* A source in place of the other benches' kit PMOS mirror, because those two
-* devices took a quarter of the run's CPU time.
-breference iref 0 i = -1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02))
-+                  * tanh((v(vdd) - v(iref)) / 0.05)
-creference iref 0 0.2p
+* reference, the system's PMOS mirror, whose 2 uA input pd turns off, as in
+* the fixture of the AC sweeps, so that the loop and the trim see one current
+* Its devices are left out of the mismatch draw, because the accuracy of the
+* reference is the system's, not the filter's.
+breference        refgate 0       i = 1u * (1 - tanh((v(pd) - v(vdd) / 2) / 0.02)) * tanh(v(refgate) / 0.05)
+xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
+creference        iref    0       0.2p
 
 * ---- Pads ---------------------------------------------------------------------
 
@@ -40,8 +43,8 @@ cpd      pd             0  {pin_capacitance}
 * clk_ref, a crystal oscillator's output with 2.7 ns edges
 * Its smooth edges set no breakpoint and it drives the bridge with no pin
 * capacitance, so the run takes its 5 ns step through the edges. A stepped
-* source through the pin's RC took three times the CPU time. The bridge reads
-* each edge late by up to one step, as much on sq_i as on sq_q.
+* source through the pin's RC took twice the CPU time. The bridge reads each
+* edge up to one step late, which leaves sq_q 125.1 ns behind sq_i on average.
 bclk_ref clk_ref_pin    0  v = {clk_ref}
 
 * in_low equals in_high on purpose, so that no edge passes through x

@@ -1,8 +1,11 @@
 * ----------------------------------------------------------------------------
-* logic.sp : trim register in Icarus driving the filter
+* logic.sp : trim register and calibrator in Icarus driving the filter
 * ----------------------------------------------------------------------------
 
-.option num_threads=1 method=gear reltol=1e-4
+* reltol is left at its default of 1e-3, as in the calibrate bench. At 1e-4
+* Icarus ran ahead of the analog time at 553 rejected steps of the searches,
+* which d_cosim cannot take back.
+.option num_threads=1 method=gear
 
 * supply
 vsupply  vdd    0      dc {vdd}
@@ -17,45 +20,64 @@ xreference_diode  refgate refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 xreference_mirror iref    refgate vdd vdd  sg13_lv_pmos w=20u l=5u ng=4 mm_ok=0
 creference        iref    0       0.2p
 
-* ---- Serial port -------------------------------------------------------------
+* ---- Pads ---------------------------------------------------------------------
 
 * pad drivers with real edges
-vrst_n   rst_n_source  0      {rst_n}
-vsclk    sclk_source   0      {sclk}
-vsdi     sdi_source    0      {sdi}
-vsen     sen_source    0      {sen}
-rrst_n   rst_n_source  rst_n_pin  {source_resistance}
-rsclk    sclk_source   sclk_pin   {source_resistance}
-rsdi     sdi_source    sdi_pin    {source_resistance}
-rsen     sen_source    sen_pin    {source_resistance}
-crst_n   rst_n_pin     0      {pin_capacitance}
-csclk    sclk_pin      0      {pin_capacitance}
-csdi     sdi_pin       0      {pin_capacitance}
-csen     sen_pin       0      {pin_capacitance}
+vrst_n   rst_n_source   0  {rst_n}
+vsclk    sclk_source    0  {sclk}
+vsdi     sdi_source     0  {sdi}
+vsen     sen_source     0  {sen}
+vcal_en  cal_en_source  0  {cal_en}
+vpd      pd_source      0  {pd}
+rrst_n   rst_n_source   rst_n_pin  {source_resistance}
+rsclk    sclk_source    sclk_pin   {source_resistance}
+rsdi     sdi_source     sdi_pin    {source_resistance}
+rsen     sen_source     sen_pin    {source_resistance}
+rcal_en  cal_en_source  cal_en     {source_resistance}
+rpd      pd_source      pd         {source_resistance}
+crst_n   rst_n_pin      0  {pin_capacitance}
+csclk    sclk_pin       0  {pin_capacitance}
+csdi     sdi_pin        0  {pin_capacitance}
+csen     sen_pin        0  {pin_capacitance}
+ccal_en  cal_en         0  {pin_capacitance}
+cpd      pd             0  {pin_capacitance}
+
+* clk_ref, as in the calibrate bench: smooth edges, no breakpoint, read
+* through the run's maximum step
+bclk_ref clk_ref_pin    0  v = {clk_ref}
 
 * in_low equals in_high on purpose. With a band between them each rising sclk
 * passed through x, and Icarus counted 0 to x and x to 1 as two clocks.
-aport    [rst_n_pin sclk_pin sdi_pin sen_pin] [rst_n sclk sdi sen]  port_bridge
+aport    [rst_n_pin sclk_pin sdi_pin sen_pin clk_ref_pin cal_en pd decision]
++        [rst_n sclk sdi sen clk_ref cal_en_d pd_d decision_d]  port_bridge
 .model port_bridge adc_bridge in_low={threshold} in_high={threshold}
 
-* ---- Register ----------------------------------------------------------------
+* ---- Register and calibrator ----------------------------------------------------
 
-aregister [rst_n sclk sdi sen] [t4q t3q t2q t1q t0q]  trim_register
-.model trim_register d_cosim simulation="ivlng" sim_args=["{vvp}"]
+actrl    [rst_n sclk sdi sen clk_ref cal_en_d pd_d decision_d]
++        [cal_done_q sq_i_q sq_ib_q sq_q_q sq_qb_q rst_q clk_cmp_q t4q t3q t2q t1q t0q]
++        control
+.model control d_cosim simulation="ivlng" sim_args=["{vvp}"]
 
 * output drivers, register output resistance
-atrim    [t4q t3q t2q t1q t0q] [t4d t3d t2d t1d t0d]  trim_bridge
-.model trim_bridge dac_bridge out_low=0 out_high={vdd} out_undef={threshold}
+aout     [cal_done_q sq_i_q sq_ib_q sq_q_q sq_qb_q rst_q clk_cmp_q t4q t3q t2q t1q t0q]
++        [cal_done_d sq_i_d sq_ib_d sq_q_d sq_qb_d rst_d clk_cmp_d t4d t3d t2d t1d t0d]
++        output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={threshold}
 + t_rise={edge} t_fall={edge}
-rt4      t4d    t4     1k
-rt3      t3d    t3     1k
-rt2      t2d    t2     1k
-rt1      t1d    t1     1k
-rt0      t0d    t0     1k
-
-* power-down pin, same register, normal mode
-vpd      pdd    0      0
-rpd      pdd    pd     1k
+rcal_done cal_done_d cal_done  1k
+rsq_i     sq_i_d     sq_i      1k
+rsq_ib    sq_ib_d    sq_ib     1k
+rsq_q     sq_q_d     sq_q      1k
+rsq_qb    sq_qb_d    sq_qb     1k
+rrst      rst_d      rst       1k
+rclk_cmp  clk_cmp_d  clk_cmp   1k
+rt4       t4d        t4        1k
+rt3       t3d        t3        1k
+rt2       t2d        t2        1k
+rt1       t1d        t1        1k
+rt0       t0d        t0        1k
+ccal_done cal_done   0         {pin_capacitance}
 
 * ---- Filter ------------------------------------------------------------------
 
@@ -69,8 +91,8 @@ rsin     sourcein  inin   5k
 rsqp     sourceqp  inqp   5k
 rsqn     sourceqn  inqn   5k
 
-xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd vdd 0
-+    {filter}
+xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd
++    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd 0  {filter}
 
 * ADC load
 cadcip   outip  0      1p
@@ -80,5 +102,5 @@ cadcqn   outqn  0      1p
 
 .control
 tran {step} {stop} 0 {max_step}
-write {raw} i(vsupply) v(t4) v(t3) v(t2) v(t1) v(t0)
+write {raw} i(vsupply) v(t4) v(t3) v(t2) v(t1) v(t0) v(cal_done)
 .endc

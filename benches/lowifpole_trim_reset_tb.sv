@@ -16,6 +16,7 @@ module lowifpole_trim_reset_tb;
     logic       sdi;
     logic       sen;
     logic [4:0] t;
+    logic       frame_full;
 
     int unknowns = 0;
     int errors   = 0;

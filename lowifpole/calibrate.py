@@ -15,17 +15,12 @@ import numpy as np
 from lowifpole import bench, logic, measure, model, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
-RTL_DIR = runner.ROOT / "rtl"
-TOP = "lowifpole_ctrl"
 
 # Timing, seconds
-CLOCK_HZ = 16e6
 EDGE = 2e-9
-CLOCK_SHARPNESS = 8
 RESET_FALL = 0.1e-6
 RESET_RISE = 0.9e-6
 CAL_START = 5e-6
-CAL_CYCLES = 5 * 2305
 RUN_LIMIT = 2.0e-3
 STEP = 5e-9
 MAX_STEP = 5e-9
@@ -63,16 +58,11 @@ def reset_pulse(vdd):
             f"{RESET_RISE:.6g} 0 {RESET_RISE + EDGE:.6g} {vdd:.4g})")
 
 
-def clock(vdd, freq=CLOCK_HZ):
-    """Expression of a square of smooth edges, rising at time zero."""
-    return (f"{vdd / 2:.4g} * (1 + tanh({CLOCK_SHARPNESS} * sin(2 * pi * {freq:.6g} * time)))")
-
-
 def pads(vdd, cal_en, pd=None, serial=None):
     """Pad sources; serial maps rst_n, sclk, sdi and sen to sources where
     the serial port is used."""
     values = {"rst_n": reset_pulse(vdd), "sclk": level(0, vdd), "sdi": level(0, vdd),
-              "sen": level(0, vdd), "clk_ref": clock(vdd), "cal_en": cal_en,
+              "sen": level(0, vdd), "clk_ref": logic.clock(vdd), "cal_en": cal_en,
               "pd": pd or level(0, vdd)}
     values.update(serial or {})
     return values
@@ -81,19 +71,6 @@ def pads(vdd, cal_en, pd=None, serial=None):
 # ============================================================================
 # Deck and run
 # ============================================================================
-
-def compile_control(work, code_offset=None):
-    """lowifpole_ctrl for d_cosim, with CODE_OFFSET overridden if given."""
-    sources = sorted(RTL_DIR.glob("*.sv"))
-    if not (RTL_DIR / f"{TOP}.sv").is_file():
-        raise CalibrationError(f"no {TOP}.sv in {RTL_DIR}")
-    options = work / "cosim.f"
-    options.write_text(f"+timescale+{logic.COSIM_TIMESCALE}\n")
-    extra = ["-c", str(options), "-s", TOP]
-    if code_offset is not None:
-        extra.append(f"-P{TOP}.CODE_OFFSET={code_offset}")
-    return logic.compile_sv(sources, work / "cosim.vvp", work, extra=extra)
-
 
 def model_files(work, seed):
     """Committed cards of the corner, and the model's netlist with the
@@ -198,7 +175,7 @@ def calibrate(work, args):
         folder, files = work, None
     else:
         folder, files = model_files(work, seed)
-    vvp = compile_control(work, args.code_offset)
+    vvp = logic.compile_control(work, args.code_offset)
 
     values = pads(vdd, step_up(CAL_START, vdd))
     values["stop"] = CAL_START + RUN_LIMIT

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# logic.py : trim register bench beside the filter
+# logic.py : trim register and calibrator bench beside the filter
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -11,10 +11,12 @@ import sys
 
 import numpy as np
 
-from lowifpole import model, rawfile, runner, trim
+from lowifpole import measure, model, rawfile, runner, trim
 
 BENCHES = runner.ROOT / "benches"
 RTL = runner.ROOT / "rtl" / "lowifpole_trim.sv"
+RTL_DIR = runner.ROOT / "rtl"
+TOP = "lowifpole_ctrl"
 
 FILTERS = ("model", "transistors")
 
@@ -34,11 +36,42 @@ AVERAGE_WINDOW = 1e-6
 
 CURRENT_TOLERANCE = 0.02
 INPUT_CM = 0.6
-MAX_STEP = 0.2e-6
+
+# The clock source sets no breakpoint, so the step must resolve its edges
+STEP = 5e-9
+MAX_STEP = 5e-9
+
+# Calibration cases, seconds. A search takes 5 x 2305 cycles of 16 MHz
+# (720.3 us) and starts two clock edges after cal_en.
+SEARCH = 5 * 2305 / 16e6
+SEARCH_MARGIN = 20e-6
+PD_ABORT_AT = 350e-6
+CAL_EN_ABORT_AT = 200e-6
+SETTLE_ABORT = 5e-6
+SETTLE_WAKE = 20e-6
+SECOND_SEARCH_LOOK = 20e-6
+OLD_CODE = 5
+WRITTEN_CODE = 27
+
+# The loop and the AC trim each land on the code nearest their own reading of
+# 2 MHz, one from the phase at pole 2's node and one from the sweep and the
+# trim's power law. Each is a code step (about 3 % of f0) wide, so they may
+# differ by one code and no more.
+CAL_TOLERANCE = 1
+
+# f0 of the moved models against the nominal model, at the reset code
+MOVED_SCALES = {"up": 0.82, "down": 1.24}
+MOVED_AT_LEAST = 0.15
+
+CLOCK_HZ = 16e6
+CLOCK_SHARPNESS = 8
 
 # Icarus in d_cosim needs a unit equal to its precision (tool notes,
-# section 2.7)
-COSIM_TIMESCALE = "10ns/10ns"
+# section 2.7). At 10 ns it moved each clk_ref edge onto its grid, and sq_q
+# lagged sq_i by 123.1 ns on average instead of 125 ns (1.4 degrees of
+# 2 MHz). At 1 ns the lag is 125.1 ns, and the serial checks against the
+# plain Icarus replay hold.
+COSIM_TIMESCALE = "1ns/1ns"
 ICARUS_TIMEOUT_S = 300
 
 
@@ -52,22 +85,35 @@ class LogicError(RuntimeError):
 
 @dataclasses.dataclass
 class Check:
+    """A reading of the pins at the end of a tick: the code within
+    tolerance, cal_done where done is not None, and the plain Icarus replay
+    of the serial register where replay is set."""
     name: str
     tick: int
     code: int
     current: bool = False
+    tolerance: int = 0
+    done: bool = None
+    replay: bool = True
 
 
 class Stimulus:
-    """Port levels (rst_n, sclk, sdi, sen) a tick, and the reads taken at
-    the end of chosen ticks."""
+    """Port levels (rst_n, sclk, sdi, sen) a tick, cal_en and pd a tick,
+    and the reads taken at the end of chosen ticks."""
 
     def __init__(self):
         self.rows = []
+        self.controls = []
+        self.cal_en = 0
+        self.pd = 0
         self.checks = []
 
     def hold(self, ticks, rst_n=1, sclk=0, sdi=0, sen=0):
         self.rows.extend([(rst_n, sclk, sdi, sen)] * ticks)
+        self.controls.extend([(self.cal_en, self.pd)] * ticks)
+
+    def wait(self, seconds):
+        self.hold(max(1, round(seconds / TICK)))
 
     def clocks(self, bits):
         for bit in bits:
@@ -84,9 +130,9 @@ class Stimulus:
         self.clocks(bits)
         self.sen_pulse()
 
-    def settle(self, seconds, name, code, current=False):
-        self.hold(max(1, round(seconds / TICK)))
-        self.checks.append(Check(name, len(self.rows) - 1, code, current))
+    def settle(self, seconds, name, code, current=False, **more):
+        self.wait(seconds)
+        self.checks.append(Check(name, len(self.rows) - 1, code, current, **more))
 
     @property
     def stop(self):
@@ -130,6 +176,58 @@ def plan():
     stimulus.settle(SETTLE_FRAME, "six_clocks_at_31", trim.CODES - 1)
     stimulus.frame(trim.bits(trim.RESET_CODE))
     stimulus.settle(SETTLE_FRAME, "code_16_msb_first", trim.RESET_CODE)
+    return stimulus
+
+
+def calibration_plan(stimulus, target):
+    """Aborted searches, a whole calibration, a serial write after it and a
+    second calibration, after the serial checks; target is the code of the
+    model's own AC trim."""
+    stimulus.frame(trim.bits(OLD_CODE))
+    stimulus.settle(SETTLE_FRAME, "old_code_written", OLD_CODE)
+
+    # pd mid-search, then cal_en dropped while pd holds
+    stimulus.cal_en = 1
+    stimulus.wait(PD_ABORT_AT)
+    stimulus.pd = 1
+    stimulus.settle(SETTLE_ABORT, "pd_mid_search", OLD_CODE, done=False, replay=False)
+    stimulus.cal_en = 0
+    stimulus.wait(SETTLE_ABORT)
+    stimulus.pd = 0
+    stimulus.settle(SETTLE_WAKE, "after_pd_abort", OLD_CODE, done=False, replay=False)
+
+    # cal_en dropped mid-search
+    stimulus.cal_en = 1
+    stimulus.wait(CAL_EN_ABORT_AT)
+    stimulus.cal_en = 0
+    stimulus.settle(SETTLE_ABORT, "cal_en_mid_search", OLD_CODE, done=False, replay=False)
+
+    stimulus.cal_en = 1
+    stimulus.settle(SEARCH + SEARCH_MARGIN, "calibration", target, tolerance=CAL_TOLERANCE,
+                    done=True, replay=False)
+    stimulus.cal_en = 0
+    stimulus.frame(trim.bits(WRITTEN_CODE))
+    stimulus.settle(SETTLE_FRAME, "serial_after_cal_done", WRITTEN_CODE, done=True,
+                    replay=False)
+
+    stimulus.cal_en = 1
+    stimulus.settle(SECOND_SEARCH_LOOK, "second_search_started", trim.RESET_CODE,
+                    done=False, replay=False)
+    stimulus.settle(SEARCH + SEARCH_MARGIN - SECOND_SEARCH_LOOK, "second_calibration", target,
+                    tolerance=CAL_TOLERANCE, done=True, replay=False)
+    return stimulus
+
+
+def moved_plan(name, target):
+    """Reset, then one whole calibration."""
+    stimulus = Stimulus()
+    stimulus.hold(2)
+    stimulus.hold(16, rst_n=0)
+    stimulus.settle(SETTLE_RESET, f"reset_f0_{name}", trim.RESET_CODE, done=False,
+                    replay=False)
+    stimulus.cal_en = 1
+    stimulus.settle(SEARCH + SEARCH_MARGIN, f"calibration_f0_{name}", target,
+                    tolerance=CAL_TOLERANCE, done=True, replay=False)
     return stimulus
 
 
@@ -254,16 +352,35 @@ def filter_files(work, kind):
     return "lowifpole_model", [model.NETLIST, cards]
 
 
+def clock(vdd, freq=CLOCK_HZ):
+    """clk_ref as an expression: a square of smooth edges (2.7 ns from 10 to
+    90 %), rising at time zero."""
+    return (f"{vdd / 2:.4g} * (1 + tanh({CLOCK_SHARPNESS} * sin(2 * pi * {freq:.6g} * time)))")
+
+
+def compile_control(work, code_offset=None):
+    """lowifpole_ctrl for d_cosim, with CODE_OFFSET overridden if given."""
+    if not (RTL_DIR / f"{TOP}.sv").is_file():
+        raise LogicError(f"no {TOP}.sv in {RTL_DIR}")
+    options = work / "cosim.f"
+    options.write_text(f"+timescale+{COSIM_TIMESCALE}\n")
+    extra = ["-c", str(options), "-s", TOP]
+    if code_offset is not None:
+        extra.append(f"-P{TOP}.CODE_OFFSET={code_offset}")
+    return compile_sv(sorted(RTL_DIR.glob("*.sv")), work / "cosim.vvp", work, extra=extra)
+
+
 def deck_text(stimulus, vdd, vvp, raw, subcircuit, includes):
-    lines = ["* lowifpole trim register bench"]
+    lines = ["* lowifpole trim register and calibrator bench"]
     lines += runner.header_lines() + runner.netlist_lines()
     lines += [f".include {path}" for path in includes]
     pins = dict(zip(("rst_n", "sclk", "sdi", "sen"), zip(*stimulus.rows)))
+    pins.update(zip(("cal_en", "pd"), zip(*stimulus.controls)))
     body = (BENCHES / "logic.sp").read_text().format(
         vdd=vdd, threshold=vdd / 2, edge=EDGE, source_resistance=SOURCE_RESISTANCE,
         pin_capacitance=PIN_CAPACITANCE, input_cm=INPUT_CM, filter=subcircuit, vvp=vvp,
-        step=TICK / 5, stop=stimulus.stop, max_step=MAX_STEP, raw=raw.name,
-        **{pin: pwl(levels, vdd) for pin, levels in pins.items()})
+        step=STEP, stop=stimulus.stop, max_step=MAX_STEP, raw=raw.name,
+        clk_ref=clock(vdd), **{pin: pwl(levels, vdd) for pin, levels in pins.items()})
     return "\n".join(lines) + "\n" + body + "\n.end\n"
 
 
@@ -279,14 +396,10 @@ def check_log(log):
         raise LogicError(f"co-simulation log has {len(trouble)} warnings, first: {trouble[0]}")
 
 
-def cosimulate(stimulus, work, kind):
+def cosimulate(stimulus, work, vvp, subcircuit, includes, tag="logic"):
     vdd = runner.supply()
-    options = work / "cosim.f"
-    options.write_text(f"+timescale+{COSIM_TIMESCALE}\n")
-    vvp = compile_sv([RTL], work / "cosim.vvp", work, extra=["-c", str(options)])
-    subcircuit, includes = filter_files(work, kind)
-    raw = work / "logic.raw"
-    deck = work / "logic.sp"
+    raw = work / f"{tag}.raw"
+    deck = work / f"{tag}.sp"
     deck.write_text(deck_text(stimulus, vdd, vvp, raw, subcircuit, includes))
     check_log(runner.run_ngspice(deck, raw, work))
     return rawfile.read(raw), vdd
@@ -307,6 +420,14 @@ def read_pins(data, vdd, times):
         else:
             codes.append(int("".join("1" if level > 0.5 else "0" for level in column), 2))
     return codes
+
+
+def read_done(data, vdd, times):
+    """cal_done at each time: True, False, or None between 10 % and 90 %
+    of vdd."""
+    time = data.vector("time").real
+    levels = np.interp(times, time, data.vector("v(cal_done)").real) / vdd
+    return [None if 0.1 < level < 0.9 else bool(level > 0.5) for level in levels]
 
 
 def mean_current(data, start, stop):
@@ -341,19 +462,22 @@ def pole_current_errors(currents):
     return errors
 
 
-def judge(checks, read, replayed, current_errors):
+def judge(checks, read, replayed, current_errors, done=None):
     """Failures as (check name, reason), from the codes read on the filter's
-    pins, the plain Icarus replay at the same ticks and the pole current
-    errors by code."""
+    pins, the plain Icarus replay at the same ticks, the pole current
+    errors by code and cal_done at each check."""
     failures = []
     for check in checks:
         got = read[check.name]
-        if got != check.code:
-            failures.append((check.name, f"pins read {got}, expected {check.code}"))
-        icarus = replayed[check.name]
-        if icarus != got:
+        if got is None or abs(got - check.code) > check.tolerance:
+            expected = f"{check.code}" + (f" +/- {check.tolerance}" if check.tolerance else "")
+            failures.append((check.name, f"pins read {got}, expected {expected}"))
+        if check.done is not None and done[check.name] != check.done:
+            failures.append((check.name, f"cal_done read {done[check.name]}, "
+                                         f"expected {check.done}"))
+        if check.replay and replayed[check.name] != got:
             failures.append((f"{check.name}/replay",
-                             f"plain Icarus read {icarus}, co-simulation {got}"))
+                             f"plain Icarus read {replayed[check.name]}, co-simulation {got}"))
     for code, error in current_errors.items():
         if not abs(error) <= CURRENT_TOLERANCE:
             failures.append((f"code_{code:02d}/current",
@@ -361,25 +485,78 @@ def judge(checks, read, replayed, current_errors):
     return failures
 
 
+def check_count(checks, current_codes):
+    """Every check once, its replay once more, each code's current and the
+    reset test."""
+    return len(checks) + sum(check.replay for check in checks) + current_codes + 1
+
+
 def code_of(bits):
     return int(bits, 2) if re.fullmatch(r"[01]{5}", bits) else None
 
 
+def readings(stimulus, data, vdd):
+    """Codes on the pins and cal_done at every check, by name."""
+    ends = np.array([(check.tick + 1) * TICK for check in stimulus.checks]) - EDGE
+    names = [check.name for check in stimulus.checks]
+    return (dict(zip(names, read_pins(data, vdd, ends))),
+            dict(zip(names, read_done(data, vdd, ends))))
+
+
+def moved_cards(work, cards, name, scale):
+    """Model cards with the node capacitance of both poles scaled."""
+    parameters = model.read_parameters(cards)
+    for pole in ("pole1", "pole2"):
+        parameters[pole]["c_node"] *= scale
+    path = work / f"lowifpole_params_{name}.inc"
+    path.write_text(model.parameter_text(
+        parameters, f"lowifpole model cards, node capacitance x {scale}",
+        "python3 -m lowifpole.logic"))
+    return path
+
+
 def run(work, kind):
-    stimulus = plan()
+    # bench imports this module for its edge time
+    from lowifpole import bench
+
     reset = reset_test(work)
+    vvp = compile_control(work)
+    subcircuit, includes = filter_files(work, kind)
+    target, f0_reset = bench.trimmed_code(work, includes or None)
+
+    # serial checks, aborted searches and two calibrations
+    stimulus = calibration_plan(plan(), target)
     ticks = replay(stimulus, work)
-    data, vdd = cosimulate(stimulus, work, kind)
-
-    ends = np.array([(check.tick + 1) * TICK for check in stimulus.checks])
-    read = dict(zip((check.name for check in stimulus.checks),
-                    read_pins(data, vdd, ends - EDGE)))
+    data, vdd = cosimulate(stimulus, work, vvp, subcircuit, includes)
+    read, done = readings(stimulus, data, vdd)
     replayed = {check.name: code_of(ticks[check.tick]) for check in stimulus.checks}
-    currents = {check.code: mean_current(data, end - AVERAGE_WINDOW, end)
-                for check, end in zip(stimulus.checks, ends) if check.current}
+    ends = {check.name: (check.tick + 1) * TICK for check in stimulus.checks}
+    currents = {check.code: mean_current(data, ends[check.name] - AVERAGE_WINDOW,
+                                         ends[check.name])
+                for check in stimulus.checks if check.current}
     errors = pole_current_errors(currents)
+    failures = judge(stimulus.checks, read, replayed, errors, done)
+    checks = stimulus.checks
+    simulated = stimulus.stop
+    figures = {"trim_code": target, "cal_code": read["calibration"]}
 
-    failures = judge(stimulus.checks, read, replayed, errors)
+    # the model with f0 moved up and down, each searched from reset
+    if kind == "model":
+        for name, scale in MOVED_SCALES.items():
+            files = [includes[0], moved_cards(work, includes[1], name, scale)]
+            moved_target, moved_f0 = bench.trimmed_code(work, files)
+            shift = moved_f0 / f0_reset - 1
+            if not (abs(shift) >= MOVED_AT_LEAST and (shift > 0) == (name == "up")):
+                raise LogicError(f"f0 moved {name} by only {100 * shift:+.1f} %")
+            moved = moved_plan(name, moved_target)
+            moved_data, _ = cosimulate(moved, work, vvp, subcircuit, files, f"logic_{name}")
+            moved_read, moved_done = readings(moved, moved_data, vdd)
+            failures += judge(moved.checks, moved_read, {}, {}, moved_done)
+            checks = checks + moved.checks
+            simulated += moved.stop
+            figures.update({f"f0_{name}_pct": 100 * shift, f"trim_code_{name}": moved_target,
+                            f"cal_code_{name}": moved_read[f"calibration_f0_{name}"]})
+
     failures += [("reset_test", "wrong code after reset")] * reset["reset_errors"]
     for name, reason in failures:
         print(f"fail {name}: {reason}", file=sys.stderr)
@@ -387,18 +564,19 @@ def run(work, kind):
     figures = {
         "failures": len(failures),
         "reset_unknowns": reset["reset_unknowns"],
-        "checks": 2 * len(stimulus.checks) + len(errors) + 1,
+        "checks": check_count(checks, len(errors)),
         "supply_code16_ua": currents[trim.RESET_CODE] * 1e6,
+        **figures,
     }
     worst = max(abs(error) for error in errors.values())
     if np.isfinite(worst):
         figures["current_error_pct"] = 100 * worst
-    figures["simulated_us"] = stimulus.stop * 1e6
+    figures["simulated_us"] = simulated * 1e6
     return figures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="trim register bench")
+    parser = argparse.ArgumentParser(description="trim register and calibrator bench")
     parser.add_argument("--filter", choices=FILTERS, default="model",
                         help="filter beside the register")
     args = parser.parse_args(argv)
@@ -406,7 +584,7 @@ def main(argv=None):
         work = runner.work_dir("logic")
         figures = run(work, args.filter)
     except (LogicError, model.ModelError, runner.SimulationError, rawfile.RawError,
-            OSError) as err:
+            measure.MeasureError, ValueError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     runner.print_figures(figures)

@@ -150,6 +150,75 @@ def test_cosim_trouble_fails(line):
         logic.check_log(f"Circuit: * bench\n{line}\n")
 
 
+def test_serial_checks_keep_their_count():
+    assert logic.check_count(logic.plan().checks, trim.CODES) == 113
+
+
+CAL_TARGET = 13
+
+
+def calibration_checks():
+    stimulus = logic.calibration_plan(logic.plan(), CAL_TARGET)
+    return stimulus, {check.name: check for check in stimulus.checks}
+
+
+def test_calibration_cases_follow_the_serial_checks():
+    stimulus, checks = calibration_checks()
+    names = [check.name for check in stimulus.checks]
+    assert names.index("code_16_msb_first") < names.index("old_code_written")
+    assert names[-7:] == ["pd_mid_search", "after_pd_abort", "cal_en_mid_search",
+                          "calibration", "serial_after_cal_done", "second_search_started",
+                          "second_calibration"]
+    # the old code's write is replayed, the calibration cases are not
+    assert logic.check_count(stimulus.checks, trim.CODES) == 113 + 2 + 7
+
+
+def test_aborts_keep_the_old_code_with_cal_done_low():
+    stimulus, checks = calibration_checks()
+    assert logic.OLD_CODE not in (trim.RESET_CODE, logic.WRITTEN_CODE, CAL_TARGET)
+    pd_check, cal_en_check = checks["pd_mid_search"], checks["cal_en_mid_search"]
+    assert stimulus.controls[pd_check.tick] == (1, 1)
+    assert stimulus.controls[cal_en_check.tick] == (0, 0)
+    for check in (pd_check, checks["after_pd_abort"], cal_en_check):
+        assert (check.code, check.done, check.replay) == (logic.OLD_CODE, False, False)
+    # each abort comes mid-search, past the first bit
+    rise = stimulus.controls.index((1, 0))
+    assert (pd_check.tick - rise) * logic.TICK > 2305 / 16e6
+
+
+def test_calibrations_expect_the_trim_code_and_cal_done():
+    stimulus, checks = calibration_checks()
+    for name in ("calibration", "second_calibration"):
+        check = checks[name]
+        assert (check.code, check.tolerance, check.done) == (CAL_TARGET, 1, True)
+        assert stimulus.controls[check.tick] == (1, 0)
+    search = checks["calibration"].tick - checks["cal_en_mid_search"].tick
+    assert search * logic.TICK > logic.SEARCH
+    assert checks["serial_after_cal_done"].code == logic.WRITTEN_CODE
+    assert checks["serial_after_cal_done"].done is True
+    assert checks["second_search_started"].done is False
+
+
+def test_judge_reads_tolerance_and_cal_done():
+    check = logic.Check("calibration", 0, 13, tolerance=1, done=True, replay=False)
+    assert logic.judge([check], {"calibration": 14}, {}, {}, {"calibration": True}) == []
+    assert len(logic.judge([check], {"calibration": 15}, {}, {}, {"calibration": True})) == 1
+    assert len(logic.judge([check], {"calibration": None}, {}, {}, {"calibration": True})) == 1
+    for done in (False, None):
+        failures = logic.judge([check], {"calibration": 13}, {}, {}, {"calibration": done})
+        assert [name for name, _ in failures] == ["calibration"]
+
+
+def test_moved_cards_scale_only_the_node_capacitance(tmp_path):
+    cards = logic.model.MODEL_DIR / "lowifpole_params_tt.inc"
+    moved = logic.moved_cards(tmp_path, cards, "up", 0.5)
+    before, after = logic.model.read_parameters(cards), logic.model.read_parameters(moved)
+    for block in before:
+        for name, value in before[block].items():
+            scale = 0.5 if block.startswith("pole") and name == "c_node" else 1.0
+            assert after[block][name] == pytest.approx(scale * value, rel=1e-8)
+
+
 # ============================================================================
 # Readings
 # ============================================================================
@@ -166,6 +235,13 @@ def fake_raw(pins, current=None):
 def test_pins_read_msb_first():
     assert logic.read_pins(fake_raw([1, 0, 0, 0, 0]), VDD, np.array([1.5e-6])) == [16]
     assert logic.read_pins(fake_raw([0, 0, 0, 1, 1]), VDD, np.array([1.5e-6])) == [3]
+
+
+def test_cal_done_reads_three_ways():
+    time = np.array([0.0, 1e-6, 2e-6])
+    vectors = {"time": time, "v(cal_done)": np.array([0.0, 0.6, 1.2])}
+    data = rawfile.RawData("fake", list(vectors), vectors)
+    assert logic.read_done(data, VDD, np.array([0.0, 1e-6, 2e-6])) == [False, None, True]
 
 
 def test_pin_halfway_reads_unknown():
@@ -241,7 +317,8 @@ def test_model_filter_lines(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     deck = logic.deck_text(logic.plan(), VDD, tmp_path / "cosim.vvp", tmp_path / "x.raw",
                            subcircuit, includes)
-    assert "lowifpole_params_tt.inc" in deck and "+    lowifpole_model" in deck
+    assert "lowifpole_params_tt.inc" in deck and "decision vdd 0  lowifpole_model" in deck
+    assert "bclk_ref clk_ref_pin    0  v = 0.6 * (1 + tanh(" in deck
 
 
 def test_transistor_filter_lines(tmp_path):
