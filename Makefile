@@ -6,7 +6,7 @@ PYTHON ?= python3
 BUILD  := build
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all response gmid model model-parameters unit layout extract flow signoff test crossings yield tails doc-plots datasheet clean
+.PHONY: all response gmid model model-parameters unit layout extract flow signoff test crossings yield tails calibrate doc-plots datasheet clean
 
 # main job: both sweeps of the whole filter at typical
 all: response
@@ -95,6 +95,17 @@ TAILS_FLAGS ?= --corner slow_cold --samples 40
 
 tails:
 	$(PYTHON) tools/tails.py $(TAILS_FLAGS) --out $(BUILD)/tails
+
+# whole calibration loop on transistors at the three corners, outside CI
+# A corner that fails leaves its message in the log and the next one runs.
+CALIBRATE_CORNERS := tt slow_cold fast_hot
+
+calibrate: extract
+	mkdir -p $(BUILD)
+	for corner in $(CALIBRATE_CORNERS); do \
+	    echo "---- $$corner"; \
+	    $(PYTHON) -m lowifpole.calibrate --transistors --corner $$corner 2>&1; \
+	done | tee $(BUILD)/calibrate.log
 
 # committed plots, made again from the runs above
 doc-plots: gmid response layout

@@ -58,14 +58,11 @@ def reset_pulse(vdd):
             f"{RESET_RISE:.6g} 0 {RESET_RISE + EDGE:.6g} {vdd:.4g})")
 
 
-def pads(vdd, cal_en, pd=None, serial=None):
-    """Pad sources; serial maps rst_n, sclk, sdi and sen to sources where
-    the serial port is used."""
-    values = {"rst_n": reset_pulse(vdd), "sclk": level(0, vdd), "sdi": level(0, vdd),
-              "sen": level(0, vdd), "clk_ref": logic.clock(vdd), "cal_en": cal_en,
-              "pd": pd or level(0, vdd)}
-    values.update(serial or {})
-    return values
+def pads(vdd, cal_en):
+    """Pad sources, the serial port and pd held low."""
+    return {"rst_n": reset_pulse(vdd), "sclk": level(0, vdd), "sdi": level(0, vdd),
+            "sen": level(0, vdd), "clk_ref": logic.clock(vdd), "cal_en": cal_en,
+            "pd": level(0, vdd)}
 
 
 # ============================================================================
