@@ -258,12 +258,13 @@ def pole_sources(vdd, vbp, node_dc, forced_gate=False):
     return "\n".join(lines)
 
 
+# pole 1's injection ports at their idle levels, as the inverters hold them
+INJECTION_IDLE = {"lowifpole_pole1": "0 vdd 0 vdd"}
+
+
 def pole_instance(cell, wired=False):
-    """The pole between the bench's sources. Injection pins, where the cell
-    has them, sit on vdd, an AC ground as the idle inverters are."""
     cross = " ".join(CROSS_WIRING) if wired else "cip cin cqp cqn"
-    ports = netlist.read_cell(cell).ports
-    inject = " vdd vdd vdd vdd" if "inj_ip" in ports else ""
+    inject = f" {INJECTION_IDLE[cell]}" if cell in INJECTION_IDLE else ""
     return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp vdd 0 {cell}"
 
 

@@ -1,100 +1,85 @@
 # ----------------------------------------------------------------------------
-# test_detector.py : compiled detector model against its equations
+# test_detector.py : decisions, flip code and pin plan of the detector bench
 # ----------------------------------------------------------------------------
 
-import math
-import pathlib
-import shutil
-import subprocess
-
+import numpy as np
 import pytest
 
-from lowifpole import rawfile, runner
-
-CASES = pathlib.Path(__file__).parent / "cases"
-OSDI = runner.ROOT / "build" / "model" / "lowifpole_detector.osdi"
-
-GM = 10e-6
-C_INT = 10e-12
-AMPLITUDE = 10e-3
-START = 1e-6
-PERIODS = 20
-PERIOD = 0.5e-6
+from lowifpole import detector
 
 
-def detector_run(folder, phase=0.0, swapped=False, en=1.2, parameters=None):
-    """Integral and decision at the end of PERIODS whole periods of a 2 MHz
-    tone of AMPLITUDE differential volts, phase in degrees against the chop
-    square; raises CalledProcessError when ngspice fails."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not OSDI.is_file():
-        pytest.fail(f"{OSDI} is missing: run make model")
-    values = {"gm": GM, "c_int": C_INT, "i_tail": 2e-6}
-    values.update(parameters or {})
-    stop = START + PERIODS * PERIOD
-    deck = folder / "detector.sp"
-    deck.write_text((CASES / "detector.sp").read_text().format(
-        parameters=" ".join(f"{name}={value}" for name, value in values.items()),
-        en=en, start=START, start_edge=START + 1e-9, half=AMPLITUDE / 2, phase=phase,
-        opposite=phase + 180, chop="chop_b" if swapped else "chop",
-        chop_b="chop" if swapped else "chop_b", stop=stop, raw="detector.raw"))
-    (folder / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=120)
-    log = proc.stdout + proc.stderr
-    if proc.returncode != 0 or "error" in log.lower() or not (folder / "detector.raw").is_file():
-        raise subprocess.CalledProcessError(proc.returncode, "ngspice", log)
-    data = rawfile.read(folder / "detector.raw")
-    return (data.vector("v(ndut#integral)").real[-1],
-            data.vector("v(decision)").real[-1])
+def test_right_way_counts_nothing():
+    assert detector.wrong_decisions(0, 1) == 0
 
 
-def expected_integral(phase):
-    """gm A (2/pi) cos(phase) T / C_int: the tone's mean product with a
-    unit square over whole periods."""
-    return GM * AMPLITUDE * 2 / math.pi * math.cos(math.radians(phase)) * PERIODS * PERIOD / C_INT
+def test_each_wrong_way_counts_one():
+    assert detector.wrong_decisions(1, 1) == 1
+    assert detector.wrong_decisions(0, 0) == 1
+    assert detector.wrong_decisions(1, 0) == 2
 
 
-@pytest.mark.parametrize("phase", [0.0, 60.0, 180.0])
-def test_known_phase_gives_its_integral(tmp_path, phase):
-    integral, decision = detector_run(tmp_path, phase)
-    assert integral == pytest.approx(expected_integral(phase), rel=0.03)
-    assert decision == pytest.approx(1.2 if integral > 0 else 0.0, abs=0.01)
+@pytest.mark.parametrize("value", [None, 0.5, 2])
+def test_decision_other_than_a_bit_fails(value):
+    with pytest.raises(detector.DetectorError):
+        detector.wrong_decisions(value, 1)
 
 
-def test_swapped_chop_gives_the_opposite_sign(tmp_path):
-    straight, _ = detector_run(tmp_path, 30.0)
-    swapped, decision = detector_run(tmp_path, 30.0, swapped=True)
-    assert straight > 0.02
-    assert swapped == pytest.approx(-straight, rel=0.03)
-    assert decision == pytest.approx(0.0, abs=0.01)
+def test_decide_reads_the_pin():
+    assert detector.decide(1.19, [0.0, 1.2], 1.2, 12) == 1
+    assert detector.decide(0.01, [1.2, 0.0], 1.2, 12) == 0
 
 
-def test_quadrature_tone_leaves_no_integral(tmp_path):
-    integral, _ = detector_run(tmp_path, 90.0)
-    assert abs(integral) < 0.03 * expected_integral(0.0)
+def test_undecided_comparator_fails():
+    with pytest.raises(detector.DetectorError):
+        detector.decide(1.2, [0.6, 0.6], 1.2, 12)
+    with pytest.raises(detector.DetectorError):
+        detector.decide(1.2, [1.2, 1.2], 1.2, 12)
 
 
-def test_input_offset_is_chopped_away(tmp_path):
-    plain, _ = detector_run(tmp_path, 45.0)
-    offset, _ = detector_run(tmp_path, 45.0, parameters={"v_offset": 5e-3})
-    assert offset == pytest.approx(plain, rel=0.03)
+def test_pin_between_the_rails_fails():
+    with pytest.raises(detector.DetectorError):
+        detector.decide(0.6, [0.0, 1.2], 1.2, 12)
 
 
-def test_swing_is_bounded(tmp_path):
-    integral, _ = detector_run(tmp_path, 0.0, parameters={"c_int": 0.5e-12})
-    assert expected_integral(0.0) * 20 > 1.0
-    assert 0.35 < integral < 0.42
+def test_flip_code():
+    decisions = {code: int(code >= 13) for code in range(8, 21)}
+    assert detector.flip_code(decisions) == 13
 
 
-def test_disabled_detector_holds_zero_and_low(tmp_path):
-    integral, decision = detector_run(tmp_path, 0.0, en=0.0)
-    assert abs(integral) < 1e-3
-    assert decision == pytest.approx(0.0, abs=0.01)
+def test_flip_takes_the_last_run_of_leads():
+    decisions = {10: 0, 11: 1, 12: 0, 13: 1, 14: 1}
+    assert detector.flip_code(decisions) == 13
 
 
-@pytest.mark.parametrize("parameters", [{"c_int": -10e-12}, {"gm": 0}, {"v_swing": "x"}])
-def test_garbled_parameters_fail(tmp_path, parameters):
-    with pytest.raises(subprocess.CalledProcessError):
-        detector_run(tmp_path, 0.0, parameters=parameters)
+@pytest.mark.parametrize("decisions", [{8: 0, 9: 0}, {8: 1, 9: 1}, {}])
+def test_no_flip_fails(decisions):
+    with pytest.raises(detector.DetectorError):
+        detector.flip_code(decisions)
+
+
+def test_parse_codes():
+    assert detector.parse_codes("8..11") == [8, 9, 10, 11]
+    assert detector.parse_codes("3,5") == [3, 5]
+    for text in ("8", "30..33", "a..b"):
+        with pytest.raises(ValueError):
+            detector.parse_codes(text)
+
+
+def test_squares_are_quadrature_at_2_mhz():
+    rising_i = [at for at, level in detector.square_steps(0, 0) if level == 1]
+    rising_q = [at for at, level in detector.square_steps(detector.Q_DELAY_CYCLES, 0)
+                if level == 1]
+    period = np.diff(rising_i)
+    assert period == pytest.approx(np.full(len(period), 500e-9))
+    assert rising_q[0] - rising_i[0] == pytest.approx(125e-9)
+
+
+def test_complement_is_inverted():
+    plain = detector.square_steps(0, 0)
+    inverse = detector.square_steps(0, 1)
+    assert [at for at, _ in plain] == [at for at, _ in inverse]
+    assert all(a != b for (_, a), (_, b) in zip(plain, inverse))
+
+
+def test_window_is_2048_cycles_after_256():
+    assert detector.compare_time() - detector.START == pytest.approx((256 + 2048) * 62.5e-9)
