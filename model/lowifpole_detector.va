@@ -69,16 +69,18 @@ analog begin
     reset = bit_value(V(rst, vss), supply);
 
     // pair, chopper and integrating capacitors:
-    // c_int dv/dt = sign(chop) i_pair - (g_reset + g_leak) v - i_swing(v)
+    // c_int dv/dt = -sign(chop) i_pair - (g_reset + g_leak) v - i_swing(v)
+    // The pair is PMOS, so a rise of sense_p takes current from the drain
+    // that chop high puts on int_p.
     pair = on * i_tail * tanh(gm * (V(sense_p, sense_n) + v_offset) / i_tail);
     sign = tanh(V(chop, chop_b) / chop_width);
     limit = g_swing * (soft_ramp(V(integral) - v_swing, swing_width)
                        - soft_ramp(-V(integral) - v_swing, swing_width));
-    I(integral) <+ -sign * pair;
+    I(integral) <+ sign * pair;
     I(integral) <+ (reset * g_reset + g_leak) * V(integral) + limit;
     I(integral) <+ c_int * ddt(V(integral));
 
-    // comparator, low while disabled
+    // comparator, high for a lead (int_p above int_n), low while disabled
     I(decision, vss) <+ (V(decision, vss)
                          - on * supply * 0.5 * (1 + tanh((V(integral) + v_comparator)
                                                          / cmp_width))) / r_out;

@@ -54,11 +54,11 @@ analog begin
     I(inqp, vss)  <+ c_hold * ddt(V(inqp, vss));
     I(inqn, vss)  <+ c_hold * ddt(V(inqn, vss));
 
-    // each inverter drives the pin of its own square
-    `INVERTER(sq_i, inj_ip)
-    `INVERTER(sq_ib, inj_in)
-    `INVERTER(sq_q, inj_qp)
-    `INVERTER(sq_qb, inj_qn)
+    // inputs crossed, so inj_ip follows sq_i and inj_qp follows sq_q
+    `INVERTER(sq_ib, inj_ip)
+    `INVERTER(sq_i, inj_in)
+    `INVERTER(sq_qb, inj_qp)
+    `INVERTER(sq_q, inj_qn)
 end
 
 endmodule

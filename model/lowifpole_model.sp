@@ -17,7 +17,7 @@ ninject inip inin inqp inqn sq_i sq_ib sq_q sq_qb
 npole1  inip inin inqp inqn p1ip p1in p1qp p1qn
 +       p1qp p1qn p1in p1ip inj_ip inj_in inj_qp inj_qn
 +       vbp vdd vss                                          lowifpole_pole1_model
-+       c_inject=1.5f
++       c_inject=1.07f
 npole2  p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
 +       p2qp p2qn p2in p2ip vss vss vss vss vbp vdd vss      lowifpole_pole2_model
 
@@ -32,17 +32,23 @@ nbuffer p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf pd vdd vss
 * ============================================================================
 * Calibration blocks
 * ============================================================================
+* Values from the netlists and block benches at tt. c_inject above is two
+* minimum cap_cmim (2.13 fF each) in series, which leaves 0.43 mV of
+* fundamental at the gates against the inject bench's 0.42 mV. The
+* detector's gm is its integral of 23.2 mV over 127.9 us on 10 pF for a
+* 1 mV tone on the chop fundamental (detector block bench). v_swing is not
+* yet taken from the detector.
 
 .model lowifpole_inject_model lowifpole_inject_va
-+ r_on     = 300
++ r_on     = 90
 + r_driver = 5k
 + c_driver = 2f
 + c_hold   = 5f
 
 .model lowifpole_detector_model lowifpole_detector_va
-+ gm       = 10u
-+ i_tail   = 2u
-+ i_supply = 4u
++ gm       = 2.84u
++ i_tail   = 1u
++ i_supply = 2.76u
 + c_int    = 10p
 + v_swing  = 0.4
-+ c_sense  = 20f
++ c_sense  = 8f

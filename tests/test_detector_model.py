@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_detector.py : compiled detector model against its equations
+# test_detector_model.py : compiled detector model against its equations
 # ----------------------------------------------------------------------------
 
 import math
@@ -51,9 +51,9 @@ def detector_run(folder, phase=0.0, swapped=False, en=1.2, parameters=None):
 
 
 def expected_integral(phase):
-    """gm A (2/pi) cos(phase) T / C_int: the tone's mean product with a
-    unit square over whole periods."""
-    return GM * AMPLITUDE * 2 / math.pi * math.cos(math.radians(phase)) * PERIODS * PERIOD / C_INT
+    """-gm A (2/pi) cos(phase) T / C_int: the tone's mean product with a
+    unit square over whole periods, negative because the pair is PMOS."""
+    return -GM * AMPLITUDE * 2 / math.pi * math.cos(math.radians(phase)) * PERIODS * PERIOD / C_INT
 
 
 @pytest.mark.parametrize("phase", [0.0, 60.0, 180.0])
@@ -66,14 +66,14 @@ def test_known_phase_gives_its_integral(tmp_path, phase):
 def test_swapped_chop_gives_the_opposite_sign(tmp_path):
     straight, _ = detector_run(tmp_path, 30.0)
     swapped, decision = detector_run(tmp_path, 30.0, swapped=True)
-    assert straight > 0.02
+    assert straight < -0.02
     assert swapped == pytest.approx(-straight, rel=0.03)
-    assert decision == pytest.approx(0.0, abs=0.01)
+    assert decision == pytest.approx(1.2, abs=0.01)
 
 
 def test_quadrature_tone_leaves_no_integral(tmp_path):
     integral, _ = detector_run(tmp_path, 90.0)
-    assert abs(integral) < 0.03 * expected_integral(0.0)
+    assert abs(integral) < 0.03 * abs(expected_integral(0.0))
 
 
 def test_input_offset_is_chopped_away(tmp_path):
@@ -83,8 +83,8 @@ def test_input_offset_is_chopped_away(tmp_path):
 
 
 def test_swing_is_bounded(tmp_path):
-    integral, _ = detector_run(tmp_path, 0.0, parameters={"c_int": 0.5e-12})
-    assert expected_integral(0.0) * 20 > 1.0
+    integral, _ = detector_run(tmp_path, 180.0, parameters={"c_int": 0.5e-12})
+    assert expected_integral(180.0) * 20 > 1.0
     assert 0.35 < integral < 0.42
 
 
