@@ -46,8 +46,11 @@ SLOPE_TOLERANCE = 0.03
 # Branch currents converge only to reltol, 0.1 % by default, which is as much
 # as the gds terms of the fits, so the characterisation runs at 1e-4. At 1e-5
 # the sweeps of the extracted pole 2 fall back to transient operating points
-# at fast_hot.
-PRECISION = ".option reltol=1e-4 abstol=1e-13 vntol=1e-8"
+# at fast_hot. rshunt gives the node between pole 1's two injection MIMs,
+# which only an off bleeder holds, a DC path: without it the wired pole's
+# first operating point fell to the transient fallback at tt. Its 1 pS is a
+# millionth of the conductance at any node.
+PRECISION = ".option reltol=1e-4 abstol=1e-13 vntol=1e-8 rshunt=1e12"
 
 
 class CharacterisationError(RuntimeError):
