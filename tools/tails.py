@@ -31,6 +31,7 @@ NODES = {"oip", "oin", "oqp", "oqn"}
 GATES = {"gip", "gin", "gqp", "gqn"}
 CROSS = {"cip", "cin", "cqp", "cqn"}
 INPUTS = {"inip", "inin", "inqp", "inqn"}
+INJECTION = {"inj_ip", "inj_in", "inj_qp", "inj_qn", "mid_ip", "mid_in", "mid_qp", "mid_qn"}
 
 
 # ============================================================================
@@ -39,8 +40,11 @@ INPUTS = {"inip", "inin", "inqp", "inqn"}
 
 def pole_part(device):
     """Group of one kit instance of a pole cell, from its nets; None for a
-    dummy with every terminal on vss."""
+    dummy with every terminal on vss, and for the calibration injection
+    (MIMs and bleeders), which carries no signal outside calibration."""
     nets = device.nets
+    if set(nets) & INJECTION:
+        return None
     if device.model == "cap_cmim":
         if set(nets) <= NODES | {"vss"} and len(set(nets) & NODES) == 1:
             return "node MIM"
