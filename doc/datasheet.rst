@@ -30,12 +30,14 @@ The filter draws 140 uW at 1.2 V and 27 C after trim and 9 nA in power-down
 
 .. code-block:: text
 
-    inI+-  --[ pole 1    ]--[ pole 2    ]--[ buffer ]--  outI+-
-    inQ+-  --[ 1.65 MHz  ]--[ 2.35 MHz  ]--[ 4 SF   ]--  outQ+-
-                  ^ vbp          ^ vbp          ^ vbn_buf
-                  +--------------+--------+-----+
+    inI+-  --[ hold ]--[ pole 1    ]--[ pole 2    ]--[ buffer ]--  outI+-
+    inQ+-  --[      ]--[ 1.65 MHz  ]--[ 2.35 MHz  ]--[ 4 SF   ]--  outQ+-
+                          ^ inj        ^ vbp  |         ^ vbn_buf
+             [ injection inverters ]          +--> [ detector ] --> decision
+                  ^ sq_i, sq_q                     ^ sq_q, rst, clk_cmp
     iref  ----->  [ bias: reference mirror, 5-bit trim DAC ]  <--  t4..t0
-    sclk, sdi, sen, rst_n  -->  [ trim register ]  -->  t4..t0
+    sclk, sdi, sen, rst_n, clk_ref, cal_en  -->  [ lowifpole_ctrl: trim
+                  register and calibrator ]  -->  t4..t0, squares, rst, clk_cmp
 
 2. Pins
 =======
@@ -56,21 +58,39 @@ outqn       Output     Q channel output, negative
 iref        Input      reference current, 2 uA into the pin
 t4 .. t0    Input      trim code, t4 is the MSB, CMOS levels of vdd
 pd          Input      power-down when high, CMOS levels of vdd
+cal_en      Input      calibration when high: holds the inputs, detector on
+sq_i, sq_q  Input      2 MHz squares of the calibrator, sq_q a quarter later
+sq_ib       Input      complement of sq_i
+sq_qb       Input      complement of sq_q
+rst         Input      integrator reset of the detector when high
+clk_cmp     Input      detector's comparator decides on its rising edge
+decision    Output     high when f0 lies above 2 MHz, CMOS levels of vdd
 vdd         Supply     1.08 to 1.32 V
 vss         Supply     ground
 ==========  =========  ==================================================
 
-The trim register ``lowifpole_trim`` (``rtl/lowifpole_trim.sv``) drives t4..t0.
+The control block ``lowifpole_ctrl`` (``rtl/lowifpole_ctrl.sv``), which holds
+the trim register and the calibrator, drives t4..t0 and the calibration pins.
 
-=========  =========  ==================================================
-Pin        Direction  Function
-=========  =========  ==================================================
-rst_n      Input      asynchronous reset, active low, code 16
-sclk       Input      serial clock, sdi sampled on its rising edge
-sdi        Input      serial data, five bits, MSB first
-sen        Input      idles low, its rising edge ends a frame
-t[4:0]     Output     trim code to the filter's t4..t0
-=========  =========  ==================================================
+==========  =========  ==================================================
+Pin         Direction  Function
+==========  =========  ==================================================
+rst_n       Input      asynchronous reset, active low, code 16
+sclk        Input      serial clock, sdi sampled on its rising edge
+sdi         Input      serial data, five bits, MSB first
+sen         Input      idles low, its rising edge ends a frame
+clk_ref     Input      16 MHz reference clock, needed while cal_en is high
+cal_en      Input      a rising edge starts a calibration
+pd          Input      the filter's power-down, aborts a calibration
+decision    Input      from the filter's decision pin
+cal_done    Output     high once a calibration has loaded its code
+sq_i, sq_q  Output     2 MHz squares, to the filter
+sq_ib       Output     complement of sq_i
+sq_qb       Output     complement of sq_q
+rst         Output     to the filter's rst
+clk_cmp     Output     to the filter's clk_cmp
+t[4:0]      Output     trim code to the filter's t4..t0
+==========  =========  ==================================================
 
 3. Operating conditions
 =======================
@@ -86,6 +106,7 @@ Reference current iref      2 uA                a mirror, off while pd is high
 Input common mode           0.6 V               inputs are AC-coupled inside
 Source resistance           5 kOhm a pin        mixer output
 Load                        1 pF a pin          ADC input
+Reference clock clk_ref     16 MHz              during calibration only
 ==========================  ==================  ===============================
 
 The corners are tt (typical models, 1.2 V, 27 C), slow_cold (ss, wcs
@@ -340,7 +361,85 @@ Violations of routing, antenna, DRC and design rules: 0.
 .. end generated flow
 
 
-7. Verilog-A model
+7. f0 calibration
+=================
+
+7.1 Operation
+-------------
+
+The filter calibrates its own f0 from clk_ref whenever the system raises
+cal_en, at power-up and whenever the die temperature may have moved (section
+5.1). While cal_en is high, transmission gates short each input pair, and
+inverters drive the calibrator's 2 MHz squares (clk_ref/8, Q a quarter period
+behind I) through about 1 fF at each of pole 1's M_IN gates. The stimulus is a
++2 MHz positive sequence of well under 1 mV at the gates, whose third
+harmonic falls at -6 MHz, where the filter rejects it. A detector senses pole
+2's I node with a PMOS pair, demodulates it with the Q square in a chopper
+ahead of a 10 pF integrating pair, and decides with a clocked comparator
+whether the node leads or lags. A lead means f0 above 2 MHz. The calibrator
+searches the five bits MSB first, clears a bit on a lead, adds a fixed code
+offset that centres the result, and loads the code into the trim register at
+cal_done.
+
+The calibration needs these conditions.
+
+================================  ===========================================
+Condition                         Value
+================================  ===========================================
+clk_ref                           16 MHz, running while cal_en is high
+Mixer                             quiet (LO off), outputs at their common mode
+pd                                low for the whole calibration
+cal_en                            held high until cal_done, then lowered
+================================  ===========================================
+
+pd rising, or cal_en falling, before cal_done aborts the search. The trim code
+then returns to the code that was loaded before, cal_done stays low and the
+next calibration starts again at the MSB. A search also starts when pd falls
+while cal_en is still high, so cal_en is lowered after cal_done. A serial
+frame written after cal_done replaces the calibrated code, and a calibration
+after a serial frame replaces the written one. A serial frame must not end
+in the clk_ref cycle that loads a calibrated code.
+
+7.2 Sequence
+------------
+
+Each bit takes 2305 clk_ref cycles. For 256 cycles the new trial code settles
+while rst holds the integrator in reset, for 2048 cycles (256 whole periods
+of 2 MHz) the detector integrates, and in the last cycle clk_cmp rises and the
+decision is read. The squares run without a break from the first cycle, and
+clk_ref is gated off inside the block outside a search.
+
+.. code-block:: text
+
+    cal_en   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____
+    t4..t0   ==X 10000 (t4 trial)   X t4 kept or cleared, t3 trial X ... X result
+    rst      ‾‾‾‾‾‾‾‾‾‾\_____________/‾‾‾‾‾‾‾‾\_____________/‾ ... ‾‾‾‾‾‾‾‾‾‾‾
+    clk_cmp  _______________________/‾\____________________/‾\ ...  ________
+    cal_done ________________________________________________ ... __/‾‾‾‾‾‾‾‾
+               |  256   |    2048    |1|  256   |    2048   |1|
+               settle     integrate   compare
+
+A calibration takes 5 x 2305 + 1 cycles plus two cycles of synchronisation,
+0.72 ms at 16 MHz. The detector draws current only while cal_en is high.
+
+7.3 Figures
+-----------
+
+The loop is judged in the sign-off on the Verilog-A model, with the
+calibrator in Icarus beside it, over 30 mismatch samples at each corner. The
+detector's decisions, its current and the hold gates are judged on
+transistors. The following table gives the figures of the run named in
+section 4.
+
+.. begin generated calibration
+
+.. end generated calibration
+
+The whole loop on transistors, at the three corners, at the two ends of the
+trim range and with 50 kOhm sources, is recorded in the calibration document
+(lowifpole calibration loop on transistors, section 2).
+
+8. Verilog-A model
 ==================
 
 ``model/lowifpole_model.sp`` holds ``lowifpole_model``, a behavioural model of
@@ -412,7 +511,7 @@ AC sweep            28.16             28.06
 10 mV differential  27.71             27.68
 ==================  ================  ==========
 
-8. Layout
+9. Layout
 =========
 
 Pole 2 is drawn (``layout/lowifpole_pole2.py``) at the sizes of the yield

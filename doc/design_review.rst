@@ -187,8 +187,7 @@ script imports, is in the requirements.
 
 The additions for yield margin, power-down and the f0 calibration loop were
 reviewed by reading and hand calculation before they were built. The table
-below keeps each finding with its fix and what covers it. The calibration
-loop is not built yet, so its findings are planned.
+below keeps each finding with its fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -211,22 +210,36 @@ loop is not built yet, so its findings are planned.
    * - Y2
      - The detector's integrator had no common-mode path, so a 10 pF pair
        saturates in 6 us.
-     - NMOS sinks with common-mode feedback ahead of the chopper.
-     - Planned, with the calibration loop: the detector bench at each
-       corner.
+     - NMOS sinks at the pair's drains, each gated from both integrator
+       plates, ahead of the chopper, so the sinks take the common-mode
+       current and only the differential current reaches the plates.
+     - Row detector_decisions of ``signoff run signoff/lowifpole.toml``
+       (the ``detector`` bench, one window at the trim's code minus 2 and plus
+       2 at every corner), rows detector_current and detector_off_current,
+       and the planted fault ``tests/faults/detector_chop_shorted.patch``.
+       Design notes, section 16.
    * - Y3
      - pd or cal_en changing during a calibration loaded a wrong code.
-     - pd or a falling cal_en aborts the search and keeps the old code.
-     - Planned, with the calibration loop: logic bench cases.
+     - pd or a falling cal_en resets the search at once, keeps the code
+       loaded before and holds cal_done low. The detector's en is cal_en.
+     - Logic bench cases with pd raised and cal_en dropped mid-search (row
+       logic_bench), and the same cases in the control block's own testbench
+       (``tests/test_ctrl.py``). Design notes, section 15.
    * - Y4
      - The injection phase followed the impedance on the input pins.
-     - A transmission gate across each input pair during calibration.
-     - Planned, with the calibration loop: calibration rows at 5 kOhm and
-       one run at 50 kOhm.
+     - A transmission gate across each input pair while cal_en is high,
+       R_on under 500 ohm at every corner.
+     - Row hold_ron at every corner, the cal_f0 rows with 5 kOhm sources,
+       and one transistor calibration at tt with 50 kOhm sources in the
+       calibration document (lowifpole calibration loop on transistors,
+       section 2).
    * - Y5
      - The calibration rows would have cost 1 to 3 CPU-hours.
-     - The loop runs on the model in CI, on transistors in a make target.
-     - Planned, with the calibration loop: CI time in the README.
+     - CI runs the transistor detector bench at each corner and the whole
+       loop on the model with 30 samples a corner. The whole loop on
+       transistors is ``make calibrate``, outside CI.
+     - The CI time in the README, and the CPU time of each transistor run in
+       the calibration document.
 
 5. Runs
 =======

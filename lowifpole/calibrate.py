@@ -8,6 +8,7 @@ Prints figures as "name = number". Exits non-zero on any failure."""
 
 import argparse
 import os
+import resource
 import sys
 
 import numpy as np
@@ -194,6 +195,9 @@ def calibrate(work, args):
     }
     if seed is not None:
         figures["seed"] = seed
+
+    # CPU time of ngspice and Icarus, recorded beside the figures only
+    figures["cpu_time_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     return figures
 
 

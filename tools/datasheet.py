@@ -52,6 +52,17 @@ CHARACTERISTICS = [
     ("Wake-up after pd falls",               "pd",     "wakeup_us",      "us",    "{:.1f}", "S+X"),
 ]
 
+# parameter, bench, figure, unit, format
+CALIBRATION = [
+    ("Wrong detector decisions at trim code -2 and +2", "detector", "wrong_decisions", "",
+     "{:.0f}"),
+    ("Integrator at trim code -2", "detector", "vint_minus2_mv", "mV", "{:.0f}"),
+    ("Integrator at trim code +2", "detector", "vint_plus2_mv", "mV", "{:.0f}"),
+    ("Detector current, en high", "detector_block", "current_ua", "uA", "{:.2f}"),
+    ("Detector current, en low", "detector_block", "off_current_na", "nA", "{:.2f}"),
+    ("Input hold on-resistance", "inject", "ron_ohm", "ohm", "{:.0f}"),
+]
+
 # parameter, bench, figure, unit, format, statistic
 MISMATCH = [
     ("Image rejection at 2 MHz, worst sample", "ac", "irr_db",         "dB",  "{:.1f}", "min"),
@@ -214,6 +225,30 @@ def logic_lines(run):
             f"{values['reset_unknowns']:.0f} unknown output bits."]
 
 
+def calibration_table(run):
+    header = ["Parameter"] + CORNERS + ["Unit", "Source"]
+    rows = []
+    f0 = {corner: np.array(sample_values(run, "calibrate", corner, "cal_f0_mhz"))
+          for corner in CORNERS}
+    difference = {corner: np.array(sample_values(run, "calibrate", corner, "code_difference"))
+                  for corner in CORNERS}
+    time = {corner: np.array(sample_values(run, "calibrate", corner, "cal_time_ms"))
+            for corner in CORNERS}
+    rows.append(["f0 after calibration, lowest to highest"]
+                + [f"{f0[c].min():.3f} to {f0[c].max():.3f}" for c in CORNERS] + ["MHz", "M"])
+    rows.append(["Code left minus the AC trim's code"]
+                + [f"{difference[c].min():+.0f} to {difference[c].max():+.0f}" for c in CORNERS]
+                + ["", "M"])
+    rows.append(["Calibration time, longest"]
+                + [f"{time[c].max():.3f}" for c in CORNERS] + ["ms", "M"])
+    for label, bench, name, unit, fmt in CALIBRATION:
+        rows.append([label] + [fmt.format(figure(run, bench, c, name)) for c in CORNERS]
+                    + [unit, "S+X" if bench == "detector" else "S"])
+    return rst_table(header, rows) + [
+        "", "Sources: M is the model over 30 mismatch samples, S the schematic and S+X the "
+        "whole filter with pole 2 extracted."]
+
+
 def replace_block(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
@@ -366,6 +401,7 @@ def main(argv=None):
         text = replace_block(text, "flow", flow_table(run))
         text = replace_block(text, "model", model_table(run))
         text = replace_block(text, "logic", logic_lines(run))
+        text = replace_block(text, "calibration", calibration_table(run))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)

@@ -5,15 +5,19 @@ IHP SG13G2. It is a second-order gm-C polyphase bandpass at +2 MHz, 1 MHz wide, 
 from two staggered current-recycling complex poles (1.65 MHz with Q 2.3 and 2.35 MHz with
 Q 3.3). In each pole a cross-coupled M_NEG beside the diode load M_RE cancels part of the
 load's differential conductance to set Q, while the diode alone sets the common mode, so
-the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0, and the pin
-`pd` powers the whole filter down.
+the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0, the pin
+`pd` powers the whole filter down, and an on-chip loop calibrates f0 from a 16 MHz
+reference clock while `cal_en` is high.
 
 ```
- inI+- --5k--[ pole1 1.65 MHz ]--[ pole2 2.35 MHz ]--[ buffer, 4 SF ]-- outI+- -- 1 pF
- inQ+- --5k--[  Q 2.3         ]--[  Q 3.3         ]--[              ]-- outQ+- -- 1 pF
-                   ^ vbp               ^ vbp                ^ vbn_buf   ^ pd
-                   +-------------------+---------+----------+
+ inI+- --5k--[hold]--[ pole1 1.65 MHz ]--[ pole2 2.35 MHz ]--[ buffer, 4 SF ]-- outI+- -- 1 pF
+ inQ+- --5k--[    ]--[  Q 2.3         ]--[  Q 3.3         ]--[              ]-- outQ+- -- 1 pF
+          cal_en ^     ^ inj  ^ vbp       ^ vbp   |               ^ vbn_buf   ^ pd
+ sq_i, sq_q --> [inject]      |                   +--> [ detector ] --> decision
+                              +-------------------+---------+----------+
  iref 2 uA ------------------------> [ lowifpole_bias: 5-bit mirror DAC ] <-- t4..t0, pd
+ sclk sdi sen rst_n clk_ref cal_en pd decision --> [ lowifpole_ctrl: trim register and
+                                                     calibrator ] --> t4..t0, squares, rst, clk_cmp
 ```
 
 The node devices of both poles are long (L 4 um in pole 1 and 3.5 um in pole 2) and keep
@@ -26,8 +30,16 @@ at 27 C and 1.795 MHz at 85 C (`signoff sim signoff/lowifpole.toml ac_reset --co
 --at temp=-40,27,85`, run of 2026-12-23 on the extracted pole 2). A code picked once at
 room temperature therefore leaves f0 about 24 % high when the die is cold and 16 % low
 when it is hot, outside the 10 % of the specification. f0 moves by 0.28 to 0.35 % a
-degree, so until the filter calibrates itself the system must trim again before the die
-temperature has moved by 28 C, and every 6 C keeps f0 within one code step (about 2 %).
+degree, so the system must calibrate again before the die temperature has moved by
+28 C, and every 6 C keeps f0 within one code step (about 2 %).
+
+The calibration loop injects a +2 MHz positive sequence of quadrature squares (clk_ref/8)
+through about 1 fF at each of pole 1's M_IN gates while transmission gates short each
+input pair. A chopped detector on pole 2's I node integrates the node's phase against the
+Q square for 2048 reference cycles and decides whether f0 lies above or below 2 MHz, and
+the calibrator in `lowifpole_ctrl` searches the five bits MSB first in 0.72 ms and loads
+the result into the trim register. The datasheet, section 7, gives its sequence and the
+conditions it needs (mixer quiet, clk_ref at 16 MHz).
 
 ## 1. Results
 
@@ -143,6 +155,7 @@ Other targets are listed below.
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
 | `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
+| `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
 The last CI run on a clean clone with an empty HOME took 672 s on 8 cores, against a
 target of 30 minutes.
@@ -172,7 +185,7 @@ The folders are laid out as follows.
 | `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_inject`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_detector`, `lowifpole_buffer`, and the top level `lowifpole` |
 | `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`, `inject.sp`, `detector.sp`), the deck parts of the command benches (the fixture around the filter, the analyses, the calibration window and the control block's co-simulation `logic.sp`), and the SystemVerilog testbenches of the control block and the trim register |
 | `rtl/` | The control block `lowifpole_ctrl` in SystemVerilog: the trim register `lowifpole_trim` and the calibrator `lowifpole_cal` |
-| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.detector`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
+| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.detector`, `python3 -m lowifpole.calibrate`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
 | `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `flow/` | Settings, constraints and script of the register's OpenROAD flow (`make flow`), and its timing at each corner |
 | `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot, the crossing and yield table writers, the mismatch breakdown by device group, the operating-point report and the datasheet generator |
@@ -181,6 +194,7 @@ The folders are laid out as follows.
 | `signoff/` | Configurations of the filter and of the drawn pole 2, the copies of the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
 | `yield/` | Configuration of the 300-sample run at the three corners (`make yield`), kept out of `signoff/` for the same reason |
+| `calibrate/` | Configuration of the transistor calibration runs (`make calibrate`), kept out of `signoff/` for the same reason |
 | `doc/` | Datasheet, design review, design notes, crossing table, yield table, layout description and plots |
 
 `doc/gmid.png` is written by `tools/gmid.py`, and `doc/response.png` and
