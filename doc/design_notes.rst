@@ -1319,3 +1319,14 @@ NMOS of the logic gates are therefore 0.13 um long and the logic PMOS
 sense pair fully on from pole 2's 0.3 V and drew 20 uA from the filter's
 supply. The tails are now left to leakage, and only the plates are tied to
 vss.
+
+15.4 Flip code against the trim's code
+--------------------------------------
+
+One window at each code around the trim's code (``python3 -m
+lowifpole.detector --codes 10..16 --corner tt``, and 6..12 at slow_cold,
+13..19 at fast_hot) gives the lowest code that reads lead as 14, 10 and 16
+at tt, slow_cold and fast_hot, against trim codes of 13, 9 and 16. The SAR
+therefore lands on 13, 9 and 15, one code low at fast_hot, where the
+integrator read only 2.4 mV at the trim's code. The sense pair has least
+headroom at fast_hot (VDS/VDSAT 1.26), where the plates sit at 0.40 V.
