@@ -1472,6 +1472,13 @@ the trim's code minus 2 and plus 2 at the three corners (``signoff sim
 signoff/lowifpole.toml detector --corner tt``), and the filter's own figures
 move by about 0.1 % in f0 at the reset code.
 
+The injection gives 0.42, 0.38 and 0.45 mV of differential fundamental at
+pole 1's gates at tt, slow_cold and fast_hot (``benches/inject.sp``), against
+about 0.7 mV in the plan. Two minimum cap_cmim in series come to about 1.1 fF,
+and the gate now carries about 3.6 pF since M_IN grew to 54.88 um by 4 um for
+the yield margin. The detector still reads 78 to 206 mV on its plates at the
+trim's code minus or plus 2, so the minimum MIMs were kept.
+
 16.1 A floating node between the injection MIMs
 -----------------------------------------------
 
@@ -1511,7 +1518,7 @@ sense pair fully on from pole 2's 0.3 V and drew 20 uA from the filter's
 supply. The tails are now left to leakage, and only the plates are tied to
 vss.
 
-15.4 Flip code against the trim's code
+16.4 Flip code against the trim's code
 --------------------------------------
 
 One window at each code around the trim's code (``python3 -m
