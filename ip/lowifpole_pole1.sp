@@ -86,12 +86,13 @@ xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 * 3.78 pF, with 0.40 pF of node gates and about 0.55 pF and 0.9 uS from
 * pole 2's input network. This MIM and M_IN were raised together, by about
 * 14 % and 24 %, which keeps f_p and lowers the node gm/ID from 16.4 to 15.4
-* for the irr tail. 50.16 um centres bw after trim on the filter with pole 2
-* extracted (0.98 to 1.02 MHz), where the stagger follows this MIM steeply.
-xload_ip    oip   vss   cap_cmim  w=50.16u  l=50.16u
-xload_in    oin   vss   cap_cmim  w=50.16u  l=50.16u
-xload_qp    oqp   vss   cap_cmim  w=50.16u  l=50.16u
-xload_qn    oqn   vss   cap_cmim  w=50.16u  l=50.16u
+* for the irr tail. 50.45 um centres bw after trim on the filter with pole 2
+* extracted and the calibration blocks in place (1.00 to 1.03 MHz), where the
+* stagger follows this MIM steeply. It lifts the slow_cold samples' bw tail.
+xload_ip    oip   vss   cap_cmim  w=50.45u  l=50.45u
+xload_in    oin   vss   cap_cmim  w=50.45u  l=50.45u
+xload_qp    oqp   vss   cap_cmim  w=50.45u  l=50.45u
+xload_qn    oqn   vss   cap_cmim  w=50.45u  l=50.45u
 
 * ============================================================================
 * Parasitic estimates

@@ -27,6 +27,10 @@ STEP = 5e-9
 MAX_STEP = 5e-9
 STOP_MARGIN = 0.1e-6
 
+# A whole calibration on transistors runs 20 to 40 minutes, so it gets a
+# longer guard than the runner's half hour
+TRANSISTOR_TIMEOUT_S = 4 * 3600
+
 SOURCE_RESISTANCE = "5k"
 PIN_RESISTANCE = "1k"
 PIN_CAPACITANCE = "0.1p"
@@ -112,7 +116,8 @@ def cosimulate(work, tag, values, vvp, files, transistors, source_resistance):
     raw = work / f"{tag}.raw"
     deck = work / f"{tag}.sp"
     deck.write_text(deck_text(dict(values), vvp, raw, files, transistors, source_resistance))
-    log = runner.run_ngspice(deck, raw, work)
+    timeout = TRANSISTOR_TIMEOUT_S if transistors else runner.NGSPICE_TIMEOUT_S
+    log = runner.run_ngspice(deck, raw, work, timeout)
     logic.check_log(log)
     if not transistors:
         bench.check_model_operating_point(log, deck)

@@ -152,7 +152,7 @@ def work_dir(name):
 # Run
 # ============================================================================
 
-def run_ngspice(deck_path, raw_path, work):
+def run_ngspice(deck_path, raw_path, work, timeout=NGSPICE_TIMEOUT_S):
     """Batch run of a deck that writes raw_path itself; a non-zero exit, an
     error line or no raw file fails."""
     deck_path = pathlib.Path(deck_path)
@@ -166,7 +166,7 @@ def run_ngspice(deck_path, raw_path, work):
         proc = subprocess.run(
             ["ngspice", "-b", str(deck_path)],
             cwd=work, env=env, capture_output=True, text=True,
-            timeout=NGSPICE_TIMEOUT_S)
+            timeout=timeout)
     except FileNotFoundError as err:
         raise SimulationError("ngspice is not on PATH") from err
     except subprocess.TimeoutExpired as err:
