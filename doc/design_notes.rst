@@ -1528,3 +1528,35 @@ at tt, slow_cold and fast_hot, against trim codes of 13, 9 and 16. The SAR
 therefore lands on 13, 9 and 15, one code low at fast_hot, where the
 integrator read only 2.4 mV at the trim's code. The sense pair has least
 headroom at fast_hot (VDS/VDSAT 1.26), where the plates sit at 0.40 V.
+
+16.5 The slow_cold bw tail with the calibration blocks in place
+---------------------------------------------------------------
+
+The first sign-off run with the calibration blocks in place (``signoff run
+signoff/lowifpole.toml`` of 2026-12-23 on the working tree, pole 2 extracted)
+failed bw_yield. Sample 224 of 300 at slow_cold read 0.897 MHz after trim
+against 0.9 MHz, with the next lowest at 0.916 MHz and a mean of 0.967 MHz
+(sigma 0.018 MHz). The nominal bw at slow_cold had moved from 0.983 to
+0.978 MHz, mostly through the detector's gate load on pole 2's I nodes and
+its dummy on the Q nodes. The new devices also take their own mismatch draws,
+so every sample after the first new instance is a new draw, and the 300
+samples are not those of the earlier run, whose lowest read 0.919 MHz.
+
+The band was centred again rather than the samples chosen. Pole 1's node
+MIM went from 50.16 to 50.45 um (1.2 % more area), which opens the stagger
+and lifts bw after trim to 1.000, 1.013 and 1.031 MHz at slow_cold, tt and
+fast_hot (``signoff sim signoff/lowifpole.toml ac --samples 0``). The highest
+of 300 samples at fast_hot had read 1.043 MHz before, so about 1.06 MHz is
+expected there against 1.1 MHz. The model cards and sigmas were written again
+from the present netlists (``make model-parameters``).
+
+16.6 Transistor calibration runs past the runner's guard
+--------------------------------------------------------
+
+The first ``make calibrate`` ran five transistor calibrations side by side
+beside a sign-off run, and each ngspice run stopped at the runner's guard of
+30 minutes with no figure. A whole calibration on transistors is about
+150,000 time points, near 20 minutes on an unloaded core. The calibrate
+bench now gives a transistor run a guard of four hours, and the make target's
+bench a limit of 240 minutes. The runs that the calibration document records
+were made after this change.
