@@ -1544,7 +1544,7 @@ samples are not those of the earlier run, whose lowest read 0.919 MHz.
 
 The band was centred again rather than the samples chosen. Pole 1's node
 MIM went from 50.16 to 50.45 um (1.2 % more area), which opens the stagger
-and lifts bw after trim to 1.000, 1.013 and 1.031 MHz at slow_cold, tt and
+and lifts bw after trim to 1.000, 1.016 and 1.031 MHz at slow_cold, tt and
 fast_hot (``signoff sim signoff/lowifpole.toml ac --samples 0``). The highest
 of 300 samples at fast_hot had read 1.043 MHz before, so about 1.06 MHz is
 expected there against 1.1 MHz. The model cards and sigmas were written again
