@@ -82,8 +82,11 @@ class RunError(RuntimeError):
 # ============================================================================
 
 def figures(run, bench, folder):
-    """Figures that a command bench printed in one run folder."""
+    """Figures that a command bench or a plain deck printed in one run
+    folder."""
     log = run / "spec" / bench / folder / "command.log"
+    if not log.is_file():
+        log = log.with_name("run.log")
     if not log.is_file():
         raise RunError(f"no run: {log}")
     values = {}
@@ -220,8 +223,8 @@ def logic_lines(run):
     for name in ("failures", "checks", "reset_unknowns"):
         if name not in values:
             raise RunError(f"logic printed no {name}")
-    return [f"The register's testbench ran {values['checks']:.0f} checks beside the model "
-            f"with {values['failures']:.0f} failures, and its reset test in Icarus left "
+    return [f"The control block's testbench ran {values['checks']:.0f} checks beside the "
+            f"model with {values['failures']:.0f} failures, and its reset test in Icarus left "
             f"{values['reset_unknowns']:.0f} unknown output bits."]
 
 
