@@ -97,15 +97,18 @@ tails:
 	$(PYTHON) tools/tails.py $(TAILS_FLAGS) --out $(BUILD)/tails
 
 # whole calibration loop on transistors, outside CI
-# The sim's own status is not used: a run that fails at a corner leaves its
-# message in the log, and the table script exits non-zero on every missing figure.
+# The six runs go side by side. The sim's own status is not used: a run that
+# fails leaves its message in the log, and the table script exits non-zero on
+# every missing figure.
 CALIBRATE_CONFIG := calibrate/lowifpole_calibrate.toml
 CALIBRATE_RUN    := signoff sim $(CALIBRATE_CONFIG) calibrate -j 5 --out $(BUILD)/calibrate
 CALIBRATE_50K    := signoff sim $(CALIBRATE_CONFIG) calibrate_50k --corner tt --out $(BUILD)/calibrate_50k
 
 calibrate: extract
 	mkdir -p $(BUILD)
-	( $(CALIBRATE_RUN); $(CALIBRATE_50K) ) 2>&1 | tee $(BUILD)/calibrate.log
+	$(CALIBRATE_RUN) > $(BUILD)/calibrate.log 2>&1 & \
+	$(CALIBRATE_50K) > $(BUILD)/calibrate_50k.log 2>&1 & \
+	wait
 	$(PYTHON) tools/calibration_table.py --config $(CALIBRATE_CONFIG) \
 	    --runs $(BUILD)/calibrate/spec/calibrate --runs-50k $(BUILD)/calibrate_50k/spec/calibrate_50k \
 	    --command "$(CALIBRATE_RUN)" --command-50k "$(CALIBRATE_50K)" doc/calibration.rst
