@@ -132,22 +132,22 @@ over the three corners and the typical value at tt.
 ====================================  =====  =====  =====  =====  ======
 Parameter                             Min    Typ    Max    Unit   Source
 ====================================  =====  =====  =====  =====  ======
-Centre frequency at code 16           2.009  2.137  2.356  MHz    S+X
+Centre frequency at code 16           1.999  2.126  2.344  MHz    S+X
 Trim code picked                      9      13     16            S+X
-Centre frequency after trim           2.009  2.009  2.017  MHz    S+X
-Bandwidth (-3 dB) after trim          0.983  1.001  1.019  MHz    S+X
-Gain at +2 MHz                        27.7   28.2   28.4   dB     S+X
-Rejection at +5 MHz                   29.6   30.3   30.5   dB     S+X
-Image rejection at 2 MHz, nominal     34.9   35.4   35.5   dB     S+X
-Phase fall of H+ from 1 to 3 MHz      287    290    290    deg    S+X
-Input-referred noise, 1.5 to 2.5 MHz  28.3   34.2   39.8   uVrms  S+X
-Supply power, idle                    108.4  139.9  171.1  uW     S+X
+Centre frequency after trim           1.999  1.999  2.007  MHz    S+X
+Bandwidth (-3 dB) after trim          1.000  1.016  1.031  MHz    S+X
+Gain at +2 MHz                        27.5   28.0   28.2   dB     S+X
+Rejection at +5 MHz                   29.6   30.3   30.4   dB     S+X
+Image rejection at 2 MHz, nominal     34.8   35.3   35.4   dB     S+X
+Phase fall of H+ from 1 to 3 MHz      287    290    291    deg    S+X
+Input-referred noise, 1.5 to 2.5 MHz  28.4   34.2   39.8   uVrms  S+X
+Supply power, idle                    108.4  140.0  171.1  uW     S+X
 Start-up from a 10 us supply ramp     8.5    12.1   16.5   us     S+X
-Image rejection in transient          34.9   35.5   35.7   dB     S+X
+Image rejection in transient          34.8   35.4   35.6   dB     S+X
 Common-mode loop gain, pole 1         0.527  0.542  0.549         S+X
 Common-mode loop gain, pole 2         0.630  0.640  0.641         S+X
-Supply current with pd high           5.5    8.7    215.7  nA     S+X
-Wake-up after pd falls                10.0   13.3   16.5   us     S+X
+Supply current with pd high           5.7    9.5    235.6  nA     S+X
+Wake-up after pd falls                10.1   13.3   16.4   us     S+X
 ====================================  =====  =====  =====  =====  ======
 
 .. end generated characteristics
@@ -160,11 +160,11 @@ its own. The following table gives the statistics over the samples.
 ======================================  =====  =========  ========  ====
 Parameter                               tt     slow_cold  fast_hot  Unit
 ======================================  =====  =========  ========  ====
-Image rejection at 2 MHz, worst sample  28.5   27.3       29.2      dB
-Image rejection at 2 MHz, mean          32.5   32.0       32.5      dB
-Phase fall of H+, worst sample          286    284        287       deg
-Centre frequency after trim, lowest     1.979  1.967      1.984     MHz
-Centre frequency after trim, highest    2.034  2.024      2.020     MHz
+Image rejection at 2 MHz, worst sample  28.9   27.8       29.6      dB
+Image rejection at 2 MHz, mean          32.4   31.9       32.5      dB
+Phase fall of H+, worst sample          287    284        289       deg
+Centre frequency after trim, lowest     1.981  1.973      1.981     MHz
+Centre frequency after trim, highest    2.027  2.027      2.015     MHz
 ======================================  =====  =========  ========  ====
 
 .. end generated mismatch
@@ -180,11 +180,11 @@ fast_hot are run outside CI and given in the yield report of the filter
 ==============================================  ==============  ====
 Parameter                                       Value           Unit
 ==============================================  ==============  ====
-Image rejection at 2 MHz, worst sample          26.9            dB
+Image rejection at 2 MHz, worst sample          27.1            dB
 Image rejection at 2 MHz, 1 % quantile          27.7            dB
-Image rejection at 2 MHz, mean                  32.4            dB
-Bandwidth after trim, lowest to highest         0.919 to 1.029  MHz
-Centre frequency after trim, lowest to highest  1.964 to 2.037  MHz
+Image rejection at 2 MHz, mean                  32.1            dB
+Bandwidth after trim, lowest to highest         0.936 to 1.036  MHz
+Centre frequency after trim, lowest to highest  1.965 to 2.031  MHz
 ==============================================  ==============  ====
 
 .. end generated yield
@@ -292,9 +292,9 @@ section 4.
 =========  ===================  ====  ===================
 Corner     f0 at code 16 (MHz)  Code  f0 after trim (MHz)
 =========  ===================  ====  ===================
-tt         2.137                13    2.009
-slow_cold  2.356                9     2.017
-fast_hot   2.009                16    2.009
+tt         2.126                13    1.999
+slow_cold  2.344                9     2.007
+fast_hot   1.999                16    1.999
 =========  ===================  ====  ===================
 
 .. end generated codes
@@ -336,7 +336,7 @@ sclk and sen are idle. The register is 15 flip-flops.
 
 .. begin generated logic
 
-The register's testbench ran 113 checks beside the model with 0 failures, and its reset test in Icarus left 0 unknown output bits.
+The control block's testbench ran 126 checks beside the model with 0 failures, and its reset test in Icarus left 0 unknown output bits.
 
 .. end generated logic
 
@@ -352,8 +352,8 @@ named in section 4 are given in the following table.
 ======  ================  ===============
 Corner  Setup slack (ns)  Hold slack (ns)
 ======  ================  ===============
-slow    48.603            0.303
-fast    49.419            0.127
+slow    30.165            0.288
+fast    30.799            0.122
 ======  ================  ===============
 
 Violations of routing, antenna, DRC and design rules: 0.
@@ -433,6 +433,22 @@ section 4.
 
 .. begin generated calibration
 
+===============================================  ==============  ==============  ==============  ====  ======
+Parameter                                        tt              slow_cold       fast_hot        Unit  Source
+===============================================  ==============  ==============  ==============  ====  ======
+f0 after calibration, lowest to highest          1.964 to 2.002  1.960 to 2.005  1.955 to 1.998  MHz   M
+Code left minus the AC trim's code               -1 to +0        -1 to +0        -1 to +0              M
+Calibration time, longest                        0.721           0.721           0.721           ms    M
+Wrong detector decisions at trim code -2 and +2  0               0               0                     S+X
+Integrator at trim code -2                       -169            -211            -82             mV    S+X
+Integrator at trim code +2                       113             138             72              mV    S+X
+Detector current, en high                        2.76            1.92            3.47            uA    S
+Detector current, en low                         0.31            0.03            6.80            nA    S
+Input hold on-resistance                         89              430             39              ohm   S
+===============================================  ==============  ==============  ==============  ====  ======
+
+Sources: M is the model over 30 mismatch samples, S the schematic and S+X the whole filter with pole 2 extracted.
+
 .. end generated calibration
 
 The whole loop on transistors, at the three corners, at the two ends of the
@@ -487,9 +503,9 @@ characterised in the same run.
 =========  ====  ========  ========  =========  ========  =========  =========  ============
 Corner     Code  f0 (MHz)  bw (MHz)  Gain (dB)  irr (dB)  rej5 (dB)  im3 (dBc)  f0 error (%)
 =========  ====  ========  ========  =========  ========  =========  =========  ============
-tt         13    2.004     1.001     28.06      35.5      30.4       75.4       0.25
-slow_cold  9     2.007     0.983     28.19      35.6      30.6       71.4       0.52
-fast_hot   16    2.006     1.018     27.61      34.9      29.6       78.3       0.14
+tt         13    1.994     1.015     27.88      35.4      30.4       75.5       0.26
+slow_cold  9     1.997     0.999     28.01      35.5      30.6       71.5       0.53
+fast_hot   16    1.996     1.030     27.43      34.8      29.6       78.4       0.15
 =========  ====  ========  ========  =========  ========  =========  =========  ============
 
 .. end generated model

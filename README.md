@@ -54,59 +54,85 @@ parameters characterised in the same run from the same blocks. Corners are tt (1
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 (MHz) | 1.8 to 2.2 | 2.009 | 2.017 | 2.009 | met, extracted pole 2 |
-| bw (MHz) | 0.9 to 1.1 | 1.001 | 0.983 | 1.019 | met, extracted pole 2 |
-| irr, worst of 30 samples (dB) | at least 21 | 28.5 | 27.3 | 29.2 | met, extracted pole 2 |
-| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 32.5 | 32.0 | 32.5 | met, extracted pole 2 |
-| rej5 (dB) | at least 25 | 30.3 | 30.5 | 29.6 | met, extracted pole 2 |
+| f0 (MHz) | 1.8 to 2.2 | 1.999 | 2.007 | 1.999 | met, extracted pole 2 |
+| bw (MHz) | 0.9 to 1.1 | 1.016 | 1.000 | 1.031 | met, extracted pole 2 |
+| irr, worst of 30 samples (dB) | at least 21 | 28.9 | 27.8 | 29.6 | met, extracted pole 2 |
+| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 32.4 | 31.9 | 32.5 | met, extracted pole 2 |
+| rej5 (dB) | at least 25 | 30.3 | 30.4 | 29.6 | met, extracted pole 2 |
 | cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.542 | 0.527 | 0.549 | met |
 | cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.640 | 0.630 | 0.641 | met, extracted pole 2 |
 | startup (us) | at most 50 | 12.1 | 16.5 | 8.5 | met, extracted pole 2 |
-| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 34.2 | 28.3 | 39.8 | met, extracted pole 2 |
-| power (uW) | at most 220 at tt | 139.9 | | | met, extracted pole 2 |
-| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.137 | | | met, extracted pole 2 |
-| function, transient irr (dB) | at least 21 | 35.5 | 35.7 | 34.9 | met, extracted pole 2 |
-| model_f0, model against transistors (%) | at most 3 | 0.25 | 0.52 | 0.14 | met, model against extracted pole 2 |
-| im3, model (dBc), stretch | at least 45 | 75.4 | 71.4 | 78.3 | met, model |
-| logic_bench, failures of 113 checks | 0 | 0 | | | met, register in Icarus beside the model |
+| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 34.2 | 28.4 | 39.8 | met, extracted pole 2 |
+| power (uW) | at most 220 at tt | 140.0 | | | met, extracted pole 2 |
+| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.126 | | | met, extracted pole 2 |
+| function, transient irr (dB) | at least 21 | 35.4 | 35.6 | 34.8 | met, extracted pole 2 |
+| model_f0, model against transistors (%) | at most 3 | 0.26 | 0.53 | 0.15 | met, model against extracted pole 2 |
+| im3, model (dBc), stretch | at least 45 | 75.5 | 71.5 | 78.4 | met, model |
+| logic_bench, failures of 126 checks | 0 | 0 | | | met, control block in Icarus beside the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met, Icarus |
-| flow_violations | 0 | 0 | | | met, routed register |
-| setup / hold slack, slow corner (ns) | at least 0 | 48.60 / 0.303 | | | met, routed register |
-| setup / hold slack, fast corner (ns) | at least 0 | 49.42 / 0.127 | | | met, routed register |
-| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 285.9 | 283.9 | 286.7 | met, extracted pole 2 |
-| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.980 to 2.001 | | met, extracted pole 2 |
-| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.951 to 2.035 | met, extracted pole 2 |
-| irr_yield, worst of 300 samples (dB), own row | at least 25 | | 26.9 | | met, extracted pole 2 |
-| bw_yield, 300 samples (MHz), own row | 0.9 to 1.1 | | 0.919 to 1.029 | | met, extracted pole 2 |
-| f0_yield, 300 samples (MHz), own row | 1.8 to 2.2 | | 1.964 to 2.037 | | met, extracted pole 2 |
-| irr_mean_aim, mean of 30 samples (dB), own stretch row | at least 31 | 32.5 | 32.0 | 32.5 | met, extracted pole 2 |
-| rej5_aim (dB), own stretch row | at least 30 | 30.3 | 30.5 | 29.6 | missed at fast_hot by 0.36 dB, extracted pole 2 |
-| pd_current_tt, supply current with pd high (nA), own row | at most 100 at tt | 8.7 | | | met, extracted pole 2 |
-| pd_current, supply current with pd high (nA), own row | at most 1000 | 8.7 | 5.5 | 215.7 | met, extracted pole 2 |
-| wakeup, pd falling to the tone's envelope within 5 % (us), own row | at most 50 | 13.3 | 16.5 | 10.0 | met, extracted pole 2 |
-| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 2.004 | 2.007 | 2.006 | met, model |
-| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 1.001 | 0.983 | 1.018 | met, model |
+| flow_violations | 0 | 0 | | | met, routed control block |
+| setup / hold slack, slow corner (ns) | at least 0 | 30.16 / 0.288 | | | met, routed control block |
+| setup / hold slack, fast corner (ns) | at least 0 | 30.80 / 0.122 | | | met, routed control block |
+| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 286.9 | 284.0 | 289.0 | met, extracted pole 2 |
+| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.977 to 2.008 | | met, extracted pole 2 |
+| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.954 to 2.026 | met, extracted pole 2 |
+| irr_yield, worst of 300 samples (dB), own row | at least 25 | | 27.1 | | met, extracted pole 2 |
+| bw_yield, 300 samples (MHz), own row | 0.9 to 1.1 | | 0.936 to 1.036 | | met, extracted pole 2 |
+| f0_yield, 300 samples (MHz), own row | 1.8 to 2.2 | | 1.965 to 2.031 | | met, extracted pole 2 |
+| irr_mean_aim, mean of 30 samples (dB), own stretch row | at least 31 | 32.4 | 31.9 | 32.5 | met, extracted pole 2 |
+| rej5_aim (dB), own stretch row | at least 30 | 30.3 | 30.4 | 29.6 | missed at fast_hot by 0.38 dB, extracted pole 2 |
+| pd_current_tt, supply current with pd high (nA), own row | at most 100 at tt | 9.5 | | | met, extracted pole 2 |
+| pd_current, supply current with pd high (nA), own row | at most 1000 | 9.5 | 5.7 | 235.6 | met, extracted pole 2 |
+| wakeup, pd falling to the tone's envelope within 5 % (us), own row | at most 50 | 13.3 | 16.4 | 10.1 | met, extracted pole 2 |
+| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 1.994 | 1.997 | 1.996 | met, model |
+| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 1.015 | 0.999 | 1.030 | met, model |
+| detector_decisions, wrong decisions at the trim's code -2 and +2, own row | 0 | 0 | 0 | 0 | met, extracted pole 2 |
+| detector_current, en high (uA), own row | at most 5 | 2.76 | 1.92 | 3.47 | met, detector schematic |
+| detector_off_current, en low (nA), own row | at most 10 | 0.31 | 0.03 | 6.80 | met, detector schematic |
+| hold_ron, input hold on-resistance (ohm), own row | at most 500 | 89 | 430 | 39 | met, schematic |
+| cal_f0, f0 at the code the loop left, 30 samples (MHz), own row | 1.94 to 2.06 | 1.964 to 2.002 | 1.960 to 2.005 | 1.955 to 1.998 | met, model loop with the control block in Icarus |
+| cal_time_ms, cal_en to cal_done (ms), own row | at most 1.5 | 0.721 | 0.721 | 0.721 | met, model loop |
 
 The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty. The rej5 aim of
 30 dB is a stretch row of the project's own, which gates nothing: it is missed at
 fast_hot, where pole 2's Q falls to 3.12. The 300-sample rows run at slow_cold, where the
-spread is widest. The same 300 samples at tt and fast_hot (`make yield`, outside CI,
-table in `doc/yield.rst`) give irr from 28.0 and 28.7 dB and bw from 0.958 to 1.037 MHz
-and from 0.986 to 1.043 MHz. Before the resizing, 300 samples at slow_cold read irr from
-21.7 dB and bw from 0.877 MHz. f0, bw and irr after a pd cycle differ from those without
-one by at most 0.004 %, 0.023 % and 0.003 dB (the `pd` bench).
+spread is widest. With the calibration blocks in place, pole 1's node MIM was recentred
+from 50.16 to 50.45 um, because the first run with the new blocks read bw_yield at
+0.897 MHz on one sample (design notes, section 16.5). The 300 samples at tt and fast_hot
+in `doc/yield.rst` (`make yield`, outside CI) and the crossings in `doc/crossings.rst`
+were run on the filter before the calibration blocks and the recentred MIM, and were not
+run again. f0, bw and irr after a pd cycle differ from those without one by at most
+0.004 %, 0.023 % and 0.003 dB (the `pd` bench, run before the calibration blocks).
 
-The five planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.59 to
-0.66 MHz), pole 1's M_NEG made too wide by ac_stable (48 to 83 deg), one digit of pole 1's node MIM
-mistyped by the model's bandwidth row (1.21 to 1.23 MHz), the buffer's divider left on in
-power-down by pd_current_tt (1019 nA), and the register shifting LSB first by logic_bench
-(57 failures). signoff labels the whole-filter and model rows "met on the schematic"
-because pole 1, the bias block and the buffer stay schematic by design. The run's netlist
-takes pole 2 from its extraction. The slow corner of the flow is the library's 1.08 V,
-125 C view and the fast corner its 1.32 V, -40 C view, with the register timed for an sclk
-period of 100 ns. The flow's bench also runs the kit's DRC deck on the routed register,
-with its density rules off because they hold for a whole chip after fill. No LVS of the
-register is run, because the flow's own LVS target fails as installed.
+The calibration rows come from two kinds of bench. The `detector` bench runs the whole
+filter on transistors, trims it, and runs one settling slot and one 2048-cycle window of
+the detector at the trim's code minus 2 and plus 2; the integrator read -163 and +133 mV
+at tt, -206 and +158 mV at slow_cold and -78 and +84 mV at fast_hot. The `calibrate`
+bench runs the whole loop on the Verilog-A model of the filter and the detector, with
+the control block in Icarus through d_cosim, over 30 model mismatch draws at each corner,
+then sweeps the model at the code that the loop left. The loop left the AC trim's code
+or one code below it on every sample, because the search ends on the highest code whose
+decision still reads lag. The calibrator's fixed code offset is therefore 0. The whole
+loop on transistors at five corners and with 50 kOhm sources is `make calibrate`, outside
+CI, recorded in `doc/calibration.rst`.
+
+The seven planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.61 to
+0.67 MHz), pole 1's M_NEG made too wide by ac_stable (47 to 84 deg), one digit of pole
+1's node MIM mistyped by the model's bandwidth row (1.23 to 1.25 MHz), the buffer's
+divider left on in power-down by pd_current_tt (1020 nA), the register shifting LSB
+first by logic_bench (61 failures), the calibrator taking the decision inverted by
+logic_bench (5 failures) and the detector's chopper phases shorted by
+detector_decisions (1 wrong decision at every corner). signoff labels the whole-filter
+and model rows "met on the schematic" because pole 1, the bias block, the injection and
+hold block, the detector and the buffer stay schematic by design. The run's netlist takes
+pole 2 from its extraction. The slow corner of the flow is the library's 1.08 V, 125 C
+view and the fast corner its 1.32 V, -40 C view, with the control block timed for a
+clk_ref period of 62.5 ns and an sclk period of 100 ns. The flow's bench also runs the
+kit's DRC deck on the routed block, with its density rules off because they hold for a
+whole chip after fill. No LVS of the block is run, because the flow's own LVS target
+fails as installed. The inject deck's operating point converges only through ngspice's
+transient fallback, which signoff notes. Its figures are read 20 us into the transient,
+after the hold gates have settled (design notes, section 16.2).
 
 The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
@@ -157,8 +183,9 @@ Other targets are listed below.
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
 | `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME took 672 s on 8 cores, against a
-target of 30 minutes.
+The last CI run on a clean clone with an empty HOME took 1783 s on 8 cores, against a
+target of 30 minutes. Its rows took 1034 s and its seven planted faults 681 s, and the
+transistor runs of `make calibrate` shared the machine for its last four minutes.
 
 ## 3. Tools
 
