@@ -23,9 +23,10 @@ cross-coupled M_NEG cancels part of that conductance for the differential
 signal only, and M_IM, driven from the other channel, rotates the pole to
 +f_p. The common-mode loop gain therefore stays near 0.5 whatever the Q. A
 5-bit current DAC sets every pole current and trims f0 over process,
-temperature and capacitance. Source followers drive the ADC.
+temperature and capacitance. Source followers drive the ADC. An on-chip loop
+sets that code from a 16 MHz reference clock in 0.72 ms (section 7).
 
-The filter draws 140 uW at 1.2 V and 27 C after trim and 9 nA in power-down
+The filter draws 140 uW at 1.2 V and 27 C after trim and 10 nA in power-down
 (section 4). The drawn pole 2 occupies 0.030 mm².
 
 .. code-block:: text
@@ -260,8 +261,8 @@ reset code 16, measures f0 and sets
 
 A code outside 0 to 31 is reported as an error rather than clamped. The
 range accepts f0 at code 16 from 1.56 to 3.16 MHz, which takes in the
-slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 28.9) and the
-fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1.0), as
+slow, hot, high-capacitance end (ss, wcs, 85 C, 1.08 V asks code 29.2) and the
+fast, cold, low-capacitance end (ff, bcs, -40 C, 1.32 V asks code 1.2), as
 ``signoff sim signoff/lowifpole.toml ac --corner slow_cold --at temp=85
 --samples 0`` and the same at fast_hot and -40 C read on 2026-12-23. The
 trim is in ``lowifpole/trim.py`` and every bench that measures after trim runs
@@ -276,13 +277,13 @@ signoff/lowifpole.toml ac_reset --corner tt --at temp=-40,27,85``, run of
 ===============  ======  ======  ======
 Temperature (C)  -40     27      85
 ===============  ======  ======  ======
-f0 (MHz)         2.639   2.137   1.795
+f0 (MHz)         2.626   2.126   1.786
 ===============  ======  ======  ======
 
 A code picked once at 27 C leaves f0 24 % high at -40 C and 16 % low at 85 C.
-f0 moves by 0.28 to 0.35 % a degree, so the system must trim again before the
-die temperature has moved by 28 C, and trimming every 6 C keeps f0 within one
-code step (about 2 %).
+f0 moves by 0.28 to 0.35 % a degree, so the system must calibrate (section 7)
+or trim again before the die temperature has moved by 28 C, and doing so every
+6 C keeps f0 within one code step (about 2 %).
 
 The following table gives the codes that the trim picked in the run named in
 section 4.

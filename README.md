@@ -25,8 +25,8 @@ the finger widths of the first design, so that mismatch leaves at least 25 dB of
 rejection and a bandwidth within 10 % on every one of 300 samples after trim.
 
 The trim code must follow the die temperature. At a fixed code, f0 follows gm_IM/C, and
-gm_IM falls as the die warms: at tt and code 16, f0 reads 2.639 MHz at -40 C, 2.137 MHz
-at 27 C and 1.795 MHz at 85 C (`signoff sim signoff/lowifpole.toml ac_reset --corner tt
+gm_IM falls as the die warms: at tt and code 16, f0 reads 2.626 MHz at -40 C, 2.126 MHz
+at 27 C and 1.786 MHz at 85 C (`signoff sim signoff/lowifpole.toml ac_reset --corner tt
 --at temp=-40,27,85`, run of 2026-12-23 on the extracted pole 2). A code picked once at
 room temperature therefore leaves f0 about 24 % high when the die is cold and 16 % low
 when it is hot, outside the 10 % of the specification. f0 moves by 0.28 to 0.35 % a
