@@ -14,7 +14,8 @@ schematic with pole 2 from its extraction. Notes 10 and 11 cover the trim
 register and the flow of the control block, note 12 the power-down mode,
 note 13 the resizing of both poles for the mismatch tails, note 14 the
 failures met once pole 2 was drawn again at its new sizes, note 15 the f0
-calibrator and note 16 the injection, hold and detector cells.
+calibrator, note 16 the injection, hold and detector cells and note 17 the
+loop on the model.
 
 1. Bandwidth of 1.23 MHz in the whole filter
 ============================================
@@ -1560,3 +1561,67 @@ beside a sign-off run, and each ngspice run stopped at the runner's guard of
 bench now gives a transistor run a guard of four hours, and the make target's
 bench a limit of 240 minutes. The runs that the calibration document records
 were made after this change.
+
+17. The calibration loop on the model
+=====================================
+
+17.1 Construction
+-----------------
+
+The model of the loop adds three parts to the model of the filter. Pole 1's
+module takes the four injection pins, each reaching its gate through
+c_inject = 1.07 fF (two 1.14 um cap_cmim in series at the kit's typical
+density), and pole 2's instance has none. ``model/lowifpole_inject.va`` holds
+the input hold, a conductance hold/r_on between the pins of each pair with
+hold = (1 + tanh((V(cal_en) - vdd/2)/20 mV))/2 and r_on = 90 ohm from the
+inject deck at tt, and the four inverters, each the inverse of its square
+through 5 kOhm. ``model/lowifpole_detector.va`` integrates
+
+    c_int dv/dt = -sign(chop) i_pair - (g_reset reset + g_leak) v - i_limit(v)
+
+with i_pair = i_tail tanh(gm (V(sense_p, sense_n) + v_offset)/i_tail) and
+sign(chop) = tanh(V(chop, chop_b)/50 mV). Its decision is a tanh of the
+integral, high for a lead, and the calibrator reads it through a bridge only
+while clk_cmp is high. gm is 2.84 uS, the effective value that the detector
+deck gives at tt (23.15 mV on 10 pF after 127.9 us for a 1 mV tone), and
+i_supply 2.76 uA is the detector_current row at tt. One card serves every
+corner. The model's injection reads 0.434 mV of differential fundamental at
+the gates against 0.419 mV on transistors at tt.
+
+17.2 Calibrate bench and the code offset
+----------------------------------------
+
+The ``calibrate`` bench takes the committed model cards of its corner, draws
+the model's mismatch from the sample's seed and runs the whole search with
+the control block in Icarus, then sweeps the model at the code that the loop
+left and runs the AC trim on the same draw. Characterising inside each sample
+would fit every node to one node's mismatched devices and then add the
+model's own draw on top, so the cards come from ``make model-parameters``.
+A sample takes about 30 to 50 s of CPU.
+
+Icarus runs at 1 ns units in this co-simulation. At 10 ns units sq_q lagged
+sq_i by 123.1 ns instead of 125 ns (1.4 degrees), which moved the loop's
+result by about a fifth of a code. The serial checks against the plain Icarus
+replay pass at 1 ns.
+
+The search ends on the highest code whose decision still reads lag, so it
+lands on the AC trim's code or one below it, and f0 lies 0 to 1 step under
+2 MHz. Over 30 draws at each corner the CI run of 2026-12-23 left f0 between
+1.955 and 2.005 MHz. An offset of +1 would lift every result by 2 to 2.6 %
+and put the highest slow_cold draws near 2.06 MHz, so CODE_OFFSET is 0. The
+transistor detector bench agrees at tt and slow_cold (first lead at the trim's
+code plus 1) and reads one code low at fast_hot (section 16.4). Centring the
+result would take a bias of half a code, about 3.6 degrees of phase, which an
+integer offset cannot give.
+
+17.3 Logic bench cases
+----------------------
+
+The logic bench drives ``lowifpole_ctrl`` in Icarus beside the model and
+keeps the 113 serial checks. It adds pd raised and cal_en dropped in the
+middle of a search (the code loaded before stays on the pins and cal_done
+stays low), a whole calibration, a serial write after cal_done, a second
+calibration, and calibrations of a model whose node capacitance is scaled so
+that f0 moves by +18.7 % and -17.3 %. In the CI run of 2026-12-23 the loop
+left codes 13, 6 and 23 where the AC trim of the same model picked 13, 6 and
+23, within the bench's tolerance of one code, with 0 failures of 126 checks.
