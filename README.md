@@ -114,7 +114,9 @@ then sweeps the model at the code that the loop left. The loop left the AC trim'
 or one code below it on every sample, because the search ends on the highest code whose
 decision still reads lag. The calibrator's fixed code offset is therefore 0. The whole
 loop on transistors at five corners and with 50 kOhm sources is `make calibrate`, outside
-CI, recorded in `doc/calibration.rst`.
+CI, recorded in `doc/calibration.rst` (run of 2026-12-23): it left the AC trim's code at
+tt, slow_cold, both ends of the trim range and with 50 kOhm sources, and one code below
+at fast_hot, with f0 from 1.960 to 2.007 MHz, about 21 minutes of CPU a run.
 
 The seven planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.61 to
 0.67 MHz), pole 1's M_NEG made too wide by ac_stable (47 to 84 deg), one digit of pole
