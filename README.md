@@ -185,9 +185,10 @@ Other targets are listed below.
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
 | `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME took 1783 s on 8 cores, against a
-target of 30 minutes. Its rows took 1034 s and its seven planted faults 681 s, and the
-transistor runs of `make calibrate` shared the machine for its last four minutes.
+The last CI run on a clean clone with an empty HOME took 1797 s on 8 cores, against a
+target of 30 minutes, with nothing else running. Its rows took 1044 s. The figures of the
+results table come from the run before it, of the same circuits and benches, which took
+1783 s.
 
 ## 3. Tools
 
