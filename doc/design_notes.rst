@@ -1586,7 +1586,9 @@ while clk_cmp is high. gm is 2.84 uS, the effective value that the detector
 deck gives at tt (23.15 mV on 10 pF after 127.9 us for a 1 mV tone), and
 i_supply 2.76 uA is the detector_current row at tt. One card serves every
 corner. The model's injection reads 0.434 mV of differential fundamental at
-the gates against 0.419 mV on transistors at tt.
+the gates against 0.419 mV on transistors at tt (the model at tt and
+``signoff sim signoff/lowifpole.toml inject --corner tt``, runs of 2026-12-23
+before pole 1's node MIM was recentred, which does not touch the gates).
 
 17.2 Calibrate bench and the code offset
 ----------------------------------------
