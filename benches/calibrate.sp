@@ -96,8 +96,11 @@ rsin     sourcein  inin   {input_resistance}
 rsqp     sourceqp  inqp   {input_resistance}
 rsqn     sourceqn  inqn   {input_resistance}
 
+* narrow mode
+vwide    wide           0  0
+
 xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd
-+    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd 0  {filter}
++    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision wide vdd 0  {filter}
 
 * ADC load
 cadcip   outip  0      1p

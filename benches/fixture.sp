@@ -33,9 +33,11 @@ rt2      t2d    t2     1k
 rt1      t1d    t1     1k
 rt0      t0d    t0     1k
 
-* power-down pin, same register
+* power-down and mode pins, same register
 vpd      pdd    0      {pd}
 rpd      pdd    pd     1k
+vwide    wided  0      {wide}
+rwide    wided  wide   1k
 
 * calibration pins, same register
 vcal_en  cal_end  0      {cal_en}
@@ -70,7 +72,7 @@ rsqn     sourceqn  inqn   5k
 
 * filter
 xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd
-+    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd 0 {cell}
++    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision wide vdd 0 {cell}
 
 * ADC load
 cadcip   outip  0      1p

@@ -73,12 +73,12 @@ rsqn       sourceqn inqn  5k
 * ---- Filter front ----------------------------------------------------------------
 xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn sq_i sq_ib sq_q sq_qb
-+          inj_ip inj_in inj_qp inj_qn cal_en vdd 0           lowifpole_inject
++          inj_ip inj_in inj_qp inj_qn cal_en 0 wide_en vdd 0  lowifpole_inject
 xpole1     inip inin inqp inqn oip oin oqp oqn
 +          oqp oqn oin oip inj_ip inj_in inj_qp inj_qn
-+          vbp vdd 0                                          lowifpole_pole1
++          vbp 0 vdd 0                                        lowifpole_pole1
 xnext      oip oin oqp oqn nip nin nqp nqn
-+          nqp nqn nin nip vbp vdd 0                          lowifpole_pole2
++          nqp nqn nin nip vbp 0 vdd 0                        lowifpole_pole2
 xbuffer    nip nin nqp nqn outip outin outqp outqn vbn_buf pd vdd 0
 +                                                             lowifpole_buffer
 cadcip     outip 0     1p

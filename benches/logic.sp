@@ -91,8 +91,11 @@ rsin     sourcein  inin   5k
 rsqp     sourceqp  inqp   5k
 rsqn     sourceqn  inqn   5k
 
+* narrow mode
+vwide    wide           0  0
+
 xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd
-+    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd 0  {filter}
++    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision wide vdd 0  {filter}
 
 * ADC load
 cadcip   outip  0      1p

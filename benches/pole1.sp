@@ -50,11 +50,11 @@ rsqn       sourceqn inqn  5k
 * rotation closed as in the top level
 xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn oip oin oqp oqn
-+          oqp oqn oin oip 0 vdd 0 vdd vbp vdd 0              lowifpole_pole1
++          oqp oqn oin oip 0 vdd 0 vdd vbp 0 vdd 0            lowifpole_pole1
 
 * pole 2 and the buffer behind it, as in the filter
 xnext      oip oin oqp oqn nip nin nqp nqn
-+          nqp nqn nin nip vbp vdd 0                          lowifpole_pole2
++          nqp nqn nin nip vbp 0 vdd 0                        lowifpole_pole2
 xbuffer    nip nin nqp nqn outip outin outqp outqn vbn_buf pd vdd 0
 +                                                             lowifpole_buffer
 cadcip     outip 0     1p

@@ -50,7 +50,7 @@ rsqn       sourceqn inqn  5k
 * rotation closed as in the top level
 xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn oip oin oqp oqn
-+          oqp oqn oin oip vbp vdd 0                          lowifpole_pole2
++          oqp oqn oin oip vbp 0 vdd 0                        lowifpole_pole2
 
 * buffer and ADC load
 xbuffer    oip oin oqp oqn outip outin outqp outqn vbn_buf pd vdd 0

@@ -45,7 +45,7 @@ vincm      incm  0     0.34
 
 xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn oip oin oqp oqn
-+          xip xin oin oip vbp vdd 0                          lowifpole_pole2
++          xip xin oin oip vbp 0 vdd 0                        lowifpole_pole2
 xbuffer    oip oin oqp oqn outip outin outqp outqn vbn_buf pd vdd 0
 +                                                             lowifpole_buffer
 cadcip     outip 0     1p

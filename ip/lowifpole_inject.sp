@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lowifpole_inject inip inin inqp inqn sq_i sq_ib sq_q sq_qb
-+ inj_ip inj_in inj_qp inj_qn cal_en vdd vss
++ inj_ip inj_in inj_qp inj_qn cal_en wide wide_en vdd vss
 
 * ============================================================================
 * Injection inverters
@@ -36,6 +36,18 @@ xhold_q_p     inqp  cal_en_b  inqn  vdd   sg13_lv_pmos  w=160u  l=0.13u  ng=32
 xhold_q_n     inqp  cal_en    inqn  vss   sg13_lv_nmos  w=20u   l=0.13u  ng=4
 
 * ============================================================================
+* Mode gate
+* ============================================================================
+* wide_en = wide and not cal_en. A search in wide mode would read every trial
+* as a lead and leave code 0, so the calibration holds the poles narrow.
+xmode_inv_p   wide_b   wide     vdd     vdd   sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+xmode_inv_n   wide_b   wide     vss     vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xmode_nor_pa  nor_mid  wide_b   vdd     vdd   sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+xmode_nor_pb  wide_en  cal_en   nor_mid vdd   sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+xmode_nor_na  wide_en  wide_b   vss     vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+xmode_nor_nb  wide_en  cal_en   vss     vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* ============================================================================
 * Estimated wire loads
 * ============================================================================
 cwire_ip      inj_ip    vss   1f
@@ -43,5 +55,6 @@ cwire_in      inj_in    vss   1f
 cwire_qp      inj_qp    vss   1f
 cwire_qn      inj_qn    vss   1f
 cwire_cal_en  cal_en_b  vss   5f
+cwire_wide_en wide_en   vss   20f
 
 .ends lowifpole_inject

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lowifpole_pole1 inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn
-+ inj_ip inj_in inj_qp inj_qn vbp vdd vss
++ inj_ip inj_in inj_qp inj_qn vbp wide vdd vss
 
 * ============================================================================
 * Input coupling
@@ -83,16 +83,35 @@ xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 
-* 3.78 pF, with 0.40 pF of node gates and about 0.55 pF and 0.9 uS from
-* pole 2's input network. This MIM and M_IN were raised together, by about
-* 14 % and 24 %, which keeps f_p and lowers the node gm/ID from 16.4 to 15.4
-* for the irr tail. 50.45 um centres bw after trim on the filter with pole 2
-* extracted and the calibration blocks in place (1.00 to 1.03 MHz), where the
-* stagger follows this MIM steeply. It lifts the slow_cold samples' bw tail.
-xload_ip    oip   vss   cap_cmim  w=50.45u  l=50.45u
-xload_in    oin   vss   cap_cmim  w=50.45u  l=50.45u
-xload_qp    oqp   vss   cap_cmim  w=50.45u  l=50.45u
-xload_qn    oqn   vss   cap_cmim  w=50.45u  l=50.45u
+* About 4.73 pF a node in narrow mode: 3.78 pF of MIM, 0.40 pF of node gates
+* and 0.55 pF with 0.9 uS from pole 2's input network. C_sw holds half of
+* the whole, so the node halves in wide mode (first cut, to be settled on
+* the whole filter).
+xfix_ip     oip   fix_ip  cap_cmim  w=30.8u  l=30.8u
+xfix_in     oin   fix_in  cap_cmim  w=30.8u  l=30.8u
+xfix_qp     oqp   fix_qp  cap_cmim  w=30.8u  l=30.8u
+xfix_qn     oqn   fix_qn  cap_cmim  w=30.8u  l=30.8u
+xsw_ip      oip   sw_ip   cap_cmim  w=39.95u  l=39.95u
+xsw_in      oin   sw_in   cap_cmim  w=39.95u  l=39.95u
+xsw_qp      oqp   sw_qp   cap_cmim  w=39.95u  l=39.95u
+xsw_qn      oqn   sw_qn   cap_cmim  w=39.95u  l=39.95u
+
+* R_x, a loss that grows as omega squared (first cut)
+xrx_ip      fix_ip  vss   vss  rppd  w=1u  l=7.4u
+xrx_in      fix_in  vss   vss  rppd  w=1u  l=7.4u
+xrx_qp      fix_qp  vss   vss  rppd  w=1u  l=7.4u
+xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=7.4u
+
+* ============================================================================
+* Mode switches
+* ============================================================================
+* closed while wide is low
+xsw_inv_p   narrow  wide  vdd  vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xsw_inv_n   narrow  wide  vss  vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+xswitch_in  sw_in   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+xswitch_qp  sw_qp   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+xswitch_qn  sw_qn   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
 
 * ============================================================================
 * Parasitic estimates

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lowifpole_pole2 inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn
-+ vbp vdd vss
++ vbp wide vdd vss
 
 * ============================================================================
 * Input coupling
@@ -63,11 +63,33 @@ xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 
-* 3.70 pF with 0.35 pF of node gates, placed against pole1 for a 1 MHz band
-xload_ip    oip   vss   cap_cmim  w=49.61u  l=49.61u
-xload_in    oin   vss   cap_cmim  w=49.61u  l=49.61u
-xload_qp    oqp   vss   cap_cmim  w=49.61u  l=49.61u
-xload_qn    oqn   vss   cap_cmim  w=49.61u  l=49.61u
+* About 4.1 pF a node in narrow mode: 3.70 pF of MIM, 0.35 pF of node gates
+* and the drawn wiring. C_sw holds half of the whole (first cut).
+xfix_ip     oip   fix_ip  cap_cmim  w=33.1u  l=33.1u
+xfix_in     oin   fix_in  cap_cmim  w=33.1u  l=33.1u
+xfix_qp     oqp   fix_qp  cap_cmim  w=33.1u  l=33.1u
+xfix_qn     oqn   fix_qn  cap_cmim  w=33.1u  l=33.1u
+xsw_ip      oip   sw_ip   cap_cmim  w=36.9u  l=36.9u
+xsw_in      oin   sw_in   cap_cmim  w=36.9u  l=36.9u
+xsw_qp      oqp   sw_qp   cap_cmim  w=36.9u  l=36.9u
+xsw_qn      oqn   sw_qn   cap_cmim  w=36.9u  l=36.9u
+
+* R_x (first cut)
+xrx_ip      fix_ip  vss   vss  rppd  w=2u  l=2.2u
+xrx_in      fix_in  vss   vss  rppd  w=2u  l=2.2u
+xrx_qp      fix_qp  vss   vss  rppd  w=2u  l=2.2u
+xrx_qn      fix_qn  vss   vss  rppd  w=2u  l=2.2u
+
+* ============================================================================
+* Mode switches
+* ============================================================================
+* closed while wide is low
+xsw_inv_p   narrow  wide  vdd  vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xsw_inv_n   narrow  wide  vss  vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+xswitch_in  sw_in   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+xswitch_qp  sw_qp   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+xswitch_qn  sw_qn   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
 
 * No wire loads here, because the cell is drawn and its extraction supplies
 * them. An ideal capacitor would also fail LVS.

@@ -98,9 +98,9 @@ def calibration_idle(supply):
 
 
 def fixture(code, vdd, drives, supply=None, pins=None, cell="lowifpole", pd="dc 0",
-            calibration=None):
+            calibration=None, wide="dc 0"):
     supply = supply or f"dc {vdd}"
-    values = {"supply": supply, "cell": cell, "pd": pd}
+    values = {"supply": supply, "cell": cell, "pd": pd, "wide": wide}
     values.update(calibration_idle(supply))
     values.update(calibration or {})
     values.update(pins or trim_sources(code, vdd))

@@ -268,7 +268,7 @@ INJECTION_IDLE = {"lowifpole_pole1": "0 vdd 0 vdd"}
 def pole_instance(cell, wired=False):
     cross = " ".join(CROSS_WIRING) if wired else "cip cin cqp cqn"
     inject = f" {INJECTION_IDLE[cell]}" if cell in INJECTION_IDLE else ""
-    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp vdd 0 {cell}"
+    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp 0 vdd 0 {cell}"
 
 
 def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):

@@ -6,7 +6,7 @@
 * of one corner (model/lowifpole_params_<corner>.inc).
 
 .subckt lowifpole_model inip inin inqp inqn outip outin outqp outqn
-+ iref t4 t3 t2 t1 t0 pd cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision vdd vss
++ iref t4 t3 t2 t1 t0 pd cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision wide vdd vss
 
 nbias   iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd vss          lowifpole_bias_model
 
