@@ -245,6 +245,20 @@ The characteristics table gives the supply current 50 us after pd rises and
 the time until a +2 MHz tone's envelope at the outputs is within 5 % of its
 final value.
 
+The outputs are not driven in power-down. The followers and their sinks are
+off, so each output keeps the charge of the ADC's load, and leakage moves it
+slowly (toward vss at fast_hot). After pd falls, the sinks return before the
+follower gates have recharged through their bias resistors, and the outputs
+dip under 0.2 V for a few microseconds. The ADC should ignore its input until
+the wake-up time has passed. The following table gives, from the pd bench's
+transient of the run named in section 4, the outputs' level over the
+microsecond before pd falls and the span after the fall in which any output
+lies under 0.2 V.
+
+.. begin generated pd outputs
+
+.. end generated pd outputs
+
 5. Trim
 =======
 

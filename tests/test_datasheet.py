@@ -5,6 +5,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
@@ -88,3 +89,37 @@ def test_block_is_replaced_once(tmp_path):
 def test_missing_block_fails():
     with pytest.raises(datasheet.RunError):
         datasheet.replace_block("no markers here\n", "run", ["new"])
+
+
+# ============================================================================
+# Outputs in power-down
+# ============================================================================
+
+def pd_cycle():
+    time = np.linspace(0, 80e-6, 8001)
+    pd = np.where((time > 2e-6) & (time < 54e-6), 1.2, 0.0)
+    falling = np.interp(time, [0, 54e-6, 54.5e-6, 56e-6, 58e-6, 80e-6],
+                        [0.6, 0.55, 0.05, 0.15, 0.6, 0.6])
+    return time, pd, [falling, falling + 0.01, falling, falling + 0.02]
+
+
+def test_pd_outputs_level_and_dip():
+    time, pd, outputs = pd_cycle()
+    (lowest, highest), dip = datasheet.pd_outputs(time, pd, outputs, 1.2)
+    assert lowest == pytest.approx(0.55, abs=0.002)
+    assert highest == pytest.approx(0.571, abs=0.002)
+    # under 0.2 V from 54.35 us to about 56.25 us
+    assert dip[0] == pytest.approx(0.35e-6, abs=0.02e-6)
+    assert dip[1] == pytest.approx(2.25e-6, abs=0.05e-6)
+
+
+def test_pd_outputs_without_dip():
+    time, pd, outputs = pd_cycle()
+    _, dip = datasheet.pd_outputs(time, pd, [wave + 0.3 for wave in outputs], 1.2)
+    assert dip is None
+
+
+def test_pd_that_never_falls_fails():
+    time, _, outputs = pd_cycle()
+    with pytest.raises(datasheet.RunError):
+        datasheet.pd_outputs(time, np.where(time > 2e-6, 1.2, 0.0), outputs, 1.2)

@@ -73,6 +73,11 @@ MISMATCH = [
 ]
 
 
+# outputs in power-down: level read just before pd falls, then the dip
+PD_LEVEL_WINDOW = 1e-6
+PD_DIP_LEVEL = 0.2
+
+
 class RunError(RuntimeError):
     pass
 
@@ -252,6 +257,38 @@ def calibration_table(run):
         "whole filter with pole 2 extracted."]
 
 
+def pd_outputs(time, pd, outputs, vdd):
+    """Outputs' level over the microsecond before pd falls (lowest and
+    highest of the pins), and the span after the fall in which any pin lies
+    under PD_DIP_LEVEL, in seconds from the fall (None if none does)."""
+    high = np.flatnonzero(pd > vdd / 2)
+    if len(high) == 0 or high[-1] == len(time) - 1:
+        raise RunError("pd never falls in the run")
+    fall = time[high[-1]]
+    outputs = np.array(outputs)
+    held = (time > fall - PD_LEVEL_WINDOW) & (time <= fall)
+    level = (outputs[:, held].min(), outputs[:, held].max())
+    low = (time > fall) & (outputs.min(axis=0) < PD_DIP_LEVEL)
+    if not low.any():
+        return level, None
+    return level, (time[low][0] - fall, time[low][-1] - fall)
+
+
+def pd_outputs_table(run):
+    header = ["Corner", "Outputs with pd high", "Under 0.2 V after pd falls", "Unit"]
+    rows = []
+    for corner in CORNERS:
+        data = raw(run, "pd", corner, "pd.raw")
+        outputs = [data.vector(f"v(out{pin})").real for pin in ("ip", "in", "qp", "qn")]
+        vdd = data.vector("v(vdd)").real[-1]
+        (lowest, highest), dip = pd_outputs(data.vector("time").real,
+                                            data.vector("v(pd)").real, outputs, vdd)
+        span = "never" if dip is None else f"{dip[0] * 1e6:.2f} to {dip[1] * 1e6:.2f}"
+        rows.append([corner, f"{lowest:.3f} to {highest:.3f} V", span,
+                     "" if dip is None else "us"])
+    return rst_table(header, rows)
+
+
 def replace_block(text, name, lines):
     begin, end = BEGIN.format(name=name), END.format(name=name)
     pattern = re.compile(re.escape(begin) + r"\n.*?" + re.escape(end), re.S)
@@ -405,6 +442,7 @@ def main(argv=None):
         text = replace_block(text, "model", model_table(run))
         text = replace_block(text, "logic", logic_lines(run))
         text = replace_block(text, "calibration", calibration_table(run))
+        text = replace_block(text, "pd outputs", pd_outputs_table(run))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)
