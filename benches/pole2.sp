@@ -5,6 +5,7 @@
 
 .include ../ip/lowifpole_bias.sp
 .include ../ip/lowifpole_buffer.sp
+.include ../ip/lowifpole_detector.sp
 .option num_threads=1
 
 * supply
@@ -32,9 +33,11 @@ rt2        t2d   t2    1k
 rt1        t1d   t1    1k
 rt0        t0d   t0    1k
 
-* power-down pin, same register, normal mode
+* power-down and mode pins, same register, narrow mode first
 vpd        pdd   0     0
 rpd        pdd   pd    1k
+vwide      wided 0     0
+rwide      wided wide  1k
 
 * positive sequence, 1 V differential a channel, 5 kOhm a pin, at the
 * level of pole 1's nodes
@@ -50,7 +53,7 @@ rsqn       sourceqn inqn  5k
 * rotation closed as in the top level
 xbias      iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0           lowifpole_bias
 xdut       inip inin inqp inqn oip oin oqp oqn
-+          oqp oqn oin oip vbp 0 vdd 0                        lowifpole_pole2
++          oqp oqn oin oip vbp wide vdd 0                     lowifpole_pole2
 
 * buffer and ADC load
 xbuffer    oip oin oqp oqn outip outin outqp outqn vbn_buf pd vdd 0
@@ -60,14 +63,27 @@ cadcin     outin 0     1p
 cadcqp     outqp 0     1p
 cadcqn     outqn 0     1p
 
+* detector idle
+xdetector  oip oin oqp oqn 0 vdd vdd 0 0 decision vbn_buf vdd 0
++                                                             lowifpole_detector
+
 .control
 let node_v = 0
 let split = 0
+let split_wide = 0
+let supply = 0
+let fp_mhz = 0
+let q = 0
+let peak_gain_db = 0
+let phase_fall_deg = 0
+let image_over = 0
 op
 let node_v = (v(oip) + v(oin) + v(oqp) + v(oqn)) / 4
 let split = abs(v(oip) - v(oin)) + abs(v(oqp) - v(oqn))
+let supply = v(vdd)
 echo "node_v = $&node_v"
 
+* ---- Narrow mode -----------------------------------------------------------
 ac lin 4801 0.2meg 5meg
 let vi = v(oip) - v(oin)
 let vq = v(oqp) - v(oqn)
@@ -86,6 +102,30 @@ meas ac phase_upper find phase_deg at=upper_hz
 * A pole in the right half plane keeps an ordinary magnitude, but its phase
 * rises through the band where a stable one falls by about 90 degrees.
 let phase_fall_deg = phase_lower - phase_upper
+let fp_mhz = peak_hz / 1e6
+let q = peak_hz / (upper_hz - lower_hz)
+let peak_gain_db = 20 * log10(peak_gain)
+let image_over = image_gain / peak_gain
+
+* ---- Wide mode -------------------------------------------------------------
+alter vwide dc = $&supply
+op
+let split_wide = abs(v(oip) - v(oin)) + abs(v(oqp) - v(oqn))
+ac lin 5801 0.4meg 12meg
+let vi = v(oip) - v(oin)
+let vq = v(oqp) - v(oqn)
+let hpos = mag((vi + j(vq)) / 2)
+let phase_deg = cph((vi + j(vq)) / 2) * 180 / pi
+let hneg = mag((vi - j(vq)) / 2)
+meas ac peak_gain_wide max hpos
+meas ac image_gain_wide max hneg
+meas ac peak_hz_wide max_at hpos
+let edge = peak_gain_wide / sqrt(2)
+meas ac lower_hz_wide when hpos=edge rise=1
+meas ac upper_hz_wide when hpos=edge fall=last
+meas ac phase_lower_wide find phase_deg at=lower_hz_wide
+meas ac phase_upper_wide find phase_deg at=upper_hz_wide
+let phase_fall_wide_deg = phase_lower_wide - phase_upper_wide
 
 * A latched pair, a growing pole or a pole on negative frequencies leaves
 * the figures out.
@@ -94,23 +134,41 @@ if split > 0.01
   echo "failed: pole 2 latched, nodes split by $&split V"
   let good = 0
 end
+if split_wide > 0.01
+  echo "failed: pole 2 latched in wide mode, nodes split by $&split_wide V"
+  let good = 0
+end
 if phase_fall_deg < 0
   echo "failed: pole 2 in the right half plane, phase of H+ falls by $&phase_fall_deg deg through the band"
   let good = 0
 end
-if image_gain >= peak_gain
+if phase_fall_wide_deg < 0
+  echo "failed: pole 2 in the right half plane in wide mode, phase of H+ falls by $&phase_fall_wide_deg deg through the band"
+  let good = 0
+end
+if image_over >= 1
   echo "failed: pole 2 peaks on negative frequencies"
+  let good = 0
+end
+if image_gain_wide >= peak_gain_wide
+  echo "failed: pole 2 peaks on negative frequencies in wide mode"
   let good = 0
 end
 
 if good = 1
-  let fp_mhz = peak_hz / 1e6
-  let q = peak_hz / (upper_hz - lower_hz)
-  let peak_gain_db = 20 * log10(peak_gain)
+  let fp_wide_mhz = peak_hz_wide / 1e6
+  let q_wide = peak_hz_wide / (upper_hz_wide - lower_hz_wide)
+  let fp_ratio = fp_wide_mhz / fp_mhz
+  let q_ratio = q_wide / q
   echo "fp_mhz = $&fp_mhz"
   echo "q = $&q"
   echo "peak_gain_db = $&peak_gain_db"
   echo "phase_fall_deg = $&phase_fall_deg"
+  echo "fp_wide_mhz = $&fp_wide_mhz"
+  echo "q_wide = $&q_wide"
+  echo "fp_ratio = $&fp_ratio"
+  echo "q_ratio = $&q_ratio"
+  echo "phase_fall_wide_deg = $&phase_fall_wide_deg"
 end
 .endc
 

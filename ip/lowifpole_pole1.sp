@@ -56,22 +56,23 @@ xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
 * ============================================================================
 * L 4 um and three times the fingers of the 2 um design give six times its
 * gate area, which the irr and bw tails call for. The fingers keep their
-* widths (1.77, 1.42 and 1.25 um), so the node devices keep the narrow-width
+* widths (1.76, 1.43 and 1.25 um), so the node devices keep the narrow-width
 * shifts of the 2 um design and the pole tracks pole 2 over temperature.
 * gm/ID 15.4 at tt after trim (code 12), node at 0.30 V (0.24 V at
 * fast_hot). Widths split the 7.2 uA in the ratio of the target gm values.
 
-* diode, gm_RE 35.1 uS at tt after trim, sets the common mode
-xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
-xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
-xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
-xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=5.31u    l=4u  ng=3
+* diode, gm_RE 34.6 uS at tt after trim, sets the common mode
+xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
+xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
+xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
+xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
 
-* cross-coupled, gm_NEG 27.7 uS at tt, sets Q 2.31 (tt, code 16)
-xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
-xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
-xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
-xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.26u    l=4u  ng=3
+* cross-coupled, gm_NEG 27.7 uS at tt after trim. 30 nm of width moved
+* from M_RE makes up R_x's loss in narrow mode and keeps Q 2.22 after trim.
+xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
+xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
+xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
+xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
 
 * rotation, gm_IM 48.4 uS at tt for 1.646 MHz on the loaded node
 * 1.25 um fingers are used on purpose. Their narrow-width threshold
@@ -83,24 +84,29 @@ xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 
-* About 4.73 pF a node in narrow mode: 3.78 pF of MIM, 0.40 pF of node gates
-* and 0.55 pF with 0.9 uS from pole 2's input network. C_sw holds half of
-* the whole, so the node halves in wide mode (first cut, to be settled on
-* the whole filter).
-xfix_ip     oip   fix_ip  cap_cmim  w=30.8u  l=30.8u
-xfix_in     oin   fix_in  cap_cmim  w=30.8u  l=30.8u
-xfix_qp     oqp   fix_qp  cap_cmim  w=30.8u  l=30.8u
-xfix_qn     oqn   fix_qn  cap_cmim  w=30.8u  l=30.8u
-xsw_ip      oip   sw_ip   cap_cmim  w=39.95u  l=39.95u
-xsw_in      oin   sw_in   cap_cmim  w=39.95u  l=39.95u
-xsw_qp      oqp   sw_qp   cap_cmim  w=39.95u  l=39.95u
-xsw_qn      oqn   sw_qn   cap_cmim  w=39.95u  l=39.95u
+* About 4.74 pF a node in narrow mode: 3.81 pF of MIM, 0.40 pF of node gates,
+* 0.55 pF from pole 2's input network and the wiring. C_sw is 2.41 pF, half
+* of the node plus the 30 fF that its floating plate leaves on the node in
+* wide mode, so f_p doubles (ratio 2.00 at tt after trim, 1.95 to 2.04 over
+* the MIM corners). The two MIMs keep the area of the single 50.45 um MIM,
+* so narrow mode is unchanged.
+xfix_ip     oip   fix_ip  cap_cmim  w=30.54u  l=30.54u
+xfix_in     oin   fix_in  cap_cmim  w=30.54u  l=30.54u
+xfix_qp     oqp   fix_qp  cap_cmim  w=30.54u  l=30.54u
+xfix_qn     oqn   fix_qn  cap_cmim  w=30.54u  l=30.54u
+xsw_ip      oip   sw_ip   cap_cmim  w=40.02u  l=40.02u
+xsw_in      oin   sw_in   cap_cmim  w=40.02u  l=40.02u
+xsw_qp      oqp   sw_qp   cap_cmim  w=40.02u  l=40.02u
+xsw_qn      oqn   sw_qn   cap_cmim  w=40.02u  l=40.02u
 
-* R_x, a loss that grows as omega squared (first cut)
-xrx_ip      fix_ip  vss   vss  rppd  w=1u  l=7.4u
-xrx_in      fix_in  vss   vss  rppd  w=1u  l=7.4u
-xrx_qp      fix_qp  vss   vss  rppd  w=1u  l=7.4u
-xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=7.4u
+* R_x, 1.79 kOhm at tt. Its loss (omega C_fix)^2 R_x grows four times at
+* the wide f_p and makes up the 1.5 uS that M_IM's excess phase and pole 2's
+* input network take from G_DM in wide mode. It is set below a third of
+* that, so the wide Q lands 1 % low at slow_cold and 2 % high at fast_hot.
+xrx_ip      fix_ip  vss   vss  rppd  w=1u  l=6.7u
+xrx_in      fix_in  vss   vss  rppd  w=1u  l=6.7u
+xrx_qp      fix_qp  vss   vss  rppd  w=1u  l=6.7u
+xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=6.7u
 
 * ============================================================================
 * Mode switches
@@ -108,10 +114,13 @@ xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=7.4u
 * closed while wide is low
 xsw_inv_p   narrow  wide  vdd  vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
 xsw_inv_n   narrow  wide  vss  vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
-xswitch_in  sw_in   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
-xswitch_qp  sw_qp   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
-xswitch_qn  sw_qn   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+
+* R_on 42 ohm at tt, 50 ohm at slow_cold. Open, the drain adds about 3 fF
+* to the plate.
+xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
+xswitch_in  sw_in   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
+xswitch_qp  sw_qp   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
+xswitch_qn  sw_qn   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
 
 * ============================================================================
 * Parasitic estimates
@@ -133,5 +142,21 @@ cwire_gip   gip   vss   10f
 cwire_gin   gin   vss   10f
 cwire_gqp   gqp   vss   10f
 cwire_gqn   gqn   vss   10f
+
+* switched MIM bottom plate, 0.012 fF/um2 to substrate and the wire to
+* its switch
+cwire_swip  sw_ip   vss   22f
+cwire_swin  sw_in   vss   22f
+cwire_swqp  sw_qp   vss   22f
+cwire_swqn  sw_qn   vss   22f
+
+* fixed MIM bottom plate and the head of R_x
+cwire_fxip  fix_ip  vss   13f
+cwire_fxin  fix_in  vss   13f
+cwire_fxqp  fix_qp  vss   13f
+cwire_fxqn  fix_qn  vss   13f
+
+* switch gate line to the four switches
+cwire_nar   narrow  vss   15f
 
 .ends lowifpole_pole1

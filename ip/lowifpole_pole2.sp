@@ -40,17 +40,18 @@ xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=35.805u  l=2u  ng=21
 * 12), node at 0.31 V (0.26 V at fast_hot). Widths split the 9.2 uA in the
 * ratio of the target gm values.
 
-* diode, gm_RE 38.8 uS at tt after trim, sets the common mode
-xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
-xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
-xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
-xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=4.665u   l=3.5u  ng=3
+* diode, gm_RE 38.5 uS at tt after trim, sets the common mode
+xre_ip      oip   oip   vss  vss   sg13_lv_nmos  w=4.65u    l=3.5u  ng=3
+xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=4.65u    l=3.5u  ng=3
+xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=4.65u    l=3.5u  ng=3
+xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=4.65u    l=3.5u  ng=3
 
-* cross-coupled, gm_NEG 34.3 uS at tt, sets Q 3.34 (tt, code 16)
-xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
-xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
-xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
-xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.155u   l=3.5u  ng=3
+* cross-coupled, gm_NEG 34.2 uS at tt after trim. 15 nm of width moved
+* from M_RE makes up R_x's loss in narrow mode and keeps Q 3.40 after trim.
+xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
+xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
+xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
+xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
 
 * rotation, gm_IM 61.7 uS at tt for 2.354 MHz
 * 1.25 um fingers are used on purpose, the finger of pole1's M_IM.
@@ -63,22 +64,27 @@ xim_in      oin   cin   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 
-* About 4.1 pF a node in narrow mode: 3.70 pF of MIM, 0.35 pF of node gates
-* and the drawn wiring. C_sw holds half of the whole (first cut).
-xfix_ip     oip   fix_ip  cap_cmim  w=33.1u  l=33.1u
-xfix_in     oin   fix_in  cap_cmim  w=33.1u  l=33.1u
-xfix_qp     oqp   fix_qp  cap_cmim  w=33.1u  l=33.1u
-xfix_qn     oqn   fix_qn  cap_cmim  w=33.1u  l=33.1u
-xsw_ip      oip   sw_ip   cap_cmim  w=36.9u  l=36.9u
-xsw_in      oin   sw_in   cap_cmim  w=36.9u  l=36.9u
-xsw_qp      oqp   sw_qp   cap_cmim  w=36.9u  l=36.9u
-xsw_qn      oqn   sw_qn   cap_cmim  w=36.9u  l=36.9u
+* About 4.2 pF a node in narrow mode: 3.70 pF of MIM, 0.35 pF of node gates,
+* the buffer's and the detector's gates and the drawn wiring. C_sw is
+* 2.12 pF, half of the node plus what its floating plate leaves on the node
+* in wide mode, so f_p doubles (ratio 2.00 at tt after trim, 1.96 to 2.03
+* over the MIM corners).
+xfix_ip     oip   fix_ip  cap_cmim  w=32.34u  l=32.34u
+xfix_in     oin   fix_in  cap_cmim  w=32.34u  l=32.34u
+xfix_qp     oqp   fix_qp  cap_cmim  w=32.34u  l=32.34u
+xfix_qn     oqn   fix_qn  cap_cmim  w=32.34u  l=32.34u
+xsw_ip      oip   sw_ip   cap_cmim  w=37.56u  l=37.56u
+xsw_in      oin   sw_in   cap_cmim  w=37.56u  l=37.56u
+xsw_qp      oqp   sw_qp   cap_cmim  w=37.56u  l=37.56u
+xsw_qn      oqn   sw_qn   cap_cmim  w=37.56u  l=37.56u
 
-* R_x (first cut)
-xrx_ip      fix_ip  vss   vss  rppd  w=2u  l=2.2u
-xrx_in      fix_in  vss   vss  rppd  w=2u  l=2.2u
-xrx_qp      fix_qp  vss   vss  rppd  w=2u  l=2.2u
-xrx_qn      fix_qn  vss   vss  rppd  w=2u  l=2.2u
+* R_x, 468 ohm at tt, makes up the 0.8 uS that the wide mode takes from
+* G_DM. It is set below a third of that, so the wide Q lands 2 % low at
+* slow_cold and 1 % high at fast_hot.
+xrx_ip      fix_ip  vss   vss  rppd  w=2u  l=3.35u
+xrx_in      fix_in  vss   vss  rppd  w=2u  l=3.35u
+xrx_qp      fix_qp  vss   vss  rppd  w=2u  l=3.35u
+xrx_qn      fix_qn  vss   vss  rppd  w=2u  l=3.35u
 
 * ============================================================================
 * Mode switches
@@ -86,10 +92,12 @@ xrx_qn      fix_qn  vss   vss  rppd  w=2u  l=2.2u
 * closed while wide is low
 xsw_inv_p   narrow  wide  vdd  vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
 xsw_inv_n   narrow  wide  vss  vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
-xswitch_in  sw_in   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
-xswitch_qp  sw_qp   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
-xswitch_qn  sw_qn   narrow  vss  vss   sg13_lv_nmos  w=24u  l=0.13u  ng=8
+
+* R_on 42 ohm at tt, 50 ohm at slow_cold
+xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
+xswitch_in  sw_in   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
+xswitch_qp  sw_qp   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
+xswitch_qn  sw_qn   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8
 
 * No wire loads here, because the cell is drawn and its extraction supplies
 * them. An ideal capacitor would also fail LVS.

@@ -47,6 +47,28 @@ def test_every_pole_device_finds_its_group(tmp_path):
         "xim_ip": "pole1 M_IM", "xload_ip": "pole1 node MIM", "x7": None}
 
 
+def test_split_node_devices_find_their_groups(tmp_path):
+    text = POLE_CELL.replace(
+        "xload_ip    oip   vss   cap_cmim  w=50.16u  l=50.16u\n",
+        "xfix_ip     oip   fix_ip  cap_cmim  w=30.54u  l=30.54u\n"
+        "xsw_ip      oip   sw_ip   cap_cmim  w=40.02u  l=40.02u\n"
+        "xrx_ip      fix_ip  vss   vss  rppd  w=1u  l=6.7u\n"
+        "xsw_inv_p   narrow  wide  vdd  vdd   sg13_lv_pmos  w=2u  l=0.13u  ng=1\n"
+        "xsw_inv_n   narrow  wide  vss  vss   sg13_lv_nmos  w=1u  l=0.13u  ng=1\n"
+        "xswitch_ip  sw_ip   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8\n")
+    groups = tails.classify(pole_cell(tmp_path, text))["lowifpole_pole1"]
+    assert groups["xfix_ip"] == groups["xsw_ip"] == "pole1 node MIM"
+    for name in ("xrx_ip", "xsw_inv_p", "xsw_inv_n", "xswitch_ip"):
+        assert groups[name] == "pole1 mode"
+
+
+def test_switch_off_its_plate_fails(tmp_path):
+    text = POLE_CELL.replace(
+        "cwire_ip", "xswitch_ip  oip   narrow  vss  vss   sg13_lv_nmos  w=16u  l=0.13u  ng=8\ncwire_ip")
+    with pytest.raises(netlist.NetlistError):
+        tails.classify(pole_cell(tmp_path, text))
+
+
 def test_device_on_unknown_nets_fails(tmp_path):
     text = POLE_CELL.replace("xim_ip      oip   cip", "xim_ip      oip   vbp")
     with pytest.raises(netlist.NetlistError):
@@ -59,7 +81,7 @@ def test_schematic_poles_have_four_of_each(tmp_path):
     for cell, pole in tails.POLES.items():
         found = list(groups[cell].values())
         for part in tails.POLE_GROUPS:
-            expected = 8 if part == "coupling" else 4
+            expected = {"coupling": 8, "node MIM": 8, "mode": 10}.get(part, 4)
             assert found.count(f"{pole} {part}") == expected
 
 
