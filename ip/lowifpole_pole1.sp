@@ -56,7 +56,7 @@ xin_qn      oqn   gqn   vdd  vdd   sg13_lv_pmos  w=54.88u   l=4u  ng=28
 * ============================================================================
 * L 4 um and three times the fingers of the 2 um design give six times its
 * gate area, which the irr and bw tails call for. The fingers keep their
-* widths (1.76, 1.43 and 1.25 um), so the node devices keep the narrow-width
+* widths (1.76, 1.435 and 1.25 um), so the node devices keep the narrow-width
 * shifts of the 2 um design and the pole tracks pole 2 over temperature.
 * gm/ID 15.4 at tt after trim (code 12), node at 0.30 V (0.24 V at
 * fast_hot). Widths split the 7.2 uA in the ratio of the target gm values.
@@ -67,12 +67,12 @@ xre_in      oin   oin   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
 xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
 xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=5.28u    l=4u  ng=3
 
-* cross-coupled, gm_NEG 27.7 uS at tt after trim. 30 nm of width moved
-* from M_RE makes up R_x's loss in narrow mode and keeps Q 2.22 after trim.
-xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
-xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
-xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
-xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.29u    l=4u  ng=3
+* cross-coupled, gm_NEG 27.8 uS at tt after trim. 45 nm more here and 30 nm
+* less in M_RE make up R_x's loss in narrow mode, so Q stays 2.26 after trim.
+xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.305u   l=4u  ng=3
+xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.305u   l=4u  ng=3
+xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.305u   l=4u  ng=3
+xneg_qn     oqn   oqp   vss  vss   sg13_lv_nmos  w=4.305u   l=4u  ng=3
 
 * rotation, gm_IM 48.4 uS at tt for 1.646 MHz on the loaded node
 * 1.25 um fingers are used on purpose. Their narrow-width threshold
@@ -85,28 +85,30 @@ xim_qp      oqp   cqp   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=4u  ng=6
 
 * About 4.74 pF a node in narrow mode: 3.81 pF of MIM, 0.40 pF of node gates,
-* 0.55 pF from pole 2's input network and the wiring. C_sw is 2.41 pF, half
+* 0.55 pF from pole 2's input network and the wiring. C_sw is 2.42 pF, half
 * of the node plus the 30 fF that its floating plate leaves on the node in
-* wide mode, so f_p doubles (ratio 2.00 at tt after trim, 1.95 to 2.04 over
-* the MIM corners). The two MIMs keep the area of the single 50.45 um MIM,
-* so narrow mode is unchanged.
-xfix_ip     oip   fix_ip  cap_cmim  w=30.54u  l=30.54u
-xfix_in     oin   fix_in  cap_cmim  w=30.54u  l=30.54u
-xfix_qp     oqp   fix_qp  cap_cmim  w=30.54u  l=30.54u
-xfix_qn     oqn   fix_qn  cap_cmim  w=30.54u  l=30.54u
-xsw_ip      oip   sw_ip   cap_cmim  w=40.02u  l=40.02u
-xsw_in      oin   sw_in   cap_cmim  w=40.02u  l=40.02u
-xsw_qp      oqp   sw_qp   cap_cmim  w=40.02u  l=40.02u
-xsw_qn      oqn   sw_qn   cap_cmim  w=40.02u  l=40.02u
+* wide mode and a little more for pole 2's Miller load, so f_p doubles
+* (ratio 1.99 at tt after trim, 1.95 to 2.03 over the MIM corners). The two
+* MIMs keep the area of the single 50.45 um MIM, so narrow mode is unchanged.
+xfix_ip     oip   fix_ip  cap_cmim  w=30.38u  l=30.38u
+xfix_in     oin   fix_in  cap_cmim  w=30.38u  l=30.38u
+xfix_qp     oqp   fix_qp  cap_cmim  w=30.38u  l=30.38u
+xfix_qn     oqn   fix_qn  cap_cmim  w=30.38u  l=30.38u
+xsw_ip      oip   sw_ip   cap_cmim  w=40.14u  l=40.14u
+xsw_in      oin   sw_in   cap_cmim  w=40.14u  l=40.14u
+xsw_qp      oqp   sw_qp   cap_cmim  w=40.14u  l=40.14u
+xsw_qn      oqn   sw_qn   cap_cmim  w=40.14u  l=40.14u
 
-* R_x, 1.79 kOhm at tt. Its loss (omega C_fix)^2 R_x grows four times at
-* the wide f_p and makes up the 1.5 uS that M_IM's excess phase and pole 2's
-* input network take from G_DM in wide mode. It is set below a third of
-* that, so the wide Q lands 1 % low at slow_cold and 2 % high at fast_hot.
-xrx_ip      fix_ip  vss   vss  rppd  w=1u  l=6.7u
-xrx_in      fix_in  vss   vss  rppd  w=1u  l=6.7u
-xrx_qp      fix_qp  vss   vss  rppd  w=1u  l=6.7u
-xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=6.7u
+* R_x, 2.33 kOhm at tt. Its loss (omega C_fix)^2 R_x grows four times at
+* the wide f_p and makes up the 1.6 uS that M_IM's excess phase and pole 2's
+* input network take from G_DM in wide mode (1.3 uS at fast_hot). Its
+* G_x of 0.48 uS at tt sits below a third of that, because R_x and C_fix
+* rise at slow_cold. The wide Q then lands 2.4 % low at slow_cold and 2.5 %
+* high at fast_hot.
+xrx_ip      fix_ip  vss   vss  rppd  w=1u  l=8.8u
+xrx_in      fix_in  vss   vss  rppd  w=1u  l=8.8u
+xrx_qp      fix_qp  vss   vss  rppd  w=1u  l=8.8u
+xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=8.8u
 
 * ============================================================================
 * Mode switches

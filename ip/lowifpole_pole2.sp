@@ -47,7 +47,7 @@ xre_qp      oqp   oqp   vss  vss   sg13_lv_nmos  w=4.65u    l=3.5u  ng=3
 xre_qn      oqn   oqn   vss  vss   sg13_lv_nmos  w=4.65u    l=3.5u  ng=3
 
 * cross-coupled, gm_NEG 34.2 uS at tt after trim. 15 nm of width moved
-* from M_RE makes up R_x's loss in narrow mode and keeps Q 3.40 after trim.
+* from M_RE makes up R_x's loss in narrow mode, so Q stays 3.32 after trim.
 xneg_ip     oip   oin   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
 xneg_in     oin   oip   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
 xneg_qp     oqp   oqn   vss  vss   sg13_lv_nmos  w=4.17u    l=3.5u  ng=3
@@ -67,8 +67,8 @@ xim_qn      oqn   cqn   vss  vss   sg13_lv_nmos  w=7.5u     l=3.5u  ng=6
 * About 4.2 pF a node in narrow mode: 3.70 pF of MIM, 0.35 pF of node gates,
 * the buffer's and the detector's gates and the drawn wiring. C_sw is
 * 2.12 pF, half of the node plus what its floating plate leaves on the node
-* in wide mode, so f_p doubles (ratio 2.00 at tt after trim, 1.96 to 2.03
-* over the MIM corners).
+* in wide mode, so f_p doubles (ratio 2.00 at tt after trim on the extracted
+* cell, 1.97 to 2.03 over the MIM corners).
 xfix_ip     oip   fix_ip  cap_cmim  w=32.34u  l=32.34u
 xfix_in     oin   fix_in  cap_cmim  w=32.34u  l=32.34u
 xfix_qp     oqp   fix_qp  cap_cmim  w=32.34u  l=32.34u
@@ -78,9 +78,10 @@ xsw_in      oin   sw_in   cap_cmim  w=37.56u  l=37.56u
 xsw_qp      oqp   sw_qp   cap_cmim  w=37.56u  l=37.56u
 xsw_qn      oqn   sw_qn   cap_cmim  w=37.56u  l=37.56u
 
-* R_x, 468 ohm at tt, makes up the 0.8 uS that the wide mode takes from
-* G_DM. It is set below a third of that, so the wide Q lands 2 % low at
-* slow_cold and 1 % high at fast_hot.
+* R_x, 468 ohm at tt, makes up the 0.9 uS that the wide mode takes from
+* G_DM (0.75 uS at fast_hot). Its G_x of 0.26 uS at tt sits below a third
+* of that, because R_x and C_fix rise at slow_cold. The wide Q then lands
+* 2 % low at slow_cold and 1 % high at fast_hot.
 xrx_ip      fix_ip  vss   vss  rppd  w=2u  l=3.35u
 xrx_in      fix_in  vss   vss  rppd  w=2u  l=3.35u
 xrx_qp      fix_qp  vss   vss  rppd  w=2u  l=3.35u

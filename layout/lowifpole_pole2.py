@@ -25,15 +25,21 @@ CELL = "lowifpole_pole2"
 # A new size set is entered here and nowhere else in the script.
 #                w (um)     l (um)  fingers
 IN            = (35.805,    2.0,    21)    # xin, sg13_lv_pmos
-RE            = ( 4.665,    3.5,     3)    # xre, sg13_lv_nmos, also the load group's dummies
-NEG           = ( 4.155,    3.5,     3)    # xneg
+RE            = ( 4.65,     3.5,     3)    # xre, sg13_lv_nmos, also the load group's dummies
+NEG           = ( 4.17,     3.5,     3)    # xneg
 IM            = ( 7.5,      3.5,     6)    # xim, also the M_IM column's dummies
+SWITCH        = (16.0,      0.13,    8)    # xswitch
+INV_P         = ( 2.0,      0.13,    1)    # xsw_inv_p, sg13_lv_pmos
+INV_N         = ( 1.0,      0.13,    1)    # xsw_inv_n
 #                w (um)     l (um)
-LOAD          = (49.61,    49.61)          # xload, cap_cmim
+FIX           = (32.34,    32.34)          # xfix, cap_cmim
+SWITCHED      = (37.56,    37.56)          # xsw, cap_cmim
 COUPLE        = (36.5,     36.5)           # xcouple, cap_cmim
 BIAS          = ( 0.5,   1055.0)           # xbias, rppd
+LOSS          = ( 2.0,      3.35)          # xrx, rppd
 
-LOAD_W, LOAD_L           = LOAD
+FIX_W, FIX_L             = FIX
+SW_W, SW_L               = SWITCHED
 COUPLE_W, COUPLE_L       = COUPLE
 BIAS_WIDTH, BIAS_LENGTH  = BIAS
 
@@ -59,6 +65,13 @@ NWELL_OVER    = 0.31
 STRIP         = 0.6      # ptap strip width
 PMOS_U        = 2.5
 
+# inverter of the switch gates, between the rings left of the centre
+INV_U         = 40.0
+INV_N_V       = 2.0
+INV_P_V       = 6.0
+INV_JOIN      = 1.0      # gate join left of the inverter
+INV_OUT_V     = 4.5
+
 # centre, across
 STUB_PAST     = 0.4      # M_IM gate stub end past the column's vss line
 STUB_TO_BUS   = 1.0
@@ -74,7 +87,9 @@ JOG_PAST      = 0.7      # ptap ring to the node bus jog
 TAP_PAST      = 0.8      # jog to the NWell tie
 PMOS_PAST     = 1.6      # NWell tie to the PMOS active
 STACK_PAST    = 1.9      # PMOS active to the node via stack
-LOAD_PAST     = 2.0      # node via stack to the load MIM
+LOAD_PAST     = 2.0      # node via stack to the fixed MIM
+MIM_GAP       = 3.0      # fixed MIM to the switched MIM
+SIDE_GAP      = 2.0      # MIM bottom plate to R_x or the switch
 GATE_PAST     = 1.2      # quadrant devices to the gate bus
 
 # MOS wiring, local to a device whose active area starts at (0, 0)
@@ -145,7 +160,12 @@ SIZED = {
     "pole2_re": mos("nmos", RE),
     "pole2_neg": mos("nmos", NEG),
     "pole2_im": mos("nmos", IM),
-    "pole2_load": ["cmim", {"w": um(LOAD_W), "l": um(LOAD_L)}],
+    "pole2_fix": ["cmim", {"w": um(FIX_W), "l": um(FIX_L)}],
+    "pole2_sw": ["cmim", {"w": um(SW_W), "l": um(SW_L)}],
+    "pole2_rx": ["rppd", {"w": um(LOSS[0]), "l": um(LOSS[1])}],
+    "pole2_switch": mos("nmos", SWITCH),
+    "pole2_inv_p": mos("pmos", INV_P),
+    "pole2_inv_n": mos("nmos", INV_N),
     "pole2_couple": ["cmim", {"w": um(COUPLE_W), "l": um(COUPLE_L)}],
     "pole2_bias": ["rppd", {"w": um(BIAS_WIDTH), "l": um(BIAS_LEG), "b": BIAS_BENDS,
                            "ps": um(BIAS_SPACE)}],
@@ -210,6 +230,7 @@ def tie_specs(plan, pmos):
         "pole2_outer_up": ptap(STRIP, 2 * plan.outer_v - 0.8),
         "pole2_spoke": ptap(plan.outer_u - plan.ring_u - STRIP - 0.8, STRIP),
         "pole2_ntap": ["ntap1", {"w": um(pmos.active[2]), "l": "1u"}],
+        "pole2_inv_tap": ["ntap1", {"w": "1u", "l": "2u"}],
     }
 
 
@@ -239,13 +260,15 @@ class Floorplan:
         row_top = (len(LOAD_ROWS) - 1) / 2 * self.row_pitch + widest / 2 + GATE_GAP + GATE_BAR
         self.ring_v = grid_up(row_top + RING_GAP_V, 0.1)
 
-        # quadrant, along: jog, NWell tie, PMOS, via stack, load MIM, resistor
+        # quadrant, along: jog, NWell tie, PMOS, via stack, fixed and switched
+        # MIMs, resistor
         self.jog_v = self.ring_v + STRIP + JOG_PAST
         self.tap_v = self.jog_v + TAP_PAST
         self.pmos_v = self.tap_v + PMOS_PAST
         self.out_stack_v = snap(self.pmos_v + pmos.finger_width + STACK_PAST)
-        self.load_v = self.out_stack_v + LOAD_PAST
-        self.load_top = self.load_v + LOAD_L + PLATE_OVER
+        self.fix_v = self.out_stack_v + LOAD_PAST
+        self.sw_v = self.fix_v + FIX_L + MIM_GAP
+        self.load_top = self.sw_v + SW_L + PLATE_OVER
         self.bias_v = self.load_top + 2.9
         self.couple_v = self.load_top + 3.6
 
@@ -254,7 +277,7 @@ class Floorplan:
         bias = devices["pole2_bias"]
         self.bias_reach = bias.right - bias.strip_x(0)
         self.load_u = CENTRE_GAP + PLATE_OVER
-        self.gate_u = snap(max(self.load_u + LOAD_W + PLATE_OVER,
+        self.gate_u = snap(max(self.load_u + max(FIX_W, SW_W) + PLATE_OVER,
                                PMOS_U + pmos.active[2] + NWELL_OVER,
                                CENTRE_GAP + 2 * PLATE_OVER + COUPLE_W + GATE_PAST
                                + self.bias_reach) + GATE_PAST)
@@ -265,6 +288,16 @@ class Floorplan:
 
         if not self.bus_join_u + BUS < PMOS_U + pmos.active[2]:
             sys.exit("lowifpole_pole2.py: the node buses no longer land on the PMOS drains")
+
+        # R_x beside the fixed MIM, the switch beside the switched one
+        self.rx_u = snap(self.load_u + FIX_W + PLATE_OVER + SIDE_GAP)
+        self.rx_v = snap(self.fix_v + SIDE_GAP)
+        self.switch_u = snap(self.load_u + SW_W + PLATE_OVER + SIDE_GAP)
+        self.switch_v = snap(self.sw_v + SW_L / 2)
+        room = self.gate_u - GATE_PAST
+        if not (self.rx_u + devices["pole2_rx"].right < room
+                and self.switch_u + devices["pole2_switch"].right < room):
+            sys.exit("lowifpole_pole2.py: R_x or the switch no longer fits beside its MIM")
 
 
 # ============================================================================
@@ -486,18 +519,42 @@ def draw_node(top, devices, plan, channel, node, ports):
     frame.hline(METAL1, PMOS_U + pmos.active[2] - 0.5, plan.vdd_u + PAD / 2, tap_v, PAD)
     frame.via(plan.vdd_u, tap_v, "m1", "m2")
 
-    # node bus to the load MIM top plate
+    # node bus to the fixed MIM's top plate, bridged to the switched one
     tab = PAD_SIZE["tm1"]
     frame.vline(METAL3, plan.bus_join_u, plan.jog_v - BUS / 2, plan.out_stack_v, BUS)
     frame.via(plan.bus_join_u, plan.out_stack_v, "m3", "tm1")
-    frame.vline(TOPMETAL1, plan.bus_join_u, plan.out_stack_v - tab / 2, plan.load_v + 1.2, tab)
-    frame.place(devices["pole2_load"], plan.load_u, plan.load_v)
-    middle = plan.load_u + LOAD_W / 2, plan.load_v + LOAD_L / 2
+    frame.vline(TOPMETAL1, plan.bus_join_u, plan.out_stack_v - tab / 2, plan.fix_v + 1.2, tab)
+    frame.place(devices["pole2_fix"], plan.load_u, plan.fix_v)
+    frame.place(devices["pole2_sw"], plan.load_u, plan.sw_v)
+    frame.vline(TOPMETAL1, plan.bus_join_u, plan.fix_v + FIX_L - 1.2, plan.sw_v + 1.2, tab)
+    middle = plan.load_u + FIX_W / 2, plan.fix_v + FIX_L / 2
     ports["o" + name] = (frame, TOPMETAL1, *middle)
 
-    # bottom plate to the outer ptap ring
-    frame.hline(METAL5, plan.load_u + LOAD_W, plan.outer_u + STRIP / 2 + 0.4, middle[1], 2.0)
-    frame.via(plan.outer_u + STRIP / 2, middle[1], "m1", "m5")
+    # R_x from the fixed MIM's bottom plate to the outer ptap ring
+    rx = devices["pole2_rx"]
+    frame.place(rx, plan.rx_u, plan.rx_v)
+    plate_u = plan.load_u + FIX_W + PLATE_OVER
+    head_v = plan.rx_v + rx.strip_y(0)
+    frame.hline(METAL5, plate_u - 1.0, plate_u + 1.2, head_v, 1.0)
+    frame.via(plate_u + 0.8, head_v, "m1", "m5")
+    frame.hline(METAL1, plate_u + 0.8, plan.rx_u + rx.strip_x(0), head_v, 0.3)
+    frame.hline(METAL1, plan.rx_u + rx.strip_x(1), plan.outer_u + STRIP / 2,
+                plan.rx_v + rx.strip_y(1), 0.3)
+
+    # switch from the switched MIM's bottom plate to the outer ptap ring
+    switch = devices["pole2_switch"]
+    local = frame.sub(plan.switch_u, plan.switch_v)
+    local.place(switch)
+    strips = range(len(switch.strips))
+    source_rail(local, switch, strips[0::2], 0, plan.outer_u + STRIP / 2 - plan.switch_u)
+    plate_u = plan.load_u + SW_W + PLATE_OVER
+    drain_y = drain_bar(local, switch, strips[1::2], plate_u + 0.8 - plan.switch_u,
+                        switch.finger_width / 2)
+    frame.via(plate_u + 0.8, plan.switch_v + drain_y, "m2", "m5")
+    frame.hline(METAL5, plate_u - 1.0, plate_u + 1.2, plan.switch_v + drain_y, 1.0)
+    _, gate_y = gate_bar(local, switch, joined_to=plan.vdd_u - plan.switch_u)
+    frame.via(plan.vdd_u, plan.switch_v + gate_y, "m1", "m4")
+    frame.vline(METAL4, plan.vdd_u, 0, plan.switch_v + gate_y + PAD / 2, PAD)
 
     # bias resistor, gate head on the gate bus, vbp head to the centre
     bias = devices["pole2_bias"]
@@ -520,6 +577,47 @@ def draw_node(top, devices, plan, channel, node, ports):
         ports["vbp"] = (frame, METAL1, vbp_u, vbp_v)
         ports["vdd"] = (frame, METAL1, plan.vdd_u, tap_v)
     return vbp_v
+
+
+# ============================================================================
+# Inverter: narrow = not wide, for the switches of all four nodes
+# ============================================================================
+def draw_inverter(frame, devices, plan, ports):
+    nmos, pmos, tap = devices["pole2_inv_n"], devices["pole2_inv_p"], devices["pole2_inv_tap"]
+
+    # NMOS above the spoke, its source down onto it
+    lower = frame.sub(INV_U, INV_N_V)
+    lower.place(nmos)
+    nmos.extend_strip(lower, 0, -INV_N_V, 0)
+    _, lower_gate = gate_bar(lower, nmos, joined_to=-INV_JOIN)
+
+    # PMOS in its own NWell with a tie, source to the vdd strap
+    upper = frame.sub(INV_U, INV_P_V)
+    upper.place(pmos)
+    tap_u = INV_U + pmos.active[2] + 1.2
+    frame.place(tap, tap_u, INV_P_V)
+    frame.rect(NWELL, INV_U - NWELL_OVER, INV_P_V - NWELL_OVER,
+               tap_u + tap.right + NWELL_OVER, INV_P_V + pmos.finger_width + NWELL_OVER)
+    pmos.extend_strip(upper, 0, -RAIL_GAP - RAIL, 0)
+    rail_v = INV_P_V - RAIL_GAP - RAIL / 2
+    frame.hline(METAL1, INV_U + pmos.strips[0][0], plan.vdd_u + PAD / 2, rail_v, RAIL)
+    frame.vline(METAL1, tap_u + tap.strip_x(0), rail_v, INV_P_V + 1.0, 0.3)
+    frame.via(plan.vdd_u, rail_v, "m1", "m2")
+    _, upper_gate = gate_bar(upper, pmos, joined_to=-INV_JOIN)
+
+    # gates joined on Metal1, the wide pin
+    frame.vline(METAL1, INV_U - INV_JOIN, INV_N_V + lower_gate - GATE_BAR / 2,
+                INV_P_V + upper_gate + GATE_BAR / 2, GATE_BAR)
+    ports["wide"] = (frame, METAL1, INV_U - INV_JOIN, (INV_N_V + INV_P_V) / 2 + 1.0)
+
+    # drains joined on Metal3, out to the switch gate line
+    drain_u = INV_U + nmos.strip_x(1)
+    frame.via(drain_u, INV_N_V + nmos.finger_width / 2, "m1", "m3")
+    frame.via(drain_u, INV_P_V + pmos.finger_width / 2, "m1", "m3")
+    frame.vline(METAL3, drain_u, INV_N_V + nmos.finger_width / 2,
+                INV_P_V + pmos.finger_width / 2, PAD)
+    frame.hline(METAL3, drain_u, plan.vdd_u, INV_OUT_V, PAD)
+    frame.via(plan.vdd_u, INV_OUT_V, "m3", "m4")
 
 
 # ============================================================================
@@ -554,6 +652,12 @@ def build():
     for channel in CHANNEL_SIGN:
         for node in NODE_SIGN:
             vbp_v = draw_node(top, devices, plan, channel, node, ports)
+
+    # switch gate line across the centre, and its inverter
+    Frame(top).hline(METAL5, -plan.vdd_u, plan.vdd_u, 0, BUS)
+    for side in (-1, 1):
+        Frame(top, sx=side).via(plan.vdd_u, 0, "m4", "m5")
+    draw_inverter(Frame(top, sx=-1), devices, plan, ports)
 
     # straps between the mirrored halves
     Frame(top).vline(METAL4, 0, -vbp_v - PAD / 2, vbp_v + PAD / 2, PAD)
