@@ -33,9 +33,11 @@ rt2      t2d    t2     1k
 rt1      t1d    t1     1k
 rt0      t0d    t0     1k
 
-* power-down pin, same register, normal mode
+* power-down and mode pins, same register
 vpd      pdd    0      0
 rpd      pdd    pd     1k
+vwide    wided  0      {wide}
+rwide    wided  wide   1k
 
 * inputs at rest
 rsip     inip   incm   5k
@@ -47,12 +49,12 @@ vincm    incm   0      {vcm}
 * blocks as in the top level with calibration idle, the I rotation opened
 xbias    iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd 0             lowifpole_bias
 xinject  inip inin inqp inqn 0 vdd 0 vdd inj_ip inj_in inj_qp inj_qn
-+        0 0 wide_en vdd 0                                   lowifpole_inject
++        0 wide wide_en vdd 0                                lowifpole_inject
 xpole1   inip inin inqp inqn p1ip p1in p1qp p1qn
 +        x1ip x1in p1in p1ip inj_ip inj_in inj_qp inj_qn
-+        vbp 0 vdd 0                                         lowifpole_pole1
++        vbp wide_en vdd 0                                   lowifpole_pole1
 xpole2   p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
-+        x2ip x2in p2in p2ip vbp 0 vdd 0                     lowifpole_pole2
++        x2ip x2in p2in p2ip vbp wide_en vdd 0               lowifpole_pole2
 xdetector p2ip p2in p2qp p2qn 0 vdd vdd 0 0 decision vbn_buf vdd 0
 +                                                            lowifpole_detector
 xbuffer  p2ip p2in p2qp p2qn outip outin outqp outqn vbn_buf pd vdd 0

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # bench.py : command benches of the whole filter
 # ----------------------------------------------------------------------------
-"""python3 -m lowifpole.bench ac|ac_reset|cmloop|tran|noise|pd|model|im3|in_band|spread [--code N]
+"""python3 -m lowifpole.bench ac|ac_reset|wide|mode|cmloop|tran|noise|pd|model|im3|in_band|spread
+[--code N] [--wide]
 
 Prints figures as "name = number". Exits non-zero on any failure."""
 
 import argparse
+import dataclasses
 import re
 import sys
 
@@ -18,7 +20,7 @@ BENCHES = runner.ROOT / "benches"
 # Sweep, 5 kHz steps out to the datasheet's 10 MHz
 SWEEP_START = 0.05e6
 SWEEP_STOP = 10.0e6
-SWEEP_POINTS = 1991
+SWEEP_STEP = 5e3
 CENTRE_HZ = 2.0e6
 ADJACENT_HZ = 5.0e6
 PHASE_LOW_HZ = 1.0e6
@@ -46,11 +48,59 @@ WAKE_RECORD = 70e-6
 WAKE_FINAL = 10e-6
 WAKE_TOLERANCE = 0.05
 
+# Mode change plan, seconds. Both centres' tones run throughout, and each
+# edge is followed by 40 us, so that a change as slow as 30 us still reads.
+MODE_RISE = 10e-6
+MODE_HOLD = 40e-6
+MODE_FINAL = 10e-6
+
 NOISE_LOW_HZ = 1.5e6
 NOISE_HIGH_HZ = 2.5e6
 NOISE_START = 0.5e6
 NOISE_STOP = 6.0e6
 NOISE_POINTS = 1101
+
+
+# ============================================================================
+# Modes
+# ============================================================================
+
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    """Frequencies that a bench reads in one mode, and the level of the
+    wide pin. Wide mode doubles every frequency of the plan."""
+    name: str
+    wide: bool
+    centre_hz: float
+    adjacent_hz: float
+    rejection: str
+    phase_low_hz: float
+    phase_high_hz: float
+    sweep_stop: float
+    noise_low_hz: float
+    noise_high_hz: float
+    noise_start: float
+    noise_stop: float
+
+    @property
+    def sweep_points(self):
+        return round((self.sweep_stop - SWEEP_START) / SWEEP_STEP) + 1
+
+    def wide_level(self, vdd):
+        return f"dc {vdd if self.wide else 0}"
+
+    def wide_ramp(self, vdd):
+        """The wide pin during a supply ramp, a register output on vdd."""
+        return f"pwl(0 0 {RAMP} {vdd})" if self.wide else "dc 0"
+
+
+NARROW = Mode("narrow", False, CENTRE_HZ, ADJACENT_HZ, "rej5_db", PHASE_LOW_HZ,
+              PHASE_HIGH_HZ, SWEEP_STOP, NOISE_LOW_HZ, NOISE_HIGH_HZ, NOISE_START,
+              NOISE_STOP)
+
+# The sweep runs past 10 MHz, so that the rejection point is not its last
+WIDE = Mode("wide", True, 4.0e6, 10.0e6, "rej10_db", 2.0e6, 6.0e6, 12.0e6, 3.0e6, 5.0e6,
+            1.0e6, 12.0e6)
 
 
 def template(name):
@@ -159,13 +209,13 @@ def operating_point_outside(data, vdd):
             if not -OP_MARGIN <= data.vector(name)[0].real <= vdd + OP_MARGIN]
 
 
-def startup_nodeset(work, code, tag):
+def startup_nodeset(work, code, tag, mode=NARROW):
     """Node voltages at the end of a supply ramp, as a nodeset."""
     vdd = runner.supply()
     pins = {f"t{k}": f"pwl(0 0 {RAMP} {vdd * bit})"
             for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code))}
     body = fixture(code, vdd, {name: f"dc {INPUT_CM}" for name in ac_drives("positive")},
-                   supply=f"pwl(0 0 {RAMP} {vdd})", pins=pins)
+                   supply=f"pwl(0 0 {RAMP} {vdd})", pins=pins, wide=mode.wide_ramp(vdd))
     state = work / f"{tag}_startup.txt"
     body += template("startup.sp").format(step="10n", stop=STARTUP_STOP, max_step="50n",
                                           raw=f"{tag}_startup.raw", state=state.name)
@@ -173,9 +223,9 @@ def startup_nodeset(work, code, tag):
     return nodeset_lines(state)
 
 
-def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
-    """Sweep under one drive sequence, with extra netlist lines such as a
-    nodeset.
+def ac_sweep(work, code, sequence, tag, model_files=None, extra="", mode=NARROW):
+    """Sweep in one mode under one drive sequence, with extra netlist lines
+    such as a nodeset.
 
     From its zero start the operating point can settle where an r3_cmc
     resistor saturates at thousands of volts, which ngspice reports as
@@ -186,9 +236,10 @@ def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
     probes = "" if model_files else " ".join(OP_PROBES)
 
     def sweep(lines, name):
-        body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files)) + lines
-        body += template("ac.sp").format(points=SWEEP_POINTS, start=SWEEP_START,
-                                         stop=SWEEP_STOP, raw=f"{name}.raw",
+        body = fixture(code, vdd, ac_drives(sequence), cell=filter_cell(model_files),
+                       wide=mode.wide_level(vdd)) + lines
+        body += template("ac.sp").format(points=mode.sweep_points, start=SWEEP_START,
+                                         stop=mode.sweep_stop, raw=f"{name}.raw",
                                          op_raw=f"{name}_op.raw", probes=probes)
         data, log = run_filter(work, name, body, model_files, with_log=True)
         outside = [] if model_files else operating_point_outside(
@@ -201,7 +252,8 @@ def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
     if outside:
         print(f"note: {tag} bad operating point ({', '.join(outside)}); "
               "run again from the end of a supply ramp", file=sys.stderr)
-        data, outside = sweep(extra + startup_nodeset(work, code, tag), f"{tag}_seeded")
+        data, outside = sweep(extra + startup_nodeset(work, code, tag, mode),
+                              f"{tag}_seeded")
         if outside:
             raise runner.SimulationError(
                 f"{tag}: bad operating point ({', '.join(outside)})")
@@ -209,27 +261,36 @@ def ac_sweep(work, code, sequence, tag, model_files=None, extra=""):
     return freq, differential(data)
 
 
-def response_figures(work, code, tag, model_files=None, extra=""):
-    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive", model_files, extra)
-    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative", model_files, extra)
+def response_figures(work, code, tag, model_files=None, extra="", mode=NARROW):
+    freq, positive = ac_sweep(work, code, "positive", f"{tag}_positive", model_files, extra,
+                              mode)
+    _, negative = ac_sweep(work, code, "negative", f"{tag}_negative", model_files, extra,
+                           mode)
     h_pos = measure.check_positive(freq, *positive)
     f0, bw = measure.passband(freq, h_pos)
     return {
         "f0_mhz": f0 / 1e6,
         "bw_mhz": bw / 1e6,
-        "irr_db": measure.image_rejection_db(freq, positive, negative, CENTRE_HZ),
-        "rej5_db": measure.rejection_db(freq, h_pos, CENTRE_HZ, ADJACENT_HZ),
-        "gain_db": measure.gain_db(freq, h_pos, CENTRE_HZ),
-        "phase_fall_deg": measure.phase_fall_deg(freq, h_pos, PHASE_LOW_HZ,
-                                                 PHASE_HIGH_HZ),
+        "irr_db": measure.image_rejection_db(freq, positive, negative, mode.centre_hz),
+        mode.rejection: measure.rejection_db(freq, h_pos, mode.centre_hz, mode.adjacent_hz),
+        "gain_db": measure.gain_db(freq, h_pos, mode.centre_hz),
+        "phase_fall_deg": measure.phase_fall_deg(freq, h_pos, mode.phase_low_hz,
+                                                 mode.phase_high_hz),
     }, (freq, positive, negative)
 
 
-def trimmed_code(work, model_files=None):
-    freq, positive = ac_sweep(work, trim.RESET_CODE, "positive", "trim", model_files)
-    h_pos = measure.check_positive(freq, *positive)
-    f0, _ = measure.passband(freq, h_pos)
-    return trim.pick_code(f0), f0
+def centre_of(work, code, tag, model_files=None, mode=NARROW):
+    """f0 and bw from one positive-sequence sweep."""
+    freq, positive = ac_sweep(work, code, "positive", tag, model_files, mode=mode)
+    return measure.passband(freq, measure.check_positive(freq, *positive))
+
+
+def trimmed_code(work, model_files=None, mode=NARROW):
+    """Code that a trim in this mode picks, and f0 at the reset code. The
+    trim's law holds in either mode, so f0 is scaled onto its 2 MHz."""
+    tag = "trim" if mode is NARROW else f"trim_{mode.name}"
+    f0, _ = centre_of(work, trim.RESET_CODE, tag, model_files, mode)
+    return trim.pick_code(f0 * trim.TARGET_HZ / mode.centre_hz), f0
 
 
 def code_to_use(work, args):
@@ -260,6 +321,30 @@ def bench_ac_reset(work, args):
     return dict(code=trim.RESET_CODE, **result)
 
 
+def bench_wide(work, args):
+    """Wide mode at the narrow trim's code, and at the code that a trim in
+    wide mode would pick."""
+    if args.code is None:
+        code, f0_reset = trimmed_code(work)
+        figures = {"code": code, "f0_reset_mhz": f0_reset / 1e6}
+    else:
+        code = args.code
+        figures = {"code": code}
+    result, curves = response_figures(work, code, "wide", mode=WIDE)
+    figures.update(result)
+    if args.csv:
+        save_curves(args.csv, *curves)
+
+    own, f0_wide_reset = trimmed_code(work, mode=WIDE)
+    if own == code:
+        f0_own, bw_own = result["f0_mhz"] * 1e6, result["bw_mhz"] * 1e6
+    else:
+        f0_own, bw_own = centre_of(work, own, "wide_own", mode=WIDE)
+    figures.update({"code_own": own, "f0_reset_own_mhz": f0_wide_reset / 1e6,
+                    "f0_own_mhz": f0_own / 1e6, "bw_own_mhz": bw_own / 1e6})
+    return figures
+
+
 def save_curves(path, freq, positive, negative):
     h_pos = (positive[0] + 1j * positive[1]) / 2
     h_neg = (negative[0] - 1j * negative[1]) / 2
@@ -274,6 +359,7 @@ def save_curves(path, freq, positive, negative):
 
 def bench_cmloop(work, args):
     vdd = runner.supply()
+    mode = mode_of(args)
     steps = []
     for code in range(trim.CODES):
         for k, bit in zip((4, 3, 2, 1, 0), trim.bits(code)):
@@ -287,7 +373,8 @@ def bench_cmloop(work, args):
                       "ac lin 1 10 10",
                       f"write loop{pole}_{code}.raw v(x{pole}ip) v(x{pole}in) "
                       f"v(p{pole}qp) v(p{pole}qn)"]
-    body = template("cmloop.sp").format(vdd=vdd, vcm=INPUT_CM, steps="\n".join(steps))
+    body = template("cmloop.sp").format(vdd=vdd, vcm=INPUT_CM, wide=mode.wide_level(vdd),
+                                        steps="\n".join(steps))
     deck = work / "cmloop.sp"
     deck.write_text(deck_text(body))
     last = work / f"loop2_{trim.CODES - 1}.raw"
@@ -421,7 +508,8 @@ def crossing(time, wave, level, rising):
     index = np.nonzero(above[1:] != above[:-1])[0]
     index = [i for i in index if above[i + 1] == rising]
     if not index:
-        raise measure.MeasureError("pd never crosses vdd/2 that way")
+        raise measure.MeasureError(f"the pin never {'rises' if rising else 'falls'} "
+                                   f"through {level:.3g} V")
     i = index[0]
     return float(time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i]))
 
@@ -493,16 +581,67 @@ def bench_pd(work, args):
 
 
 # ============================================================================
+# Mode change
+# ============================================================================
+
+def bench_mode(work, args):
+    """Narrow trim, then wide raised and lowered under +2 and +4 MHz tones.
+    Each edge is timed by the envelope of the new mode's centre tone, over
+    one 2 MHz period, which holds whole cycles of both tones."""
+    vdd = runner.supply()
+    code = code_to_use(work, args)
+    drives = positive_tones([(NARROW.centre_hz, TONE_AMPLITUDE),
+                             (WIDE.centre_hz, TONE_AMPLITUDE)])
+    fall = MODE_RISE + MODE_HOLD
+    stop = fall + MODE_HOLD
+    edge = logic.EDGE
+    wide = (f"pwl(0 0 {MODE_RISE} 0 {MODE_RISE + edge} {vdd} {fall} {vdd} "
+            f"{fall + edge} 0)")
+    body = fixture(code, vdd, {name: dc for name, (dc, _) in drives.items()}, wide=wide)
+    body = chain_tones(body, drives)
+    body += template("mode.sp").format(step="10n", stop=stop, max_step="10n",
+                                       raw="mode.raw")
+    data = run_filter(work, "mode", body, None)
+
+    time = data.vector("time").real
+    pin = data.vector("v(wide)").real
+    rise_at = crossing(time, pin, vdd / 2, rising=True)
+    fall_at = crossing(time, pin, vdd / 2, rising=False)
+    v_i, v_q = differential(data)
+    figures = {"code": code}
+    for name, mode, start, end in (("rise", WIDE, rise_at, fall_at),
+                                   ("fall", NARROW, fall_at, stop)):
+        cycles = round(mode.centre_hz / NARROW.centre_hz)
+        times, envelope = measure.tone_envelope(time, v_i.real, v_q.real, mode.centre_hz,
+                                                start - MODE_FINAL, end, cycles)
+        final_window = (end - MODE_FINAL, end)
+        final = np.mean(envelope[times >= final_window[0]])
+        before = np.mean(envelope[times <= start])
+        figures[f"{name}_us"] = 1e6 * measure.settle_time(
+            times, [envelope], start, final_window, WAKE_TOLERANCE * final)
+        figures[f"{name}_step_pct"] = 100 * (final / before - 1)
+    return figures
+
+
+# ============================================================================
 # Noise
 # ============================================================================
 
+def mode_of(args):
+    return WIDE if args.wide else NARROW
+
+
 def bench_noise(work, args):
+    """Noise in either mode at the narrow trim's code; the band and the
+    sweep follow the mode."""
     vdd = runner.supply()
+    mode = mode_of(args)
     code = code_to_use(work, args)
     raw_gain = work / "noise_gain.raw"
     raw_noise = work / "noise.raw"
-    body = fixture(code, vdd, ac_drives("positive")) + template("noise.sp").format(
-        points=NOISE_POINTS, start=NOISE_START, stop=NOISE_STOP,
+    body = fixture(code, vdd, ac_drives("positive"), wide=mode.wide_level(vdd))
+    body += template("noise.sp").format(
+        points=NOISE_POINTS, start=mode.noise_start, stop=mode.noise_stop,
         raw_gain=raw_gain.name, raw_noise=raw_noise.name)
     deck = work / "noise.sp"
     deck.write_text(deck_text(body))
@@ -515,7 +654,7 @@ def bench_noise(work, args):
     density = noise.vector("onoise_spectrum").real
     if len(density) != len(freq):
         raise measure.MeasureError("noise and gain sweeps differ in length")
-    irn = measure.input_noise_vrms(freq, density, v_i, NOISE_LOW_HZ, NOISE_HIGH_HZ)
+    irn = measure.input_noise_vrms(freq, density, v_i, mode.noise_low_hz, mode.noise_high_hz)
     return {"code": code, "irn_uvrms": irn * 1e6}
 
 
@@ -708,10 +847,12 @@ def bench_in_band(work, args):
 BENCH_FUNCTIONS = {
     "ac": bench_ac,
     "ac_reset": bench_ac_reset,
+    "wide": bench_wide,
     "cmloop": bench_cmloop,
     "tran": bench_tran,
     "noise": bench_noise,
     "pd": bench_pd,
+    "mode": bench_mode,
     "model": bench_model,
     "im3": bench_im3,
     "in_band": bench_in_band,
@@ -723,6 +864,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCH_FUNCTIONS))
     parser.add_argument("--code", type=int, help="trim code instead of the trim")
+    parser.add_argument("--wide", action="store_true",
+                        help="cmloop, noise: wide mode, at the narrow trim's code")
     parser.add_argument("--csv", help="write |H+| and |H-| of the sweep here")
     parser.add_argument("--seed", type=int, help="model: mismatch draw of this seed, transistors nominal")
     parser.add_argument("--transistors", action="store_true",

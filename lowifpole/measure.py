@@ -196,20 +196,23 @@ def tran_image_rejection_db(time, outputs, freq_hz, wanted, image):
     return min(ratios)
 
 
-def tone_envelope(time, v_i, v_q, freq_hz, start, stop):
+def tone_envelope(time, v_i, v_q, freq_hz, start, stop, cycles=1):
     """Amplitude of the positive-sequence tone in V_I + j V_Q, by a DFT
-    over the one cycle that ends at each returned time. Over a whole cycle
-    the tone on negative frequencies and any offset cancel."""
+    over the whole cycles that end at each returned time. Over a whole
+    cycle the tone on negative frequencies and any offset cancel, and so
+    does another tone that completes whole cycles in the same window."""
     time = np.asarray(time, dtype=float)
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise MeasureError("time axis is missing or out of order")
     v_i = _vector(v_i, len(time), "V_I").real
     v_q = _vector(v_q, len(time), "V_Q").real
-    samples = 64
-    step = 1 / (freq_hz * samples)
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise MeasureError(f"window of {cycles!r} cycles")
+    step = 1 / (freq_hz * 64)
+    samples = 64 * cycles
     count = int(np.floor((stop - start) / step + 1e-9)) + 1
     if count <= samples:
-        raise MeasureError("window shorter than one cycle")
+        raise MeasureError("record shorter than the window")
     if start < time[0] or start + (count - 1) * step > time[-1] * (1 + 1e-12):
         raise MeasureError("window lies outside the record")
     grid = start + step * np.arange(count)
