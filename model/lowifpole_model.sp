@@ -11,15 +11,17 @@
 nbias   iref t4 t3 t2 t1 t0 pd vbp vbn_buf vdd vss          lowifpole_bias_model
 
 ninject inip inin inqp inqn sq_i sq_ib sq_q sq_qb
-+       inj_ip inj_in inj_qp inj_qn cal_en vdd vss           lowifpole_inject_model
++       inj_ip inj_in inj_qp inj_qn cal_en wide wide_en
++       vdd vss                                              lowifpole_inject_model
 
 * I nodes turn on the Q outputs, Q nodes on the inverted I outputs
 npole1  inip inin inqp inqn p1ip p1in p1qp p1qn
 +       p1qp p1qn p1in p1ip inj_ip inj_in inj_qp inj_qn
-+       vbp vdd vss                                          lowifpole_pole1_model
++       vbp wide_en vdd vss                                  lowifpole_pole1_model
 +       c_inject=1.07f
 npole2  p1ip p1in p1qp p1qn p2ip p2in p2qp p2qn
-+       p2qp p2qn p2in p2ip vss vss vss vss vbp vdd vss      lowifpole_pole2_model
++       p2qp p2qn p2in p2ip vss vss vss vss vbp wide_en
++       vdd vss                                              lowifpole_pole2_model
 
 ndetector p2ip p2in p2qp p2qn sq_q sq_qb rst clk_cmp cal_en decision
 +         vbn_buf vdd vss                                    lowifpole_detector_model

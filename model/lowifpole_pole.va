@@ -6,13 +6,14 @@
 
 module lowifpole_pole_va(inip, inin, inqp, inqn, oip, oin, oqp, oqn,
                          cip, cin, cqp, cqn, inj_ip, inj_in, inj_qp, inj_qn,
-                         vbp, vdd, vss);
+                         vbp, wide, vdd, vss);
 
 inout inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn;
-inout inj_ip, inj_in, inj_qp, inj_qn, vbp, vdd, vss;
+inout inj_ip, inj_in, inj_qp, inj_qn, vbp, wide, vdd, vss;
 electrical inip, inin, inqp, inqn, oip, oin, oqp, oqn, cip, cin, cqp, cqn;
-electrical inj_ip, inj_in, inj_qp, inj_qn, vbp, vdd, vss;
+electrical inj_ip, inj_in, inj_qp, inj_qn, vbp, wide, vdd, vss;
 electrical gip, gin, gqp, gqn;
+electrical fixed_ip, fixed_in, fixed_qp, fixed_qn, switched_ip, switched_in, switched_qp, switched_qn;
 
 // ============================================================================
 // Parameters
@@ -90,6 +91,15 @@ parameter real c_forward    = 0.0;                    // M_IN gate to drain curr
 parameter real c_plate      = 0.0 from [0:inf);       // input pin to vss
 parameter real r_bias       = 600e3 from (0:inf);     // rppd, vbp to gate
 
+// split node MIM: C_fix through R_x, C_sw through the mode switch
+parameter real c_fix        = 0.0 from [0:inf);
+parameter real r_x          = 1.0e3 from (0:inf);
+parameter real c_switched   = 0.0 from [0:inf);
+parameter real r_on         = 100 from (0:inf);
+parameter real c_open       = 0.0 from [0:inf);       // switch drain to vss, open
+parameter real g_open       = 1e-12 from (0:inf);     // leakage of the open switch
+parameter real mode_width   = 0.02 from (0:inf);      // smooth threshold of wide at vdd/2
+
 // calibration stimulus, injection pin to gate; zero where a pole has none
 (* type = "instance" *) parameter real c_inject = 0.0 from [0:inf);
 
@@ -159,7 +169,9 @@ endfunction
 // ============================================================================
 // C dv/dt = i_in(v_g) - I_RE(v) - I_NEG(v_opposite, v) - I_IM(v_cross, v)
 
-`define NODE(pin, gate, node, opposite, cross, inject, m_in, m_re, m_neg, m_im, m_c) \
+real narrow;
+
+`define NODE(pin, gate, node, opposite, cross, inject, fixed, switched, m_in, m_re, m_neg, m_im, m_c) \
     I(vdd, node)  <+ (1 + m_in) * input_current(V(vdd, gate), V(vdd, node)) \
                      * drain_factor(V(vdd, node), $vt); \
     I(node, vss)  <+ (1 + m_re) * diode_current(V(node, vss)) \
@@ -169,6 +181,11 @@ endfunction
     I(node, vss)  <+ (1 + m_im) * rotation_current(V(cross, vss), V(node, vss)) \
                      * drain_factor(V(node, vss), $vt); \
     I(node, vss)  <+ (1 + m_c) * c_node * ddt(V(node, vss)); \
+    I(node, fixed) <+ (1 + m_c) * c_fix * ddt(V(node, fixed)); \
+    I(fixed, vss) <+ V(fixed, vss) / r_x; \
+    I(node, switched) <+ (1 + m_c) * c_switched * ddt(V(node, switched)); \
+    I(switched, vss) <+ (narrow / r_on + g_open) * V(switched, vss); \
+    I(switched, vss) <+ c_open * ddt(V(switched, vss)); \
     I(node, vss)  <+ -c_excess * ddt(V(cross, vss)); \
     I(cross, vss) <+ c_cross * ddt(V(cross, vss)); \
     I(pin, gate)  <+ c_input * ddt(V(pin, gate)); \
@@ -180,10 +197,13 @@ endfunction
     I(vbp, gate)  <+ V(vbp, gate) / r_bias;
 
 analog begin
-    `NODE(inip, gip, oip, oin, cip, inj_ip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip)
-    `NODE(inin, gin, oin, oip, cin, inj_in, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in)
-    `NODE(inqp, gqp, oqp, oqn, cqp, inj_qp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp)
-    `NODE(inqn, gqn, oqn, oqp, cqn, inj_qn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn)
+    // switch gate, the inverse of wide
+    narrow = 0.5 * (1 - tanh((V(wide, vss) - 0.5 * V(vdd, vss)) / mode_width));
+
+    `NODE(inip, gip, oip, oin, cip, inj_ip, fixed_ip, switched_ip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip)
+    `NODE(inin, gin, oin, oip, cin, inj_in, fixed_in, switched_in, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in)
+    `NODE(inqp, gqp, oqp, oqn, cqp, inj_qp, fixed_qp, switched_qp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp)
+    `NODE(inqn, gqn, oqn, oqp, cqn, inj_qn, fixed_qn, switched_qn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn)
 
     // coupling between the two nodes of each channel
     I(oip, oin) <+ c_pair * ddt(V(oip, oin));

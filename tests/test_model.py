@@ -22,7 +22,8 @@ VT = model.thermal_voltage(27)
 # Conductances of the compiled model
 # ============================================================================
 
-def pair_admittance(folder, g_re, gm_neg, gds_neg, gds_im, gds_in, mode):
+def pair_admittance(folder, g_re, gm_neg, gds_neg, gds_im, gds_in, mode, wide=0.0, freq=1.0,
+                    branches="c_fix=0", part="real"):
     """Current drawn from oip per volt, with oin driven in antiphase (DM) or
     in phase (CM). Currents are 4 uA each at the 0.4 V operating point."""
     if shutil.which("ngspice") is None:
@@ -37,13 +38,15 @@ def pair_admittance(folder, g_re, gm_neg, gds_neg, gds_im, gds_in, mode):
         "im_c0": math.log(current), "im_a0": gds_im / current,
         "in_c0": math.log(current), "in_a0": gds_in / current,
         "ac_oin": -1 if mode == "dm" else 1, "raw": "pair.raw",
+        "wide": wide, "freq": freq, "branches": branches,
     }
     deck = folder / "pair.sp"
     deck.write_text((CASES / "pole_pair.sp").read_text().format(**values))
     (folder / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
     subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True,
                    capture_output=True, timeout=60)
-    return -rawfile.read(folder / "pair.raw").vector("i(voip)")[0].real
+    admittance = -rawfile.read(folder / "pair.raw").vector("i(voip)")[0]
+    return admittance if part == "complex" else admittance.real
 
 
 @pytest.mark.parametrize("g_re, gm_neg", [(30e-6, 20e-6), (20e-6, 30e-6)])
@@ -60,6 +63,58 @@ def test_common_mode_conductance(tmp_path, g_re, gm_neg):
     measured = pair_admittance(tmp_path, g_re, gm_neg, mode="cm", **gds)
     expected = g_re + gm_neg + sum(gds.values())
     assert measured == pytest.approx(expected, rel=0.01)
+
+
+# Split node capacitance: C_fix through R_x, C_sw through the switch. Each
+# mode is read at its own f_p, the wide one twice the narrow.
+SPLIT = {"c_fix": 1.4e-12, "r_x": 2.0e3, "c_switched": 2.4e-12, "r_on": 90.0, "c_open": 30e-15}
+NARROW_HZ = 2.0e6
+
+
+def split_admittance(c_fix, r_x, c_switched, r_on, c_open, omega, closed):
+    fixed = 1 / (r_x + 1 / (1j * omega * c_fix))
+    bottom = (1 / r_on if closed else 0.0) + 1j * omega * c_open
+    return fixed + 1 / (1 / (1j * omega * c_switched) + 1 / bottom)
+
+
+def mode_conductance(folder, split, wide, freq):
+    gds = {"gds_neg": 1.0e-6, "gds_im": 1.5e-6, "gds_in": 0.4e-6}
+    branches = " ".join(f"{name}={value:.6g}" for name, value in split.items())
+    return pair_admittance(folder, 30e-6, 20e-6, mode="dm", wide=wide, freq=freq,
+                           branches=branches, **gds)
+
+
+@pytest.mark.parametrize("split", [SPLIT, {**SPLIT, "c_fix": SPLIT["c_switched"],
+                                           "c_switched": SPLIT["c_fix"],
+                                           "r_x": SPLIT["r_on"] * 10, "r_on": 150.0}])
+def test_wide_minus_narrow_conductance(tmp_path, split):
+    omega = 2 * np.pi * NARROW_HZ
+    wide = mode_conductance(tmp_path, split, 1.2, 2 * NARROW_HZ)
+    narrow = mode_conductance(tmp_path, split, 0.0, NARROW_HZ)
+    expected = (split_admittance(**split, omega=2 * omega, closed=False).real
+                - split_admittance(**split, omega=omega, closed=True).real)
+
+    # first order: 3 (omega C_fix)^2 R_x less (omega C_sw)^2 R_on
+    rough = (3 * (omega * split["c_fix"]) ** 2 * split["r_x"]
+             - (omega * split["c_switched"]) ** 2 * split["r_on"])
+    assert expected == pytest.approx(rough, rel=0.05)
+    assert wide - narrow == pytest.approx(expected, rel=0.01)
+
+
+def test_open_switch_leaves_the_series_capacitance(tmp_path):
+    gds = {"gds_neg": 1.0e-6, "gds_im": 1.5e-6, "gds_in": 0.4e-6}
+    omega = 2 * np.pi * NARROW_HZ
+    branches = " ".join(f"{name}={value:.6g}" for name, value in SPLIT.items())
+    bare = pair_admittance(tmp_path, 30e-6, 20e-6, mode="dm", freq=NARROW_HZ, part="complex",
+                           **gds)
+    modes = {}
+    for name, wide in (("narrow", 0.0), ("wide", 1.2)):
+        modes[name] = pair_admittance(tmp_path, 30e-6, 20e-6, mode="dm", wide=wide,
+                                      freq=NARROW_HZ, branches=branches, part="complex",
+                                      **gds) - bare
+    for name, closed in (("narrow", True), ("wide", False)):
+        expected = split_admittance(**SPLIT, omega=omega, closed=closed).imag / omega
+        assert modes[name].imag / omega == pytest.approx(expected, rel=0.01)
 
 
 # ============================================================================

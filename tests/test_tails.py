@@ -59,7 +59,7 @@ def test_schematic_poles_have_four_of_each(tmp_path):
     for cell, pole in tails.POLES.items():
         found = list(groups[cell].values())
         for part in tails.POLE_GROUPS:
-            expected = 8 if part == "coupling" else 4
+            expected = {"coupling": 8, "node MIM": 8, "mode": 10}.get(part, 4)
             assert found.count(f"{pole} {part}") == expected
 
 

@@ -22,7 +22,7 @@ from lowifpole import bench, measure, netlist, rawfile, runner, trim  # noqa: E4
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh"}
 POLES = {"lowifpole_pole1": "pole1", "lowifpole_pole2": "pole2"}
-POLE_GROUPS = ["M_IN", "M_RE", "M_NEG", "M_IM", "node MIM", "coupling"]
+POLE_GROUPS = ["M_IN", "M_RE", "M_NEG", "M_IM", "node MIM", "coupling", "mode"]
 CALIBRATION_CELLS = {"lowifpole_inject", "lowifpole_detector"}
 GROUPS = ([f"{pole} {part}" for pole in POLES.values() for part in POLE_GROUPS]
           + ["bias and buffer", "calibration"])
@@ -33,6 +33,8 @@ GATES = {"gip", "gin", "gqp", "gqn"}
 CROSS = {"cip", "cin", "cqp", "cqn"}
 INPUTS = {"inip", "inin", "inqp", "inqn"}
 INJECTION = {"inj_ip", "inj_in", "inj_qp", "inj_qn", "mid_ip", "mid_in", "mid_qp", "mid_qn"}
+FIXED = {"fix_ip", "fix_in", "fix_qp", "fix_qn"}
+SWITCHED = {"sw_ip", "sw_in", "sw_qp", "sw_qn"}
 
 
 # ============================================================================
@@ -48,15 +50,23 @@ def pole_part(device):
     if device.model == "cap_cmim":
         if set(nets) <= NODES | {"vss"} and len(set(nets) & NODES) == 1:
             return "node MIM"
+        if len(set(nets) & NODES) == 1 and len(set(nets) & (FIXED | SWITCHED)) == 1:
+            return "node MIM"
         if len(set(nets) & GATES) == 1 and len(set(nets) & INPUTS) == 1:
             return "coupling"
     elif device.model == "rppd":
         if set(nets[:2]) & GATES and "vbp" in nets[:2]:
             return "coupling"
+        if set(nets[:2]) & FIXED and "vss" in nets[:2]:
+            return "mode"
     elif device.model in netlist.MOS_MODELS:
         drain, gate, source = nets[:3]
         if {drain, gate, source} == {"vss"}:
             return None
+        if gate == "wide" and drain == "narrow":
+            return "mode"
+        if gate == "narrow" and {drain, source} & SWITCHED and "vss" in (drain, source):
+            return "mode"
         if device.model == "sg13_lv_pmos":
             if gate in GATES and {drain, source} & NODES and "vdd" in (drain, source):
                 return "M_IN"

@@ -9,6 +9,7 @@
 + in_centre=0.45 in_scale=0.1 in_reference=0.8 in_ymax=0.25
 + in_c0={in_c0} in_c1=1 in_a0={in_a0}
 + c_node=1p c_input=2p c_gate=0.5p r_bias=600k
++ {branches}
 
 vsupply vdd 0 dc 1.2
 vbias   vbp 0 dc 0.75
@@ -25,11 +26,13 @@ vinin   inin 0 dc 0.6
 vinqp   inqp 0 dc 0.6
 vinqn   inqn 0 dc 0.6
 
-npole inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn 0 0 0 0 vbp vdd 0 pair
+vwide   wide 0 dc {wide}
+
+npole inip inin inqp inqn oip oin oqp oqn cip cin cqp cqn 0 0 0 0 vbp wide vdd 0 pair
 
 .control
 op
-ac lin 1 1 1
+ac lin 1 {freq} {freq}
 write {raw} i(voip)
 .endc
 .end
