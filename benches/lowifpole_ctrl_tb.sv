@@ -12,11 +12,14 @@ module lowifpole_ctrl_tb;
     localparam real DRIVE_DELAY  = 10.0;
     localparam real ANSWER_DELAY = 5.0;
 
-    // sequence of the calibrator
+    // sequence of the calibrator, whose first bit settles longer
     localparam int SETTLE_CYCLES    = 256;
+    localparam int FIRST_EXTRA      = 64;
     localparam int INTEGRATE_CYCLES = 2048;
     localparam int BIT_CYCLES       = SETTLE_CYCLES + INTEGRATE_CYCLES + 1;
-    localparam int SEARCH_CYCLES    = 5 * BIT_CYCLES + 1;
+    localparam int FIRST_CYCLES     = BIT_CYCLES + FIRST_EXTRA;
+    localparam int SEARCH_CYCLES    = 5 * BIT_CYCLES + FIRST_EXTRA + 1;
+    localparam real FIRST_SETTLE_NS = 20_000.0;
     localparam int START_CYCLES     = 3;
     localparam int SQUARE_PERIOD    = 8;
     localparam int SEARCH_LIMIT     = SEARCH_CYCLES + 100;
@@ -157,6 +160,8 @@ module lowifpole_ctrl_tb;
             int    step;
             int    bit_index;
             int    in_bit;
+            int    bit_length;
+            int    settle_length;
             bit    settle;
             bit    compare;
             int    code;
@@ -177,14 +182,23 @@ module lowifpole_ctrl_tb;
             end
 
             if (watching) begin
-                step      = cycle - start;
-                bit_index = step / BIT_CYCLES;
-                in_bit    = step % BIT_CYCLES;
-                where     = $sformatf("unit %0d cycle %0d of the search", unit, step);
+                step  = cycle - start;
+                where = $sformatf("unit %0d cycle %0d of the search", unit, step);
+                if (step < FIRST_CYCLES) begin
+                    bit_index     = 0;
+                    in_bit        = step;
+                    bit_length    = FIRST_CYCLES;
+                    settle_length = SETTLE_CYCLES + FIRST_EXTRA;
+                end else begin
+                    bit_index     = (step - FIRST_EXTRA) / BIT_CYCLES;
+                    in_bit        = (step - FIRST_EXTRA) % BIT_CYCLES;
+                    bit_length    = BIT_CYCLES;
+                    settle_length = SETTLE_CYCLES;
+                end
 
                 if (step < SEARCH_CYCLES) begin
-                    settle  = in_bit < SETTLE_CYCLES || step == SEARCH_CYCLES - 1;
-                    compare = (in_bit == BIT_CYCLES - 1)
+                    settle  = in_bit < settle_length || step == SEARCH_CYCLES - 1;
+                    compare = (in_bit == bit_length - 1)
                            || (in_bit == 0 && bit_index > 0)
                            || step == SEARCH_CYCLES - 1;
                     if (in_bit == 0 && bit_index > 0)
@@ -380,13 +394,14 @@ module lowifpole_ctrl_tb;
         disable edges;
         search_us = (done_time - en_time) / 1000.0;
         $display("search_us = %.2f", search_us);
-        check(search_us > 720.0 && search_us < 721.0,
-              $sformatf("search takes %.2f us, expected 720.6", search_us));
+        check(search_us > 724.0 && search_us < 725.0,
+              $sformatf("search takes %.2f us, expected 724.6", search_us));
         check(falls.size() == 5 && rises.size() == 5 && cmp_rises.size() == 5,
               $sformatf("%0d integration windows and %0d comparisons, expected 5",
                         falls.size(), cmp_rises.size()));
         for (int k = 0; k < falls.size() && k < rises.size(); k++) begin
-            check(falls[k] - (k == 0 ? sq_i_rises[0] : rises[k - 1]) == SETTLE_CYCLES,
+            check(falls[k] - (k == 0 ? sq_i_rises[0] : rises[k - 1])
+                      == SETTLE_CYCLES + (k == 0 ? FIRST_EXTRA : 0),
                   $sformatf("bit %0d settles %0d cycles", 4 - k,
                             falls[k] - (k == 0 ? sq_i_rises[0] : rises[k - 1])));
             check(cmp_rises[k] - falls[k] == INTEGRATE_CYCLES,
@@ -395,7 +410,11 @@ module lowifpole_ctrl_tb;
                   $sformatf("bit %0d rst rises %0d cycles after clk_cmp", 4 - k,
                             rises[k] - cmp_rises[k]));
         end
-        $display("settle_cycles = %0d", falls[0] - sq_i_rises[0]);
+        $display("first_settle_cycles = %0d", falls[0] - sq_i_rises[0]);
+        $display("settle_cycles = %0d", falls[1] - rises[0]);
+        check((falls[0] - sq_i_rises[0]) * 2 * REF_HALF >= FIRST_SETTLE_NS,
+              $sformatf("first bit settles %.1f ns, under the mode change's 20 us",
+                        (falls[0] - sq_i_rises[0]) * 2 * REF_HALF));
         $display("integrate_cycles = %0d", cmp_rises[0] - falls[0]);
         check(sq_i_rises.size() > 100, "squares run through the search");
         for (int k = 1; k < sq_i_rises.size(); k++)

@@ -42,8 +42,9 @@ STEP = 5e-9
 MAX_STEP = 5e-9
 
 # Calibration cases, seconds. A search takes 5 x 2305 cycles of 16 MHz
-# (720.3 us) and starts two clock edges after cal_en.
-SEARCH = 5 * 2305 / 16e6
+# and 64 more in the first bit's settling (724.3 us), and starts two clock
+# edges after cal_en.
+SEARCH = (5 * 2305 + 64) / 16e6
 SEARCH_MARGIN = 20e-6
 PD_ABORT_AT = 350e-6
 CAL_EN_ABORT_AT = 200e-6
@@ -52,6 +53,12 @@ SETTLE_WAKE = 20e-6
 SECOND_SEARCH_LOOK = 20e-6
 OLD_CODE = 5
 WRITTEN_CODE = 27
+
+# Mode cases, seconds: wide raised ahead of cal_en, and wide raised and
+# lowered again within the second and third bits of a search
+MODE_SETTLE = 20e-6
+WIDE_TOGGLE_AT = 250e-6
+WIDE_TOGGLE_LENGTH = 250e-6
 
 # The loop and the AC trim each land on the code nearest their own reading of
 # 2 MHz, one from the phase at pole 2's node and one from the sweep and the
@@ -87,7 +94,8 @@ class LogicError(RuntimeError):
 class Check:
     """A reading of the pins at the end of a tick: the code within
     tolerance, cal_done where done is not None, and the plain Icarus replay
-    of the serial register where replay is set."""
+    of the serial register where replay is set. With same_as, the code
+    must equal exactly what that earlier check read."""
     name: str
     tick: int
     code: int
@@ -95,22 +103,26 @@ class Check:
     tolerance: int = 0
     done: bool = None
     replay: bool = True
+    same_as: str = None
 
 
 class Stimulus:
     """Port levels (rst_n, sclk, sdi, sen) a tick, cal_en and pd a tick,
-    and the reads taken at the end of chosen ticks."""
+    wide a tick, and the reads taken at the end of chosen ticks."""
 
     def __init__(self):
         self.rows = []
         self.controls = []
+        self.modes = []
         self.cal_en = 0
         self.pd = 0
+        self.wide = 0
         self.checks = []
 
     def hold(self, ticks, rst_n=1, sclk=0, sdi=0, sen=0):
         self.rows.extend([(rst_n, sclk, sdi, sen)] * ticks)
         self.controls.extend([(self.cal_en, self.pd)] * ticks)
+        self.modes.extend([self.wide] * ticks)
 
     def wait(self, seconds):
         self.hold(max(1, round(seconds / TICK)))
@@ -215,6 +227,31 @@ def calibration_plan(stimulus, target):
                     done=False, replay=False)
     stimulus.settle(SEARCH + SEARCH_MARGIN - SECOND_SEARCH_LOOK, "second_calibration", target,
                     tolerance=CAL_TOLERANCE, done=True, replay=False)
+    return mode_plan(stimulus, target)
+
+
+def mode_plan(stimulus, target):
+    """Searches with wide high as cal_en rises and with wide toggled in
+    mid-search. cal_en holds every switch closed, so both must land exactly
+    the plain calibration's code."""
+    stimulus.cal_en = 0
+    stimulus.wide = 1
+    stimulus.wait(MODE_SETTLE)
+    stimulus.cal_en = 1
+    stimulus.settle(SEARCH + SEARCH_MARGIN, "calibration_wide_high", target,
+                    tolerance=CAL_TOLERANCE, done=True, replay=False, same_as="calibration")
+
+    stimulus.cal_en = 0
+    stimulus.wide = 0
+    stimulus.wait(MODE_SETTLE)
+    stimulus.cal_en = 1
+    stimulus.wait(WIDE_TOGGLE_AT)
+    stimulus.wide = 1
+    stimulus.wait(WIDE_TOGGLE_LENGTH)
+    stimulus.wide = 0
+    stimulus.settle(SEARCH + SEARCH_MARGIN - WIDE_TOGGLE_AT - WIDE_TOGGLE_LENGTH,
+                    "calibration_wide_toggled", target, tolerance=CAL_TOLERANCE, done=True,
+                    replay=False, same_as="calibration")
     return stimulus
 
 
@@ -376,6 +413,7 @@ def deck_text(stimulus, vdd, vvp, raw, subcircuit, includes):
     lines += [f".include {path}" for path in includes]
     pins = dict(zip(("rst_n", "sclk", "sdi", "sen"), zip(*stimulus.rows)))
     pins.update(zip(("cal_en", "pd"), zip(*stimulus.controls)))
+    pins["wide"] = stimulus.modes
     body = (BENCHES / "logic.sp").read_text().format(
         vdd=vdd, threshold=vdd / 2, edge=EDGE, source_resistance=SOURCE_RESISTANCE,
         pin_capacitance=PIN_CAPACITANCE, input_cm=INPUT_CM, filter=subcircuit, vvp=vvp,
@@ -472,6 +510,9 @@ def judge(checks, read, replayed, current_errors, done=None):
         if got is None or abs(got - check.code) > check.tolerance:
             expected = f"{check.code}" + (f" +/- {check.tolerance}" if check.tolerance else "")
             failures.append((check.name, f"pins read {got}, expected {expected}"))
+        if check.same_as is not None and (got is None or got != read[check.same_as]):
+            failures.append((f"{check.name}/{check.same_as}",
+                             f"pins read {got}, {check.same_as} read {read[check.same_as]}"))
         if check.done is not None and done[check.name] != check.done:
             failures.append((check.name, f"cal_done read {done[check.name]}, "
                                          f"expected {check.done}"))
@@ -486,9 +527,10 @@ def judge(checks, read, replayed, current_errors, done=None):
 
 
 def check_count(checks, current_codes):
-    """Every check once, its replay once more, each code's current and the
-    reset test."""
-    return len(checks) + sum(check.replay for check in checks) + current_codes + 1
+    """Every check once, its replay and its match with an earlier check
+    once more, each code's current and the reset test."""
+    return (len(checks) + sum(check.replay for check in checks)
+            + sum(check.same_as is not None for check in checks) + current_codes + 1)
 
 
 def code_of(bits):

@@ -30,6 +30,12 @@ module lowifpole_cal #(
     localparam logic [11:0] SETTLE_LAST   = 12'd255;
     localparam logic [11:0] COMPARE_CYCLE = 12'd2304;
 
+    // The first bit settles 64 cycles longer (320 cycles, 20 us). A rise of
+    // cal_en with wide high switches the filter back to narrow mode, and the
+    // filter needs up to 20 us to settle from that mode change.
+    localparam logic [11:0] FIRST_SETTLE_LAST   = 12'd319;
+    localparam logic [11:0] FIRST_COMPARE_CYCLE = 12'd2368;
+
     typedef enum logic [1:0] {IDLE, SEARCH, FINISH, DONE} state_t;
 
     state_t      state;
@@ -91,10 +97,14 @@ module lowifpole_cal #(
     endfunction
 
     // Each bit takes 2305 cycles: count 0 to 255 settles with rst high, 256
-    // to 2303 integrates, and 2304 compares. The decision of a bit is
-    // applied at count 0 of the next one (or in FINISH after the last),
-    // while clk_cmp is still high, so that it has a full cycle to settle in
-    // verdict.
+    // to 2303 integrates, and 2304 compares. The first bit takes 2369, with
+    // its settling up to count 319. The decision of a bit is applied at
+    // count 0 of the next one (or in FINISH after the last), while clk_cmp
+    // is still high, so that it has a full cycle to settle in verdict.
+    wire        first_bit     = mask == FIRST_TRIAL;
+    wire [11:0] settle_last   = first_bit ? FIRST_SETTLE_LAST : SETTLE_LAST;
+    wire [11:0] compare_cycle = first_bit ? FIRST_COMPARE_CYCLE : COMPARE_CYCLE;
+
     always_comb begin
         state_next = state;
         count_next = count;
@@ -113,7 +123,7 @@ module lowifpole_cal #(
                 count_next = count + 12'd1;
                 if (count == '0 && mask != FIRST_TRIAL)
                     code_next = (code & ~((mask << 1) & {5{verdict}})) | mask;
-                if (count == COMPARE_CYCLE) begin
+                if (count == compare_cycle) begin
                     count_next = '0;
                     if (mask == 5'b00001)
                         state_next = FINISH;
@@ -154,17 +164,17 @@ module lowifpole_cal #(
             mask  <= mask_next;
             code  <= code_next;
 
-            if (state == SEARCH && count == COMPARE_CYCLE)
+            if (state == SEARCH && count == compare_cycle)
                 verdict <= decision;
 
             phase <= phase_next;
             sq_ib <= ~phase_next[0];
             sq_qb <= ~phase_next[2];
 
-            // rst falls for counts 256 to 2304, clk_cmp rises for 2304 and
-            // the cycle after it
-            rst     <= !(state == SEARCH && count >= SETTLE_LAST && count < COMPARE_CYCLE);
-            clk_cmp <= state == SEARCH && count >= COMPARE_CYCLE - 12'd1;
+            // rst falls for counts 256 to 2304 (320 to 2368 in the first
+            // bit), clk_cmp rises for the compare count and the cycle after it
+            rst     <= !(state == SEARCH && count >= settle_last && count < compare_cycle);
+            clk_cmp <= state == SEARCH && count >= compare_cycle - 12'd1;
         end
     end
 

@@ -63,7 +63,7 @@ def icarus():
 # ---- Count reader -----------------------------------------------------------
 
 def test_counts_read():
-    text = "search_us = 720.52\nFAIL at 10 ns: idle\n988 passed, 1 failed\n"
+    text = "search_us = 724.52\nFAIL at 10 ns: idle\n988 passed, 1 failed\n"
     assert counts(text) == (988, 1)
 
 

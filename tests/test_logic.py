@@ -166,11 +166,13 @@ def test_calibration_cases_follow_the_serial_checks():
     stimulus, checks = calibration_checks()
     names = [check.name for check in stimulus.checks]
     assert names.index("code_16_msb_first") < names.index("old_code_written")
-    assert names[-7:] == ["pd_mid_search", "after_pd_abort", "cal_en_mid_search",
+    assert names[-9:] == ["pd_mid_search", "after_pd_abort", "cal_en_mid_search",
                           "calibration", "serial_after_cal_done", "second_search_started",
-                          "second_calibration"]
-    # the old code's write is replayed, the calibration cases are not
-    assert logic.check_count(stimulus.checks, trim.CODES) == 113 + 2 + 7
+                          "second_calibration", "calibration_wide_high",
+                          "calibration_wide_toggled"]
+    # the old code's write is replayed, the calibration cases are not, and
+    # each mode case is held to the plain calibration once more
+    assert logic.check_count(stimulus.checks, trim.CODES) == 113 + 2 + 9 + 2
 
 
 def test_aborts_keep_the_old_code_with_cal_done_low():
@@ -317,7 +319,7 @@ def test_model_filter_lines(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     deck = logic.deck_text(logic.plan(), VDD, tmp_path / "cosim.vvp", tmp_path / "x.raw",
                            subcircuit, includes)
-    assert "lowifpole_params_tt.inc" in deck and "decision vdd 0  lowifpole_model" in deck
+    assert "lowifpole_params_tt.inc" in deck and "decision wide vdd 0  lowifpole_model" in deck
     assert "bclk_ref clk_ref_pin    0  v = 0.6 * (1 + tanh(" in deck
 
 
@@ -357,3 +359,80 @@ def test_replay_of_one_frame(icarus, tmp_path):
     assert ticks[0] == "xxxxx"
     assert ticks[3] == "10000"
     assert ticks[-1] == "10110"
+
+
+# ============================================================================
+# Mode cases
+# ============================================================================
+
+def rises(levels):
+    return [tick for tick in range(1, len(levels)) if levels[tick] and not levels[tick - 1]]
+
+
+def falls(levels):
+    return [tick for tick in range(1, len(levels)) if levels[tick - 1] and not levels[tick]]
+
+
+def test_wide_stays_low_until_the_mode_cases():
+    stimulus, checks = calibration_checks()
+    first = rises(stimulus.modes)[0]
+    assert first > checks["second_calibration"].tick
+    assert len(stimulus.modes) == len(stimulus.rows) == len(stimulus.controls)
+
+
+def test_wide_is_high_when_cal_en_rises():
+    stimulus, checks = calibration_checks()
+    cal_en = [control[0] for control in stimulus.controls]
+    check = checks["calibration_wide_high"]
+    start = rises(cal_en)[-2]
+    wide_rise = rises(stimulus.modes)[0]
+    assert stimulus.modes[start] == 1 and stimulus.modes[check.tick] == 1
+    assert (start - wide_rise) * logic.TICK == pytest.approx(logic.MODE_SETTLE, rel=0.01)
+    assert (check.tick - start) * logic.TICK > logic.SEARCH
+    assert stimulus.controls[check.tick] == (1, 0)
+
+
+def test_wide_toggles_mid_search():
+    stimulus, checks = calibration_checks()
+    cal_en = [control[0] for control in stimulus.controls]
+    check = checks["calibration_wide_toggled"]
+    start = rises(cal_en)[-1]
+    rise, fall = rises(stimulus.modes)[-1], falls(stimulus.modes)[-1]
+    assert stimulus.modes[start] == 0 and stimulus.modes[check.tick] == 0
+    # the toggle lies past the first bit and ends before the last one
+    assert (rise - start) * logic.TICK > (2305 + 64) / 16e6
+    assert (fall - start) * logic.TICK < 4 * 2305 / 16e6
+    assert (check.tick - start) * logic.TICK > logic.SEARCH
+    assert all(control == (1, 0) for control in stimulus.controls[start:check.tick + 1])
+
+
+def test_mode_cases_expect_the_plain_calibration():
+    _, checks = calibration_checks()
+    for name in ("calibration_wide_high", "calibration_wide_toggled"):
+        check = checks[name]
+        assert (check.code, check.tolerance, check.done, check.same_as) == (
+            CAL_TARGET, 1, True, "calibration")
+
+
+@pytest.mark.parametrize("plain, wide, count", [(13, 13, 0), (13, 14, 1), (14, 13, 1),
+                                                (13, None, 2), (None, 13, 1)])
+def test_judge_holds_a_mode_case_to_the_plain_code(plain, wide, count):
+    checks = [logic.Check("calibration", 0, 13, tolerance=1, replay=False),
+              logic.Check("calibration_wide_high", 1, 13, tolerance=1, replay=False,
+                          same_as="calibration")]
+    read = {"calibration": plain, "calibration_wide_high": wide}
+    failures = logic.judge(checks, read, {}, {})
+    assert len([name for name, _ in failures if name.startswith("calibration_wide")]) == count
+
+
+def test_wide_pin_in_the_deck(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    stimulus = logic.calibration_plan(logic.plan(), CAL_TARGET)
+    deck = logic.deck_text(stimulus, VDD, tmp_path / "cosim.vvp", tmp_path / "x.raw",
+                           "lowifpole", [])
+    line = next(line for line in deck.splitlines() if line.startswith("vwide"))
+    levels = [float(level) for level in re.findall(r"n ([\d.]+)", line)]
+    assert levels[0] == 0 and max(levels) == pytest.approx(VDD)
+    assert re.search(r"^rwide\s+wide_source\s+wide\s+1k$", deck, re.M)
