@@ -124,6 +124,78 @@ def test_phase_fall_of_growing_pole_is_small():
 
 
 # ============================================================================
+# Wide mode
+# ============================================================================
+
+# The same filter with every frequency doubled: poles at 4 -/+ 0.707 MHz
+# with sigma 0.707 MHz, f0 4 MHz and bw 2 MHz, swept as the wide bench does
+WIDE_FREQ = np.linspace(0.05 * MHZ, 12.0 * MHZ, 2391)
+WIDE_POLES = [2 * pole for pole in POLES]
+
+
+def wide_outputs(poles=WIDE_POLES):
+    h_plus = biquad(WIDE_FREQ / 2, [pole / 2 for pole in poles])
+    h_minus = biquad(-WIDE_FREQ / 2, [pole / 2 for pole in poles])
+    return (h_plus, -1j * h_plus), (np.conj(h_minus), 1j * np.conj(h_minus))
+
+
+def test_wide_biquad_centre_and_width():
+    positive, _ = wide_outputs()
+    f0, bw = measure.passband(WIDE_FREQ, measure.check_positive(WIDE_FREQ, *positive))
+    assert f0 == pytest.approx(4.0 * MHZ, rel=2e-3)
+    assert bw == pytest.approx(2.0 * MHZ, rel=5e-3)
+
+
+def test_wide_rejection_at_10_mhz():
+    positive, _ = wide_outputs()
+    h_pos = measure.check_positive(WIDE_FREQ, *positive)
+    expected = 10 * np.log10(1 + ((10 - 4) / 1) ** 4)
+    result = measure.rejection_db(WIDE_FREQ, h_pos, 4 * MHZ, 10 * MHZ)
+    assert result == pytest.approx(expected, abs=0.05)
+    assert 31.0 < result < 31.3
+
+
+def test_wide_image_rejection_at_4_mhz():
+    positive, negative = wide_outputs()
+    expected = 10 * np.log10(1 + ((4 + 4) / 1) ** 4)
+    assert measure.image_rejection_db(WIDE_FREQ, positive, negative, 4 * MHZ) == pytest.approx(
+        expected, abs=0.05)
+
+
+@pytest.mark.parametrize("image_i, image_q, worse", [(2.0, 1.0, 2.0), (1.0, 3.0, 3.0)])
+def test_wide_image_rejection_takes_worse_output(image_i, image_q, worse):
+    positive, negative = wide_outputs()
+    negative = (image_i * negative[0], image_q * negative[1])
+    clean = 10 * np.log10(1 + 8 ** 4)
+    result = measure.image_rejection_db(WIDE_FREQ, positive, negative, 4 * MHZ)
+    assert result == pytest.approx(clean - 20 * np.log10(worse), abs=0.05)
+
+
+def test_wide_phase_fall_of_stable_poles():
+    positive, _ = wide_outputs()
+    h_pos = measure.check_positive(WIDE_FREQ, *positive)
+    fall = measure.phase_fall_deg(WIDE_FREQ, h_pos, 2 * MHZ, 6 * MHZ)
+    expected = sum(np.degrees(np.arctan((6 * MHZ - centre) / (2 * SIGMA))
+                              - np.arctan((2 * MHZ - centre) / (2 * SIGMA)))
+                   for centre in (4 * MHZ - 2 * SIGMA, 4 * MHZ + 2 * SIGMA))
+    assert fall == pytest.approx(expected, abs=1)
+    assert fall >= 180
+
+
+def test_wide_filter_in_the_narrow_window_falls_little():
+    positive, _ = wide_outputs()
+    fall = measure.phase_fall_deg(WIDE_FREQ, positive[0], 1 * MHZ, 3 * MHZ)
+    assert 40 < fall < 80
+
+
+def test_wide_phase_fall_of_growing_pole_fails_the_guard():
+    growing = [WIDE_POLES[0], 2 * np.pi * (0.6 * SIGMA + 1j * (4 * MHZ + 2 * SIGMA))]
+    positive, _ = wide_outputs(growing)
+    fall = measure.phase_fall_deg(WIDE_FREQ, positive[0], 2 * MHZ, 6 * MHZ)
+    assert fall < 180
+
+
+# ============================================================================
 # Common-mode loop
 # ============================================================================
 
@@ -248,3 +320,39 @@ def test_noise_band_not_covered_fails():
     freq = np.linspace(1.6e6, 2.6e6, 101)
     with pytest.raises(measure.MeasureError):
         measure.input_noise_vrms(freq, np.ones(101) * 1e-9, np.ones(101), 1.5e6, 2.5e6)
+
+
+def mode_record(tau):
+    """+2 MHz tone of amplitude 0.3 throughout and a +4 MHz tone whose
+    amplitude steps from 0.1 to 1 at 10 us, settling as exp(-t/tau)."""
+    time = np.linspace(0, 60e-6, 240001)
+    amplitude = np.where(time < 10e-6, 0.1,
+                         1 - 0.9 * np.exp(-np.clip(time - 10e-6, 0, None) / tau))
+    v_i = 0.3 * np.cos(2 * np.pi * 2e6 * time) + amplitude * np.cos(2 * np.pi * 4e6 * time)
+    v_q = 0.3 * np.sin(2 * np.pi * 2e6 * time) + amplitude * np.sin(2 * np.pi * 4e6 * time)
+    return time, v_i, v_q
+
+
+def test_envelope_over_two_cycles_ignores_the_other_centre():
+    time, v_i, v_q = mode_record(2e-6)
+    times, envelope = measure.tone_envelope(time, v_i, v_q, 4e6, 0.0, 60e-6, cycles=2)
+    assert times[0] == pytest.approx(0.5e-6 - 0.25e-6 / 64)
+    assert envelope[times < 9e-6] == pytest.approx(0.1, abs=1e-4)
+    assert envelope[times > 50e-6] == pytest.approx(1.0, abs=1e-4)
+    _, low = measure.tone_envelope(time, v_i, v_q, 2e6, 0.0, 60e-6)
+    assert low[-1] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_envelope_over_two_cycles_settles_like_its_amplitude():
+    time, v_i, v_q = mode_record(2e-6)
+    times, envelope = measure.tone_envelope(time, v_i, v_q, 4e6, 5e-6, 60e-6, cycles=2)
+    settle = measure.settle_time(times, [envelope], 10e-6, (50e-6, 60e-6), 0.05)
+    # 0.9 exp(-t/tau) = 0.05, and the window lags by about half its length
+    assert settle == pytest.approx(2e-6 * np.log(18) + 0.25e-6, abs=0.05e-6)
+
+
+@pytest.mark.parametrize("cycles", [0, -1, 1.5, None])
+def test_envelope_of_no_whole_cycle_fails(cycles):
+    time, v_i, v_q = mode_record(2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_envelope(time, v_i, v_q, 4e6, 0.0, 60e-6, cycles=cycles)
