@@ -70,6 +70,10 @@ CAL_TOLERANCE = 1
 MOVED_SCALES = {"up": 0.82, "down": 1.24}
 MOVED_AT_LEAST = 0.15
 
+# The mode cases test the gate only if the filter beside the calibrator
+# follows wide, so f0 in wide mode must be about twice f0 in narrow mode
+WIDE_RATIO = (1.8, 2.2)
+
 CLOCK_HZ = 16e6
 CLOCK_SHARPNESS = 8
 
@@ -565,6 +569,11 @@ def run(work, kind):
     vvp = compile_control(work)
     subcircuit, includes = filter_files(work, kind)
     target, f0_reset = bench.trimmed_code(work, includes or None)
+    f0_wide, _ = bench.centre_of(work, trim.RESET_CODE, "wide_reset", includes or None,
+                                 bench.WIDE)
+    if not WIDE_RATIO[0] <= f0_wide / f0_reset <= WIDE_RATIO[1]:
+        raise LogicError(f"the filter does not follow wide: f0 {f0_reset / 1e6:.3f} MHz "
+                         f"narrow, {f0_wide / 1e6:.3f} MHz wide")
 
     # serial checks, aborted searches and two calibrations
     stimulus = calibration_plan(plan(), target)
@@ -580,7 +589,10 @@ def run(work, kind):
     failures = judge(stimulus.checks, read, replayed, errors, done)
     checks = stimulus.checks
     simulated = stimulus.stop
-    figures = {"trim_code": target, "cal_code": read["calibration"]}
+    figures = {"trim_code": target, "cal_code": read["calibration"],
+               "cal_code_wide_high": read["calibration_wide_high"],
+               "cal_code_wide_toggled": read["calibration_wide_toggled"],
+               "f0_wide_ratio": f0_wide / f0_reset}
 
     # the model with f0 moved up and down, each searched from reset
     if kind == "model":
