@@ -265,10 +265,94 @@ def pole_sources(vdd, vbp, node_dc, forced_gate=False):
 INJECTION_IDLE = {"lowifpole_pole1": "0 vdd 0 vdd"}
 
 
-def pole_instance(cell, wired=False):
+def pole_instance(cell, wired=False, wide="0"):
     cross = " ".join(CROSS_WIRING) if wired else "cip cin cqp cqn"
     inject = f" {INJECTION_IDLE[cell]}" if cell in INJECTION_IDLE else ""
-    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp 0 vdd 0 {cell}"
+    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp {wide} vdd 0 {cell}"
+
+
+# ============================================================================
+# Split node capacitance
+# ============================================================================
+
+def split_devices(cell, node):
+    """C_fix with R_x, and C_sw with its switch, of one node: each MIM from
+    the node to a net other than vss, told apart by what joins that net to
+    vss."""
+    found = {}
+    for capacitor in cell.devices:
+        if capacitor.model != "cap_cmim" or node not in capacitor.nets[:2]:
+            continue
+        plate = [net for net in capacitor.nets[:2] if net != node][0]
+        if plate == "vss":
+            continue
+        to_ground = [device for device in cell.devices
+                     if device is not capacitor and plate in device.nets[:3]]
+        resistors = [device for device in to_ground
+                     if device.model == "rppd" and "vss" in device.nets[:2]]
+        switches = [device for device in to_ground if device.model == "sg13_lv_nmos"
+                    and "vss" in device.nets[0:3:2]]
+        if len(resistors) == 1 and not switches and "fixed" not in found:
+            found["fixed"] = (capacitor, resistors[0], plate)
+        elif len(switches) == 1 and not resistors and "switched" not in found:
+            found["switched"] = (capacitor, switches[0], plate)
+        else:
+            raise CharacterisationError(f"{cell.name}: MIM {capacitor.name} from {node} "
+                                        f"to {plate} is neither C_fix nor C_sw")
+    if sorted(found) != ["fixed", "switched"]:
+        raise CharacterisationError(f"{cell.name}: {node} has no split C_fix and C_sw")
+    return found
+
+
+def instance_line(device, nets, suffix=""):
+    params = " ".join(f"{name}={value}" for name, value in device.params.items())
+    return f"{device.name}{suffix} {' '.join(nets)} {device.model} {params}"
+
+
+def split_branches(work, tag, cell, node, vdd, pole_hz):
+    """C_fix, R_x, C_sw, R_on and the open switch's drain capacitance, from
+    the node's own devices alone at the corner, read at f_p."""
+    found = split_devices(cell, node)
+    capacitor, resistor, _ = found["fixed"]
+    lines = [f"vsupply vdd 0 dc {vdd}",
+             "vfixed fixed_top 0 dc 0 ac 1",
+             instance_line(capacitor, ["fixed_top", "fixed_bottom"]),
+             instance_line(resistor, ["fixed_bottom", "0", "0"])]
+    capacitor, switch, plate = found["switched"]
+    gate = switch.nets[1]
+    for name, level in (("closed", "vdd"), ("open", "0")):
+        nets = ["0" if net == "vss" else f"{name}_bottom" if net == plate
+                else level if net == gate else net for net in switch.nets]
+        lines += [f"v{name} {name}_top 0 dc 0 ac 1",
+                  instance_line(capacitor, [f"{name}_top", f"{name}_bottom"], f"_{name}"),
+                  instance_line(switch, nets, f"_{name}")]
+    body = "\n".join(lines) + f"""
+.control
+ac lin 1 {pole_hz} {pole_hz}
+write {tag}_split.raw i(vfixed) i(vclosed) i(vopen)
+.endc"""
+    run(work, f"{tag}_split", body, f"{tag}_split.raw")
+    data = rawfile.read(work / f"{tag}_split.raw")
+    omega = 2 * np.pi * pole_hz
+    fixed = 1 / -data.vector("i(vfixed)")[0]
+    closed = 1 / -data.vector("i(vclosed)")[0]
+    residual = (-data.vector("i(vopen)")[0]).imag / omega
+    values = {"c_fix": -1 / (omega * fixed.imag), "r_x": fixed.real,
+              "c_switched": -1 / (omega * closed.imag), "r_on": closed.real}
+    if not 0 < residual < values["c_switched"]:
+        raise CharacterisationError(f"{tag}: open switch leaves {residual * 1e15:.1f} fF")
+    values["c_open"] = residual * values["c_switched"] / (values["c_switched"] - residual)
+    for name, value in values.items():
+        if not value > 0:
+            raise CharacterisationError(f"{tag}: {name} came out as {value:.4g}")
+    return values
+
+
+def split_admittance(values, omega, closed):
+    """Admittance of both branches at omega, the switch closed or open."""
+    fixed = 1 / (values["r_x"] + 1 / (1j * omega * values["c_fix"]))
+    bottom = (1 / values["r_on"] if closed else 0.0) + 1j * omega * values["c_open"]
+    return fixed + 1 / (1 / (1j * omega * values["c_switched"]) + 1 / bottom)
 
 
 def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):
@@ -374,7 +458,10 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     ac = {name: rawfile.read(work / f"{tag}_ac_{name}.raw") for name, _, _ in runs}
     omega = 2 * np.pi * pole_hz
 
-    y_node = -ac["node"].vector("i(vnode_ip)")[0]
+    # the split branches are elements of the model, so the rest of the node
+    # is what the measured admittance holds beyond them
+    split = split_branches(work, tag, cell, node, vdd, pole_hz)
+    y_node = -ac["node"].vector("i(vnode_ip)")[0] - split_admittance(split, omega, closed=True)
     gate_from_node = ac["node"].vector(f"v(xdut.{gate})")[0]
     y_opposite = ac["opposite"].vector("i(vnode_ip)")[0]
     drawn_im = -ac["cross"].vector("i(vnode_ip)")[0]
@@ -411,6 +498,8 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
               "gm_neg": (gate_slope(fits["neg"]), -y_opposite.real),
               "gm_im": (gate_slope(fits["im"]), drawn_im.real)}
     report = {f"{tag}_node_v": reset, f"{tag}_c_node_pf": c_node * 1e12}
+    report.update({f"{tag}_{name}": value for name, value in split.items()})
+    report.update(mode_check(work, tag, cell_name, vdd, vbp_reset, reset, split))
     for name, (fitted, measured) in checks.items():
         report[f"{tag}_{name}_us"] = measured * 1e6
         error = fitted / measured - 1
@@ -425,17 +514,50 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     parameters.update(fits["neg"].parameters("neg", window=False))
     parameters.update(fits["im"].parameters("im", window=False))
     parameters.update(fits["in"].parameters("in"))
+    parameters.update(split)
     parameters.update({
         "c_node": c_node, "c_pair": c_pair, "c_cross": max(0.0, y_cross.imag / omega),
         "c_excess": -drawn_im.imag / omega, "c_input": network["c_input"],
         "c_gate": network["c_gate_total"] - c_gate_drain, "c_gate_drain": c_gate_drain,
         "c_forward": c_forward,
-        "c_plate": network["c_plate"], "r_bias": 1 / network["g_bias"],
+        "c_plate": max(0.0, network["c_plate"]), "r_bias": 1 / network["g_bias"],
     })
+    # The schematic pole 2 has no wiring under its coupling MIM, so its
+    # plate reads a few aF either side of zero, which the model's range refuses.
     for name in ("c_node", "c_input", "c_gate", "r_bias"):
         if not parameters[name] > 0:
             raise CharacterisationError(f"{tag}: {name} came out as {parameters[name]:.4g}")
     return parameters, report
+
+
+def mode_check(work, tag, cell_name, vdd, vbp, node_dc, split):
+    """Node admittance of the transistors in each mode at that mode's f_p,
+    the wide f_p twice the narrow, against the change that the model's split
+    branches give. The rest of the node is the same element in both modes in
+    the model, so what the branches miss shows up here."""
+    pole_hz = POLES[tag][1]
+    steps = ["alter vnode_ip ac = 1"]
+    for mode, level, freq in (("narrow", 0, pole_hz), ("wide", vdd, 2 * pole_hz)):
+        steps += [f"alter vwide dc = {level}", f"ac lin 1 {freq} {freq}",
+                  f"write {tag}_mode_{mode}.raw i(vnode_ip)"]
+    body = (pole_sources(vdd, vbp, node_dc) + "\nvwide wide 0 dc 0\n"
+            + pole_instance(cell_name, wide="wide"))
+    body += "\n.control\n" + "\n".join(steps) + "\n.endc"
+    run(work, f"{tag}_mode", body, f"{tag}_mode_wide.raw")
+    omega = 2 * np.pi * pole_hz
+    measured = {mode: -rawfile.read(work / f"{tag}_mode_{mode}.raw").vector("i(vnode_ip)")[0]
+                for mode in ("narrow", "wide")}
+    change = measured["wide"] - measured["narrow"]
+    branches = (split_admittance(split, 2 * omega, closed=False)
+                - split_admittance(split, omega, closed=True))
+    return {f"{tag}_mode_g_transistors_us": change.real * 1e6,
+            f"{tag}_mode_g_branches_us": branches.real * 1e6,
+            f"{tag}_mode_c_transistors_pf": (measured["wide"].imag / (2 * omega)
+                                             - measured["narrow"].imag / omega) * 1e12,
+            f"{tag}_mode_c_branches_pf": ((split_admittance(split, 2 * omega, closed=False).imag
+                                           / (2 * omega))
+                                          - split_admittance(split, omega, closed=True).imag
+                                          / omega) * 1e12}
 
 
 def input_network(current, gate, omega):

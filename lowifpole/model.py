@@ -9,7 +9,7 @@ import subprocess
 
 import numpy as np
 
-from lowifpole import runner
+from lowifpole import rawfile, runner
 
 MODEL_DIR = runner.ROOT / "model"
 SOURCES = ["lowifpole_pole.va", "lowifpole_bias.va", "lowifpole_buffer.va",
@@ -290,3 +290,45 @@ def draw_mismatch(sigmas, seed):
             for node in NODES:
                 draw[pole][f"mismatch_{group}_{node}"] = float(generator.normal(0.0, sigma))
     return draw
+
+
+# ============================================================================
+# Wide mode
+# ============================================================================
+
+def wide_sweep(work, code, tag, model_files=None):
+    """f0 and bw in wide mode at a code, transistors or model, from one
+    sweep under the positive sequence with `wide` held at the supply."""
+    from lowifpole import bench, measure
+
+    vdd = runner.supply()
+    probes = "" if model_files else " ".join(bench.OP_PROBES)
+    body = bench.fixture(code, vdd, bench.ac_drives("positive"),
+                         cell=bench.filter_cell(model_files), wide=f"dc {vdd}")
+    body += bench.template("ac.sp").format(points=bench.SWEEP_POINTS, start=bench.SWEEP_START,
+                                           stop=bench.SWEEP_STOP, raw=f"{tag}.raw",
+                                           op_raw=f"{tag}_op.raw", probes=probes)
+    data, log = bench.run_filter(work, tag, body, model_files, with_log=True)
+    if "Transient op started" in log:
+        raise runner.SimulationError(f"{tag}: operating point from the transient fallback")
+    if not model_files:
+        outside = bench.operating_point_outside(rawfile.read(work / f"{tag}_op.raw"), vdd)
+        if outside:
+            raise runner.SimulationError(f"{tag}: bad operating point ({', '.join(outside)})")
+    freq = data.vector("frequency").real
+    h_pos = measure.check_positive(freq, *bench.differential(data))
+    return measure.passband(freq, h_pos)
+
+
+def wide_figures(work, folder, files, transistor_code, model_code):
+    """Model f0 and bw in wide mode at the model's narrow trim code, beside
+    the transistors' wide f0 at theirs."""
+    f0_transistors, bw_transistors = wide_sweep(work, transistor_code, "wide_transistors")
+    f0_model, bw_model = wide_sweep(folder, model_code, "wide_model", files)
+    return {
+        "wide_f0_mhz": f0_model / 1e6,
+        "wide_bw_mhz": bw_model / 1e6,
+        "wide_f0_transistors_mhz": f0_transistors / 1e6,
+        "wide_bw_transistors_mhz": bw_transistors / 1e6,
+        "wide_f0_error_pct": 100 * abs(f0_model - f0_transistors) / f0_transistors,
+    }
