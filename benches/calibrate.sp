@@ -27,18 +27,21 @@ vsdi     sdi_source     0  {sdi}
 vsen     sen_source     0  {sen}
 vcal_en  cal_en_source  0  {cal_en}
 vpd      pd_source      0  {pd}
+vwide    wide_source    0  {wide}
 rrst_n   rst_n_source   rst_n_pin    {source_resistance}
 rsclk    sclk_source    sclk_pin     {source_resistance}
 rsdi     sdi_source     sdi_pin      {source_resistance}
 rsen     sen_source     sen_pin      {source_resistance}
 rcal_en  cal_en_source  cal_en       {source_resistance}
 rpd      pd_source      pd           {source_resistance}
+rwide    wide_source    wide         {source_resistance}
 crst_n   rst_n_pin      0  {pin_capacitance}
 csclk    sclk_pin       0  {pin_capacitance}
 csdi     sdi_pin        0  {pin_capacitance}
 csen     sen_pin        0  {pin_capacitance}
 ccal_en  cal_en         0  {pin_capacitance}
 cpd      pd             0  {pin_capacitance}
+cwide    wide           0  {pin_capacitance}
 
 * clk_ref, a crystal oscillator's output with 2.7 ns edges
 * Its smooth edges set no breakpoint and it drives the bridge with no pin
@@ -95,9 +98,6 @@ rsip     sourceip  inip   {input_resistance}
 rsin     sourcein  inin   {input_resistance}
 rsqp     sourceqp  inqp   {input_resistance}
 rsqn     sourceqn  inqn   {input_resistance}
-
-* narrow mode
-vwide    wide           0  0
 
 xdut inip inin inqp inqn outip outin outqp outqn iref t4 t3 t2 t1 t0 pd
 +    cal_en sq_i sq_ib sq_q sq_qb rst clk_cmp decision wide vdd 0  {filter}

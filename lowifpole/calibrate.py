@@ -36,8 +36,13 @@ PIN_RESISTANCE = "1k"
 PIN_CAPACITANCE = "0.1p"
 INPUT_CM = 0.6
 
+# wide is high when cal_en rises, low from 0.30 to 0.45 ms after it (inside the
+# third and fourth trials) and high again to the end, and the poles must stay
+# narrow throughout
+WIDE_LOW = (0.30e-3, 0.45e-3)
+
 SAVED = ["v(cal_en)", "v(cal_done)", "v(done_late)", "v(t4)", "v(t3)", "v(t2)", "v(t1)",
-         "v(t0)"]
+         "v(t0)", "v(wide)"]
 
 
 class CalibrationError(RuntimeError):
@@ -63,11 +68,17 @@ def reset_pulse(vdd):
             f"{RESET_RISE:.6g} 0 {RESET_RISE + EDGE:.6g} {vdd:.4g})")
 
 
-def pads(vdd, cal_en):
+def wide_toggle(vdd, edge=EDGE):
+    fall, rise = (CAL_START + at for at in WIDE_LOW)
+    return (f"pwl(0 {vdd:.4g} {fall:.6g} {vdd:.4g} {fall + edge:.6g} 0 "
+            f"{rise:.6g} 0 {rise + edge:.6g} {vdd:.4g})")
+
+
+def pads(vdd, cal_en, wide=None):
     """Pad sources, the serial port and pd held low."""
     return {"rst_n": reset_pulse(vdd), "sclk": level(0, vdd), "sdi": level(0, vdd),
             "sen": level(0, vdd), "clk_ref": logic.clock(vdd), "cal_en": cal_en,
-            "pd": level(0, vdd)}
+            "pd": level(0, vdd), "wide": wide or level(0, vdd)}
 
 
 # ============================================================================
@@ -159,6 +170,24 @@ def loop_result(data, vdd):
     return code, done - start
 
 
+def check_wide_toggle(data, vdd):
+    """wide must be high at the rise of cal_en and low somewhere after it,
+    or the run has not tried the mode gate."""
+    time = data.vector("time").real
+    wide = data.vector("v(wide)").real
+    start = rising_edge(time, data.vector("v(cal_en)").real, vdd / 2)
+    at_start = np.interp(start, time, wide)
+    if not at_start > 0.9 * vdd or not np.min(wide[time > start]) < 0.1 * vdd:
+        raise CalibrationError("wide was not high at cal_en and toggled during the search")
+
+
+def searching_maximum(data, name, vdd):
+    """Highest level of a wave from 1 us after cal_en rises to the end."""
+    time = data.vector("time").real
+    start = rising_edge(time, data.vector("v(cal_en)").real, vdd / 2)
+    return float(np.max(data.vector(name).real[time > start + 1e-6]))
+
+
 # ============================================================================
 # Bench
 # ============================================================================
@@ -180,15 +209,17 @@ def calibrate(work, args):
         folder, files = model_files(work, seed)
     vvp = logic.compile_control(work, args.code_offset)
 
-    values = pads(vdd, step_up(CAL_START, vdd))
+    values = pads(vdd, step_up(CAL_START, vdd), wide_toggle(vdd))
     values["stop"] = CAL_START + RUN_LIMIT
-    values["saved"] = SAVED
+    values["saved"] = SAVED + ([] if args.transistors else ["v(xdut.wide_en)"])
     data = cosimulate(work, "calibrate", values, vvp, files, args.transistors,
                       args.source_resistance)
     code, duration = loop_result(data, vdd)
+    check_wide_toggle(data, vdd)
 
     result, _ = bench.response_figures(folder, code, "calibrated", files)
     trim_code, _ = bench.trimmed_code(folder, files)
+    f0_wide, bw_wide = model.wide_sweep(folder, code, "calibrated_wide", files)
     figures = {
         "cal_f0_mhz": result["f0_mhz"],
         "cal_bw_mhz": result["bw_mhz"],
@@ -197,7 +228,11 @@ def calibrate(work, args):
         "code_difference": code - trim_code,
         "cal_time_ms": duration * 1e3,
         "cal_irr_db": result["irr_db"],
+        "cal_f0_wide_mhz": f0_wide / 1e6,
+        "cal_bw_wide_mhz": bw_wide / 1e6,
     }
+    if not args.transistors:
+        figures["cal_wide_en_max_v"] = searching_maximum(data, "v(xdut.wide_en)", vdd)
     if seed is not None:
         figures["seed"] = seed
 

@@ -742,15 +742,39 @@ def characterise(work):
 # Mismatch
 # ============================================================================
 
+def node_devices(cell):
+    """Devices of each group at each node, as sample_currents sums them."""
+    found = {}
+    for pin, (node, opposite, cross) in NODES.items():
+        found[pin] = {"re": devices(cell, "nmos", node, (node, "vss")),
+                      "neg": devices(cell, "nmos", opposite, (node, "vss")),
+                      "im": devices(cell, "nmos", cross, (node, "vss")),
+                      "in": input_devices(cell, node)[0]}
+    return found
+
+
 def pole_sample(work, tag, vdd, vbp, node_dc):
     """Conductances and capacitance of all four nodes of one mismatch
-    sample, nodes held at the nominal operating point."""
+    sample, and the DC current and gm of each node device, nodes held at
+    the nominal operating point."""
     cell_name, pole_hz = POLES[tag]
     pins = list(NODES)
-    steps = ["op"]
+    found = node_devices(netlist.read_cell(cell_name))
+    probes = {(pin, group, quantity): [device.probe("xdut").replace("[ids]", f"[{quantity}]")
+                                       for device in group_devices]
+              for pin, groups in found.items() for group, group_devices in groups.items()
+              for quantity in ("ids", "gm")}
+    every = sorted({probe for found_probes in probes.values() for probe in found_probes})
+    saved = " ".join(f"i(vnode_{pin})" for pin in pins)
+    steps = [f"save {saved} {' '.join(every)}", "op"]
+    names = []
+    for (pin, group, quantity), found_probes in probes.items():
+        name = f"{quantity}_{group}_{pin}"
+        steps += summed(name, found_probes)
+        names.append(name)
+    steps.append(f"write {tag}_sample_op.raw {' '.join(names)}")
     drives = [f"vnode_{pin}" for pin in pins] + [f"vcross_{pin}" for pin in pins]
     drives += [f"vinput_{pin}" for pin in pins]
-    saved = " ".join(f"i(vnode_{pin})" for pin in pins)
     for source in drives:
         steps += [f"alter {source} ac = 1", f"ac lin 1 {pole_hz} {pole_hz}",
                   f"write {tag}_sample_{source}.raw {saved}", f"alter {source} ac = 0"]
@@ -769,12 +793,16 @@ def pole_sample(work, tag, vdd, vbp, node_dc):
         values["neg"].append(-current(f"vnode_{opposite[1:]}").real)
         values["im"].append(-current(f"vcross_{pin}").real)
         values["in"].append(abs(current(f"vinput_{pin}")))
-    return values
+    data = rawfile.read(work / f"{tag}_sample_op.raw")
+    devices_dc = {name: abs(data.vector(name)[0].real) for name in names}
+    return values, devices_dc
 
 
 def mismatch_sigmas(work, corner, samples):
     """Relative sigma of each node's conductances, gm_IM, input gain and
-    capacitance over fixed-seed mismatch samples of the poles."""
+    capacitance over fixed-seed mismatch samples of the poles, and the
+    sigma of each node device's threshold offset, its DC current error over
+    its gm at the held operating point."""
     with runner.corner_environment(corner, runner.corner_header(corner), work):
         vdd = runner.supply()
         vt = model.thermal_voltage(temperature())
@@ -782,17 +810,29 @@ def mismatch_sigmas(work, corner, samples):
         vbp = points["vbp"][trim.RESET_CODE]
         levels = {tag: pole_operating_points(work, tag, POLES[tag][0], vdd, points["vbp"])
                   for tag in POLES}
-    readings = {tag: {group: [] for group in model.MISMATCH_GROUPS} for tag in POLES}
+        nominal = {tag: pole_sample(work, tag, vdd, vbp, levels[tag][trim.RESET_CODE])[1]
+                   for tag in POLES}
+    readings = {tag: {group: [] for group in model.MISMATCH_GROUPS + model.OFFSET_GROUPS}
+                for tag in POLES}
     for seed in range(1, samples + 1):
         with runner.corner_environment(corner, runner.corner_header(corner, seed), work):
             for tag in POLES:
-                sample = pole_sample(work, tag, vdd, vbp, levels[tag][trim.RESET_CODE])
+                sample, devices_dc = pole_sample(work, tag, vdd, vbp,
+                                                 levels[tag][trim.RESET_CODE])
                 for group, values in sample.items():
                     readings[tag][group] += values
+                for group in ("in", "re", "neg", "im"):
+                    for pin in NODES:
+                        error = (devices_dc[f"ids_{group}_{pin}"]
+                                 - nominal[tag][f"ids_{group}_{pin}"])
+                        readings[tag][f"vt_{group}"].append(
+                            -error / nominal[tag][f"gm_{group}_{pin}"])
     sigmas = {}
     for tag, groups in readings.items():
         sigmas[tag] = {group: float(np.std(values) / np.mean(values))
-                       for group, values in groups.items()}
+                       for group, values in groups.items() if group in model.MISMATCH_GROUPS}
+        sigmas[tag].update({group: float(np.sqrt(np.mean(np.square(groups[group]))))
+                            for group in model.OFFSET_GROUPS})
     return sigmas
 
 

@@ -28,6 +28,9 @@ CARDS = {
 }
 NODES = ["ip", "in", "qp", "qn"]
 MISMATCH_GROUPS = ["in", "re", "neg", "im", "c"]
+# threshold offsets (V), drawn after the relative groups so that those keep
+# their earlier draws
+OFFSET_GROUPS = ["vt_in", "vt_re", "vt_neg", "vt_im"]
 
 
 class ModelError(RuntimeError):
@@ -270,7 +273,7 @@ def read_sigmas(path=SIGMAS):
     sigmas = {}
     for pole in ("pole1", "pole2"):
         sigmas[pole] = {}
-        for group in MISMATCH_GROUPS:
+        for group in MISMATCH_GROUPS + OFFSET_GROUPS:
             key = f"{pole}_{group}"
             if key not in values or not 0 <= values[key] < 0.5:
                 raise ModelError(f"{path}: no sensible sigma for {key}")
@@ -279,16 +282,16 @@ def read_sigmas(path=SIGMAS):
 
 
 def draw_mismatch(sigmas, seed):
-    """Relative offsets of every node of both poles, drawn from a seeded
-    generator; sigmas maps pole and group to one relative sigma."""
+    """Relative errors and threshold offsets of every node of both poles,
+    drawn from a seeded generator; sigmas maps pole and group to one sigma."""
     generator = np.random.default_rng(seed)
-    draw = {}
-    for pole in ("pole1", "pole2"):
-        draw[pole] = {}
-        for group in MISMATCH_GROUPS:
-            sigma = sigmas[pole][group]
-            for node in NODES:
-                draw[pole][f"mismatch_{group}_{node}"] = float(generator.normal(0.0, sigma))
+    draw = {"pole1": {}, "pole2": {}}
+    for groups in (MISMATCH_GROUPS, OFFSET_GROUPS):
+        for pole in ("pole1", "pole2"):
+            for group in groups:
+                sigma = sigmas[pole][group]
+                for node in NODES:
+                    draw[pole][f"mismatch_{group}_{node}"] = float(generator.normal(0.0, sigma))
     return draw
 
 
@@ -332,3 +335,74 @@ def wide_figures(work, folder, files, transistor_code, model_code):
         "wide_bw_transistors_mhz": bw_transistors / 1e6,
         "wide_f0_error_pct": 100 * abs(f0_model - f0_transistors) / f0_transistors,
     }
+
+
+# ============================================================================
+# Agreement at forced codes
+# ============================================================================
+
+AGREEMENT_CODES = (0, 16, 31)
+
+
+def agreement(work, codes=AGREEMENT_CODES):
+    """Model against transistors at each forced code: the largest gap of
+    |H+| and of |H-| over the sweep (dB, H- read at negative frequencies
+    under the negative sequence) and the gap of the gain at 2 MHz."""
+    from lowifpole import bench, measure
+
+    folder, files = bench.prepare_model(work)
+    figures = {}
+    for code in codes:
+        responses = {}
+        for name, place, model_files in (("transistors", work, None), ("model", folder, files)):
+            freq, positive = bench.ac_sweep(place, code, "positive", f"agree_{code}_positive",
+                                            model_files)
+            _, negative = bench.ac_sweep(place, code, "negative", f"agree_{code}_negative",
+                                         model_files)
+            h_pos = measure.check_positive(freq, *positive)
+            h_neg = measure.sequences(freq, *negative)[1]
+            responses[name] = (freq, h_pos, h_neg)
+        freq = responses["model"][0]
+        gaps = {}
+        for index, label in ((1, "pos"), (2, "neg")):
+            model_db = 20 * np.log10(np.abs(responses["model"][index]))
+            transistor_db = 20 * np.log10(np.abs(responses["transistors"][index]))
+            gaps[label] = model_db - transistor_db
+        worst_pos = int(np.argmax(np.abs(gaps["pos"])))
+        worst_neg = int(np.argmax(np.abs(gaps["neg"])))
+        figures[f"code{code}_h_pos_gap_db"] = float(gaps["pos"][worst_pos])
+        figures[f"code{code}_h_pos_gap_mhz"] = float(freq[worst_pos] / 1e6)
+        figures[f"code{code}_h_neg_gap_db"] = float(gaps["neg"][worst_neg])
+        figures[f"code{code}_h_neg_gap_mhz"] = float(-freq[worst_neg] / 1e6)
+        figures[f"code{code}_gain_gap_db"] = float(
+            measure.gain_db(freq, responses["model"][1], bench.CENTRE_HZ)
+            - measure.gain_db(freq, responses["transistors"][1], bench.CENTRE_HZ))
+    return figures
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from lowifpole import characterise, measure
+
+    parser = argparse.ArgumentParser(
+        description="python3 -m lowifpole.model agreement --corner C [--codes 0 16 31]")
+    parser.add_argument("task", choices=["agreement"])
+    parser.add_argument("--corner", required=True, help="a corner of the locked limits")
+    parser.add_argument("--codes", type=int, nargs="+", default=list(AGREEMENT_CODES))
+    args = parser.parse_args(argv)
+    try:
+        work = runner.work_dir(f"agreement_{args.corner}")
+        with runner.corner_environment(args.corner, runner.corner_header(args.corner), work):
+            figures = agreement(work, args.codes)
+    except (runner.SimulationError, rawfile.RawError, measure.MeasureError,
+            characterise.CharacterisationError, ModelError, ValueError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    runner.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

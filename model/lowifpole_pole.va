@@ -125,6 +125,24 @@ parameter real mode_width   = 0.02 from (0:inf);      // smooth threshold of wid
 (* type = "instance" *) parameter real mismatch_c_qp   = 0.0;
 (* type = "instance" *) parameter real mismatch_c_qn   = 0.0;
 
+// mismatch, threshold offsets of each node's devices (V), set on the instance
+(* type = "instance" *) parameter real mismatch_vt_in_ip = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_in_in = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_in_qp = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_in_qn = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_re_ip = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_re_in = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_re_qp = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_re_qn = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_neg_ip = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_neg_in = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_neg_qp = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_neg_qn = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_im_ip = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_im_in = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_im_qp = 0.0;
+(* type = "instance" *) parameter real mismatch_vt_im_qn = 0.0;
+
 // ============================================================================
 // Device curves
 // ============================================================================
@@ -132,33 +150,33 @@ parameter real mode_width   = 0.02 from (0:inf);      // smooth threshold of wid
 `include "lowifpole_curve.vams"
 
 analog function real diode_current;
-    input v;
-    real v;
-    diode_current = fitted_current((v - load_centre) / load_scale, 0.0,
+    input v, offset;
+    real v, offset;
+    diode_current = fitted_current((v - offset - load_centre) / load_scale, 0.0,
                                    re_c0, re_c1, re_c2, re_c3, re_c4, re_c5, re_c6,
                                    0.0, 0.0, 0.0, 0.0, 0.0, load_ymax);
 endfunction
 
 analog function real negative_current;
-    input v_gate, v_drain;
-    real v_gate, v_drain;
-    negative_current = fitted_current((v_gate - load_centre) / load_scale, v_drain - v_gate,
+    input v_gate, v_drain, offset;
+    real v_gate, v_drain, offset;
+    negative_current = fitted_current((v_gate - offset - load_centre) / load_scale, v_drain - v_gate,
                                       neg_c0, neg_c1, neg_c2, neg_c3, neg_c4, neg_c5, neg_c6,
                                       neg_a0, neg_a1, neg_a2, neg_b0, neg_b1, load_ymax);
 endfunction
 
 analog function real rotation_current;
-    input v_gate, v_drain;
-    real v_gate, v_drain;
-    rotation_current = fitted_current((v_gate - load_centre) / load_scale, v_drain - v_gate,
+    input v_gate, v_drain, offset;
+    real v_gate, v_drain, offset;
+    rotation_current = fitted_current((v_gate - offset - load_centre) / load_scale, v_drain - v_gate,
                                       im_c0, im_c1, im_c2, im_c3, im_c4, im_c5, im_c6,
                                       im_a0, im_a1, im_a2, im_b0, im_b1, load_ymax);
 endfunction
 
 analog function real input_current;
-    input v_source_gate, v_source_drain;
-    real v_source_gate, v_source_drain;
-    input_current = fitted_current((v_source_gate - in_centre) / in_scale,
+    input v_source_gate, v_source_drain, offset;
+    real v_source_gate, v_source_drain, offset;
+    input_current = fitted_current((v_source_gate - offset - in_centre) / in_scale,
                                    v_source_drain - in_reference,
                                    in_c0, in_c1, in_c2, in_c3, in_c4, in_c5, in_c6,
                                    in_a0, in_a1, in_a2, in_b0, in_b1, in_ymax);
@@ -171,14 +189,14 @@ endfunction
 
 real narrow;
 
-`define NODE(pin, gate, node, opposite, cross, inject, fixed, switched, m_in, m_re, m_neg, m_im, m_c) \
-    I(vdd, node)  <+ (1 + m_in) * input_current(V(vdd, gate), V(vdd, node)) \
+`define NODE(pin, gate, node, opposite, cross, inject, fixed, switched, m_in, m_re, m_neg, m_im, m_c, vt_in, vt_re, vt_neg, vt_im) \
+    I(vdd, node)  <+ (1 + m_in) * input_current(V(vdd, gate), V(vdd, node), vt_in) \
                      * drain_factor(V(vdd, node), $vt); \
-    I(node, vss)  <+ (1 + m_re) * diode_current(V(node, vss)) \
+    I(node, vss)  <+ (1 + m_re) * diode_current(V(node, vss), vt_re) \
                      * drain_factor(V(node, vss), $vt); \
-    I(node, vss)  <+ (1 + m_neg) * negative_current(V(opposite, vss), V(node, vss)) \
+    I(node, vss)  <+ (1 + m_neg) * negative_current(V(opposite, vss), V(node, vss), vt_neg) \
                      * drain_factor(V(node, vss), $vt); \
-    I(node, vss)  <+ (1 + m_im) * rotation_current(V(cross, vss), V(node, vss)) \
+    I(node, vss)  <+ (1 + m_im) * rotation_current(V(cross, vss), V(node, vss), vt_im) \
                      * drain_factor(V(node, vss), $vt); \
     I(node, vss)  <+ (1 + m_c) * c_node * ddt(V(node, vss)); \
     I(node, fixed) <+ (1 + m_c) * c_fix * ddt(V(node, fixed)); \
@@ -200,10 +218,14 @@ analog begin
     // switch gate, the inverse of wide
     narrow = 0.5 * (1 - tanh((V(wide, vss) - 0.5 * V(vdd, vss)) / mode_width));
 
-    `NODE(inip, gip, oip, oin, cip, inj_ip, fixed_ip, switched_ip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip)
-    `NODE(inin, gin, oin, oip, cin, inj_in, fixed_in, switched_in, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in)
-    `NODE(inqp, gqp, oqp, oqn, cqp, inj_qp, fixed_qp, switched_qp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp)
-    `NODE(inqn, gqn, oqn, oqp, cqn, inj_qn, fixed_qn, switched_qn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn)
+    `NODE(inip, gip, oip, oin, cip, inj_ip, fixed_ip, switched_ip, mismatch_in_ip, mismatch_re_ip, mismatch_neg_ip, mismatch_im_ip, mismatch_c_ip,
+          mismatch_vt_in_ip, mismatch_vt_re_ip, mismatch_vt_neg_ip, mismatch_vt_im_ip)
+    `NODE(inin, gin, oin, oip, cin, inj_in, fixed_in, switched_in, mismatch_in_in, mismatch_re_in, mismatch_neg_in, mismatch_im_in, mismatch_c_in,
+          mismatch_vt_in_in, mismatch_vt_re_in, mismatch_vt_neg_in, mismatch_vt_im_in)
+    `NODE(inqp, gqp, oqp, oqn, cqp, inj_qp, fixed_qp, switched_qp, mismatch_in_qp, mismatch_re_qp, mismatch_neg_qp, mismatch_im_qp, mismatch_c_qp,
+          mismatch_vt_in_qp, mismatch_vt_re_qp, mismatch_vt_neg_qp, mismatch_vt_im_qp)
+    `NODE(inqn, gqn, oqn, oqp, cqn, inj_qn, fixed_qn, switched_qn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn,
+          mismatch_vt_in_qn, mismatch_vt_re_qn, mismatch_vt_neg_qn, mismatch_vt_im_qn)
 
     // coupling between the two nodes of each channel
     I(oip, oin) <+ c_pair * ddt(V(oip, oin));

@@ -72,9 +72,34 @@ def test_clock_expression_runs_at_16_mhz():
 
 def test_pads_hold_the_serial_port_and_pd_low():
     values = calibrate.pads(VDD, calibrate.step_up(5e-6, VDD))
-    assert values["sclk"] == values["sen"] == values["pd"] == "dc 0"
+    assert values["sclk"] == values["sen"] == values["pd"] == values["wide"] == "dc 0"
     assert values["cal_en"].startswith("pwl(0 0 5e-06 0")
     assert values["rst_n"].count(" 0 ") >= 2
+
+
+def wide_raw(wide):
+    data = loop_raw(done_at=725.3e-6, stop=726.35e-6)
+    time = data.vector("time").real
+    wave = eval(wide.replace("pwl(", "[").replace(")", "]").replace(" ", ","))
+    vectors = {name: data.vector(name).real for name in data.names}
+    vectors["v(wide)"] = np.interp(time, wave[0::2], wave[1::2])
+    return rawfile.RawData("fake", list(vectors), vectors)
+
+
+def test_wide_is_high_at_cal_en_and_toggled_in_the_search():
+    wide = calibrate.wide_toggle(VDD)
+    data = wide_raw(wide)
+    calibrate.check_wide_toggle(data, VDD)
+    time = data.vector("time").real
+    low = time[data.vector("v(wide)").real < VDD / 2]
+    assert low[0] == pytest.approx(5e-6 + 0.30e-3, abs=1e-8)
+    assert low[-1] == pytest.approx(5e-6 + 0.45e-3, abs=1e-8)
+
+
+@pytest.mark.parametrize("wide", ["pwl(0 1.2 1 1.2)", "pwl(0 0 1 0)"])
+def test_run_without_the_wide_toggle_fails(wide):
+    with pytest.raises(calibrate.CalibrationError, match="wide"):
+        calibrate.check_wide_toggle(wide_raw(wide), VDD)
 
 
 def test_seed_from_the_environment(monkeypatch):
@@ -92,11 +117,12 @@ def test_deck_wires_the_model_and_the_calibrator(monkeypatch, tmp_path):
     (tmp_path / "header.spice").write_text("* tt\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    values = calibrate.pads(VDD, calibrate.step_up(5e-6, VDD))
+    values = calibrate.pads(VDD, calibrate.step_up(5e-6, VDD), calibrate.wide_toggle(VDD))
     values.update(stop=1e-3, saved=calibrate.SAVED)
     deck = calibrate.deck_text(values, tmp_path / "cosim.vvp", tmp_path / "x.raw",
                                [tmp_path / "cards.inc", tmp_path / "model.sp"], False, "50k")
     assert "lowifpole_model" in deck and "cards.inc" in deck
     assert "rsip     sourceip  inip   50k" in deck
     assert "stop when v(done_late) > 0.6" in deck
+    assert "rwide    wide_source    wide         1k" in deck
     assert "{" not in deck.split("bclk_ref")[0]

@@ -246,7 +246,38 @@ def test_mismatch_draw_repeats_with_its_seed():
     first = model.draw_mismatch(sigmas, 7)
     assert first == model.draw_mismatch(sigmas, 7)
     assert first != model.draw_mismatch(sigmas, 8)
-    assert len(first["pole1"]) == len(model.NODES) * len(model.MISMATCH_GROUPS)
+    groups = model.MISMATCH_GROUPS + model.OFFSET_GROUPS
+    assert len(first["pole1"]) == len(model.NODES) * len(groups)
+
+
+def test_threshold_offset_moves_the_node_current(tmp_path):
+    """A threshold offset of M_RE takes about gm times the offset out of
+    its current at the held node, and an offset of the other sign puts it
+    back."""
+    gds = {"gds_neg": 1.0e-6, "gds_im": 1.5e-6, "gds_in": 0.4e-6}
+    values = {"re_c0": math.log(4e-6), "re_c1": 30e-6 * SCALE / 4e-6,
+              "neg_c0": math.log(4e-6), "neg_a0": gds["gds_neg"] / 4e-6,
+              "neg_c1": (20e-6 + gds["gds_neg"]) * SCALE / 4e-6,
+              "im_c0": math.log(4e-6), "im_a0": gds["gds_im"] / 4e-6,
+              "in_c0": math.log(4e-6), "in_a0": gds["gds_in"] / 4e-6,
+              "ac_oin": -1, "raw": "offset.raw", "wide": 0.0, "freq": 1.0,
+              "branches": "c_fix=0"}
+    text = (CASES / "pole_pair.sp").read_text().format(**values)
+    text = text.replace("ac lin 1 1.0 1.0\n", "")
+    (tmp_path / ".spiceinit").write_text(f"osdi '{OSDI}'\n")
+    currents = {}
+    for offset in (0.0, 1e-3, -1e-3):
+        deck = tmp_path / "offset.sp"
+        deck.write_text(text.replace(" vdd 0 pair", f" vdd 0 pair mismatch_vt_re_ip={offset}"))
+        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True,
+                       capture_output=True, timeout=60)
+        currents[offset] = rawfile.read(tmp_path / "offset.raw").vector("i(voip)")[0].real
+
+    # the held source delivers the node's net current, so it reads less
+    # negative when M_RE draws less
+    expected = 4e-6 * (1 - math.exp(-30e-6 * 1e-3 / 4e-6))
+    assert currents[1e-3] - currents[0.0] == pytest.approx(expected, rel=0.03)
+    assert currents[-1e-3] - currents[0.0] == pytest.approx(-expected, rel=0.03)
 
 
 # ============================================================================
