@@ -498,6 +498,7 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
               "gm_neg": (gate_slope(fits["neg"]), -y_opposite.real),
               "gm_im": (gate_slope(fits["im"]), drawn_im.real)}
     report = {f"{tag}_node_v": reset, f"{tag}_c_node_pf": c_node * 1e12}
+    report.update(offset_sensitivities(tag, fits, reset, vdd - vbp_reset, vdd - reset))
     report.update({f"{tag}_{name}": value for name, value in split.items()})
     report.update(mode_check(work, tag, cell_name, vdd, vbp_reset, reset, split))
     for name, (fitted, measured) in checks.items():
@@ -528,6 +529,25 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
         if not parameters[name] > 0:
             raise CharacterisationError(f"{tag}: {name} came out as {parameters[name]:.4g}")
     return parameters, report
+
+
+def offset_sensitivities(tag, fits, node, source_gate, source_drain):
+    """Relative change of each node device's gm for a threshold offset of
+    that device in the model (1/V), at the operating point."""
+    step = 1e-4
+    controls = {
+        "re": lambda v, offset: fits["re"].current(v - offset),
+        "neg": lambda v, offset: fits["neg"].current(v - offset, node - v),
+        "im": lambda v, offset: fits["im"].current(v - offset, node - v),
+        "in": lambda v, offset: fits["in"].current(v - offset, source_drain),
+    }
+    found = {}
+    for group, current in controls.items():
+        centre = source_gate if group == "in" else node
+        def gm(offset):
+            return (current(centre + step, offset) - current(centre - step, offset)) / (2 * step)
+        found[f"{tag}_gm_offset_{group}"] = (gm(-step) - gm(step)) / (2 * step * gm(0.0))
+    return found
 
 
 def mode_check(work, tag, cell_name, vdd, vbp, node_dc, split):
@@ -812,6 +832,7 @@ def mismatch_sigmas(work, corner, samples):
                   for tag in POLES}
         nominal = {tag: pole_sample(work, tag, vdd, vbp, levels[tag][trim.RESET_CODE])[1]
                    for tag in POLES}
+        _, report = characterise(work)
     readings = {tag: {group: [] for group in model.MISMATCH_GROUPS + model.OFFSET_GROUPS}
                 for tag in POLES}
     for seed in range(1, samples + 1):
@@ -827,12 +848,21 @@ def mismatch_sigmas(work, corner, samples):
                                  - nominal[tag][f"ids_{group}_{pin}"])
                         readings[tag][f"vt_{group}"].append(
                             -error / nominal[tag][f"gm_{group}_{pin}"])
+    # The model's offsets move each gm along its fitted curve, so the relative
+    # groups keep only the spread that the offsets leave unexplained. Counted
+    # twice, they widened the model's irr sigma by a fifth at tt.
     sigmas = {}
     for tag, groups in readings.items():
-        sigmas[tag] = {group: float(np.std(values) / np.mean(values))
-                       for group, values in groups.items() if group in model.MISMATCH_GROUPS}
-        sigmas[tag].update({group: float(np.sqrt(np.mean(np.square(groups[group]))))
-                            for group in model.OFFSET_GROUPS})
+        offsets = {group: float(np.sqrt(np.mean(np.square(groups[group]))))
+                   for group in model.OFFSET_GROUPS}
+        sigmas[tag] = {}
+        for group in model.MISMATCH_GROUPS:
+            total = float(np.std(groups[group]) / np.mean(groups[group]))
+            explained = 0.0
+            if f"vt_{group}" in offsets:
+                explained = report[f"{tag}_gm_offset_{group}"] * offsets[f"vt_{group}"]
+            sigmas[tag][group] = float(np.sqrt(max(0.0, total ** 2 - explained ** 2)))
+        sigmas[tag].update(offsets)
     return sigmas
 
 
