@@ -549,11 +549,16 @@ def readings(stimulus, data, vdd):
             dict(zip(names, read_done(data, vdd, ends))))
 
 
+# every part of a node's capacitance, the split MIM's branches included
+NODE_CAPACITANCES = ("c_node", "c_fix", "c_switched")
+
+
 def moved_cards(work, cards, name, scale):
     """Model cards with the node capacitance of both poles scaled."""
     parameters = model.read_parameters(cards)
     for pole in ("pole1", "pole2"):
-        parameters[pole]["c_node"] *= scale
+        for key in NODE_CAPACITANCES:
+            parameters[pole][key] *= scale
     path = work / f"lowifpole_params_{name}.inc"
     path.write_text(model.parameter_text(
         parameters, f"lowifpole model cards, node capacitance x {scale}",

@@ -217,7 +217,7 @@ def test_moved_cards_scale_only_the_node_capacitance(tmp_path):
     before, after = logic.model.read_parameters(cards), logic.model.read_parameters(moved)
     for block in before:
         for name, value in before[block].items():
-            scale = 0.5 if block.startswith("pole") and name == "c_node" else 1.0
+            scale = 0.5 if block.startswith("pole") and name in logic.NODE_CAPACITANCES else 1.0
             assert after[block][name] == pytest.approx(scale * value, rel=1e-8)
 
 
