@@ -549,16 +549,23 @@ def readings(stimulus, data, vdd):
             dict(zip(names, read_done(data, vdd, ends))))
 
 
-# every part of a node's capacitance, the split MIM's branches included
-NODE_CAPACITANCES = ("c_node", "c_fix", "c_switched")
+# The node's admittance is scaled as a whole, its split MIM branches
+# included, so their series resistances scale the other way and each
+# branch keeps its time constant. Scaling the capacitances alone made R_x's
+# loss grow with the square of the scale, and the loop then landed two
+# codes under the AC trim at f0 -17 %.
+NODE_SCALED = ("c_node", "c_fix", "c_switched", "c_open")
+NODE_INVERSE = ("r_x", "r_on")
 
 
 def moved_cards(work, cards, name, scale):
-    """Model cards with the node capacitance of both poles scaled."""
+    """Model cards with the node admittance of both poles scaled."""
     parameters = model.read_parameters(cards)
     for pole in ("pole1", "pole2"):
-        for key in NODE_CAPACITANCES:
+        for key in NODE_SCALED:
             parameters[pole][key] *= scale
+        for key in NODE_INVERSE:
+            parameters[pole][key] /= scale
     path = work / f"lowifpole_params_{name}.inc"
     path.write_text(model.parameter_text(
         parameters, f"lowifpole model cards, node capacitance x {scale}",

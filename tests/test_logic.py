@@ -211,14 +211,20 @@ def test_judge_reads_tolerance_and_cal_done():
         assert [name for name, _ in failures] == ["calibration"]
 
 
-def test_moved_cards_scale_only_the_node_capacitance(tmp_path):
+def test_moved_cards_scale_only_the_node_admittance(tmp_path):
     cards = logic.model.MODEL_DIR / "lowifpole_params_tt.inc"
     moved = logic.moved_cards(tmp_path, cards, "up", 0.5)
     before, after = logic.model.read_parameters(cards), logic.model.read_parameters(moved)
     for block in before:
         for name, value in before[block].items():
-            scale = 0.5 if block.startswith("pole") and name in logic.NODE_CAPACITANCES else 1.0
+            scale = 1.0
+            if block.startswith("pole") and name in logic.NODE_SCALED:
+                scale = 0.5
+            if block.startswith("pole") and name in logic.NODE_INVERSE:
+                scale = 2.0
             assert after[block][name] == pytest.approx(scale * value, rel=1e-8)
+    assert after["pole1"]["c_fix"] * after["pole1"]["r_x"] == pytest.approx(
+        before["pole1"]["c_fix"] * before["pole1"]["r_x"], rel=1e-8)
 
 
 # ============================================================================
