@@ -376,6 +376,53 @@ def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):
     return levels
 
 
+def node_admittances(work, tag, cell_name, gate, vdd, vbp, node_dc, split, name=None):
+    """Admittances of the I+ node at f_p with every other pin held, and the
+    model's capacitances that they give."""
+    pole_hz = POLES[tag][1]
+    name = name or tag
+    steps = ["op"]
+    runs = [("node", f"vnode_ip", f"i(vnode_ip) v(xdut.{gate})"),
+            ("opposite", "vnode_in", "i(vnode_ip)"),
+            ("cross", "vcross_ip", "i(vnode_ip) i(vcross_ip)"),
+            ("input", "vinput_ip", f"i(vinput_ip) i(vnode_ip) v(xdut.{gate})")]
+    for run_name, source, saved in runs:
+        steps += [f"alter {source} ac = 1", f"ac lin 1 {pole_hz} {pole_hz}",
+                  f"write {name}_ac_{run_name}.raw {saved}", f"alter {source} ac = 0"]
+    body = pole_sources(vdd, vbp, node_dc) + "\n" + pole_instance(cell_name)
+    body += "\n.control\n" + "\n".join(steps) + "\n.endc"
+    run(work, f"{name}_ac", body, f"{name}_ac_input.raw")
+    ac = {run_name: rawfile.read(work / f"{name}_ac_{run_name}.raw") for run_name, _, _ in runs}
+    omega = 2 * np.pi * pole_hz
+
+    # the split branches are elements of the model, so the rest of the node
+    # is what the measured admittance holds beyond them
+    found = {"y_node": -ac["node"].vector("i(vnode_ip)")[0]
+                       - split_admittance(split, omega, closed=True),
+             "gate_from_node": ac["node"].vector(f"v(xdut.{gate})")[0],
+             "y_opposite": ac["opposite"].vector("i(vnode_ip)")[0],
+             "drawn_im": -ac["cross"].vector("i(vnode_ip)")[0],
+             "y_cross": -ac["cross"].vector("i(vcross_ip)")[0]}
+    i_input = -ac["input"].vector("i(vinput_ip)")[0]
+    node_from_input = ac["input"].vector("i(vnode_ip)")[0]
+    gate_from_input = ac["input"].vector(f"v(xdut.{gate})")[0]
+    network = input_network(i_input, gate_from_input, omega)
+    gate_from_node = found["gate_from_node"]
+    c_gate_drain = (gate_from_node * (network["g_bias"] + 1j * omega
+                    * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
+    c_pair = found["y_opposite"].imag / omega
+    found.update({
+        "network": network, "c_gate_drain": c_gate_drain, "c_pair": c_pair,
+        # M_IN's drain charge follows its gate (Cdg beyond Cgd), which the DC
+        # curve misses: 0.12 pF in pole 1 and 0.18 pF in pole 2 at tt
+        "c_forward": (node_from_input / gate_from_input).imag / omega - c_gate_drain,
+        "c_node": (found["y_node"].imag - omega * c_pair
+                   - (1j * omega * c_gate_drain * (1 - gate_from_node)).imag) / omega,
+        "c_cross": max(0.0, found["y_cross"].imag / omega),
+        "c_excess": -found["drawn_im"].imag / omega})
+    return found
+
+
 def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     cell_name, pole_hz = POLES[tag]
     cell = netlist.read_cell(cell_name)
@@ -444,40 +491,14 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
                                     factor=model.drain_factor(vsd, vt), name=f"{tag} M_IN")
 
     # admittances at f_p, at the reset code
-    steps = ["op"]
-    runs = [("node", f"vnode_ip", f"i(vnode_ip) v(xdut.{gate})"),
-            ("opposite", "vnode_in", "i(vnode_ip)"),
-            ("cross", "vcross_ip", "i(vnode_ip) i(vcross_ip)"),
-            ("input", "vinput_ip", f"i(vinput_ip) i(vnode_ip) v(xdut.{gate})")]
-    for name, source, saved in runs:
-        steps += [f"alter {source} ac = 1", f"ac lin 1 {pole_hz} {pole_hz}",
-                  f"write {tag}_ac_{name}.raw {saved}", f"alter {source} ac = 0"]
-    body = pole_sources(vdd, vbp_reset, reset) + "\n" + pole_instance(cell_name)
-    body += "\n.control\n" + "\n".join(steps) + "\n.endc"
-    run(work, f"{tag}_ac", body, f"{tag}_ac_input.raw")
-    ac = {name: rawfile.read(work / f"{tag}_ac_{name}.raw") for name, _, _ in runs}
-    omega = 2 * np.pi * pole_hz
-
-    # the split branches are elements of the model, so the rest of the node
-    # is what the measured admittance holds beyond them
     split = split_branches(work, tag, cell, node, vdd, pole_hz)
-    y_node = -ac["node"].vector("i(vnode_ip)")[0] - split_admittance(split, omega, closed=True)
-    gate_from_node = ac["node"].vector(f"v(xdut.{gate})")[0]
-    y_opposite = ac["opposite"].vector("i(vnode_ip)")[0]
-    drawn_im = -ac["cross"].vector("i(vnode_ip)")[0]
-    y_cross = -ac["cross"].vector("i(vcross_ip)")[0]
-    i_input = -ac["input"].vector("i(vinput_ip)")[0]
-    node_from_input = ac["input"].vector("i(vnode_ip)")[0]
-    gate_from_input = ac["input"].vector(f"v(xdut.{gate})")[0]
-    network = input_network(i_input, gate_from_input, omega)
-    c_gate_drain = (gate_from_node * (network["g_bias"] + 1j * omega
-                    * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
-    c_pair = y_opposite.imag / omega
-    # M_IN's drain charge follows its gate (Cdg beyond Cgd), which the DC
-    # curve misses: 0.12 pF in pole 1 and 0.18 pF in pole 2 at tt
-    c_forward = (node_from_input / gate_from_input).imag / omega - c_gate_drain
-    c_node = (y_node.imag - omega * c_pair
-              - (1j * omega * c_gate_drain * (1 - gate_from_node)).imag) / omega
+    admittances = node_admittances(work, tag, cell_name, gate, vdd, vbp_reset, reset, split)
+    omega = 2 * np.pi * pole_hz
+    y_node, gate_from_node = admittances["y_node"], admittances["gate_from_node"]
+    y_opposite, drawn_im = admittances["y_opposite"], admittances["drawn_im"]
+    y_cross, network = admittances["y_cross"], admittances["network"]
+    c_gate_drain, c_pair = admittances["c_gate_drain"], admittances["c_pair"]
+    c_forward, c_node = admittances["c_forward"], admittances["c_node"]
 
     # slopes of the fitted curves at the reset operating point
     step = 1e-4
@@ -516,6 +537,8 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     parameters.update(fits["im"].parameters("im", window=False))
     parameters.update(fits["in"].parameters("in"))
     parameters.update(split)
+    parameters.update(capacitance_slopes(work, tag, cell_name, gate, vdd, vbp_by_code, levels,
+                                         split, admittances))
     parameters.update({
         "c_node": c_node, "c_pair": c_pair, "c_cross": max(0.0, y_cross.imag / omega),
         "c_excess": -drawn_im.imag / omega, "c_input": network["c_input"],
@@ -529,6 +552,36 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
         if not parameters[name] > 0:
             raise CharacterisationError(f"{tag}: {name} came out as {parameters[name]:.4g}")
     return parameters, report
+
+
+def capacitance_slopes(work, tag, cell_name, gate, vdd, vbp_by_code, levels, split, reset):
+    """Change of the node, coupling and M_IN gate capacitances per volt of
+    their controlling gate, from the end codes and the reset code. The gate
+    capacitances of the node devices and of M_IN follow their current, and
+    held at the reset code's values they left the model's f0 1.5 % low and
+    its gain 0.6 dB low at code 0."""
+    node_levels, source_gates, readings = [], [], []
+    for code in (0, trim.CODES - 1):
+        node_levels.append(levels[code])
+        source_gates.append(vdd - vbp_by_code[code])
+        readings.append(node_admittances(work, tag, cell_name, gate, vdd, vbp_by_code[code],
+                                         levels[code], split, name=f"{tag}_code{code}"))
+    node_levels.insert(1, levels[trim.RESET_CODE])
+    source_gates.insert(1, vdd - vbp_by_code[trim.RESET_CODE])
+    readings.insert(1, reset)
+
+    def slope(controls, name, part=None):
+        values = [reading[name] if part is None else reading[name][part] for reading in readings]
+        return float(np.polyfit(controls, values, 1)[0])
+
+    return {"node_reference": levels[trim.RESET_CODE],
+            "gate_reference": vdd - vbp_by_code[trim.RESET_CODE],
+            "c_node_slope": slope(node_levels, "c_node"),
+            "c_pair_slope": slope(node_levels, "c_pair"),
+            "c_cross_slope": slope(node_levels, "c_cross"),
+            "c_excess_slope": slope(node_levels, "c_excess"),
+            "c_gate_slope": slope(source_gates, "network", "c_gate_total"),
+            "c_forward_slope": slope(source_gates, "c_forward")}
 
 
 def offset_sensitivities(tag, fits, node, source_gate, source_drain):

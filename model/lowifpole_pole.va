@@ -100,6 +100,17 @@ parameter real c_open       = 0.0 from [0:inf);       // switch drain to vss, op
 parameter real g_open       = 1e-12 from (0:inf);     // leakage of the open switch
 parameter real mode_width   = 0.02 from (0:inf);      // smooth threshold of wide at vdd/2
 
+// change of the node and gate capacitances with the code, per volt of the
+// controlling gate away from the reset code's level, held at the window edges
+parameter real node_reference  = 0.3;                 // node level at the reset code
+parameter real gate_reference  = 0.45;                // M_IN source-gate voltage there
+parameter real c_node_slope    = 0.0;
+parameter real c_pair_slope    = 0.0;
+parameter real c_cross_slope   = 0.0;
+parameter real c_excess_slope  = 0.0;
+parameter real c_gate_slope    = 0.0;
+parameter real c_forward_slope = 0.0;
+
 // calibration stimulus, injection pin to gate; zero where a pole has none
 (* type = "instance" *) parameter real c_inject = 0.0 from [0:inf);
 
@@ -182,12 +193,23 @@ analog function real input_current;
                                    in_a0, in_a1, in_a2, in_b0, in_b1, in_ymax);
 endfunction
 
+// Charge of a capacitance that grows by one farad per volt from v0 and stops
+// growing outside low..high, less its linear part
+analog function real slope_charge;
+    input v, v0, low, high;
+    real v, v0, low, high, vc;
+    begin
+        vc = min(max(v, low), high);
+        slope_charge = 0.5 * (vc - v0) * (vc - v0) + (vc - v0) * (v - vc);
+    end
+endfunction
+
 // ============================================================================
 // One node
 // ============================================================================
 // C dv/dt = i_in(v_g) - I_RE(v) - I_NEG(v_opposite, v) - I_IM(v_cross, v)
 
-real narrow;
+real narrow, load_low, load_high, in_low, in_high;
 
 `define NODE(pin, gate, node, opposite, cross, inject, fixed, switched, m_in, m_re, m_neg, m_im, m_c, vt_in, vt_re, vt_neg, vt_im) \
     I(vdd, node)  <+ (1 + m_in) * input_current(V(vdd, gate), V(vdd, node), vt_in) \
@@ -198,23 +220,33 @@ real narrow;
                      * drain_factor(V(node, vss), $vt); \
     I(node, vss)  <+ (1 + m_im) * rotation_current(V(cross, vss), V(node, vss), vt_im) \
                      * drain_factor(V(node, vss), $vt); \
-    I(node, vss)  <+ (1 + m_c) * c_node * ddt(V(node, vss)); \
+    I(node, vss)  <+ (1 + m_c) * ddt(c_node * V(node, vss) \
+                     + c_node_slope * slope_charge(V(node, vss), node_reference, load_low, load_high)); \
     I(node, fixed) <+ (1 + m_c) * c_fix * ddt(V(node, fixed)); \
     I(fixed, vss) <+ V(fixed, vss) / r_x; \
     I(node, switched) <+ (1 + m_c) * c_switched * ddt(V(node, switched)); \
     I(switched, vss) <+ (narrow / r_on + g_open) * V(switched, vss); \
     I(switched, vss) <+ c_open * ddt(V(switched, vss)); \
-    I(node, vss)  <+ -c_excess * ddt(V(cross, vss)); \
-    I(cross, vss) <+ c_cross * ddt(V(cross, vss)); \
+    I(node, vss)  <+ -ddt(c_excess * V(cross, vss) \
+                     + c_excess_slope * slope_charge(V(cross, vss), node_reference, load_low, load_high)); \
+    I(cross, vss) <+ ddt(c_cross * V(cross, vss) \
+                     + c_cross_slope * slope_charge(V(cross, vss), node_reference, load_low, load_high)); \
     I(pin, gate)  <+ c_input * ddt(V(pin, gate)); \
     I(inject, gate) <+ c_inject * ddt(V(inject, gate)); \
     I(pin, vss)   <+ c_plate * ddt(V(pin, vss)); \
     I(gate, vdd)  <+ c_gate * ddt(V(gate, vdd)); \
+    I(vdd, gate)  <+ c_gate_slope * ddt(slope_charge(V(vdd, gate), gate_reference, in_low, in_high)); \
     I(gate, node) <+ c_gate_drain * ddt(V(gate, node)); \
     I(node, vss)  <+ -c_forward * ddt(V(gate, vss)); \
+    I(node, vss)  <+ c_forward_slope * ddt(slope_charge(V(vdd, gate), gate_reference, in_low, in_high)); \
     I(vbp, gate)  <+ V(vbp, gate) / r_bias;
 
 analog begin
+    load_low  = load_centre - load_scale;
+    load_high = load_centre + load_scale;
+    in_low    = in_centre - in_scale;
+    in_high   = in_centre + in_scale;
+
     // switch gate, the inverse of wide
     narrow = 0.5 * (1 - tanh((V(wide, vss) - 0.5 * V(vdd, vss)) / mode_width));
 
@@ -227,9 +259,12 @@ analog begin
     `NODE(inqn, gqn, oqn, oqp, cqn, inj_qn, fixed_qn, switched_qn, mismatch_in_qn, mismatch_re_qn, mismatch_neg_qn, mismatch_im_qn, mismatch_c_qn,
           mismatch_vt_in_qn, mismatch_vt_re_qn, mismatch_vt_neg_qn, mismatch_vt_im_qn)
 
-    // coupling between the two nodes of each channel
-    I(oip, oin) <+ c_pair * ddt(V(oip, oin));
-    I(oqp, oqn) <+ c_pair * ddt(V(oqp, oqn));
+    // coupling between the two nodes of each channel, which follows their
+    // common level
+    I(oip, oin) <+ (c_pair + c_pair_slope * (min(max(0.5 * V(oip, vss) + 0.5 * V(oin, vss), load_low),
+                                                  load_high) - node_reference)) * ddt(V(oip, oin));
+    I(oqp, oqn) <+ (c_pair + c_pair_slope * (min(max(0.5 * V(oqp, vss) + 0.5 * V(oqn, vss), load_low),
+                                                  load_high) - node_reference)) * ddt(V(oqp, oqn));
 end
 
 endmodule
