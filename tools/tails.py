@@ -32,9 +32,9 @@ NODES = {"oip", "oin", "oqp", "oqn"}
 GATES = {"gip", "gin", "gqp", "gqn"}
 CROSS = {"cip", "cin", "cqp", "cqn"}
 INPUTS = {"inip", "inin", "inqp", "inqn"}
-INJECTION = {"inj_ip", "inj_in", "inj_qp", "inj_qn", "mid_ip", "mid_in", "mid_qp", "mid_qn"}
 FIXED = {"fix_ip", "fix_in", "fix_qp", "fix_qn"}
 SWITCHED = {"sw_ip", "sw_in", "sw_qp", "sw_qn"}
+INJECTION = {"inj_ip", "inj_in", "inj_qp", "inj_qn", "mid_ip", "mid_in", "mid_qp", "mid_qn"}
 
 
 # ============================================================================
@@ -48,9 +48,7 @@ def pole_part(device):
     if set(nets) & INJECTION:
         return "calibration"
     if device.model == "cap_cmim":
-        if set(nets) <= NODES | {"vss"} and len(set(nets) & NODES) == 1:
-            return "node MIM"
-        if len(set(nets) & NODES) == 1 and len(set(nets) & (FIXED | SWITCHED)) == 1:
+        if set(nets) <= NODES | FIXED | SWITCHED | {"vss"} and len(set(nets) & NODES) == 1:
             return "node MIM"
         if len(set(nets) & GATES) == 1 and len(set(nets) & INPUTS) == 1:
             return "coupling"
@@ -63,14 +61,14 @@ def pole_part(device):
         drain, gate, source = nets[:3]
         if {drain, gate, source} == {"vss"}:
             return None
-        if gate == "wide" and drain == "narrow":
-            return "mode"
-        if gate == "narrow" and {drain, source} & SWITCHED and "vss" in (drain, source):
+        if gate == "wide" and "narrow" in (drain, source):
             return "mode"
         if device.model == "sg13_lv_pmos":
             if gate in GATES and {drain, source} & NODES and "vdd" in (drain, source):
                 return "M_IN"
         else:
+            if gate == "narrow" and {drain, source} & SWITCHED and "vss" in (drain, source):
+                return "mode"
             node = ({drain, source} & NODES)
             if len(node) == 1 and "vss" in (drain, source):
                 node = node.pop()
