@@ -278,7 +278,7 @@ def pole_instance(cell, wired=False, wide="0"):
 def split_devices(cell, node):
     """C_fix with R_x, and C_sw with its switch, of one node: each MIM from
     the node to a net other than vss, told apart by what joins that net to
-    vss."""
+    vss. An extraction may give the switch as several fingers."""
     found = {}
     for capacitor in cell.devices:
         if capacitor.model != "cap_cmim" or node not in capacitor.nets[:2]:
@@ -293,9 +293,9 @@ def split_devices(cell, node):
         switches = [device for device in to_ground if device.model == "sg13_lv_nmos"
                     and "vss" in device.nets[0:3:2]]
         if len(resistors) == 1 and not switches and "fixed" not in found:
-            found["fixed"] = (capacitor, resistors[0], plate)
-        elif len(switches) == 1 and not resistors and "switched" not in found:
-            found["switched"] = (capacitor, switches[0], plate)
+            found["fixed"] = (capacitor, resistors, plate)
+        elif switches and not resistors and "switched" not in found:
+            found["switched"] = (capacitor, switches, plate)
         else:
             raise CharacterisationError(f"{cell.name}: MIM {capacitor.name} from {node} "
                                         f"to {plate} is neither C_fix nor C_sw")
@@ -313,19 +313,20 @@ def split_branches(work, tag, cell, node, vdd, pole_hz):
     """C_fix, R_x, C_sw, R_on and the open switch's drain capacitance, from
     the node's own devices alone at the corner, read at f_p."""
     found = split_devices(cell, node)
-    capacitor, resistor, _ = found["fixed"]
+    capacitor, resistors, _ = found["fixed"]
     lines = [f"vsupply vdd 0 dc {vdd}",
              "vfixed fixed_top 0 dc 0 ac 1",
-             instance_line(capacitor, ["fixed_top", "fixed_bottom"]),
-             instance_line(resistor, ["fixed_bottom", "0", "0"])]
-    capacitor, switch, plate = found["switched"]
-    gate = switch.nets[1]
+             instance_line(capacitor, ["fixed_top", "fixed_bottom"])]
+    lines += [instance_line(resistor, ["fixed_bottom", "0", "0"]) for resistor in resistors]
+    capacitor, switches, plate = found["switched"]
     for name, level in (("closed", "vdd"), ("open", "0")):
-        nets = ["0" if net == "vss" else f"{name}_bottom" if net == plate
-                else level if net == gate else net for net in switch.nets]
         lines += [f"v{name} {name}_top 0 dc 0 ac 1",
-                  instance_line(capacitor, [f"{name}_top", f"{name}_bottom"], f"_{name}"),
-                  instance_line(switch, nets, f"_{name}")]
+                  instance_line(capacitor, [f"{name}_top", f"{name}_bottom"], f"_{name}")]
+        for switch in switches:
+            gate = switch.nets[1]
+            nets = ["0" if net == "vss" else f"{name}_bottom" if net == plate
+                    else level if net == gate else net for net in switch.nets]
+            lines.append(instance_line(switch, nets, f"_{name}"))
     body = "\n".join(lines) + f"""
 .control
 ac lin 1 {pole_hz} {pole_hz}
