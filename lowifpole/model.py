@@ -196,6 +196,21 @@ def read_parameters(path):
     return parameters
 
 
+NODE_CAPACITANCES = ["c_node", "c_node_slope", "c_fix", "c_switched"]
+
+
+def scale_node_capacitance(parameters, scale):
+    """Cards with every pole node's own capacitance scaled, the split
+    branches included, which moves f0 by about 1/scale in both modes."""
+    scaled = {block: dict(values) for block, values in parameters.items()}
+    for pole in ("pole1", "pole2"):
+        for name in NODE_CAPACITANCES:
+            if name not in scaled[pole]:
+                raise ModelError(f"no {name} in the {pole} card")
+            scaled[pole][name] *= scale
+    return scaled
+
+
 # ============================================================================
 # Compiled model and its netlist
 # ============================================================================

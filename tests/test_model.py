@@ -280,6 +280,24 @@ def test_threshold_offset_moves_the_node_current(tmp_path):
     assert currents[-1e-3] - currents[0.0] == pytest.approx(-expected, rel=0.03)
 
 
+def test_scaled_node_capacitance_moves_f0(tmp_path):
+    from lowifpole import bench, measure
+    compiled_model(tmp_path)
+    cards = model.read_parameters(TT_FILES[0])
+    found = {}
+    for scale in (1.0, 1.21):
+        path = tmp_path / f"cards_{scale}.inc"
+        path.write_text(model.parameter_text(model.scale_node_capacitance(cards, scale),
+                                             "test", "test"))
+        freq, positive = bench.ac_sweep(tmp_path, 12, "positive", f"scaled_{scale}",
+                                        [path, model.NETLIST])
+        found[scale], _ = measure.passband(freq, measure.check_positive(freq, *positive))
+    # gm-C, so f0 follows 1/C, less the gate and coupling capacitance left out
+    assert found[1.21] / found[1.0] == pytest.approx(1 / 1.21, rel=0.03)
+    with pytest.raises(model.ModelError):
+        model.scale_node_capacitance({"pole1": {}, "pole2": {}}, 1.2)
+
+
 # ============================================================================
 # Committed model cards
 # ============================================================================
