@@ -260,11 +260,15 @@ analog begin
           mismatch_vt_in_qn, mismatch_vt_re_qn, mismatch_vt_neg_qn, mismatch_vt_im_qn)
 
     // coupling between the two nodes of each channel, which follows their
-    // common level
-    I(oip, oin) <+ (c_pair + c_pair_slope * (min(max(0.5 * V(oip, vss) + 0.5 * V(oin, vss), load_low),
-                                                  load_high) - node_reference)) * ddt(V(oip, oin));
-    I(oqp, oqn) <+ (c_pair + c_pair_slope * (min(max(0.5 * V(oqp, vss) + 0.5 * V(oqn, vss), load_low),
-                                                  load_high) - node_reference)) * ddt(V(oqp, oqn));
+    // common level. Written as one charge, because a capacitance times
+    // ddt() became an implicit equation that stopped the transient at its
+    // first point.
+    I(oip, oin) <+ ddt((c_pair + c_pair_slope * (min(max(0.5 * V(oip, vss) + 0.5 * V(oin, vss),
+                                                         load_low), load_high) - node_reference))
+                       * V(oip, oin));
+    I(oqp, oqn) <+ ddt((c_pair + c_pair_slope * (min(max(0.5 * V(oqp, vss) + 0.5 * V(oqn, vss),
+                                                         load_low), load_high) - node_reference))
+                       * V(oqp, oqn));
 end
 
 endmodule
