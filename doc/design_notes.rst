@@ -1627,3 +1627,199 @@ calibration, and calibrations of a model whose node capacitance is scaled so
 that f0 moves by +18.7 % and -17.3 %. In the CI run of 2026-12-23 the loop
 left codes 13, 6 and 23 where the AC trim of the same model picked 13, 6 and
 23, within the bench's tolerance of one code, with 0 failures of 126 checks.
+
+18. The model in wide mode
+==========================
+
+18.1 Construction
+-----------------
+
+Each node of the pole model carries its split MIM as two branches to vss,
+C_fix in series with R_x, and C_sw in series with the mode switch. The switch
+is a conductance narrow/r_on plus a leakage of 1 pS, with the open drain's
+capacitance c_open from the plate to vss, and narrow = (1 - tanh((V(wide) -
+vdd/2)/20 mV))/2. The branches are elements, because their loss (omega
+C_fix)^2 R_x grows four times from the narrow to the wide f_p, which no DC
+curve and no admittance read at one frequency can give. The rest of the node
+(gates, pole 2's input network, wiring) stays in c_node. The pole module's
+port `wide` is the top level's wide_en, and the inject module makes wide_en =
+wide and not cal_en through 10 kOhm into 20 fF, as the NOR in the inject cell
+does, so a calibration always sees the poles narrow.
+
+The characterisation finds the two MIMs of the I+ node by their nets (the MIM
+whose plate reaches vss through an rppd is C_fix, the one whose plate reaches
+vss through NMOS fingers is C_sw) and simulates those devices alone at the
+corner at f_p. C_fix and R_x are the series elements of the fixed branch's
+impedance, C_sw and R_on those of the switched branch with the gate at vdd,
+and c_open follows from the admittance left with the gate at 0. The node's
+measured admittance less both branches gives c_node and the conductance that
+the fitted curves must match.
+
+The table gives the values at the three corners (``make model-parameters``,
+pole 1 from its schematic, pole 2 from the extraction of its redrawn cell).
+The extraction's wiring on the fixed and switched plates (a few fF a net) is
+not in the branches.
+
+==========  ============  =========  =========  =========
+Pole        Element       tt         slow_cold  fast_hot
+==========  ============  =========  =========  =========
+1           C_fix         1.389 pF   1.527 pF   1.251 pF
+1           R_x           2.331 kOhm 2.538 kOhm 2.124 kOhm
+1           C_sw          2.423 pF   2.664 pF   2.182 pF
+1           R_on          41.4 Ohm   49.0 Ohm   41.7 Ohm
+1           c_open        10.5 fF    10.5 fF    10.8 fF
+1           c_node        0.207 pF   0.206 pF   0.211 pF
+2           C_fix         1.574 pF   1.730 pF   1.417 pF
+2           R_x           468 Ohm    509 Ohm    427 Ohm
+2           C_sw          2.122 pF   2.333 pF   1.911 pF
+2           R_on          41.4 Ohm   49.0 Ohm   41.7 Ohm
+2           c_open        11.3 fF    11.4 fF    11.4 fF
+2           c_node        0.180 pF   0.179 pF   0.183 pF
+==========  ============  =========  =========  =========
+
+18.2 Node admittance in both modes
+----------------------------------
+
+The characterisation also drives the transistors' I+ node with every other
+pin held, once in narrow mode at f_p and once in wide mode at 2 f_p, and
+prints the change of its conductance and of its capacitance beside the
+change that the model's branches give. The rest of the model's node has no
+loss that changes with frequency, so the branches carry the whole change in
+the model. The table gives the figures of ``make model-parameters``.
+
+==========  ===========================  =========  =========  =========
+Pole        Change, wide at 2 f_p less   tt         slow_cold  fast_hot
+            narrow at f_p
+==========  ===========================  =========  =========  =========
+1           G, transistors (uS)          1.415      1.848      1.269
+1           G, branches (uS)             1.410      1.847      1.041
+1           C, transistors (pF)          -2.399     -2.642     -2.156
+1           C, branches (pF)             -2.417     -2.661     -2.174
+2           G, transistors (uS)          0.733      0.951      0.764
+2           G, branches (uS)             0.720      0.941      0.530
+2           C, transistors (pF)          -2.098     -2.309     -1.887
+2           C, branches (pF)             -2.111     -2.323     -1.900
+==========  ===========================  =========  =========  =========
+
+The conductance agrees within 0.013 uS at tt and slow_cold. At fast_hot the
+transistors' node loses 0.23 uS more in wide mode than the branches give, in
+both poles, which is a loss of the node devices themselves that grows with
+frequency and is not in the model. It is 2 to 3 % of G_DM, and the whole
+filter shows it as a wide bw 0.9 % above the transistors' (section 18.3). The
+capacitance change agrees within 0.8 %. The 13 to 19 fF that the model
+removes beyond the transistors is the extraction's wiring on the plates.
+
+18.3 Wide mode against the transistors
+--------------------------------------
+
+The model is characterised at the corner and trimmed by its own sweep in
+narrow mode, and then swept in wide mode at that code, beside the
+transistors at their own narrow trim's code (``lowifpole.model.wide_figures``,
+run at each corner with pole 2 from its extraction). Both took the same code
+at every corner.
+
+=========  ====  ================  ================  ===========  ===========
+Corner     Code  wide f0, model    wide f0,          wide bw,     wide bw,
+                 (MHz)             transistors (MHz) model (MHz)  transistors
+=========  ====  ================  ================  ===========  ===========
+tt         13    3.982             3.942             1.983        1.969
+slow_cold  9     4.063             4.027             1.975        1.970
+fast_hot   16    3.895             3.855             1.981        1.964
+=========  ====  ================  ================  ===========  ===========
+
+The model's wide f0 lies 0.9 to 1.0 % above the transistors', against a
+limit of 3 %, and its wide bw within 1.8 to 2.2 MHz. On the first-cut sizes
+(pole 2 schematic) the model read 0.3 to 1.1 % below the transistors.
+
+18.4 Mismatch as threshold offsets
+----------------------------------
+
+The model's spread over mismatch was a quarter narrow (section 13.5),
+because its draw scaled each device's curve by a relative error taken from
+the spread of the node's conductances. That error moves a device's DC current
+by under 1 %, while the transistors' threshold mismatch moves it by about
+gm/ID times 0.7 to 1.0 mV, 1 to 1.5 %, and section 13.2 showed that the irr
+tail follows that DC error. Each node device of the model now takes a
+threshold offset, which shifts its fitted curve along the gate voltage, so
+the current and gm move together as the transistors' do. Its sigma is the
+rms of the device's DC current error over its gm in 20 fixed-seed samples of
+the pole cells at tt, with the nodes held at the nominal operating point.
+
+The offsets alone move gm by 8 to 12 % a mV along the fitted curves, which
+already exceeds the measured spread of the node conductances, so the relative
+groups keep only what the offsets leave unexplained, sqrt(max(0, sigma^2 -
+(k sigma_vt)^2)). They come to 0 for M_RE, M_NEG and M_IM of both poles and
+0.02 % for pole 1's input gain. With both kept in full, the model read a
+sigma 20 % above the transistors' at tt. The table gives the sigmas
+(``make model-parameters``).
+
+======  ========  ========  ========  ========
+Pole    M_IN      M_RE      M_NEG     M_IM
+======  ========  ========  ========  ========
+1       0.128 mV  0.702 mV  0.916 mV  0.794 mV
+2       0.286 mV  1.041 mV  1.072 mV  0.765 mV
+======  ========  ========  ========  ========
+
+The table compares irr after trim over 30 samples. The model's figures come
+from ``python3 -m lowifpole.bench spread --corner CORNER --draws 30`` (seeds 1
+to 30 of its own generator), and the transistors' from the ``ac`` bench after
+trim with the kit's mismatch at seeds 1 to 30, run through
+``lowifpole.bench.bench_ac`` under ``lowifpole.runner.corner_header(CORNER,
+seed)``. Both have pole 2 from its extraction.
+
+=================  ===========  =====  ===========  =====
+Figure             tt                  slow_cold
+-----------------  ------------------  ------------------
+                   Transistors  Model  Transistors  Model
+=================  ===========  =====  ===========  =====
+irr mean (dB)      32.16        32.65  31.62        32.14
+irr sigma (dB)     1.83         1.76   2.13         2.02
+irr worst (dB)     27.98        28.19  26.90        27.13
+bw sigma (kHz)     15.8         11.4   17.6         16.6
+=================  ===========  =====  ===========  =====
+
+The model's irr sigma lies 4 % (tt) and 5 % (slow_cold) under the
+transistors' and its mean 0.5 dB above. Before the change the model read a
+sigma of 1.56 dB against 2.11 dB (section 13.5).
+
+18.5 Capacitances that follow the code
+--------------------------------------
+
+With every capacitance read at the reset code, the model at forced codes 0
+and 31 missed the transistors by 1.26 dB (H+ at 2 MHz, code 0) and 0.53 dB
+(code 31) at tt, with f0 1.5 % low at code 0 and 0.7 % high at code 31,
+although the DC node levels agreed within 0.1 mV. The gate capacitances of the
+node devices and of M_IN follow their current, so from code 0 to code 31 c_node
+grows by 14 %, c_pair by 34 %, c_cross by 24 %, c_excess by 37 % and M_IN's
+gate capacitance by 18 % in pole 1. The characterisation now reads the node
+admittances at codes 0, 16 and 31 and fits each of these capacitances as a
+straight line in its controlling gate voltage (the node level for the node
+devices, the source-gate voltage for M_IN). The model holds each as a charge,
+with the slope held at the edges of the fit window so that no capacitance
+turns negative at start-up or in power-down.
+
+The table gives the largest gap of the model against the transistors at each
+forced code, over the sweep from 0.05 to 10 MHz of |H+| and from -10 to
+-0.05 MHz of |H-| (the response to the negative sequence), and the gap of the
+gain at +2 MHz. It comes from ``python3 -m lowifpole.model agreement --corner
+CORNER``, with pole 2 from its extraction.
+
+=========  ====  ==============  ==============  ==============
+Corner     Code  |H+| gap (dB)   |H-| gap (dB)   gain gap (dB)
+=========  ====  ==============  ==============  ==============
+tt         0     -0.23           -0.23           -0.14
+tt         16    -0.21           -0.21           -0.00
+tt         31    -0.23           -0.23           -0.04
+slow_cold  0     -0.20           -0.20           -0.12
+slow_cold  16    -0.17           -0.17           -0.00
+slow_cold  31    -0.20           -0.20           -0.04
+fast_hot   0     -0.27           -0.25           -0.23
+fast_hot   16    -0.23           -0.24           -0.11
+fast_hot   31    -0.27           -0.25           -0.15
+=========  ====  ==============  ==============  ==============
+
+Every gap lies within 0.3 dB, and every gain gap within 0.25 dB. The largest
+gaps sit at 0.05 MHz, the low end of the sweep, where the input coupling's
+high-pass corner sets the response, except at fast_hot codes 0 and 31 (1.7 and
+3.34 MHz). The characterisation's window already spans the node levels of
+codes 0 and 31 with 80 mV to spare, so it was not widened.
