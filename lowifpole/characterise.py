@@ -265,10 +265,95 @@ def pole_sources(vdd, vbp, node_dc, forced_gate=False):
 INJECTION_IDLE = {"lowifpole_pole1": "0 vdd 0 vdd"}
 
 
-def pole_instance(cell, wired=False):
+def pole_instance(cell, wired=False, wide="0"):
     cross = " ".join(CROSS_WIRING) if wired else "cip cin cqp cqn"
     inject = f" {INJECTION_IDLE[cell]}" if cell in INJECTION_IDLE else ""
-    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp 0 vdd 0 {cell}"
+    return f"xdut inip inin inqp inqn oip oin oqp oqn {cross}{inject} vbp {wide} vdd 0 {cell}"
+
+
+# ============================================================================
+# Split node capacitance
+# ============================================================================
+
+def split_devices(cell, node):
+    """C_fix with R_x, and C_sw with its switch, of one node: each MIM from
+    the node to a net other than vss, told apart by what joins that net to
+    vss. An extraction may give the switch as several fingers."""
+    found = {}
+    for capacitor in cell.devices:
+        if capacitor.model != "cap_cmim" or node not in capacitor.nets[:2]:
+            continue
+        plate = [net for net in capacitor.nets[:2] if net != node][0]
+        if plate == "vss":
+            continue
+        to_ground = [device for device in cell.devices
+                     if device is not capacitor and plate in device.nets[:3]]
+        resistors = [device for device in to_ground
+                     if device.model == "rppd" and "vss" in device.nets[:2]]
+        switches = [device for device in to_ground if device.model == "sg13_lv_nmos"
+                    and "vss" in device.nets[0:3:2]]
+        if len(resistors) == 1 and not switches and "fixed" not in found:
+            found["fixed"] = (capacitor, resistors, plate)
+        elif switches and not resistors and "switched" not in found:
+            found["switched"] = (capacitor, switches, plate)
+        else:
+            raise CharacterisationError(f"{cell.name}: MIM {capacitor.name} from {node} "
+                                        f"to {plate} is neither C_fix nor C_sw")
+    if sorted(found) != ["fixed", "switched"]:
+        raise CharacterisationError(f"{cell.name}: {node} has no split C_fix and C_sw")
+    return found
+
+
+def instance_line(device, nets, suffix=""):
+    params = " ".join(f"{name}={value}" for name, value in device.params.items())
+    return f"{device.name}{suffix} {' '.join(nets)} {device.model} {params}"
+
+
+def split_branches(work, tag, cell, node, vdd, pole_hz):
+    """C_fix, R_x, C_sw, R_on and the open switch's drain capacitance, from
+    the node's own devices alone at the corner, read at f_p."""
+    found = split_devices(cell, node)
+    capacitor, resistors, _ = found["fixed"]
+    lines = [f"vsupply vdd 0 dc {vdd}",
+             "vfixed fixed_top 0 dc 0 ac 1",
+             instance_line(capacitor, ["fixed_top", "fixed_bottom"])]
+    lines += [instance_line(resistor, ["fixed_bottom", "0", "0"]) for resistor in resistors]
+    capacitor, switches, plate = found["switched"]
+    for name, level in (("closed", "vdd"), ("open", "0")):
+        lines += [f"v{name} {name}_top 0 dc 0 ac 1",
+                  instance_line(capacitor, [f"{name}_top", f"{name}_bottom"], f"_{name}")]
+        for switch in switches:
+            gate = switch.nets[1]
+            nets = ["0" if net == "vss" else f"{name}_bottom" if net == plate
+                    else level if net == gate else net for net in switch.nets]
+            lines.append(instance_line(switch, nets, f"_{name}"))
+    body = "\n".join(lines) + f"""
+.control
+ac lin 1 {pole_hz} {pole_hz}
+write {tag}_split.raw i(vfixed) i(vclosed) i(vopen)
+.endc"""
+    run(work, f"{tag}_split", body, f"{tag}_split.raw")
+    data = rawfile.read(work / f"{tag}_split.raw")
+    omega = 2 * np.pi * pole_hz
+    fixed = 1 / -data.vector("i(vfixed)")[0]
+    closed = 1 / -data.vector("i(vclosed)")[0]
+    residual = (-data.vector("i(vopen)")[0]).imag / omega
+    values = {"c_fix": -1 / (omega * fixed.imag), "r_x": fixed.real,
+              "c_switched": -1 / (omega * closed.imag), "r_on": closed.real}
+    if not 0 < residual < values["c_switched"]:
+        raise CharacterisationError(f"{tag}: open switch leaves {residual * 1e15:.1f} fF")
+    values["c_open"] = residual * values["c_switched"] / (values["c_switched"] - residual)
+    for name, value in values.items():
+        if not value > 0:
+            raise CharacterisationError(f"{tag}: {name} came out as {value:.4g}")
+    return values
+
+
+def split_admittance(values, omega, closed):
+    """Admittance of both branches at omega, the switch closed or open."""
+    fixed = 1 / (values["r_x"] + 1 / (1j * omega * values["c_fix"]))
+    bottom = (1 / values["r_on"] if closed else 0.0) + 1j * omega * values["c_open"]
+    return fixed + 1 / (1 / (1j * omega * values["c_switched"]) + 1 / bottom)
 
 
 def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):
@@ -290,6 +375,53 @@ def pole_operating_points(work, tag, cell_name, vdd, vbp_by_code):
             raise CharacterisationError(f"{tag} nodes differ at code {code}: {values}")
         levels[code] = float(np.mean(values))
     return levels
+
+
+def node_admittances(work, tag, cell_name, gate, vdd, vbp, node_dc, split, name=None):
+    """Admittances of the I+ node at f_p with every other pin held, and the
+    model's capacitances that they give."""
+    pole_hz = POLES[tag][1]
+    name = name or tag
+    steps = ["op"]
+    runs = [("node", f"vnode_ip", f"i(vnode_ip) v(xdut.{gate})"),
+            ("opposite", "vnode_in", "i(vnode_ip)"),
+            ("cross", "vcross_ip", "i(vnode_ip) i(vcross_ip)"),
+            ("input", "vinput_ip", f"i(vinput_ip) i(vnode_ip) v(xdut.{gate})")]
+    for run_name, source, saved in runs:
+        steps += [f"alter {source} ac = 1", f"ac lin 1 {pole_hz} {pole_hz}",
+                  f"write {name}_ac_{run_name}.raw {saved}", f"alter {source} ac = 0"]
+    body = pole_sources(vdd, vbp, node_dc) + "\n" + pole_instance(cell_name)
+    body += "\n.control\n" + "\n".join(steps) + "\n.endc"
+    run(work, f"{name}_ac", body, f"{name}_ac_input.raw")
+    ac = {run_name: rawfile.read(work / f"{name}_ac_{run_name}.raw") for run_name, _, _ in runs}
+    omega = 2 * np.pi * pole_hz
+
+    # the split branches are elements of the model, so the rest of the node
+    # is what the measured admittance holds beyond them
+    found = {"y_node": -ac["node"].vector("i(vnode_ip)")[0]
+                       - split_admittance(split, omega, closed=True),
+             "gate_from_node": ac["node"].vector(f"v(xdut.{gate})")[0],
+             "y_opposite": ac["opposite"].vector("i(vnode_ip)")[0],
+             "drawn_im": -ac["cross"].vector("i(vnode_ip)")[0],
+             "y_cross": -ac["cross"].vector("i(vcross_ip)")[0]}
+    i_input = -ac["input"].vector("i(vinput_ip)")[0]
+    node_from_input = ac["input"].vector("i(vnode_ip)")[0]
+    gate_from_input = ac["input"].vector(f"v(xdut.{gate})")[0]
+    network = input_network(i_input, gate_from_input, omega)
+    gate_from_node = found["gate_from_node"]
+    c_gate_drain = (gate_from_node * (network["g_bias"] + 1j * omega
+                    * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
+    c_pair = found["y_opposite"].imag / omega
+    found.update({
+        "network": network, "c_gate_drain": c_gate_drain, "c_pair": c_pair,
+        # M_IN's drain charge follows its gate (Cdg beyond Cgd), which the DC
+        # curve misses: 0.12 pF in pole 1 and 0.18 pF in pole 2 at tt
+        "c_forward": (node_from_input / gate_from_input).imag / omega - c_gate_drain,
+        "c_node": (found["y_node"].imag - omega * c_pair
+                   - (1j * omega * c_gate_drain * (1 - gate_from_node)).imag) / omega,
+        "c_cross": max(0.0, found["y_cross"].imag / omega),
+        "c_excess": -found["drawn_im"].imag / omega})
+    return found
 
 
 def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
@@ -360,37 +492,14 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
                                     factor=model.drain_factor(vsd, vt), name=f"{tag} M_IN")
 
     # admittances at f_p, at the reset code
-    steps = ["op"]
-    runs = [("node", f"vnode_ip", f"i(vnode_ip) v(xdut.{gate})"),
-            ("opposite", "vnode_in", "i(vnode_ip)"),
-            ("cross", "vcross_ip", "i(vnode_ip) i(vcross_ip)"),
-            ("input", "vinput_ip", f"i(vinput_ip) i(vnode_ip) v(xdut.{gate})")]
-    for name, source, saved in runs:
-        steps += [f"alter {source} ac = 1", f"ac lin 1 {pole_hz} {pole_hz}",
-                  f"write {tag}_ac_{name}.raw {saved}", f"alter {source} ac = 0"]
-    body = pole_sources(vdd, vbp_reset, reset) + "\n" + pole_instance(cell_name)
-    body += "\n.control\n" + "\n".join(steps) + "\n.endc"
-    run(work, f"{tag}_ac", body, f"{tag}_ac_input.raw")
-    ac = {name: rawfile.read(work / f"{tag}_ac_{name}.raw") for name, _, _ in runs}
+    split = split_branches(work, tag, cell, node, vdd, pole_hz)
+    admittances = node_admittances(work, tag, cell_name, gate, vdd, vbp_reset, reset, split)
     omega = 2 * np.pi * pole_hz
-
-    y_node = -ac["node"].vector("i(vnode_ip)")[0]
-    gate_from_node = ac["node"].vector(f"v(xdut.{gate})")[0]
-    y_opposite = ac["opposite"].vector("i(vnode_ip)")[0]
-    drawn_im = -ac["cross"].vector("i(vnode_ip)")[0]
-    y_cross = -ac["cross"].vector("i(vcross_ip)")[0]
-    i_input = -ac["input"].vector("i(vinput_ip)")[0]
-    node_from_input = ac["input"].vector("i(vnode_ip)")[0]
-    gate_from_input = ac["input"].vector(f"v(xdut.{gate})")[0]
-    network = input_network(i_input, gate_from_input, omega)
-    c_gate_drain = (gate_from_node * (network["g_bias"] + 1j * omega
-                    * (network["c_input"] + network["c_gate_total"])) / (1j * omega)).real
-    c_pair = y_opposite.imag / omega
-    # M_IN's drain charge follows its gate (Cdg beyond Cgd), which the DC
-    # curve misses: 0.12 pF in pole 1 and 0.18 pF in pole 2 at tt
-    c_forward = (node_from_input / gate_from_input).imag / omega - c_gate_drain
-    c_node = (y_node.imag - omega * c_pair
-              - (1j * omega * c_gate_drain * (1 - gate_from_node)).imag) / omega
+    y_node, gate_from_node = admittances["y_node"], admittances["gate_from_node"]
+    y_opposite, drawn_im = admittances["y_opposite"], admittances["drawn_im"]
+    y_cross, network = admittances["y_cross"], admittances["network"]
+    c_gate_drain, c_pair = admittances["c_gate_drain"], admittances["c_pair"]
+    c_forward, c_node = admittances["c_forward"], admittances["c_node"]
 
     # slopes of the fitted curves at the reset operating point
     step = 1e-4
@@ -411,6 +520,9 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
               "gm_neg": (gate_slope(fits["neg"]), -y_opposite.real),
               "gm_im": (gate_slope(fits["im"]), drawn_im.real)}
     report = {f"{tag}_node_v": reset, f"{tag}_c_node_pf": c_node * 1e12}
+    report.update(offset_sensitivities(tag, fits, reset, vdd - vbp_reset, vdd - reset))
+    report.update({f"{tag}_{name}": value for name, value in split.items()})
+    report.update(mode_check(work, tag, cell_name, vdd, vbp_reset, reset, split))
     for name, (fitted, measured) in checks.items():
         report[f"{tag}_{name}_us"] = measured * 1e6
         error = fitted / measured - 1
@@ -425,17 +537,101 @@ def characterise_pole(work, tag, vdd, vt, vbp_by_code, input_window):
     parameters.update(fits["neg"].parameters("neg", window=False))
     parameters.update(fits["im"].parameters("im", window=False))
     parameters.update(fits["in"].parameters("in"))
+    parameters.update(split)
+    parameters.update(capacitance_slopes(work, tag, cell_name, gate, vdd, vbp_by_code, levels,
+                                         split, admittances))
     parameters.update({
         "c_node": c_node, "c_pair": c_pair, "c_cross": max(0.0, y_cross.imag / omega),
         "c_excess": -drawn_im.imag / omega, "c_input": network["c_input"],
         "c_gate": network["c_gate_total"] - c_gate_drain, "c_gate_drain": c_gate_drain,
         "c_forward": c_forward,
-        "c_plate": network["c_plate"], "r_bias": 1 / network["g_bias"],
+        "c_plate": max(0.0, network["c_plate"]), "r_bias": 1 / network["g_bias"],
     })
+    # The schematic pole 2 has no wiring under its coupling MIM, so its
+    # plate reads a few aF either side of zero, which the model's range refuses.
     for name in ("c_node", "c_input", "c_gate", "r_bias"):
         if not parameters[name] > 0:
             raise CharacterisationError(f"{tag}: {name} came out as {parameters[name]:.4g}")
     return parameters, report
+
+
+def capacitance_slopes(work, tag, cell_name, gate, vdd, vbp_by_code, levels, split, reset):
+    """Change of the node, coupling and M_IN gate capacitances per volt of
+    their controlling gate, from the end codes and the reset code. The gate
+    capacitances of the node devices and of M_IN follow their current, and
+    held at the reset code's values they left the model's f0 1.5 % low and
+    its gain 0.6 dB low at code 0."""
+    node_levels, source_gates, readings = [], [], []
+    for code in (0, trim.CODES - 1):
+        node_levels.append(levels[code])
+        source_gates.append(vdd - vbp_by_code[code])
+        readings.append(node_admittances(work, tag, cell_name, gate, vdd, vbp_by_code[code],
+                                         levels[code], split, name=f"{tag}_code{code}"))
+    node_levels.insert(1, levels[trim.RESET_CODE])
+    source_gates.insert(1, vdd - vbp_by_code[trim.RESET_CODE])
+    readings.insert(1, reset)
+
+    def slope(controls, name, part=None):
+        values = [reading[name] if part is None else reading[name][part] for reading in readings]
+        return float(np.polyfit(controls, values, 1)[0])
+
+    return {"node_reference": levels[trim.RESET_CODE],
+            "gate_reference": vdd - vbp_by_code[trim.RESET_CODE],
+            "c_node_slope": slope(node_levels, "c_node"),
+            "c_pair_slope": slope(node_levels, "c_pair"),
+            "c_cross_slope": slope(node_levels, "c_cross"),
+            "c_excess_slope": slope(node_levels, "c_excess"),
+            "c_gate_slope": slope(source_gates, "network", "c_gate_total"),
+            "c_forward_slope": slope(source_gates, "c_forward")}
+
+
+def offset_sensitivities(tag, fits, node, source_gate, source_drain):
+    """Relative change of each node device's gm for a threshold offset of
+    that device in the model (1/V), at the operating point."""
+    step = 1e-4
+    controls = {
+        "re": lambda v, offset: fits["re"].current(v - offset),
+        "neg": lambda v, offset: fits["neg"].current(v - offset, node - v),
+        "im": lambda v, offset: fits["im"].current(v - offset, node - v),
+        "in": lambda v, offset: fits["in"].current(v - offset, source_drain),
+    }
+    found = {}
+    for group, current in controls.items():
+        centre = source_gate if group == "in" else node
+        def gm(offset):
+            return (current(centre + step, offset) - current(centre - step, offset)) / (2 * step)
+        found[f"{tag}_gm_offset_{group}"] = (gm(-step) - gm(step)) / (2 * step * gm(0.0))
+    return found
+
+
+def mode_check(work, tag, cell_name, vdd, vbp, node_dc, split):
+    """Node admittance of the transistors in each mode at that mode's f_p,
+    the wide f_p twice the narrow, against the change that the model's split
+    branches give. The rest of the node is the same element in both modes in
+    the model, so what the branches miss shows up here."""
+    pole_hz = POLES[tag][1]
+    steps = ["alter vnode_ip ac = 1"]
+    for mode, level, freq in (("narrow", 0, pole_hz), ("wide", vdd, 2 * pole_hz)):
+        steps += [f"alter vwide dc = {level}", f"ac lin 1 {freq} {freq}",
+                  f"write {tag}_mode_{mode}.raw i(vnode_ip)"]
+    body = (pole_sources(vdd, vbp, node_dc) + "\nvwide wide 0 dc 0\n"
+            + pole_instance(cell_name, wide="wide"))
+    body += "\n.control\n" + "\n".join(steps) + "\n.endc"
+    run(work, f"{tag}_mode", body, f"{tag}_mode_wide.raw")
+    omega = 2 * np.pi * pole_hz
+    measured = {mode: -rawfile.read(work / f"{tag}_mode_{mode}.raw").vector("i(vnode_ip)")[0]
+                for mode in ("narrow", "wide")}
+    change = measured["wide"] - measured["narrow"]
+    branches = (split_admittance(split, 2 * omega, closed=False)
+                - split_admittance(split, omega, closed=True))
+    return {f"{tag}_mode_g_transistors_us": change.real * 1e6,
+            f"{tag}_mode_g_branches_us": branches.real * 1e6,
+            f"{tag}_mode_c_transistors_pf": (measured["wide"].imag / (2 * omega)
+                                             - measured["narrow"].imag / omega) * 1e12,
+            f"{tag}_mode_c_branches_pf": ((split_admittance(split, 2 * omega, closed=False).imag
+                                           / (2 * omega))
+                                          - split_admittance(split, omega, closed=True).imag
+                                          / omega) * 1e12}
 
 
 def input_network(current, gate, omega):
@@ -620,15 +816,39 @@ def characterise(work):
 # Mismatch
 # ============================================================================
 
+def node_devices(cell):
+    """Devices of each group at each node, as sample_currents sums them."""
+    found = {}
+    for pin, (node, opposite, cross) in NODES.items():
+        found[pin] = {"re": devices(cell, "nmos", node, (node, "vss")),
+                      "neg": devices(cell, "nmos", opposite, (node, "vss")),
+                      "im": devices(cell, "nmos", cross, (node, "vss")),
+                      "in": input_devices(cell, node)[0]}
+    return found
+
+
 def pole_sample(work, tag, vdd, vbp, node_dc):
     """Conductances and capacitance of all four nodes of one mismatch
-    sample, nodes held at the nominal operating point."""
+    sample, and the DC current and gm of each node device, nodes held at
+    the nominal operating point."""
     cell_name, pole_hz = POLES[tag]
     pins = list(NODES)
-    steps = ["op"]
+    found = node_devices(netlist.read_cell(cell_name))
+    probes = {(pin, group, quantity): [device.probe("xdut").replace("[ids]", f"[{quantity}]")
+                                       for device in group_devices]
+              for pin, groups in found.items() for group, group_devices in groups.items()
+              for quantity in ("ids", "gm")}
+    every = sorted({probe for found_probes in probes.values() for probe in found_probes})
+    saved = " ".join(f"i(vnode_{pin})" for pin in pins)
+    steps = [f"save {saved} {' '.join(every)}", "op"]
+    names = []
+    for (pin, group, quantity), found_probes in probes.items():
+        name = f"{quantity}_{group}_{pin}"
+        steps += summed(name, found_probes)
+        names.append(name)
+    steps.append(f"write {tag}_sample_op.raw {' '.join(names)}")
     drives = [f"vnode_{pin}" for pin in pins] + [f"vcross_{pin}" for pin in pins]
     drives += [f"vinput_{pin}" for pin in pins]
-    saved = " ".join(f"i(vnode_{pin})" for pin in pins)
     for source in drives:
         steps += [f"alter {source} ac = 1", f"ac lin 1 {pole_hz} {pole_hz}",
                   f"write {tag}_sample_{source}.raw {saved}", f"alter {source} ac = 0"]
@@ -647,12 +867,16 @@ def pole_sample(work, tag, vdd, vbp, node_dc):
         values["neg"].append(-current(f"vnode_{opposite[1:]}").real)
         values["im"].append(-current(f"vcross_{pin}").real)
         values["in"].append(abs(current(f"vinput_{pin}")))
-    return values
+    data = rawfile.read(work / f"{tag}_sample_op.raw")
+    devices_dc = {name: abs(data.vector(name)[0].real) for name in names}
+    return values, devices_dc
 
 
 def mismatch_sigmas(work, corner, samples):
     """Relative sigma of each node's conductances, gm_IM, input gain and
-    capacitance over fixed-seed mismatch samples of the poles."""
+    capacitance over fixed-seed mismatch samples of the poles, and the
+    sigma of each node device's threshold offset, its DC current error over
+    its gm at the held operating point."""
     with runner.corner_environment(corner, runner.corner_header(corner), work):
         vdd = runner.supply()
         vt = model.thermal_voltage(temperature())
@@ -660,17 +884,39 @@ def mismatch_sigmas(work, corner, samples):
         vbp = points["vbp"][trim.RESET_CODE]
         levels = {tag: pole_operating_points(work, tag, POLES[tag][0], vdd, points["vbp"])
                   for tag in POLES}
-    readings = {tag: {group: [] for group in model.MISMATCH_GROUPS} for tag in POLES}
+        nominal = {tag: pole_sample(work, tag, vdd, vbp, levels[tag][trim.RESET_CODE])[1]
+                   for tag in POLES}
+        _, report = characterise(work)
+    readings = {tag: {group: [] for group in model.MISMATCH_GROUPS + model.OFFSET_GROUPS}
+                for tag in POLES}
     for seed in range(1, samples + 1):
         with runner.corner_environment(corner, runner.corner_header(corner, seed), work):
             for tag in POLES:
-                sample = pole_sample(work, tag, vdd, vbp, levels[tag][trim.RESET_CODE])
+                sample, devices_dc = pole_sample(work, tag, vdd, vbp,
+                                                 levels[tag][trim.RESET_CODE])
                 for group, values in sample.items():
                     readings[tag][group] += values
+                for group in ("in", "re", "neg", "im"):
+                    for pin in NODES:
+                        error = (devices_dc[f"ids_{group}_{pin}"]
+                                 - nominal[tag][f"ids_{group}_{pin}"])
+                        readings[tag][f"vt_{group}"].append(
+                            -error / nominal[tag][f"gm_{group}_{pin}"])
+    # The model's offsets move each gm along its fitted curve, so the relative
+    # groups keep only the spread that the offsets leave unexplained. Counted
+    # twice, they widened the model's irr sigma by a fifth at tt.
     sigmas = {}
     for tag, groups in readings.items():
-        sigmas[tag] = {group: float(np.std(values) / np.mean(values))
-                       for group, values in groups.items()}
+        offsets = {group: float(np.sqrt(np.mean(np.square(groups[group]))))
+                   for group in model.OFFSET_GROUPS}
+        sigmas[tag] = {}
+        for group in model.MISMATCH_GROUPS:
+            total = float(np.std(groups[group]) / np.mean(groups[group]))
+            explained = 0.0
+            if f"vt_{group}" in offsets:
+                explained = report[f"{tag}_gm_offset_{group}"] * offsets[f"vt_{group}"]
+            sigmas[tag][group] = float(np.sqrt(max(0.0, total ** 2 - explained ** 2)))
+        sigmas[tag].update(offsets)
     return sigmas
 
 
