@@ -26,6 +26,10 @@ signal only, and M_IM, driven from the other channel, rotates the pole to
 temperature and capacitance. Source followers drive the ADC. An on-chip loop
 sets that code from a 16 MHz reference clock in 0.72 ms (section 7).
 
+For the 2M PHY the pin wide halves the capacitance of every pole node, so
+the same response moves to 4 MHz with a 2 MHz bandwidth, at the same
+currents and the same trim code (section 4.6).
+
 The filter draws 140 uW at 1.2 V and 27 C after trim and 10 nA in power-down
 (section 4). The drawn pole 2 occupies 0.030 mm².
 
@@ -34,6 +38,7 @@ The filter draws 140 uW at 1.2 V and 27 C after trim and 10 nA in power-down
     inI+-  --[ hold ]--[ pole 1    ]--[ pole 2    ]--[ buffer ]--  outI+-
     inQ+-  --[      ]--[ 1.65 MHz  ]--[ 2.35 MHz  ]--[ 4 SF   ]--  outQ+-
                           ^ inj        ^ vbp  |         ^ vbn_buf
+      wide --[ and not cal_en ]--> wide_en: both poles' switched MIMs
              [ injection inverters ]          +--> [ detector ] --> decision
                   ^ sq_i, sq_q                     ^ sq_q, rst, clk_cmp
     iref  ----->  [ bias: reference mirror, 5-bit trim DAC ]  <--  t4..t0
@@ -59,6 +64,7 @@ outqn       Output     Q channel output, negative
 iref        Input      reference current, 2 uA into the pin
 t4 .. t0    Input      trim code, t4 is the MSB, CMOS levels of vdd
 pd          Input      power-down when high, CMOS levels of vdd
+wide        Input      2M PHY mode when high, CMOS levels of vdd
 cal_en      Input      calibration when high: holds the inputs, detector on
 sq_i, sq_q  Input      2 MHz squares of the calibrator, sq_q a quarter later
 sq_ib       Input      complement of sq_i
@@ -194,7 +200,8 @@ Centre frequency after trim, lowest to highest  1.965 to 2.031  MHz
 ----------------------
 
 The gain from the differential input to the differential output is shown on
-signed frequency. Positive frequencies are measured with the positive
+signed frequency, in narrow mode (solid) and in wide mode (dashed), both at
+the code of the narrow trim. Positive frequencies are measured with the positive
 sequence (Q lagging I) and negative frequencies with the negative sequence.
 
 .. image:: datasheet_response.png
@@ -258,6 +265,40 @@ lies under 0.2 V.
 .. begin generated pd outputs
 
 .. end generated pd outputs
+
+4.6 2M PHY mode
+---------------
+
+With wide high, an NMOS switch opens the bottom plate of the switched MIM at
+every pole node, which halves the node's capacitance. f_p and the bandwidth
+of each pole double and Q stays, because a resistor in series with the fixed
+MIM adds a loss that grows as the square of frequency and makes up for the
+larger excess phase of M_IM in wide mode. The currents, the power and the
+trim code are those of narrow mode, and the trim and the calibration both
+run in narrow mode. The following table gives the two modes.
+
+======  ====  =====  =====  ======  ===============
+Mode    wide  f0     bw     Image   Rejection point
+======  ====  =====  =====  ======  ===============
+1M PHY  low   2 MHz  1 MHz  -2 MHz  +5 MHz
+2M PHY  high  4 MHz  2 MHz  -4 MHz  +10 MHz
+======  ====  =====  =====  ======  ===============
+
+The response curves of section 4.1 show both modes. A change of wide moves
+no bias point, and a tone at the new mode's centre settles within about a
+microsecond. While cal_en is high the poles stay narrow whatever wide says.
+The following table gives the wide-mode figures at the narrow trim's code,
+from the run named in section 4, with the minimum and maximum over the
+three corners and the typical value at tt.
+
+.. begin generated wide
+
+.. end generated wide
+
+Over 30 mismatch samples at each corner, wide mode keeps f0 within 3.6 to
+4.4 MHz, bw within 1.8 to 2.2 MHz, at least 21 dB of image rejection at 4 MHz
+and at least 25 dB of rejection at +10 MHz (the project's own rows in the
+README).
 
 5. Trim
 =======
@@ -405,6 +446,8 @@ clk_ref                           16 MHz, running while cal_en is high
 Mixer                             quiet (LO off), outputs at their common mode
 pd                                low for the whole calibration
 cal_en                            held high until cal_done, then lowered
+wide                              either level; the poles stay narrow while
+                                  cal_en is high
 ================================  ===========================================
 
 pd rising, or cal_en falling, before cal_done aborts the search. The trim code
@@ -418,8 +461,9 @@ in the clk_ref cycle that loads a calibrated code.
 7.2 Sequence
 ------------
 
-Each bit takes 2305 clk_ref cycles. For 256 cycles the new trial code settles
-while rst holds the integrator in reset, for 2048 cycles (256 whole periods
+Each bit takes 2305 clk_ref cycles, and the first 2369. For 256 cycles (320
+in the first bit, which covers a change of wide at cal_en) the new trial code
+settles while rst holds the integrator in reset, for 2048 cycles (256 whole periods
 of 2 MHz) the detector integrates, and in the last cycle clk_cmp rises and the
 decision is read. The squares run without a break from the first cycle, and
 clk_ref is gated off inside the block outside a search.
@@ -431,11 +475,11 @@ clk_ref is gated off inside the block outside a search.
     rst      ‾‾‾‾‾‾‾‾‾‾\_____________/‾‾‾‾‾‾‾‾\_____________/‾ ... ‾‾‾‾‾‾‾‾‾‾‾
     clk_cmp  _______________________/‾\____________________/‾\ ...  ________
     cal_done ________________________________________________ ... __/‾‾‾‾‾‾‾‾
-               |  256   |    2048    |1|  256   |    2048   |1|
+               |  320   |    2048    |1|  256   |    2048   |1|
                settle     integrate   compare
 
-A calibration takes 5 x 2305 + 1 cycles plus two cycles of synchronisation,
-0.72 ms at 16 MHz. The detector draws current only while cal_en is high.
+A calibration takes 5 x 2305 + 64 + 1 cycles plus two cycles of
+synchronisation, 0.7246 ms at 16 MHz. The detector draws current only while cal_en is high.
 
 7.3 Figures
 -----------

@@ -52,6 +52,24 @@ CHARACTERISTICS = [
     ("Wake-up after pd falls",               "pd",     "wakeup_us",      "us",    "{:.1f}", "S+X"),
 ]
 
+# wide mode, at the narrow trim's code unless the parameter says otherwise
+WIDE = [
+    ("Centre frequency",                         "wide",        "f0_mhz",         "MHz",   "{:.3f}", "S+X"),
+    ("Bandwidth (-3 dB)",                        "wide",        "bw_mhz",         "MHz",   "{:.3f}", "S+X"),
+    ("Gain at +4 MHz",                           "wide",        "gain_db",        "dB",    "{:.1f}", "S+X"),
+    ("Rejection at +10 MHz",                     "wide",        "rej10_db",       "dB",    "{:.1f}", "S+X"),
+    ("Image rejection at 4 MHz, nominal",        "wide",        "irr_db",         "dB",    "{:.1f}", "S+X"),
+    ("Phase fall of H+ from 2 to 6 MHz",         "wide",        "phase_fall_deg", "deg",   "{:.0f}", "S+X"),
+    ("Wide mode's own trim code",                "wide",        "code_own",       "",      "{:.0f}", "S+X"),
+    ("Centre frequency at its own code",         "wide",        "f0_own_mhz",     "MHz",   "{:.3f}", "S+X"),
+    ("Bandwidth at its own code",                "wide",        "bw_own_mhz",     "MHz",   "{:.3f}", "S+X"),
+    ("Input-referred noise, 3 to 5 MHz",         "noise_wide",  "irn_uvrms",      "uVrms", "{:.1f}", "S+X"),
+    ("Common-mode loop gain, pole 1",            "cmloop_wide", "gain_pole1",     "",      "{:.3f}", "S+X"),
+    ("Common-mode loop gain, pole 2",            "cmloop_wide", "gain_pole2",     "",      "{:.3f}", "S+X"),
+    ("Settling after wide rises, +4 MHz tone",   "mode",        "rise_us",        "us",    "{:.1f}", "S+X"),
+    ("Settling after wide falls, +2 MHz tone",   "mode",        "fall_us",        "us",    "{:.1f}", "S+X"),
+]
+
 # parameter, bench, figure, unit, format
 CALIBRATION = [
     ("Wrong detector decisions at trim code -2 and +2", "detector", "wrong_decisions", "",
@@ -138,10 +156,10 @@ def rst_table(header, rows):
     return lines
 
 
-def characteristics_table(run):
+def characteristics_table(run, table=None):
     header = ["Parameter", "Min", "Typ", "Max", "Unit", "Source"]
     rows = []
-    for label, bench, name, unit, fmt, source in CHARACTERISTICS:
+    for label, bench, name, unit, fmt, source in table or CHARACTERISTICS:
         values = {corner: figure(run, bench, corner, name) for corner in CORNERS}
         rows.append([label, fmt.format(min(values.values())), fmt.format(values["tt"]),
                      fmt.format(max(values.values())), unit, source])
@@ -321,19 +339,24 @@ def finish(fig, axis, png, xlabel, ylabel, title=None):
 def plot_response(plt, run, png):
     fig, axis = new_figure(plt)
     for corner in CORNERS:
-        positive = raw(run, "ac", corner, "ac_positive.raw")
-        negative = raw(run, "ac", corner, "ac_negative.raw")
-        freq = positive.vector("frequency").real / 1e6
-        v_i, v_q = differential(positive)
-        h_plus = np.abs(v_i + 1j * v_q) / 2
-        v_i, v_q = differential(negative)
-        h_minus = np.abs(v_i - 1j * v_q) / 2
         colour = COLOURS[corner]
-        axis.plot(freq, 20 * np.log10(h_plus), color=colour, label=corner)
-        axis.plot(-freq, 20 * np.log10(h_minus), color=colour)
+        for bench, style, label in (("ac", "-", corner), ("wide", "--", None)):
+            positive = raw(run, bench, corner, f"{bench}_positive.raw")
+            negative = raw(run, bench, corner, f"{bench}_negative.raw")
+            freq = positive.vector("frequency").real / 1e6
+            v_i, v_q = differential(positive)
+            h_plus = np.abs(v_i + 1j * v_q) / 2
+            v_i, v_q = differential(negative)
+            h_minus = np.abs(v_i - 1j * v_q) / 2
+            shown = freq <= 10
+            axis.plot(freq[shown], 20 * np.log10(h_plus[shown]), color=colour,
+                      linestyle=style, label=label)
+            axis.plot(-freq[shown], 20 * np.log10(h_minus[shown]), color=colour,
+                      linestyle=style)
     axis.set_xlim(-10, 10)
     axis.set_ylim(-30, 40)
-    finish(fig, axis, png, "frequency (MHz)", "|H| (dB)")
+    finish(fig, axis, png, "frequency (MHz)", "|H| (dB)",
+           "narrow mode (solid) and wide mode (dashed), each at the narrow trim's code")
 
 
 def plot_irr(plt, run, png):
@@ -443,6 +466,7 @@ def main(argv=None):
         text = replace_block(text, "logic", logic_lines(run))
         text = replace_block(text, "calibration", calibration_table(run))
         text = replace_block(text, "pd outputs", pd_outputs_table(run))
+        text = replace_block(text, "wide", characteristics_table(run, WIDE))
 
         for file_name, plot in CURVES:
             plot(plt, run, pathlib.Path(args.png) / file_name)
