@@ -1823,3 +1823,36 @@ gaps sit at 0.05 MHz, the low end of the sweep, where the input coupling's
 high-pass corner sets the response, except at fast_hot codes 0 and 31 (1.7 and
 3.34 MHz). The characterisation's window already spans the node levels of
 codes 0 and 31 with 80 mV to spare, so it was not widened.
+
+18.6 Calibrate bench in wide mode
+---------------------------------
+
+The ``calibrate`` bench drives `wide` through its own pad (1 kOhm, 0.1 pF,
+as pd). It is high from the start, so it is high when cal_en rises at 5 us,
+falls 0.30 ms after cal_en and rises again 0.45 ms after it, inside the
+third and fourth of the five trials, and stays high to the end. The bench
+fails unless `wide` was high at the rise of cal_en and low somewhere after
+it. It prints the highest level of wide_en from 1 us after cal_en to the end
+(cal_wide_en_max_v), and after cal_done it sweeps the model in wide mode at
+the code that the loop left (cal_f0_wide_mhz, cal_bw_wide_mhz). The table
+gives ``signoff sim signoff/lowifpole.toml calibrate --corner
+tt,slow_cold,fast_hot --samples 10 -j 1``, with pole 2 from its extraction,
+10 samples and the nominal run at each corner.
+
+=====================  ==============  ==============  ==============
+Figure                 tt              slow_cold       fast_hot
+=====================  ==============  ==============  ==============
+cal_code               12 to 13        8 to 9          15 to 16
+AC trim code           13              9               16
+cal_f0 (MHz)           1.949 to 1.990  1.944 to 1.988  1.951 to 1.984
+cal_f0_wide (MHz)      3.892 to 3.972  3.948 to 4.034  3.814 to 3.875
+cal_bw_wide (MHz)      1.913 to 1.958  1.872 to 1.944  1.923 to 1.967
+wide_en in the search  below 1e-215 V  below 1e-215 V  below 1e-215 V
+CPU a sample (s)       36.8 to 43.1    38.1 to 48.4    41.4 to 50.9
+=====================  ==============  ==============  ==============
+
+Every search left the AC trim's code or one below it, as with `wide` low,
+and took 0.7206 ms. A sample took 36.8 to 50.9 s of CPU, against 48.5 s for
+seed 1 at tt on the bench before the change. cal_f0 reaches down to 1.944 MHz
+at slow_cold, 4 kHz above the row's 1.94 MHz, because the loop's code lies one
+step (about 2.3 %) under the AC trim's on most samples.
