@@ -699,7 +699,8 @@ def bench_model(work, args):
     model_code = trimmed_code(folder, files)[0] if args.code is None else args.code
     result, _ = response_figures(folder, model_code, "model", files)
     f0_model = result["f0_mhz"] * 1e6
-    return {
+    figures = model.wide_figures(work, folder, files, transistor_code, model_code)
+    return dict(figures, **{
         "f0_error_pct": 100 * abs(f0_model - f0_transistors) / f0_transistors,
         "f0_mhz": result["f0_mhz"],
         "bw_mhz": result["bw_mhz"],
@@ -709,7 +710,7 @@ def bench_model(work, args):
         "code": model_code,
         "code_transistors": transistor_code,
         "f0_transistors_mhz": f0_transistors / 1e6,
-    }
+    })
 
 
 def bench_spread(work, args):

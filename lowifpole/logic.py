@@ -554,7 +554,7 @@ def readings(stimulus, data, vdd):
 # branch keeps its time constant. Scaling the capacitances alone made R_x's
 # loss grow with the square of the scale, and the loop then landed two
 # codes under the AC trim at f0 -17 %.
-NODE_SCALED = ("c_node", "c_fix", "c_switched", "c_open")
+NODE_SCALED = ("c_node", "c_node_slope", "c_fix", "c_switched", "c_open")
 NODE_INVERSE = ("r_x", "r_on")
 
 
