@@ -1856,3 +1856,171 @@ and took 0.7206 ms. A sample took 36.8 to 50.9 s of CPU, against 48.5 s for
 seed 1 at tt on the bench before the change. cal_f0 reaches down to 1.944 MHz
 at slow_cold, 4 kHz above the row's 1.94 MHz, because the loop's code lies one
 step (about 2.3 %) under the AC trim's on most samples.
+
+19. The 2M PHY mode in the pole cells
+=====================================
+
+The pin ``wide`` halves the capacitance of every pole node, so f_p and sigma
+double and Q stays. Each node MIM is split into C_fix, whose bottom plate
+reaches vss through an rppd R_x, and C_sw, whose bottom plate reaches vss
+through an NMOS switch. The switch gate is ``narrow``, an inverter of the
+pole's ``wide`` port, which the inject cell drives with wide and not cal_en,
+so a calibration always runs in narrow mode. The two MIMs of a node keep the
+area of the single MIM they replace, so narrow mode is unchanged.
+
+19.1 Sizes
+----------
+
+C_sw carries half of the node's whole narrow-mode capacitance, plus the
+fraction that its floating bottom plate leaves on the node in wide mode. It
+was set from the measured f_p ratio of each pole on the whole filter. The
+table gives the sizes.
+
+====  ========================  ========================  =======================================
+Pole  C_fix                     C_sw                      R_x (rppd) at tt, slow_cold, fast_hot
+====  ========================  ========================  =======================================
+1     30.38 um square, 1.39 pF  40.14 um square, 2.42 pF  w 1 um, l 8.8 um: 2.33, 2.54, 2.12 kOhm
+2     32.34 um square, 1.57 pF  37.56 um square, 2.12 pF  w 2 um, l 3.35 um: 468, 509, 427 ohm
+====  ========================  ========================  =======================================
+
+The switch is a 16 um, 0.13 um NMOS of eight fingers, the smallest width with
+R_on at half the 100 ohm bound: 41.6, 49.6 and 41.8 ohm at tt, slow_cold and
+fast_hot (a small deck of the switch alone, gate at vdd). Open, its drain
+adds about 3 fF to the switched plate. Pole 1, which is not drawn, carries
+estimated wire loads of 22 fF on each switched plate, 13 fF on each fixed
+plate and 15 fF on the gate line.
+
+19.2 R_x from the conductance difference
+----------------------------------------
+
+R_x was sized from each pole's conductance difference between the modes,
+measured on the whole filter after trim with pole 2 extracted and R_x
+shorted. Wide mode loses 1.58, 1.61 and 1.32 uS from pole 1's G_DM at tt,
+slow_cold and fast_hot (Q 2.36 narrow against 2.79 wide at tt), and 0.88,
+0.80 and 0.75 uS from pole 2's. Three times G_x equal to the tt difference
+would give 2.55 kOhm and 525 ohm. Because R_x and C_fix both rise at
+slow_cold, G_x was set a little lower, 0.48 uS in pole 1 and 0.26 uS in pole
+2 at tt, to centre the corners. M_NEG was widened by 45 nm in pole 1 and
+15 nm in pole 2, and M_RE narrowed by 30 and 15 nm, to make up R_x's loss in
+narrow mode.
+
+The table gives f_p and Q of each pole in both modes after trim, read from
+the whole filter at each corner with pole 2 extracted by a scratch script of
+the sizing work, which is not kept (n is narrow, w is wide).
+
+=============  ======================  ==============  =============  ======================  ==============  =============
+Corner (code)  Pole 1 f_p n / w (MHz)  Pole 1 Q n / w  Pole 1 ratios  Pole 2 f_p n / w (MHz)  Pole 2 Q n / w  Pole 2 ratios
+=============  ======================  ==============  =============  ======================  ==============  =============
+tt (13)        1.640 / 3.27            2.255 / 2.279   1.994 / 1.010  2.380 / 4.76            3.324 / 3.354   2.000 / 1.009
+slow_cold (9)  1.645 / 3.34            2.164 / 2.112   2.030 / 0.976  2.365 / 4.80            3.364 / 3.304   2.030 / 0.982
+fast_hot (16)  1.645 / 3.21            2.274 / 2.330   1.951 / 1.025  2.405 / 4.73            3.131 / 3.171   1.967 / 1.013
+=============  ======================  ==============  =============  ======================  ==============  =============
+
+The ratios are f_p wide over narrow and Q wide over narrow. Every Q ratio
+lies within 3 %. The block benches (``pole1`` and ``pole2`` of
+``crossings/lowifpole_crossings.toml``) print f_p and Q of their pole in both
+modes at the reset code. There the Q ratio at slow_cold reads 0.953 (pole 1)
+and 0.968 (pole 2), because at code 16 slow_cold's f_p lies about 15 % above
+its trimmed value and R_x's loss grows as f_p squared. The filter is used
+after trim, where the ratios above hold.
+
+19.3 Operating point and mode change
+------------------------------------
+
+The open switch's drain sits at 0.00 V in DC at slow_cold and fast_hot. In a
+start-up with wide high the floating plate follows the node up to at most
+0.47 V and never falls below -0.012 V, so no junction forward-biases. The
+node devices keep their operating point in both modes (VDS over VDSAT 3.2 to
+3.3 at slow_cold and 1.42 to 1.46 at fast_hot). A change from wide to narrow
+with a charged plate dips pole 1's node by 86 mV, which recovers within 1 us.
+
+19.4 Failures met
+-----------------
+
+- The first cut's C_sw in pole 2 was about 90 fF small, so f_p rose by only
+  1.945 times with the expected wiring. It was enlarged from 36.9 to
+  37.56 um.
+- Pole 1's Q in wide mode rose by 2.5 to 4.7 % once pole 2 was simulated
+  from its new extraction, whose gate-to-node capacitance of M_IN (4.7 fF)
+  loads pole 1 through the coupling MIM. R_x was raised and M_NEG widened by
+  15 nm. On a run with pole 2 from its schematic, pole 1's wide Q reads
+  about 3 % low at tt for this reason.
+- The block benches lost their narrow-mode figures when the second sweep
+  replaced ngspice's plot. The figures are now copied to vectors declared
+  before the first sweep.
+- The interface change broke the device groups of the tails tool, whose
+  test failed. The split MIMs now count as node MIMs, and R_x, the switches
+  and the inverter form a group of their own.
+
+20. The 2M PHY mode in the benches and the calibrator
+=====================================================
+
+20.1 Benches and rows
+---------------------
+
+The ``wide`` bench trims once in narrow mode, as ``ac`` does, and then sweeps
+wide mode at that code with both sequences from 0.05 to 12 MHz in 5 kHz
+steps. It reads f0, bw, the image rejection at 4 MHz, the rejection at
++10 MHz relative to +4 MHz and the phase fall of H+ from 2 to 6 MHz. One
+more wide sweep at code 16 gives the code that a trim in wide mode would
+pick, and the figures at that code are printed beside the rows. The noise
+and common-mode loop benches take ``--wide`` (``noise_wide`` integrates from
+3 to 5 MHz). The ``mode`` bench trims in narrow mode and runs a +2 MHz and a
++4 MHz positive-sequence tone together, with wide rising at 10 us and
+falling at 50 us. The envelope of the new mode's tone is read over a 0.5 us
+window, which holds whole cycles of both tones, so half a window of each
+reading is the window's own lag.
+
+The phase-fall guard follows the mode because a good wide filter falls only
+40 to 80 degrees from 1 to 3 MHz, against about 270 from 2 to 6 MHz. The
+measurement tests hold a good wide response of two stable poles, which must
+pass, and one with a pole in the right half plane, which must fail.
+
+A mode change settles in 0.45 to 1.01 us at the three corners, well under
+the 7 to 10 us that the review estimated, because neither mode moves a bias
+point. The nodes sit at the same DC level in both modes (0.3008 V at tt,
+0.3618 V at slow_cold and 0.2424 V at fast_hot), and under 1 mV tones the
+open switched plates swing between -34 and +18 mV. A large in-band signal
+will swing the floating plate of pole 2 further below vss, toward the
+switch's drain junction. No bench covers that case yet.
+
+20.2 Calibration in narrow mode
+-------------------------------
+
+The first bit of a search now settles for 320 clk_ref cycles (20 us), so a
+change of wide at cal_en has settled before the first window. The later
+bits keep 256 cycles, and a search takes 0.7246 ms. The control block's
+testbench gained a check that the first slot lasts at least 20 us (990
+checks). The logic bench drives wide through 1 kOhm like pd and adds two
+cases, wide high when cal_en rises and wide toggled in mid-search, each held
+to exactly the code of the plain calibration against the same model. It
+first checks that the model follows wide (wide f0 1.8 to 2.2 times narrow
+f0), so the cases cannot pass against a model that ignores the pin.
+
+20.3 Planted fault
+------------------
+
+``tests/faults/pole1_switch_on_wide.patch`` gates one switch of pole 1 from
+wide in place of narrow. In wide mode that node keeps its switched MIM, so
+the I and Q halves of pole 1 differ. The row wide_bw_own, a nominal row of
+the ``wide`` bench, catches it (2.88, 2.93 and 2.83 MHz at tt, slow_cold
+and fast_hot on a patched copy with pole 2 extracted). The 30-sample rows
+would catch it as well (wide f0 3.35 to 3.48 MHz, wide irr 18.4 to
+19.0 dB), at a much longer run.
+
+20.4 Failures met
+-----------------
+
+- With the first settled sizes and pole 2 from its schematic, wide_bw_own
+  read 2.207 MHz at fast_hot, over 2.2 MHz. The sizes set on the extracted
+  pole 2 read 2.04 MHz there.
+- The logic bench's moved models scaled only the node capacitances. With the
+  split branches in the cards, the loop then landed two codes under the AC
+  trim of the moved model (21 against 23). The moved cards now scale each
+  node's whole admittance, its capacitance slope included, and R_x and R_on
+  the other way, and the loop lands 6 against 6 and 23 against 23.
+- A unit test of the logic deck still expected the top level's pins without
+  wide, and failed from the interface change until it was written again.
+- The model's wide sweep reads the ``ac`` bench's sweep length. Removing
+  that constant from the bench broke the calibrate bench, and it was put
+  back.

@@ -241,7 +241,58 @@ below keeps each finding with its fix and what covers it.
      - The CI time in the README, and the CPU time of each transistor run in
        the calibration document.
 
-5. Runs
+5. Findings of the review of the 2M PHY mode
+============================================
+
+The 2M PHY mode was reviewed by reading and hand calculation before it was
+built. The table below keeps each finding with its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+   * - M1
+     - Nothing made the calibration run in narrow mode. With wide high every
+       trial reads a lead and the search leaves code 0.
+     - The inject cell drives the poles' switches with wide and not cal_en,
+       so every switch is closed while cal_en is high. The calibrator's
+       first settling slot lasts 320 clk_ref cycles (20 us).
+     - Logic bench cases with wide high when cal_en rises and wide toggled
+       in mid-search, each landing the plain calibration's code (row
+       logic_bench). The calibrate bench runs every sample with wide high at
+       cal_en and toggled during the search (rows cal_f0 and cal_f0_wide).
+       The control block's testbench checks the first slot. Design notes,
+       section 20.2.
+   * - M2
+     - The phase-fall guard over 1 to 3 MHz fails every good wide response.
+     - The guard's window follows the mode, 2 to 6 MHz in wide mode, as the
+       frequencies of irr, rejection and noise do.
+     - Row wide_stable at every corner over 30 samples, and the measurement
+       tests of a good and an oscillating wide response
+       (``tests/test_measure.py``).
+   * - M3
+     - R_x sized for M_IM's excess phase alone leaves the wide Qs high and
+       tilts the passband.
+     - R_x of each pole from that pole's conductance difference between the
+       modes, measured on the whole filter with pole 2 extracted.
+     - The table of each pole's f_p and Q in both modes after trim (design
+       notes, section 19.2), the block benches ``pole1`` and ``pole2``, and
+       rows wide_bw and wide_bw_own.
+   * - M4
+     - A model built from DC curves and one admittance at one f_p cannot
+       carry a loss that grows as omega squared.
+     - The pole model carries the C_fix-R_x and C_sw-switch branches as
+       elements, with values from the netlist and the extraction, checked
+       against the node admittance at both modes' f_p.
+     - The model's unit test of the wide-minus-narrow conductance, rows
+       model_wide_f0 and model_wide_bw at every corner, and the admittance
+       table (design notes, sections 18.1 to 18.3).
+
+6. Runs
 =======
 
 The runs below were made outside CI with ``python3 -m lowifpole.bench``, with
@@ -249,7 +300,7 @@ the corner headers and netlists that ``signoff run signoff/lowifpole.toml``
 wrote on 2026-12-22, so pole 2 comes from its extraction and the other blocks
 from their schematics.
 
-5.1 Start-up at the ends of the trim range
+6.1 Start-up at the ends of the trim range
 ------------------------------------------
 
 The ``tran`` bench was run with the trim code forced to 0 and to 31. Start-up
@@ -285,7 +336,7 @@ within 5 mV.
      - 231.4
      - 29.9
 
-5.2 A growing pole under the AC sweep
+6.2 A growing pole under the AC sweep
 -------------------------------------
 
 This run was made earlier, on pole 2's schematic with its estimated wire
