@@ -7,7 +7,9 @@ Q 3.3). In each pole a cross-coupled M_NEG beside the diode load M_RE cancels pa
 load's differential conductance to set Q, while the diode alone sets the common mode, so
 the common-mode loop stays near a gain of 0.5. A 5-bit current DAC trims f0, the pin
 `pd` powers the whole filter down, and an on-chip loop calibrates f0 from a 16 MHz
-reference clock while `cal_en` is high.
+reference clock while `cal_en` is high. For the 2M PHY the pin `wide` halves the
+capacitance of every pole node, which moves the same response to +4 MHz with a 2 MHz
+bandwidth, at the same currents and the same trim code.
 
 ```
  inI+- --5k--[hold]--[ pole1 1.65 MHz ]--[ pole2 2.35 MHz ]--[ buffer, 4 SF ]-- outI+- -- 1 pF
@@ -15,6 +17,7 @@ reference clock while `cal_en` is high.
           cal_en ^     ^ inj  ^ vbp       ^ vbp   |               ^ vbn_buf   ^ pd
  sq_i, sq_q --> [inject]      |                   +--> [ detector ] --> decision
                               +-------------------+---------+----------+
+ wide --[ and not cal_en ]--> both poles' switched node MIMs (open in 2M PHY mode)
  iref 2 uA ------------------------> [ lowifpole_bias: 5-bit mirror DAC ] <-- t4..t0, pd
  sclk sdi sen rst_n clk_ref cal_en pd decision --> [ lowifpole_ctrl: trim register and
                                                      calibrator ] --> t4..t0, squares, rst, clk_cmp
@@ -40,6 +43,13 @@ Q square for 2048 reference cycles and decides whether f0 lies above or below 2 
 the calibrator in `lowifpole_ctrl` searches the five bits MSB first in 0.72 ms and loads
 the result into the trim register. The datasheet, section 7, gives its sequence and the
 conditions it needs (mixer quiet, clk_ref at 16 MHz).
+
+In 2M PHY mode an NMOS switch opens the bottom plate of the switched MIM at every pole
+node. The fixed MIM reaches vss through an rppd R_x, whose loss grows as the square of
+frequency and makes up for the larger excess phase of M_IM at the doubled f_p, so each
+pole keeps its Q within 3 % in both modes after trim. The trim and the calibration run in
+narrow mode (the switches stay closed while `cal_en` is high), and wide mode is judged at
+the narrow trim's code, as a receiver would use it.
 
 ## 1. Results
 
@@ -182,7 +192,7 @@ Other targets are listed below.
 | `make datasheet` | Writes the datasheet's tables and curves from the run that `make signoff` left |
 | `make crossings` | Runs the block and filter benches at eleven corner crossings |
 | `make tails` | Spread of irr and bw after trim at slow_cold, one device group at a time (`tools/tails.py`, outside CI) |
-| `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and writes `doc/yield.rst` (outside CI) |
+| `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and at the two ends of the trim range, and writes `doc/yield.rst` (outside CI) |
 | `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
 The last CI run on a clean clone with an empty HOME took 1797 s on 8 cores, against a
@@ -215,7 +225,7 @@ The folders are laid out as follows.
 | `ip/` | One SPICE subcircuit a block: `lowifpole_bias`, `lowifpole_inject`, `lowifpole_pole1`, `lowifpole_pole2`, `lowifpole_detector`, `lowifpole_buffer`, and the top level `lowifpole` |
 | `benches/` | Plain decks of the blocks alone (`bias.sp`, `pole1.sp`, `pole2.sp`, `pole2_cmloop.sp`, `buffer.sp`, `inject.sp`, `detector.sp`), the deck parts of the command benches (the fixture around the filter, the analyses, the calibration window and the control block's co-simulation `logic.sp`), and the SystemVerilog testbenches of the control block and the trim register |
 | `rtl/` | The control block `lowifpole_ctrl` in SystemVerilog: the trim register `lowifpole_trim` and the calibrator `lowifpole_cal` |
-| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac`, `python3 -m lowifpole.detector`, `python3 -m lowifpole.calibrate`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
+| `lowifpole/` | Raw file reader, measurements, trim, ngspice runner, the model's characterisation and the command benches (`python3 -m lowifpole.bench ac` and `wide`, `python3 -m lowifpole.detector`, `python3 -m lowifpole.calibrate`, `python3 -m lowifpole.logic`, `python3 -m lowifpole.flow`) |
 | `model/` | Verilog-A model of the filter (`lowifpole_model.sp` has the ports of `lowifpole`), its model cards at the three corners and its mismatch sigmas, written by `make model-parameters` |
 | `flow/` | Settings, constraints and script of the register's OpenROAD flow (`make flow`), and its timing at each corner |
 | `tools/` | gm/ID table generator (`doc/gmid.png` is its plot), the response plot, the crossing and yield table writers, the mismatch breakdown by device group, the operating-point report and the datasheet generator |
@@ -223,7 +233,7 @@ The folders are laid out as follows.
 | `tests/` | Unit tests, `cases/` (inputs written here) and `faults/` (planted faults) |
 | `signoff/` | Configurations of the filter and of the drawn pole 2, the copies of the locked limits and the pending list |
 | `crossings/` | Configuration of the crossing run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
-| `yield/` | Configuration of the 300-sample run at the three corners (`make yield`), kept out of `signoff/` for the same reason |
+| `yield/` | Configuration of the 300-sample run at the three corners and the trim ends (`make yield`), kept out of `signoff/` for the same reason |
 | `calibrate/` | Configuration of the transistor calibration runs (`make calibrate`), kept out of `signoff/` for the same reason |
 | `doc/` | Datasheet, design review, design notes, crossing table, yield table, layout description and plots |
 
