@@ -80,7 +80,7 @@ crossings: layout
 
 # 300 mismatch samples of the trimmed filter at the three corners, outside CI
 YIELD_CONFIG := yield/lowifpole_yield.toml
-YIELD_RUN    := signoff sim $(YIELD_CONFIG) ac -j 6 --out $(BUILD)/yield
+YIELD_RUN    := signoff sim $(YIELD_CONFIG) ac -j 8 --out $(BUILD)/yield
 
 yield: extract
 	mkdir -p $(BUILD)

@@ -1857,6 +1857,25 @@ seed 1 at tt on the bench before the change. cal_f0 reaches down to 1.944 MHz
 at slow_cold, 4 kHz above the row's 1.94 MHz, because the loop's code lies one
 step (about 2.3 %) under the AC trim's on most samples.
 
+With the calibrator's first slot at 320 cycles, the bench was run again with
+30 samples at each corner (``signoff sim signoff/lowifpole.toml calibrate
+--samples 30 -j 6``, pole 2 from its extraction). The table gives the
+ranges over the 30 samples. Every search took 0.7246 ms, and the nominal
+run left one code under the AC trim at each corner.
+
+=====================  ================  ================  ================
+Figure                 tt                slow_cold         fast_hot
+=====================  ================  ================  ================
+cal_f0 (MHz)           1.9477 to 1.9902  1.9434 to 1.9896  1.9466 to 1.9858
+cal_f0_wide (MHz)      3.8886 to 3.9720  3.9467 to 4.0371  3.8035 to 3.8786
+=====================  ================  ================  ================
+
+cal_f0 meets its row by 3.4 kHz, on sample 18 at slow_cold. A code offset
+of +1 would centre the model loop (about 1.988 to 2.036 MHz), but the loop
+on transistors left the AC trim's own code at tt and slow_cold (calibration
+document), where +1 would put f0 near 2.05 MHz. The offset therefore stays
+0, and the thin margin of the model loop is recorded here.
+
 19. The 2M PHY mode in the pole cells
 =====================================
 
