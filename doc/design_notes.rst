@@ -1873,7 +1873,8 @@ cal_f0_wide (MHz)      3.8886 to 3.9720  3.9467 to 4.0371  3.8035 to 3.8786
 cal_f0 meets its row by 3.4 kHz, on sample 18 at slow_cold. A code offset
 of +1 would centre the model loop (about 1.988 to 2.036 MHz), but the loop
 on transistors left the AC trim's own code at tt and slow_cold (calibration
-document), where +1 would put f0 near 2.05 MHz. The offset therefore stays
+document, run on the filter before the 2M PHY mode), where +1 would put f0
+near 2.05 MHz. The offset therefore stays
 0, and the thin margin of the model loop is recorded here.
 
 19. The 2M PHY mode in the pole cells
