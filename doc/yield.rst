@@ -77,6 +77,6 @@ Every sample gave every figure at every corner.
 In the run above, fast_end (-40 C at the fast end) has the widest irr spread
 of all corners, with a sigma of 2.3 dB and a worst sample of 25.8 dB, so the
 aim of at least 25 dB on every sample is met there by 0.8 dB. Its f0 and bw
-also spread the most, because the trim asks codes 1 and 2, where each code
-step is largest in relative terms. slow_end asks codes 28 to 31 and stays
-narrow.
+also spread the most there, where the trim asks codes 1 and 2. slow_end,
+where the trim asks codes 28 to 31, has the narrowest spread of irr, bw and
+f0.
