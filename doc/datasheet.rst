@@ -24,14 +24,14 @@ signal only, and M_IM, driven from the other channel, rotates the pole to
 +f_p. The common-mode loop gain therefore stays near 0.5 whatever the Q. A
 5-bit current DAC sets every pole current and trims f0 over process,
 temperature and capacitance. Source followers drive the ADC. An on-chip loop
-sets that code from a 16 MHz reference clock in 0.72 ms (section 7).
+sets that code from a 16 MHz reference clock in 0.7246 ms (section 7).
 
 For the 2M PHY the pin wide halves the capacitance of every pole node, so
 the same response moves to 4 MHz with a 2 MHz bandwidth, at the same
 currents and the same trim code (section 4.6).
 
 The filter draws 140 uW at 1.2 V and 27 C after trim and 10 nA in power-down
-(section 4). The drawn pole 2 occupies 0.030 mm².
+(section 4). The drawn pole 2 occupies 0.035 mm².
 
 .. code-block:: text
 
@@ -589,15 +589,16 @@ AC sweep            28.16             28.06
 9. Layout
 =========
 
-Pole 2 is drawn (``layout/lowifpole_pole2.py``) at the sizes of the yield
-margin. In the CI run of 2026-12-23 (``signoff run
-signoff/lowifpole_pole2.toml``) it is clean in the kit's DRC deck and its
-maximal deck, and matches its schematic in LVS (28 devices, 15 ports). The
-cell measures 114.9 um by 257.6 um (29,610 um²). The M_RE and M_NEG pairs of
-each channel are common-centroid columns with dummies, the I and Q halves are
-mirror images, and the MIMs sit beside the transistors. The extraction of that
-run adds 687 fF of wiring to the cell, and the figures of section 4 are
-simulated with it.
+Pole 2 is drawn (``layout/lowifpole_pole2.py``) with its node MIMs split into
+the fixed and the switched part, R_x beside each fixed MIM, the mode switch
+beside each switched MIM and one gate inverter. In the CI run of 2026-12-23
+(``signoff run signoff/lowifpole_pole2.toml``) it is clean in the kit's DRC
+deck and its maximal deck, and matches its schematic in LVS (42 devices, 16
+ports). The cell measures 114.8 um by 303.6 um (34,852 um²). The M_RE and
+M_NEG pairs of each channel are common-centroid columns with dummies, the I
+and Q halves are mirror images, and the MIMs sit beside the transistors. The
+extraction of that run adds 787 fF of wiring capacitance to the cell, and
+the figures of section 4 are simulated with it.
 
 .. image:: layout.png
    :alt: layout of pole 2

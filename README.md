@@ -40,7 +40,7 @@ The calibration loop injects a +2 MHz positive sequence of quadrature squares (c
 through about 1 fF at each of pole 1's M_IN gates while transmission gates short each
 input pair. A chopped detector on pole 2's I node integrates the node's phase against the
 Q square for 2048 reference cycles and decides whether f0 lies above or below 2 MHz, and
-the calibrator in `lowifpole_ctrl` searches the five bits MSB first in 0.72 ms and loads
+the calibrator in `lowifpole_ctrl` searches the five bits MSB first in 0.7246 ms and loads
 the result into the trim register. The datasheet, section 7, gives its sequence and the
 conditions it needs (mixer quiet, clk_ref at 16 MHz).
 
@@ -64,100 +64,123 @@ parameters characterised in the same run from the same blocks. Corners are tt (1
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| f0 (MHz) | 1.8 to 2.2 | 1.999 | 2.007 | 1.999 | met, extracted pole 2 |
-| bw (MHz) | 0.9 to 1.1 | 1.016 | 1.000 | 1.031 | met, extracted pole 2 |
-| irr, worst of 30 samples (dB) | at least 21 | 28.9 | 27.8 | 29.6 | met, extracted pole 2 |
-| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 32.4 | 31.9 | 32.5 | met, extracted pole 2 |
-| rej5 (dB) | at least 25 | 30.3 | 30.4 | 29.6 | met, extracted pole 2 |
-| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.542 | 0.527 | 0.549 | met |
+| f0 (MHz) | 1.8 to 2.2 | 1.996 | 2.004 | 1.996 | met, extracted pole 2 |
+| bw (MHz) | 0.9 to 1.1 | 1.018 | 1.002 | 1.031 | met, extracted pole 2 |
+| irr, worst of 30 samples (dB) | at least 21 | 28.0 | 26.9 | 28.7 | met, extracted pole 2 |
+| irr_mean, mean of 30 samples (dB), stretch | at least 29 | 32.2 | 31.6 | 32.3 | met, extracted pole 2 |
+| rej5 (dB) | at least 25 | 30.3 | 30.4 | 29.7 | met, extracted pole 2 |
+| cm_loop_pole1, worst of codes 0 to 31 | at most 0.7 | 0.540 | 0.525 | 0.547 | met |
 | cm_loop_pole2, worst of codes 0 to 31 | at most 0.7 | 0.640 | 0.630 | 0.641 | met, extracted pole 2 |
 | startup (us) | at most 50 | 12.1 | 16.5 | 8.5 | met, extracted pole 2 |
-| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 34.2 | 28.4 | 39.8 | met, extracted pole 2 |
-| power (uW) | at most 220 at tt | 140.0 | | | met, extracted pole 2 |
-| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.126 | | | met, extracted pole 2 |
-| function, transient irr (dB) | at least 21 | 35.4 | 35.6 | 34.8 | met, extracted pole 2 |
-| model_f0, model against transistors (%) | at most 3 | 0.26 | 0.53 | 0.15 | met, model against extracted pole 2 |
-| im3, model (dBc), stretch | at least 45 | 75.5 | 71.5 | 78.4 | met, model |
-| logic_bench, failures of 126 checks | 0 | 0 | | | met, control block in Icarus beside the model |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | met, Icarus |
-| flow_violations | 0 | 0 | | | met, routed control block |
-| setup / hold slack, slow corner (ns) | at least 0 | 30.16 / 0.288 | | | met, routed control block |
-| setup / hold slack, fast corner (ns) | at least 0 | 30.80 / 0.122 | | | met, routed control block |
-| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 286.9 | 284.0 | 289.0 | met, extracted pole 2 |
-| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 | | 1.977 to 2.008 | | met, extracted pole 2 |
-| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 | | | 1.954 to 2.026 | met, extracted pole 2 |
-| irr_yield, worst of 300 samples (dB), own row | at least 25 | | 27.1 | | met, extracted pole 2 |
-| bw_yield, 300 samples (MHz), own row | 0.9 to 1.1 | | 0.936 to 1.036 | | met, extracted pole 2 |
-| f0_yield, 300 samples (MHz), own row | 1.8 to 2.2 | | 1.965 to 2.031 | | met, extracted pole 2 |
-| irr_mean_aim, mean of 30 samples (dB), own stretch row | at least 31 | 32.4 | 31.9 | 32.5 | met, extracted pole 2 |
-| rej5_aim (dB), own stretch row | at least 30 | 30.3 | 30.4 | 29.6 | missed at fast_hot by 0.38 dB, extracted pole 2 |
-| pd_current_tt, supply current with pd high (nA), own row | at most 100 at tt | 9.5 | | | met, extracted pole 2 |
-| pd_current, supply current with pd high (nA), own row | at most 1000 | 9.5 | 5.7 | 235.6 | met, extracted pole 2 |
-| wakeup, pd falling to the tone's envelope within 5 % (us), own row | at most 50 | 13.3 | 16.4 | 10.1 | met, extracted pole 2 |
-| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 1.994 | 1.997 | 1.996 | met, model |
-| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 1.015 | 0.999 | 1.030 | met, model |
+| irn, 1.5 to 2.5 MHz (uVrms) | at most 250 | 34.3 | 28.4 | 39.9 | met, extracted pole 2 |
+| power (uW) | at most 220 at tt | 140.0 |  |  | met, extracted pole 2 |
+| function_tt, f0 at reset code (MHz) | 1.8 to 2.2 at tt | 2.123 |  |  | met, extracted pole 2 |
+| function, transient irr (dB) | at least 21 | 35.4 | 35.5 | 34.8 | met, extracted pole 2 |
+| model_f0, model against transistors (%) | at most 3 | 0.04 | 0.08 | 0.13 | met, model against extracted pole 2 |
+| im3, model (dBc), stretch | at least 45 | 82.7 | 77.5 | 85.2 | met, model |
+| logic_bench, failures of 130 checks | 0 | 0 |  |  | met, control block in Icarus beside the model |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | met, Icarus |
+| flow_violations | 0 | 0 |  |  | met, routed control block |
+| setup / hold slack, slow corner (ns) | at least 0 | 29.90 / 0.291 |  |  | met, routed control block |
+| setup / hold slack, fast corner (ns) | at least 0 | 30.69 / 0.123 |  |  | met, routed control block |
+| ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 286.9 | 282.2 | 288.4 | met, extracted pole 2 |
+| trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 |  | 1.978 to 2.006 |  | met, extracted pole 2 |
+| trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 |  |  | 1.956 to 2.030 | met, extracted pole 2 |
+| irr_yield, worst of 300 samples (dB), own row | at least 25 |  | 26.9 |  | met, extracted pole 2 |
+| bw_yield, 300 samples (MHz), own row | 0.9 to 1.1 |  | 0.957 to 1.045 |  | met, extracted pole 2 |
+| f0_yield, 300 samples (MHz), own row | 1.8 to 2.2 |  | 1.967 to 2.039 |  | met, extracted pole 2 |
+| irr_mean_aim, mean of 30 samples (dB), own stretch row | at least 31 | 32.2 | 31.6 | 32.3 | met, extracted pole 2 |
+| rej5_aim (dB), own stretch row | at least 30 | 30.3 | 30.4 | 29.7 | missed at fast_hot by 0.33 dB, extracted pole 2 |
+| pd_current_tt, supply current with pd high (nA), own row | at most 100 at tt | 13.9 |  |  | met, extracted pole 2 |
+| pd_current, supply current with pd high (nA), own row | at most 1000 | 13.9 | 6.1 | 287.0 | met, extracted pole 2 |
+| wakeup, pd falling to the tone's envelope within 5 % (us), own row | at most 50 | 13.4 | 16.5 | 10.2 | met, extracted pole 2 |
+| model_f0_trimmed, model f0 after its own trim (MHz), own row | 1.8 to 2.2 | 1.995 | 2.002 | 1.994 | met, model |
+| model_bw_trimmed, model bw after its own trim (MHz), own row | 0.9 to 1.1 | 1.016 | 0.999 | 1.030 | met, model |
 | detector_decisions, wrong decisions at the trim's code -2 and +2, own row | 0 | 0 | 0 | 0 | met, extracted pole 2 |
+| detector_block_decisions, wrong decisions of the detector alone, a lead and a lag window, own row | 0 | 0 | 0 | 0 | met, detector schematic |
 | detector_current, en high (uA), own row | at most 5 | 2.76 | 1.92 | 3.47 | met, detector schematic |
 | detector_off_current, en low (nA), own row | at most 10 | 0.31 | 0.03 | 6.80 | met, detector schematic |
 | hold_ron, input hold on-resistance (ohm), own row | at most 500 | 89 | 430 | 39 | met, schematic |
-| cal_f0, f0 at the code the loop left, 30 samples (MHz), own row | 1.94 to 2.06 | 1.964 to 2.002 | 1.960 to 2.005 | 1.955 to 1.998 | met, model loop with the control block in Icarus |
-| cal_time_ms, cal_en to cal_done (ms), own row | at most 1.5 | 0.721 | 0.721 | 0.721 | met, model loop |
+| cal_f0, f0 at the code the loop left, 30 samples (MHz), own row | 1.94 to 2.06 | 1.948 to 1.990 | 1.943 to 1.990 | 1.947 to 1.986 | met, model loop with the control block in Icarus |
+| cal_f0_wide, wide-mode f0 at the code the loop left, 30 samples (MHz), own row | 3.6 to 4.4 | 3.889 to 3.972 | 3.947 to 4.037 | 3.804 to 3.879 | met, model loop |
+| cal_time_ms, cal_en to cal_done (ms), own row | at most 1.5 | 0.7246 | 0.7246 | 0.7246 | met, model loop |
+| wide_f0, wide mode at the narrow trim's code, 30 samples (MHz), own row | 3.6 to 4.4 | 3.896 to 3.992 | 3.970 to 4.089 | 3.826 to 3.897 | met, extracted pole 2 |
+| wide_bw, 30 samples (MHz), own row | 1.8 to 2.2 | 1.891 to 2.031 | 1.879 to 2.048 | 1.901 to 2.017 | met, extracted pole 2 |
+| wide_irr, irr at 4 MHz, worst of 30 samples (dB), own row | at least 21 | 28.0 | 26.8 | 28.8 | met, extracted pole 2 |
+| wide_rej10, +10 MHz against +4 MHz, worst of 30 samples (dB), own row | at least 25 | 29.9 | 29.1 | 29.8 | met, extracted pole 2 |
+| wide_stable, phase fall of H+ 2 to 6 MHz, worst of 30 samples (deg), own row | at least 180 | 286.6 | 278.3 | 289.7 | met, extracted pole 2 |
+| wide_f0_own, wide f0 at the wide mode's own trim code (MHz), own row | 3.6 to 4.4 | 4.025 | 4.027 | 3.996 | met, extracted pole 2 |
+| wide_bw_own, wide bw at that code (MHz), own row | 1.8 to 2.2 | 2.014 | 1.969 | 2.042 | met, extracted pole 2 |
+| wide_irn, 3 to 5 MHz (uVrms), own row | at most 250 | 47.4 | 39.5 | 54.9 | met, extracted pole 2 |
+| wide_cm_loop_pole1, worst of codes 0 to 31, own row | at most 0.7 | 0.540 | 0.525 | 0.547 | met |
+| wide_cm_loop_pole2, worst of codes 0 to 31, own row | at most 0.7 | 0.640 | 0.630 | 0.641 | met, extracted pole 2 |
+| mode_rise, wide rising to a +4 MHz tone's envelope within 5 % (us), own row | at most 20 | 0.50 | 0.50 | 0.52 | met, extracted pole 2 |
+| mode_fall, wide falling to a +2 MHz tone's envelope within 5 % (us), own row | at most 20 | 0.51 | 0.45 | 1.01 | met, extracted pole 2 |
+| model_wide_f0, model against transistors in wide mode (%), own row | at most 3 | 1.01 | 0.89 | 1.01 | met, model against extracted pole 2 |
+| model_wide_bw, model in wide mode (MHz), own row | 1.8 to 2.2 | 1.983 | 1.975 | 1.981 | met, model |
 
-The verdict of that run is SIGNOFF PASS, and `signoff/pending` is empty. The rej5 aim of
-30 dB is a stretch row of the project's own, which gates nothing: it is missed at
-fast_hot, where pole 2's Q falls to 3.12. The 300-sample rows run at slow_cold, where the
-spread is widest. With the calibration blocks in place, pole 1's node MIM was recentred
-from 50.16 to 50.45 um, because the first run with the new blocks read bw_yield at
-0.897 MHz on one sample (design notes, section 16.5). The 300 samples at tt and fast_hot
-in `doc/yield.rst` (`make yield`, outside CI) and the crossings in `doc/crossings.rst`
-were run on the filter before the calibration blocks and the recentred MIM, and were not
-run again. f0, bw and irr after a pd cycle differ from those without one by at most
-0.004 %, 0.023 % and 0.003 dB (the `pd` bench, run before the calibration blocks).
+The verdict of that run is SIGNOFF PASS (52 of 52 items, 8 of 8 faults caught). The rej5
+aim of 30 dB is a stretch row of the project's own, which gates nothing: it is missed at
+fast_hot, where pole 2's Q falls to about 3.1. The 300-sample rows run at slow_cold, where
+the spread is widest. The 300 samples at tt, fast_hot and the two ends of the trim range
+are in `doc/yield.rst` (`make yield`, outside CI, run of 2026-12-23 on the filter with the
+2M PHY mode): irr is at least 25.8 dB on every one of 1500 samples, the least at the fast
+end (-40 C). The crossings in `doc/crossings.rst` (`make crossings`) and the transistor
+calibration loop in `doc/calibration.rst` (`make calibrate`) were run on the filter before
+the 2M PHY mode and were not run again.
+
+The 2M PHY rows judge wide mode at the code of the narrow trim, as a receiver uses it.
+The `wide` bench trims once in narrow mode and sweeps wide mode with both sequences; the
+wide mode's own trim code and its f0 and bw are printed beside the rows. The `mode` bench
+runs a +2 and a +4 MHz tone together and toggles `wide`; a mode change settles in about a
+microsecond, because neither mode moves a bias point. Each pole's Q after trim lies within
+3 % of its narrow-mode Q at the three corners (design notes, section 19.2). The model
+carries the fixed and switched MIM branches as elements (design notes, section 18), and its
+spread over mismatch and its response at codes 0, 16 and 31 were checked against the
+transistors (sections 18.4 and 18.5).
 
 The calibration rows come from two kinds of bench. The `detector` bench runs the whole
 filter on transistors, trims it, and runs one settling slot and one 2048-cycle window of
-the detector at the trim's code minus 2 and plus 2; the integrator read -163 and +133 mV
-at tt, -206 and +158 mV at slow_cold and -78 and +84 mV at fast_hot. The `calibrate`
-bench runs the whole loop on the Verilog-A model of the filter and the detector, with
-the control block in Icarus through d_cosim, over 30 model mismatch draws at each corner,
-then sweeps the model at the code that the loop left. The loop left the AC trim's code
-or one code below it on every sample, because the search ends on the highest code whose
-decision still reads lag. The calibrator's fixed code offset is therefore 0. The whole
-loop on transistors at five corners and with 50 kOhm sources is `make calibrate`, outside
-CI, recorded in `doc/calibration.rst` (run of 2026-12-23): it left the AC trim's code at
-tt, slow_cold, both ends of the trim range and with 50 kOhm sources, and one code below
-at fast_hot, with f0 from 1.960 to 2.007 MHz, about 21 minutes of CPU a run.
+the detector at the trim's code minus 2 and plus 2. The `detector_block` deck runs the
+detector alone with a lead and a lag window. The `calibrate` bench runs the whole loop on
+the Verilog-A model of the filter and the detector, with the control block in Icarus
+through d_cosim, over 30 model mismatch draws at each corner, with `wide` high when
+cal_en rises and toggled during the search, then sweeps the model in both modes at the
+code that the loop left. The loop left the AC trim's code or one below it on every sample,
+because the search ends on the highest code whose decision still reads lag, and cal_f0
+meets its 1.94 MHz floor by 3 kHz on one slow_cold sample (design notes, section 18.6).
 
-The seven planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.61 to
-0.67 MHz), pole 1's M_NEG made too wide by ac_stable (47 to 84 deg), one digit of pole
-1's node MIM mistyped by the model's bandwidth row (1.23 to 1.25 MHz), the buffer's
-divider left on in power-down by pd_current_tt (1020 nA), the register shifting LSB
-first by logic_bench (61 failures), the calibrator taking the decision inverted by
-logic_bench (5 failures) and the detector's chopper phases shorted by
-detector_decisions (1 wrong decision at every corner). signoff labels the whole-filter
-and model rows "met on the schematic" because pole 1, the bias block, the injection and
-hold block, the detector and the buffer stay schematic by design. The run's netlist takes
-pole 2 from its extraction. The slow corner of the flow is the library's 1.08 V, 125 C
-view and the fast corner its 1.32 V, -40 C view, with the control block timed for a
-clk_ref period of 62.5 ns and an sclk period of 100 ns. The flow's bench also runs the
-kit's DRC deck on the routed block, with its density rules off because they hold for a
-whole chip after fill. No LVS of the block is run, because the flow's own LVS target
-fails as installed. The inject deck's operating point converges only through ngspice's
-transient fallback, which signoff notes. Its figures are read 20 us into the transient,
-after the hold gates have settled (design notes, section 16.2).
+The eight planted faults were caught: pole 1's M_NEG wired as a diode by bw (0.61 to
+0.67 MHz), pole 1's M_NEG made too wide by ac_stable (47 to 83 deg), one digit of pole 1's
+switched MIM mistyped by the model's bandwidth row (1.25 to 1.27 MHz), one switch of pole
+1 gated by wide in place of narrow by wide_bw_own (2.83 to 2.93 MHz), the buffer's divider
+left on in power-down by pd_current_tt (1024 nA), the register shifting LSB first by
+logic_bench (61 failures), the calibrator taking the decision inverted by logic_bench (7
+failures) and the detector's chopper phases shorted by detector_block_decisions (1 wrong
+decision at every corner). signoff labels the whole-filter and model rows "met on the
+schematic" because pole 1, the bias block, the injection and hold block, the detector and
+the buffer stay schematic by design. The run's netlist takes pole 2 from its extraction.
+The slow corner of the flow is the library's 1.08 V, 125 C view and the fast corner its
+1.32 V, -40 C view, with the control block timed for a clk_ref period of 62.5 ns and an
+sclk period of 100 ns. The flow's bench also runs the kit's DRC deck on the routed block,
+with its density rules off because they hold for a whole chip after fill. No LVS of the
+block is run, because the flow's own LVS target fails as installed. The inject deck's
+operating point converges only through ngspice's transient fallback, which signoff
+notes. Its figures are read 20 us into the transient, after the hold gates have settled
+(design notes, section 16.2).
 
 The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
 The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
-CI run of 2026-12-23 on a clean clone ended in SIGNOFF PASS on the cell redrawn at the
-sizes of the yield margin.
+CI run of 2026-12-23 on a clean clone ended in SIGNOFF PASS on the cell redrawn with the
+split node MIMs, R_x, the mode switches and their inverter.
 
 | Item | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | DRC, kit deck and maximal deck | 0 errors | 0 | | | met |
-| LVS against `ip/lowifpole_pole2.sp` | match | 28 devices, 15 ports | | | met |
+| LVS against `ip/lowifpole_pole2.sp` | match | 42 devices, 16 ports | | | met |
 | cm_loop, worst of codes 0 to 31, extracted cell | at most 0.7 | 0.640 | 0.630 | 0.641 | met |
-| area (um2) | | 29610 (114.9 x 257.6 um) | | | |
+| area (um2) | | 34852 (114.8 x 303.6 um) | | | |
 | layout fault (an M_NEG gate on its own drain) | caught | by LVS | | | met |
 
 ![Layout of pole 2](doc/layout.png)
@@ -195,10 +218,11 @@ Other targets are listed below.
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and at the two ends of the trim range, and writes `doc/yield.rst` (outside CI) |
 | `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME took 1797 s on 8 cores, against a
-target of 30 minutes, with nothing else running. Its rows took 1044 s. The figures of the
-results table come from the run before it, of the same circuits and benches, which took
-1783 s.
+The last CI run on a clean clone with an empty HOME took 2404 s on 8 cores, with nothing
+else running, over the 30-minute aim. Its rows took 1755 s and its faults 559 s. The
+calibrate bench's model loop takes most of the rows' time (93 runs of about 70 s each
+while the machine is loaded), and the 2M PHY benches added about 20 CPU-minutes. The
+results table comes from that run, and the miss of the aim stands in `signoff/pending`.
 
 ## 3. Tools
 
