@@ -597,7 +597,7 @@ deck and its maximal deck, and matches its schematic in LVS (42 devices, 16
 ports). The cell measures 114.8 um by 303.6 um (34,852 um²). The M_RE and
 M_NEG pairs of each channel are common-centroid columns with dummies, the I
 and Q halves are mirror images, and the MIMs sit beside the transistors. The
-extraction of that run adds 787 fF of wiring capacitance to the cell, and
+extraction of that run adds 863 fF of wiring capacitance to the cell, and
 the figures of section 4 are simulated with it.
 
 .. image:: layout.png
