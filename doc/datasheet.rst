@@ -139,22 +139,22 @@ over the three corners and the typical value at tt.
 ====================================  =====  =====  =====  =====  ======
 Parameter                             Min    Typ    Max    Unit   Source
 ====================================  =====  =====  =====  =====  ======
-Centre frequency at code 16           1.999  2.126  2.344  MHz    S+X
+Centre frequency at code 16           1.996  2.123  2.339  MHz    S+X
 Trim code picked                      9      13     16            S+X
-Centre frequency after trim           1.999  1.999  2.007  MHz    S+X
-Bandwidth (-3 dB) after trim          1.000  1.016  1.031  MHz    S+X
-Gain at +2 MHz                        27.5   28.0   28.2   dB     S+X
-Rejection at +5 MHz                   29.6   30.3   30.4   dB     S+X
-Image rejection at 2 MHz, nominal     34.8   35.3   35.4   dB     S+X
-Phase fall of H+ from 1 to 3 MHz      287    290    291    deg    S+X
-Input-referred noise, 1.5 to 2.5 MHz  28.4   34.2   39.8   uVrms  S+X
-Supply power, idle                    108.4  140.0  171.1  uW     S+X
+Centre frequency after trim           1.996  1.996  2.004  MHz    S+X
+Bandwidth (-3 dB) after trim          1.002  1.018  1.031  MHz    S+X
+Gain at +2 MHz                        27.6   28.0   28.2   dB     S+X
+Rejection at +5 MHz                   29.7   30.3   30.4   dB     S+X
+Image rejection at 2 MHz, nominal     34.9   35.3   35.3   dB     S+X
+Phase fall of H+ from 1 to 3 MHz      286    290    291    deg    S+X
+Input-referred noise, 1.5 to 2.5 MHz  28.4   34.3   39.9   uVrms  S+X
+Supply power, idle                    108.4  140.0  171.2  uW     S+X
 Start-up from a 10 us supply ramp     8.5    12.1   16.5   us     S+X
-Image rejection in transient          34.8   35.4   35.6   dB     S+X
-Common-mode loop gain, pole 1         0.527  0.542  0.549         S+X
+Image rejection in transient          34.8   35.4   35.5   dB     S+X
+Common-mode loop gain, pole 1         0.525  0.540  0.547         S+X
 Common-mode loop gain, pole 2         0.630  0.640  0.641         S+X
-Supply current with pd high           5.7    9.5    235.6  nA     S+X
-Wake-up after pd falls                10.1   13.3   16.4   us     S+X
+Supply current with pd high           6.1    13.9   287.0  nA     S+X
+Wake-up after pd falls                10.2   13.4   16.5   us     S+X
 ====================================  =====  =====  =====  =====  ======
 
 .. end generated characteristics
@@ -167,11 +167,11 @@ its own. The following table gives the statistics over the samples.
 ======================================  =====  =========  ========  ====
 Parameter                               tt     slow_cold  fast_hot  Unit
 ======================================  =====  =========  ========  ====
-Image rejection at 2 MHz, worst sample  28.9   27.8       29.6      dB
-Image rejection at 2 MHz, mean          32.4   31.9       32.5      dB
-Phase fall of H+, worst sample          287    284        289       deg
-Centre frequency after trim, lowest     1.981  1.973      1.981     MHz
-Centre frequency after trim, highest    2.027  2.027      2.015     MHz
+Image rejection at 2 MHz, worst sample  28.0   26.9       28.7      dB
+Image rejection at 2 MHz, mean          32.2   31.6       32.3      dB
+Phase fall of H+, worst sample          287    282        288       deg
+Centre frequency after trim, lowest     1.973  1.974      1.981     MHz
+Centre frequency after trim, highest    2.023  2.036      2.018     MHz
 ======================================  =====  =========  ========  ====
 
 .. end generated mismatch
@@ -187,11 +187,11 @@ fast_hot are run outside CI and given in the yield report of the filter
 ==============================================  ==============  ====
 Parameter                                       Value           Unit
 ==============================================  ==============  ====
-Image rejection at 2 MHz, worst sample          27.1            dB
-Image rejection at 2 MHz, 1 % quantile          27.7            dB
-Image rejection at 2 MHz, mean                  32.1            dB
-Bandwidth after trim, lowest to highest         0.936 to 1.036  MHz
-Centre frequency after trim, lowest to highest  1.965 to 2.031  MHz
+Image rejection at 2 MHz, worst sample          26.9            dB
+Image rejection at 2 MHz, 1 % quantile          27.6            dB
+Image rejection at 2 MHz, mean                  32.2            dB
+Bandwidth after trim, lowest to highest         0.957 to 1.045  MHz
+Centre frequency after trim, lowest to highest  1.967 to 2.039  MHz
 ==============================================  ==============  ====
 
 .. end generated yield
@@ -264,6 +264,14 @@ lies under 0.2 V.
 
 .. begin generated pd outputs
 
+=========  ====================  ==========================  ====
+Corner     Outputs with pd high  Under 0.2 V after pd falls  Unit
+=========  ====================  ==========================  ====
+tt         0.646 to 0.660 V      0.61 to 1.37                us
+slow_cold  0.543 to 0.557 V      0.63 to 3.13                us
+fast_hot   0.036 to 0.036 V      0.00 to 0.55                us
+=========  ====================  ==========================  ====
+
 .. end generated pd outputs
 
 4.6 2M PHY mode
@@ -292,6 +300,25 @@ from the run named in section 4, with the minimum and maximum over the
 three corners and the typical value at tt.
 
 .. begin generated wide
+
+======================================  =====  =====  =====  =====  ======
+Parameter                               Min    Typ    Max    Unit   Source
+======================================  =====  =====  =====  =====  ======
+Centre frequency                        3.855  3.942  4.027  MHz    S+X
+Bandwidth (-3 dB)                       1.964  1.969  1.969  MHz    S+X
+Gain at +4 MHz                          27.1   27.6   27.7   dB     S+X
+Rejection at +10 MHz                    29.7   30.3   30.3   dB     S+X
+Image rejection at 4 MHz, nominal       34.5   35.0   35.0   dB     S+X
+Phase fall of H+ from 2 to 6 MHz        282    289    292    deg    S+X
+Wide mode's own trim code               9      14     18            S+X
+Centre frequency at its own code        3.996  4.024  4.027  MHz    S+X
+Bandwidth at its own code               1.969  2.014  2.042  MHz    S+X
+Input-referred noise, 3 to 5 MHz        39.5   47.4   54.9   uVrms  S+X
+Common-mode loop gain, pole 1           0.525  0.540  0.547         S+X
+Common-mode loop gain, pole 2           0.630  0.640  0.641         S+X
+Settling after wide rises, +4 MHz tone  0.5    0.5    0.5    us     S+X
+Settling after wide falls, +2 MHz tone  0.4    0.5    1.0    us     S+X
+======================================  =====  =====  =====  =====  ======
 
 .. end generated wide
 
@@ -348,9 +375,9 @@ section 4.
 =========  ===================  ====  ===================
 Corner     f0 at code 16 (MHz)  Code  f0 after trim (MHz)
 =========  ===================  ====  ===================
-tt         2.126                13    1.999
-slow_cold  2.344                9     2.007
-fast_hot   1.999                16    1.999
+tt         2.123                13    1.996
+slow_cold  2.339                9     2.004
+fast_hot   1.996                16    1.996
 =========  ===================  ====  ===================
 
 .. end generated codes
@@ -392,7 +419,7 @@ sclk and sen are idle. The register is 15 flip-flops.
 
 .. begin generated logic
 
-The control block's testbench ran 126 checks beside the model with 0 failures, and its reset test in Icarus left 0 unknown output bits.
+The control block's testbench ran 130 checks beside the model with 0 failures, and its reset test in Icarus left 0 unknown output bits.
 
 .. end generated logic
 
@@ -408,8 +435,8 @@ named in section 4 are given in the following table.
 ======  ================  ===============
 Corner  Setup slack (ns)  Hold slack (ns)
 ======  ================  ===============
-slow    30.165            0.288
-fast    30.799            0.122
+slow    29.901            0.291
+fast    30.687            0.123
 ======  ================  ===============
 
 Violations of routing, antenna, DRC and design rules: 0.
@@ -495,12 +522,12 @@ section 4.
 ===============================================  ==============  ==============  ==============  ====  ======
 Parameter                                        tt              slow_cold       fast_hot        Unit  Source
 ===============================================  ==============  ==============  ==============  ====  ======
-f0 after calibration, lowest to highest          1.964 to 2.002  1.960 to 2.005  1.955 to 1.998  MHz   M
+f0 after calibration, lowest to highest          1.948 to 1.990  1.943 to 1.990  1.947 to 1.986  MHz   M
 Code left minus the AC trim's code               -1 to +0        -1 to +0        -1 to +0              M
-Calibration time, longest                        0.721           0.721           0.721           ms    M
+Calibration time, longest                        0.725           0.725           0.725           ms    M
 Wrong detector decisions at trim code -2 and +2  0               0               0                     S+X
-Integrator at trim code -2                       -169            -211            -82             mV    S+X
-Integrator at trim code +2                       113             138             72              mV    S+X
+Integrator at trim code -2                       -157            -194            -77             mV    S+X
+Integrator at trim code +2                       127             152             79              mV    S+X
 Detector current, en high                        2.76            1.92            3.47            uA    S
 Detector current, en low                         0.31            0.03            6.80            nA    S
 Input hold on-resistance                         89              430             39              ohm   S
@@ -562,9 +589,9 @@ characterised in the same run.
 =========  ====  ========  ========  =========  ========  =========  =========  ============
 Corner     Code  f0 (MHz)  bw (MHz)  Gain (dB)  irr (dB)  rej5 (dB)  im3 (dBc)  f0 error (%)
 =========  ====  ========  ========  =========  ========  =========  =========  ============
-tt         13    1.994     1.015     27.88      35.4      30.4       75.5       0.26
-slow_cold  9     1.997     0.999     28.01      35.5      30.6       71.5       0.53
-fast_hot   16    1.996     1.030     27.43      34.8      29.6       78.4       0.15
+tt         13    1.995     1.016     27.98      35.4      30.3       82.7       0.04
+slow_cold  9     2.002     0.999     28.16      35.4      30.4       77.5       0.08
+fast_hot   16    1.994     1.030     27.49      34.8      29.6       85.2       0.13
 =========  ====  ========  ========  =========  ========  =========  =========  ============
 
 .. end generated model
