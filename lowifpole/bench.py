@@ -301,18 +301,24 @@ def code_to_use(work, args):
     return args.code
 
 
-def bench_ac(work, args):
+def trimmed_response(work, args, tag, mode=NARROW):
+    """Figures at the narrow trim's code, or at the code that --code forces,
+    with the sweep in the given mode; the curves go to --csv if asked."""
     if args.code is None:
         code, f0_reset = trimmed_code(work)
         figures = {"code": code, "f0_reset_mhz": f0_reset / 1e6}
     else:
         code = args.code
         figures = {"code": code}
-    result, curves = response_figures(work, code, "ac")
+    result, curves = response_figures(work, code, tag, mode=mode)
     figures.update(result)
     if args.csv:
         save_curves(args.csv, *curves)
-    return figures
+    return code, result, figures
+
+
+def bench_ac(work, args):
+    return trimmed_response(work, args, "ac")[2]
 
 
 def bench_ac_reset(work, args):
@@ -325,16 +331,7 @@ def bench_ac_reset(work, args):
 def bench_wide(work, args):
     """Wide mode at the narrow trim's code, and at the code that a trim in
     wide mode would pick."""
-    if args.code is None:
-        code, f0_reset = trimmed_code(work)
-        figures = {"code": code, "f0_reset_mhz": f0_reset / 1e6}
-    else:
-        code = args.code
-        figures = {"code": code}
-    result, curves = response_figures(work, code, "wide", mode=WIDE)
-    figures.update(result)
-    if args.csv:
-        save_curves(args.csv, *curves)
+    code, result, figures = trimmed_response(work, args, "wide", WIDE)
 
     own, f0_wide_reset = trimmed_code(work, mode=WIDE)
     if own == code:
