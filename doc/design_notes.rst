@@ -1905,7 +1905,8 @@ Pole  C_fix                     C_sw                      R_x (rppd) at tt, slow
 
 The switch is a 16 um, 0.13 um NMOS of eight fingers, the smallest width with
 R_on at half the 100 ohm bound: 41.6, 49.6 and 41.8 ohm at tt, slow_cold and
-fast_hot (a small deck of the switch alone, gate at vdd). Open, its drain
+fast_hot (a scratch deck of the switch alone with its gate at vdd, not
+kept). Open, its drain
 adds about 3 fF to the switched plate. Pole 1, which is not drawn, carries
 estimated wire loads of 22 fF on each switched plate, 13 fF on each fixed
 plate and 15 fF on the gate line.
@@ -1996,11 +1997,14 @@ The phase-fall guard follows the mode because a good wide filter falls only
 measurement tests hold a good wide response of two stable poles, which must
 pass, and one with a pole in the right half plane, which must fail.
 
-A mode change settles in 0.45 to 1.01 us at the three corners, well under
+In the CI run of 2026-12-23 on a clean clone (``signoff run
+signoff/lowifpole.toml``), a mode change settles in 0.45 to 1.01 us at the
+three corners, well under
 the 7 to 10 us that the review estimated, because neither mode moves a bias
-point. The nodes sit at the same DC level in both modes (0.3008 V at tt,
-0.3618 V at slow_cold and 0.2424 V at fast_hot), and under 1 mV tones the
-open switched plates swing between -34 and +18 mV. A large in-band signal
+point. In the bench's waveforms, read while the bench was written (pole 2
+extracted), the nodes sit at the same DC level in both modes (0.3008 V at
+tt, 0.3618 V at slow_cold and 0.2424 V at fast_hot), and under 1 mV tones
+the open switched plates swing between -34 and +18 mV. A large in-band signal
 will swing the floating plate of pole 2 further below vss, toward the
 switch's drain junction. No bench covers that case yet.
 
@@ -2027,6 +2031,13 @@ the ``wide`` bench, catches it (2.88, 2.93 and 2.83 MHz at tt, slow_cold
 and fast_hot on a patched copy with pole 2 extracted). The 30-sample rows
 would catch it as well (wide f0 3.35 to 3.48 MHz, wide irr 18.4 to
 19.0 dB), at a much longer run.
+
+The chopper fault of the detector is now aimed at the row
+detector_block_decisions, which reads the decisions of the detector alone
+for a lead and a lag window (0 wrong at every corner unpatched, 1 wrong at
+every corner with the fault, CI run of 2026-12-23). The whole-filter row
+detector_decisions is unchanged. The fault run takes about a minute there,
+against more than ten minutes on the whole-filter bench, to keep CI short.
 
 20.4 Failures met
 -----------------

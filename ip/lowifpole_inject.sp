@@ -40,6 +40,7 @@ xhold_q_n     inqp  cal_en    inqn  vss   sg13_lv_nmos  w=20u   l=0.13u  ng=4
 * ============================================================================
 * wide_en = wide and not cal_en. A search in wide mode would read every trial
 * as a lead and leave code 0, so the calibration holds the poles narrow.
+* Minimum devices, since wide_en only drives the poles' two gate inverters.
 xmode_inv_p   wide_b   wide     vdd     vdd   sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 xmode_inv_n   wide_b   wide     vss     vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 xmode_nor_pa  nor_mid  wide_b   vdd     vdd   sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
