@@ -362,17 +362,26 @@ def replay(stimulus, work):
     return parse_ticks(proc.stdout, len(stimulus.rows))
 
 
+# inputs x at power-up, and inputs known from time zero with clk_ref stopped
+RESET_BENCHES = ("lowifpole_ctrl_reset_tb", "lowifpole_ctrl_stopped_reset_tb")
+
+
 def reset_test(work):
-    """Reset test figures. The test exits non-zero on any fault it counts,
-    which is a result here, not a run that failed."""
-    sources = [BENCHES / "lowifpole_ctrl_reset_tb.sv", *sorted(RTL.parent.glob("*.sv"))]
-    vvp = compile_sv(sources, work / "reset.vvp", work)
-    proc = run_tool(["vvp", "-n", str(vvp)], work, "reset")
-    figures = parse_figures(proc.stdout, ["reset_unknowns", "reset_errors"])
-    faults = figures["reset_unknowns"] + figures["reset_errors"]
-    if (proc.returncode != 0) != (faults > 0):
-        raise LogicError(f"reset test exit {proc.returncode} with {faults} faults")
-    return figures
+    """Reset test figures, summed over the reset testbenches. Each exits
+    non-zero on any fault it counts, which is a result here, not a run that
+    failed."""
+    total = {"reset_unknowns": 0, "reset_errors": 0}
+    for name in RESET_BENCHES:
+        sources = [BENCHES / f"{name}.sv", *sorted(RTL_DIR.glob("*.sv"))]
+        vvp = compile_sv(sources, work / f"{name}.vvp", work, extra=["-I", str(BENCHES)])
+        proc = run_tool(["vvp", "-n", str(vvp)], work, name)
+        figures = parse_figures(proc.stdout, list(total))
+        faults = sum(figures.values())
+        if (proc.returncode != 0) != (faults > 0):
+            raise LogicError(f"{name} exit {proc.returncode} with {faults} faults")
+        for key, value in figures.items():
+            total[key] += value
+    return total
 
 
 # ============================================================================
