@@ -445,12 +445,11 @@ of the DAC law (16 + code)/32 relative to code 16, 6 us after each code change
 (reference, buffer chain and followers) is taken from the straight line
 through codes 0 and 31. It is about 45 uA of the 129 uA drawn at code 16.
 
-The reset test is now that of the control block (note 15.4). It asserts
-rst_n while every other input is still x, toggles the port during reset and
-resets once more in the middle of a frame. It counts output bits that are x
-or z after reset (reset_unknowns) and wrong values (reset_errors), and exits
-non-zero on either. The ``logic`` bench runs it and adds its wrong values to
-its own failures. The figures in the table below were read with the trim
+The reset test is now that of the control block, two testbenches in Icarus
+(note 15.4). Each counts output bits that are x or z after reset
+(reset_unknowns) and wrong values (reset_errors), and exits non-zero on
+either. The ``logic`` bench runs both, sums their counts and adds the wrong
+values to its own failures. The figures in the table below were read with the trim
 register's own reset test.
 
 The results are given below. The model column comes from the ``logic`` bench
@@ -1417,11 +1416,16 @@ clocks (note 11).
 15.4 Testbenches
 ----------------
 
-The reset test (``benches/lowifpole_ctrl_reset_tb.sv``) holds every output of
-the block (t, cal_done, the squares, rst and clk_cmp) to its reset value:
-with every other input still x, with the serial port, clk_ref, cal_en and
-decision toggled during reset, within a frame, within a search and after a
-whole calibration. It read ``reset_unknowns = 0`` and ``reset_errors = 0``.
+Two reset testbenches hold every output of the block (t, cal_done, the
+squares, rst and clk_cmp) to its reset value. The first
+(``benches/lowifpole_ctrl_reset_tb.sv``) asserts rst_n with every other
+input still x, then toggles the serial port, clk_ref, cal_en and decision
+during reset, and resets within a frame, within a search and after a whole
+calibration. The second (``benches/lowifpole_ctrl_stopped_reset_tb.sv``)
+sets every input to a known level in its declaration, keeps clk_ref stopped
+throughout, pulses rst_n low for 200 ns and writes a frame. It expects code
+16 after the pulse and halfway through the frame, and the written code after
+sen. Both read ``reset_unknowns = 0`` and ``reset_errors = 0``.
 
 The self-checking testbench (``benches/lowifpole_ctrl_tb.sv``) runs three
 copies of the block with CODE_OFFSET 0, +4 and -4 on the same inputs, each
@@ -1452,7 +1456,7 @@ pd pulse while idle                       code and cal_done kept
 ========================================  ==========================================
 
 ``python3 -m pytest tests/test_ctrl.py`` runs it in plain Icarus and fails on
-any failure, a missing count or an Icarus message. It read ``989 passed, 0
+any failure, a missing count or an Icarus message. It read ``990 passed, 0
 failed`` in 24 s.
 
 The planted fault ``tests/faults/cal_decision_inverted.patch`` inverts the
@@ -1463,6 +1467,38 @@ test applies the fault to a copy and requires more than half of the 34
 searches to land wrong. Under the trim register's fault
 ``tests/faults/trim_lsb_first.patch`` the same testbench reads code 28 after a
 write of 7.
+
+15.5 Reset with clk_ref stopped
+-------------------------------
+
+With every input at a known level from time zero and clk_ref stopped, an
+rst_n pulse left t, the squares, rst and clk_cmp x in Icarus 13, and a whole
+frame written after it still left t at xxxxx. The second reset testbench of
+note 15.4 read ``reset_unknowns = 33`` (11 bits at each of its three looks),
+while the first read 0.
+
+arm_n was a net. With cal_en low before time zero, Icarus settled it at 0
+before the synchroniser's flops waited on it, and an rst_n pulse with cal_en
+low makes no edge on it. The synchroniser, run_n and every flop that run_n
+resets kept x, and t followed the x state through the code multiplexer. A
+flop's asynchronous clear in silicon acts on its level, so the gate netlist
+resets. The first reset testbench missed the fault because it asserts rst_n
+while cal_en and pd are still x, which is an edge on arm_n, and the logic
+testbench runs clk_ref through its reset.
+
+arm_n is now an always_comb variable. always_comb runs once at time zero
+after every always procedure has started, so arm_n falls from x while the
+flops wait on it, and they take their reset values whatever the inputs held
+before. Both reset testbenches then read 0 unknown bits and 0 errors, the
+control block's testbench ``990 passed, 0 failed``, and the planted
+decision fault 372 failures as before. The ``logic`` bench read 0 failures of
+130 checks (``signoff sim signoff/lowifpole.toml logic --corner tt``, run of
+2026-12-24). Yosys maps the new description to the same two reset flops on
+arm_n, but ABC's mapping of the rest moved. The flow routed with no
+violation and slacks of 30.234 / 0.288 ns (setup / hold) at the slow corner
+and 30.829 / 0.122 ns at the fast one, against 29.901 / 0.291 and
+30.687 / 0.123 ns before (``signoff sim signoff/lowifpole.toml flow``, runs of
+2026-12-24).
 
 16. The f0 calibration blocks
 =============================

@@ -240,6 +240,12 @@ below keeps each finding with its fix and what covers it.
        transistors is ``make calibrate``, outside CI.
      - The CI time in the README, and the CPU time of each transistor run in
        the calibration document.
+   * - Y6
+     - Found after the build: with inputs known from time zero and clk_ref
+       stopped, an rst_n pulse left the calibrator's outputs and t x in
+       Icarus.
+     - arm_n is always_comb, falling from x at time zero.
+     - Row logic_reset, second reset testbench.
 
 5. Findings of the review of the 2M PHY mode
 ============================================

@@ -56,8 +56,15 @@ module lowifpole_cal #(
     // runs, and the release is synchronised to clk_ref. The search's first
     // step therefore comes on the third rising edge of clk_ref after cal_en
     // is high with pd low.
-    wire  arm_n = rst_n & cal_en & ~pd;
+    //
+    // arm_n is an always_comb variable, not a net, because always_comb runs
+    // once at time zero after the flops wait on it. arm_n then falls from x
+    // at time zero, so a reset level held from time zero clears the flops
+    // even with clk_ref stopped.
+    logic arm_n;
     logic [1:0] arm_sync;
+
+    always_comb arm_n = rst_n & cal_en & ~pd;
 
     always_ff @(posedge clk_ref or negedge arm_n) begin
         if (!arm_n)

@@ -247,8 +247,9 @@ def logic_lines(run):
         if name not in values:
             raise RunError(f"logic printed no {name}")
     return [f"The control block's testbench ran {values['checks']:.0f} checks beside the "
-            f"model with {values['failures']:.0f} failures, and its reset test in Icarus left "
-            f"{values['reset_unknowns']:.0f} unknown output bits."]
+            f"model with {values['failures']:.0f} failures. Its two reset tests in Icarus, one "
+            f"with every input x at power-up and one with every input known from time zero "
+            f"and clk_ref stopped, left {values['reset_unknowns']:.0f} unknown output bits."]
 
 
 def calibration_table(run):
