@@ -124,7 +124,7 @@ passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 85 C).
 
 .. begin generated run
 
-Figures and curves: the CI run of 2026-12-23 on a clean clone (signoff run signoff/lowifpole.toml within make test).
+Figures and curves: the CI run of 2026-12-24 on a clean clone (signoff run signoff/lowifpole.toml within make test).
 
 .. end generated run
 
@@ -419,7 +419,7 @@ sclk and sen are idle. The register is 15 flip-flops.
 
 .. begin generated logic
 
-The control block's testbench ran 130 checks beside the model with 0 failures, and its reset test in Icarus left 0 unknown output bits.
+The control block's testbench ran 130 checks beside the model with 0 failures. Its two reset tests in Icarus, one with every input x at power-up and one with every input known from time zero and clk_ref stopped, left 0 unknown output bits.
 
 .. end generated logic
 
@@ -435,8 +435,8 @@ named in section 4 are given in the following table.
 ======  ================  ===============
 Corner  Setup slack (ns)  Hold slack (ns)
 ======  ================  ===============
-slow    29.901            0.291
-fast    30.687            0.123
+slow    30.234            0.288
+fast    30.829            0.122
 ======  ================  ===============
 
 Violations of routing, antenna, DRC and design rules: 0.
