@@ -449,8 +449,8 @@ The reset test is now that of the control block, two testbenches in Icarus
 (note 15.4). Each counts output bits that are x or z after reset
 (reset_unknowns) and wrong values (reset_errors), and exits non-zero on
 either. The ``logic`` bench runs both, sums their counts and adds the wrong
-values to its own failures. The figures in the table below were read with the trim
-register's own reset test.
+values to its own failures. The figures in the table below were read with
+the trim register's own reset test.
 
 The results are given below. The model column comes from the ``logic`` bench
 in the CI run of 2026-12-23, with the final model cards. The transistor column
