@@ -90,7 +90,8 @@ clk_ref     Input      16 MHz reference clock, needed while cal_en is high
 cal_en      Input      a rising edge starts a calibration
 pd          Input      the filter's power-down, aborts a calibration
 decision    Input      from the filter's decision pin
-cal_done    Output     high once a calibration has loaded its code
+cal_done    Output     high once a calibration has loaded its code; falls
+                       at the next search's start (section 7.1)
 sq_i, sq_q  Output     2 MHz squares, to the filter
 sq_ib       Output     complement of sq_i
 sq_qb       Output     complement of sq_q
@@ -118,6 +119,17 @@ Reference clock clk_ref     16 MHz              during calibration only
 
 The corners are tt (typical models, 1.2 V, 27 C), slow_cold (ss, wcs
 passives, 1.08 V, -40 C) and fast_hot (ff, bcs passives, 1.32 V, 85 C).
+
+A deck that simulates ``lowifpole`` sets ``.option rshunt=1e12``, 1 TOhm from
+every node to ground, as the project's own decks do. While the calibration
+blocks idle, a few nodes are held only by leakage, such as the node between
+pole 1's two injection MIMs. Without the option, ngspice's operating point
+fails its gmin and source stepping at some corners and mismatch samples and
+ends, with no error, on its transient fallback, where the M_IN gates of both
+poles have not settled. Every AC and noise figure is then taken about that
+state, and the trim can pick another code and read the bandwidth over its
+limit. The AC, noise and trim figures of this datasheet come from decks with
+the option. The model ``lowifpole_model`` converges without it.
 
 4. Electrical characteristics
 =============================
@@ -292,9 +304,15 @@ Mode    wide  f0     bw     Image   Rejection point
 2M PHY  high  4 MHz  2 MHz  -4 MHz  +10 MHz
 ======  ====  =====  =====  ======  ===============
 
-The response curves of section 4.1 show both modes. A change of wide moves
-no bias point, and a tone at the new mode's centre settles within about a
-microsecond. While cal_en is high the poles stay narrow whatever wide says.
+The response curves of section 4.1 show both modes. After a spell in narrow
+mode, a change of wide settles a tone at the new mode's centre within about a
+microsecond, as the last two rows of the following table give. The first
+fall of wide after a power-up in wide mode settles more slowly. While wide is
+high, the open bottom plate of each switched MIM follows its node, so after a
+power-up in wide mode it sits at the node's level, and the fall of wide pulls
+it to vss. That steps every pole node and pole 2's AC-coupled M_IN gates. A
+narrow spell leaves the plates near vss, and a later fall moves them little.
+While cal_en is high the poles stay narrow whatever wide says.
 The following table gives the wide-mode figures at the narrow trim's code,
 from the run named in section 4, with the minimum and maximum over the
 three corners and the typical value at tt.
@@ -460,9 +478,11 @@ harmonic falls at -6 MHz, where the filter rejects it. A detector senses pole
 2's I node with a PMOS pair, demodulates it with the Q square in a chopper
 ahead of a 10 pF integrating pair, and decides with a clocked comparator
 whether the node leads or lags. A lead means f0 above 2 MHz. The calibrator
-searches the five bits MSB first, clears a bit on a lead, adds a fixed code
-offset that centres the result, and loads the code into the trim register at
-cal_done.
+searches the five bits MSB first, clears a bit on a lead, adds the parameter
+CODE_OFFSET of ``lowifpole_ctrl`` (0 as shipped), and loads the code into the
+trim register at cal_done. With the offset at 0, the code left is the AC
+trim's code or one below it, because the search ends on the highest code
+whose decision still reads lag (section 7.3).
 
 The calibration needs these conditions.
 
@@ -476,6 +496,16 @@ cal_en                            held high until cal_done, then lowered
 wide                              either level; the poles stay narrow while
                                   cal_en is high
 ================================  ===========================================
+
+cal_done keeps the previous calibration's high after cal_en rises, until the
+search starts on the third rising edge of clk_ref after cal_en rises with pd
+low. It falls on that edge, more than two and at most three clk_ref periods
+after cal_en rose (187.5 ns at 16 MHz). A system that waits for cal_done reads
+it only after that edge; read earlier, the stale high would have it lower
+cal_en and so abort the search. The control block's testbench raises cal_en
+10 ns after a falling edge of its 16 MHz clk_ref, so that edge comes 146 ns
+later, and it checks on every search that cal_done is low from the first
+square edge on.
 
 pd rising, or cal_en falling, before cal_done aborts the search. The trim code
 then returns to the code that was loaded before, cal_done stays low and the

@@ -1327,7 +1327,7 @@ clk_cmp     out        Comparator clock, decides on its rising edge
 t[4:0]      out        Trim code to t4..t0 (t[4] is the MSB)
 ==========  =========  =====================================================
 
-The parameter CODE_OFFSET (a signed integer, 0 until it is characterised) is
+The parameter CODE_OFFSET (a signed integer, 0 as shipped, section 17.2) is
 added to the SAR result, and the sum is clamped to 0..31 before it is loaded.
 
 15.1 Sequence
@@ -2035,14 +2035,18 @@ pass, and one with a pole in the right half plane, which must fail.
 
 In the CI run of 2026-12-23 on a clean clone (``signoff run
 signoff/lowifpole.toml``), a mode change settles in 0.45 to 1.01 us at the
-three corners, well under
-the 7 to 10 us that the review estimated, because neither mode moves a bias
-point. In the bench's waveforms, read while the bench was written (pole 2
-extracted), the nodes sit at the same DC level in both modes (0.3008 V at
-tt, 0.3618 V at slow_cold and 0.2424 V at fast_hot), and under 1 mV tones
-the open switched plates swing between -34 and +18 mV. A large in-band signal
-will swing the floating plate of pole 2 further below vss, toward the
-switch's drain junction. No bench covers that case yet.
+three corners, well under the 7 to 10 us that the review estimated. After the
+bench's narrow spell the switched plates sit near vss, where the closed switch
+held them, so neither change of the bench moves a bias point. The first fall
+of wide after a power-up in wide mode is slower and no bench runs it: the open
+plates then sit at their nodes' level (section 19.3), and the closing switch
+pulls them to vss, which steps every pole node and pole 2's AC-coupled M_IN
+gates. In the bench's waveforms, read while the bench was written (pole 2
+extracted), the nodes sit at the same DC level in both modes (0.3008 V at tt,
+0.3618 V at slow_cold and 0.2424 V at fast_hot), and under 1 mV tones the open
+switched plates swing between -34 and +18 mV. A large in-band signal will
+swing the floating plate of pole 2 further below vss, toward the switch's
+drain junction. No bench covers that case yet.
 
 20.2 Calibration in narrow mode
 -------------------------------

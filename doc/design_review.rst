@@ -297,6 +297,11 @@ built. The table below keeps each finding with its fix and what covers it.
      - The model's unit test of the wide-minus-narrow conductance, rows
        model_wide_f0 and model_wide_bw at every corner, and the admittance
        table (design notes, sections 18.1 to 18.3).
+   * - M5
+     - Found after the build: after a power-up in wide mode, the first fall
+       of wide pulls the charged switched plates to vss and settles slower.
+     - The settling claims narrowed to changes after a narrow spell.
+     - No bench runs this history.
 
 6. Runs
 =======

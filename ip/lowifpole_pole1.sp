@@ -115,7 +115,8 @@ xrx_qn      fix_qn  vss   vss  rppd  w=1u  l=8.8u
 * ============================================================================
 * closed while wide is low
 * The inverter drives about 0.1 pF of switch gates and wire. Its speed hardly
-* matters, because a mode change settles in about a microsecond.
+* matters, because the poles take a microsecond or more to settle after a
+* mode change.
 xsw_inv_p   narrow  wide  vdd  vdd   sg13_lv_pmos  w=2u    l=0.13u  ng=1
 xsw_inv_n   narrow  wide  vss  vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 

@@ -129,15 +129,17 @@ end (-40 C). The crossings in `doc/crossings.rst` (`make crossings`) and the tra
 calibration loop in `doc/calibration.rst` (`make calibrate`) were run on the filter before
 the 2M PHY mode and were not run again.
 
-The 2M PHY rows judge wide mode at the code of the narrow trim, as a receiver uses it.
-The `wide` bench trims once in narrow mode and sweeps wide mode with both sequences; the
-wide mode's own trim code and its f0 and bw are printed beside the rows. The `mode` bench
-runs a +2 and a +4 MHz tone together and toggles `wide`; a mode change settles in about a
-microsecond, because neither mode moves a bias point. Each pole's Q after trim lies within
-3 % of its narrow-mode Q at the three corners (design notes, section 19.2). The model
-carries the fixed and switched MIM branches as elements (design notes, section 18), and its
-spread over mismatch and its response at codes 0, 16 and 31 were checked against the
-transistors (sections 18.4 and 18.5).
+The 2M PHY rows judge wide mode at the code of the narrow trim, as a receiver uses it. The
+`wide` bench trims once in narrow mode and sweeps wide mode with both sequences; the wide
+mode's own trim code and its f0 and bw are printed beside the rows. The `mode` bench runs
+a +2 and a +4 MHz tone together, raises `wide` after a spell in narrow mode and lowers it
+again; each change settles in about a microsecond. The first fall of `wide` after a
+power-up in wide mode settles more slowly, because the switches then pull the switched
+plates from the node's level to vss, and no bench runs that case (datasheet, section 4.6).
+Each pole's Q after trim lies within 3 % of its narrow-mode Q at the three corners (design
+notes, section 19.2). The model carries the fixed and switched MIM branches as elements
+(design notes, section 18), and its spread over mismatch and its response at codes 0, 16
+and 31 were checked against the transistors (sections 18.4 and 18.5).
 
 The calibration rows come from two kinds of bench. The `detector` bench runs the whole
 filter on transistors, trims it, and runs one settling slot and one 2048-cycle window of
@@ -198,6 +200,14 @@ frequencies with pole 2 from its extraction, trims it, prints f0, bw, irr and re
 writes `build/response/response.png`:
 
     python3 -m pip install -r requirements.txt && make
+
+A deck that simulates the netlist `ip/lowifpole.sp` sets `.option rshunt=1e12`, as the
+project's fixture and common-mode loop deck (`benches/fixture.sp`, `benches/cmloop.sp`)
+do. While the calibration blocks idle, a few nodes are held only by leakage, such as the
+node between pole 1's two injection MIMs. Without the option, ngspice's operating point
+fails its gmin and source stepping at some corners and mismatch samples and ends, with no
+error, on its transient fallback, with the M_IN gates of both poles unsettled, and the AC,
+noise and trim figures come out wrong. The Verilog-A model converges without it.
 
 The tests, which CI runs through `.ci/run`, build the gm/ID tables, compile the
 Verilog-A model, run the unit tests, draw pole 2, run the sign-off of the filter and of
