@@ -994,18 +994,18 @@ The table gives the 300-sample runs of the ``ac`` bench after trim, made by
 samples: f0 after trim lies between 1.974 and 2.007 MHz at the slow end
 (codes 27 to 30) and between 1.949 and 2.047 MHz at the fast end.
 
-===============================  ============  ==============  ==============  ==============
-Figure, 300 samples              Target        tt              slow_cold       fast_hot
-===============================  ============  ==============  ==============  ==============
-irr, worst (dB)                  at least 25   27.12           25.89           27.91
-irr, 1 % quantile (dB)                         28.51           27.46           29.15
-irr, mean of 300 (dB)                          32.60           32.18           32.61
-irr, mean of samples 1 to 30 (dB)  aim 31      32.65           32.22           32.68
-bw (MHz)                         0.9 to 1.1    0.964 to 1.064  0.929 to 1.048  0.993 to 1.064
-f0 (MHz)                         1.8 to 2.2    1.969 to 2.032  1.967 to 2.039  1.976 to 2.023
-rej5, worst (dB)                               29.46           29.46           28.86
-phase fall of H+, worst (deg)    at least 180  285.3           281.8           286.3
-===============================  ============  ==============  ==============  ==============
+===================================  ============  ==============  ==============  ==============
+Figure, 300 samples                  Target        tt              slow_cold       fast_hot
+===================================  ============  ==============  ==============  ==============
+irr, worst (dB)                      at least 25   27.12           25.89           27.91
+irr, 1 % quantile (dB)                             28.51           27.46           29.15
+irr, mean of 300 (dB)                              32.60           32.18           32.61
+irr, mean of samples 1 to 30 (dB)    aim 31        32.65           32.22           32.68
+bw (MHz)                             0.9 to 1.1    0.964 to 1.064  0.929 to 1.048  0.993 to 1.064
+f0 (MHz)                             1.8 to 2.2    1.969 to 2.032  1.967 to 2.039  1.976 to 2.023
+rej5, worst (dB)                                   29.46           29.46           28.86
+phase fall of H+, worst (deg)        at least 180  285.3           281.8           286.3
+===================================  ============  ==============  ==============  ==============
 
 Before resizing, 300 samples at slow_cold with pole 2 from its extraction
 read irr from 21.68 dB (1 % quantile 23.05 dB, mean 29.11 dB) and bw from
@@ -1696,22 +1696,22 @@ pole 1 from its schematic, pole 2 from the extraction of its redrawn cell).
 The extraction's wiring on the fixed and switched plates (a few fF a net) is
 not in the branches.
 
-==========  ============  =========  =========  =========
-Pole        Element       tt         slow_cold  fast_hot
-==========  ============  =========  =========  =========
-1           C_fix         1.389 pF   1.527 pF   1.251 pF
-1           R_x           2.331 kOhm 2.538 kOhm 2.124 kOhm
-1           C_sw          2.423 pF   2.664 pF   2.182 pF
-1           R_on          41.4 Ohm   49.0 Ohm   41.7 Ohm
-1           c_open        10.5 fF    10.5 fF    10.8 fF
-1           c_node        0.207 pF   0.206 pF   0.211 pF
-2           C_fix         1.574 pF   1.730 pF   1.417 pF
-2           R_x           468 Ohm    509 Ohm    427 Ohm
-2           C_sw          2.122 pF   2.333 pF   1.911 pF
-2           R_on          41.4 Ohm   49.0 Ohm   41.7 Ohm
-2           c_open        11.3 fF    11.4 fF    11.4 fF
-2           c_node        0.180 pF   0.179 pF   0.183 pF
-==========  ============  =========  =========  =========
+==========  ============  ==========  ==========  =========
+Pole        Element       tt          slow_cold   fast_hot
+==========  ============  ==========  ==========  =========
+1           C_fix         1.389 pF    1.527 pF    1.251 pF
+1           R_x           2.331 kOhm  2.538 kOhm  2.124 kOhm
+1           C_sw          2.423 pF    2.664 pF    2.182 pF
+1           R_on          41.4 Ohm    49.0 Ohm    41.7 Ohm
+1           c_open        10.5 fF     10.5 fF     10.8 fF
+1           c_node        0.207 pF    0.206 pF    0.211 pF
+2           C_fix         1.574 pF    1.730 pF    1.417 pF
+2           R_x           468 Ohm     509 Ohm     427 Ohm
+2           C_sw          2.122 pF    2.333 pF    1.911 pF
+2           R_on          41.4 Ohm    49.0 Ohm    41.7 Ohm
+2           c_open        11.3 fF     11.4 fF     11.4 fF
+2           c_node        0.180 pF    0.179 pF    0.183 pF
+==========  ============  ==========  ==========  =========
 
 18.2 Node admittance in both modes
 ----------------------------------
@@ -1754,14 +1754,14 @@ transistors at their own narrow trim's code (``lowifpole.model.wide_figures``,
 run at each corner with pole 2 from its extraction). Both took the same code
 at every corner.
 
-=========  ====  ================  ================  ===========  ===========
-Corner     Code  wide f0, model    wide f0,          wide bw,     wide bw,
-                 (MHz)             transistors (MHz) model (MHz)  transistors
-=========  ====  ================  ================  ===========  ===========
-tt         13    3.982             3.942             1.983        1.969
-slow_cold  9     4.063             4.027             1.975        1.970
-fast_hot   16    3.895             3.855             1.981        1.964
-=========  ====  ================  ================  ===========  ===========
+=========  ====  ================  ==================  ===========  ===========
+Corner     Code  wide f0, model    wide f0,            wide bw,     wide bw,
+                 (MHz)             transistors (MHz)   model (MHz)  transistors
+=========  ====  ================  ==================  ===========  ===========
+tt         13    3.982             3.942               1.983        1.969
+slow_cold  9     4.063             4.027               1.975        1.970
+fast_hot   16    3.895             3.855               1.981        1.964
+=========  ====  ================  ==================  ===========  ===========
 
 The model's wide f0 lies 0.9 to 1.0 % above the transistors', against a
 limit of 3 %, and its wide bw within 1.8 to 2.2 MHz. On the first-cut sizes
@@ -1835,24 +1835,24 @@ with the slope held at the edges of the fit window so that no capacitance
 turns negative at start-up or in power-down.
 
 The table gives the largest gap of the model against the transistors at each
-forced code, over the sweep from 0.05 to 10 MHz of |H+| and from -10 to
--0.05 MHz of |H-| (the response to the negative sequence), and the gap of the
+forced code, over the sweep from 0.05 to 10 MHz of \|H+\| and from -10 to
+-0.05 MHz of \|H-\| (the response to the negative sequence), and the gap of the
 gain at +2 MHz. It comes from ``python3 -m lowifpole.model agreement --corner
 CORNER``, with pole 2 from its extraction.
 
-=========  ====  ==============  ==============  ==============
-Corner     Code  |H+| gap (dB)   |H-| gap (dB)   gain gap (dB)
-=========  ====  ==============  ==============  ==============
-tt         0     -0.23           -0.23           -0.14
-tt         16    -0.21           -0.21           -0.00
-tt         31    -0.23           -0.23           -0.04
-slow_cold  0     -0.20           -0.20           -0.12
-slow_cold  16    -0.17           -0.17           -0.00
-slow_cold  31    -0.20           -0.20           -0.04
-fast_hot   0     -0.27           -0.25           -0.23
-fast_hot   16    -0.23           -0.24           -0.11
-fast_hot   31    -0.27           -0.25           -0.15
-=========  ====  ==============  ==============  ==============
+=========  ====  ================  ================  ==============
+Corner     Code  \|H+\| gap (dB)   \|H-\| gap (dB)   gain gap (dB)
+=========  ====  ================  ================  ==============
+tt         0     -0.23             -0.23             -0.14
+tt         16    -0.21             -0.21             -0.00
+tt         31    -0.23             -0.23             -0.04
+slow_cold  0     -0.20             -0.20             -0.12
+slow_cold  16    -0.17             -0.17             -0.00
+slow_cold  31    -0.20             -0.20             -0.04
+fast_hot   0     -0.27             -0.25             -0.23
+fast_hot   16    -0.23             -0.24             -0.11
+fast_hot   31    -0.27             -0.25             -0.15
+=========  ====  ================  ================  ==============
 
 Every gap lies within 0.3 dB, and every gain gap within 0.25 dB. The largest
 gaps sit at 0.05 MHz, the low end of the sweep, where the input coupling's
