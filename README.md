@@ -228,11 +228,13 @@ Other targets are listed below.
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and at the two ends of the trim range, and writes `doc/yield.rst` (outside CI) |
 | `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME took 2027 s on 8 cores, with nothing
-else running, over the 30-minute aim. Its rows took 1405 s and its faults 544 s. The
-calibrate bench's model loop takes most of the rows' time (93 runs of about 70 s each
-while the machine is loaded), and the 2M PHY benches added about 20 CPU-minutes. The
-results table comes from that run, and the miss of the aim stands in `signoff/pending`.
+The last CI run on a clean clone with an empty HOME, on 2026-12-24, took 2075 s on
+8 cores, with nothing else running, over the 30-minute aim. Its rows took 1499 s and its
+faults 499 s. The results table comes from an earlier run of the same day, which took
+2027 s; the datasheet's tables and curves came out byte for byte the same from both runs.
+The calibrate bench's model loop takes most of the rows' time (93 runs of about 70 s each
+while the machine is loaded), and the 2M PHY benches added about 20 CPU-minutes. The miss
+of the aim stands in `signoff/pending`.
 
 ## 3. Tools
 
