@@ -1,10 +1,15 @@
 // ----------------------------------------------------------------------------
-// lowifpole_ctrl_stopped_reset_tb.sv : reset test with clk_ref stopped
+// lowifpole_ctrl_stopped_reset_tb.sv : reset tests with the clocks stopped
 // ----------------------------------------------------------------------------
 
 `timescale 1ns/1ps
 
-module lowifpole_ctrl_stopped_reset_tb;
+// HELD_FROM_ZERO 0 pulses rst_n low from 5 ns for 200 ns. HELD_FROM_ZERO 1
+// declares rst_n low, as a power-on reset, and holds it to 205 ns, so that
+// no input has an edge at time zero.
+module lowifpole_ctrl_stopped_reset_tb #(
+    parameter bit HELD_FROM_ZERO = 1'b0
+);
 
     localparam logic [4:0] RESET_CODE   = 5'd16;
     localparam logic [4:0] OTHER_CODE   = 5'd5;
@@ -14,8 +19,8 @@ module lowifpole_ctrl_stopped_reset_tb;
 
     // Every input is set in its declaration, so it holds a known level from
     // time zero with no edge to mark it. clk_ref never runs, as in a system
-    // that trims by the serial port alone.
-    logic       rst_n    = 1'b1;
+    // that trims by the serial port alone, and sclk only for the frame.
+    logic       rst_n    = !HELD_FROM_ZERO;
     logic       sclk     = 1'b0;
     logic       sdi      = 1'b0;
     logic       sen      = 1'b0;
@@ -47,9 +52,10 @@ module lowifpole_ctrl_stopped_reset_tb;
         #(PULSE_START);
         rst_n = 1'b0;
         #(PULSE_LENGTH);
+        look("in reset, clocks stopped", RESET_CODE, 1'b0);
         rst_n = 1'b1;
         #(HALF_PERIOD);
-        look("released, clk_ref stopped", RESET_CODE, 1'b0);
+        look("released, clocks stopped", RESET_CODE, 1'b0);
 
         // a frame, looked at halfway and after sen
         for (int k = 0; k < 3; k++)

@@ -362,8 +362,14 @@ def replay(stimulus, work):
     return parse_ticks(proc.stdout, len(stimulus.rows))
 
 
-# inputs x at power-up, and inputs known from time zero with clk_ref stopped
-RESET_BENCHES = ("lowifpole_ctrl_reset_tb", "lowifpole_ctrl_stopped_reset_tb")
+# Each reset testbench with its parameter overrides: inputs x at power-up;
+# inputs known from time zero with the clocks stopped and an rst_n pulse; the
+# same with rst_n held low from time zero.
+RESET_BENCHES = (
+    ("lowifpole_ctrl_reset_tb", {}),
+    ("lowifpole_ctrl_stopped_reset_tb", {}),
+    ("lowifpole_ctrl_stopped_reset_tb", {"HELD_FROM_ZERO": 1}),
+)
 
 
 def reset_test(work):
@@ -371,14 +377,17 @@ def reset_test(work):
     non-zero on any fault it counts, which is a result here, not a run that
     failed."""
     total = {"reset_unknowns": 0, "reset_errors": 0}
-    for name in RESET_BENCHES:
+    for name, overrides in RESET_BENCHES:
+        run = "_".join([name, *(f"{key.lower()}{value}" for key, value in overrides.items())])
         sources = [BENCHES / f"{name}.sv", *sorted(RTL_DIR.glob("*.sv"))]
-        vvp = compile_sv(sources, work / f"{name}.vvp", work, extra=["-I", str(BENCHES)])
-        proc = run_tool(["vvp", "-n", str(vvp)], work, name)
+        extra = ["-I", str(BENCHES), "-s", name]
+        extra += [f"-P{name}.{key}={value}" for key, value in overrides.items()]
+        vvp = compile_sv(sources, work / f"{run}.vvp", work, extra=extra)
+        proc = run_tool(["vvp", "-n", str(vvp)], work, run)
         figures = parse_figures(proc.stdout, list(total))
         faults = sum(figures.values())
         if (proc.returncode != 0) != (faults > 0):
-            raise LogicError(f"{name} exit {proc.returncode} with {faults} faults")
+            raise LogicError(f"{run} exit {proc.returncode} with {faults} faults")
         for key, value in figures.items():
             total[key] += value
     return total
