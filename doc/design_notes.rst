@@ -445,11 +445,11 @@ of the DAC law (16 + code)/32 relative to code 16, 6 us after each code change
 (reference, buffer chain and followers) is taken from the straight line
 through codes 0 and 31. It is about 45 uA of the 129 uA drawn at code 16.
 
-The reset test is now that of the control block, two testbenches in Icarus
-(note 15.4). Each counts output bits that are x or z after reset
-(reset_unknowns) and wrong values (reset_errors), and exits non-zero on
-either. The ``logic`` bench runs both, sums their counts and adds the wrong
-values to its own failures. The figures in the table below were read with
+The reset test is now that of the control block, three runs of two
+testbenches in Icarus (note 15.4). Each counts output bits that are x or z
+after reset (reset_unknowns) and wrong values (reset_errors), and exits
+non-zero on either. The ``logic`` bench runs all three, sums their counts and
+adds the wrong values to its own failures. The figures in the table below were read with
 the trim register's own reset test.
 
 The results are given below. The model column comes from the ``logic`` bench
@@ -1416,16 +1416,19 @@ clocks (note 11).
 15.4 Testbenches
 ----------------
 
-Two reset testbenches hold every output of the block (t, cal_done, the
-squares, rst and clk_cmp) to its reset value. The first
+Three reset tests, from two testbenches, hold every output of the block (t,
+cal_done, the squares, rst and clk_cmp) to its reset value. The first
 (``benches/lowifpole_ctrl_reset_tb.sv``) asserts rst_n with every other
 input still x, then toggles the serial port, clk_ref, cal_en and decision
 during reset, and resets within a frame, within a search and after a whole
 calibration. The second (``benches/lowifpole_ctrl_stopped_reset_tb.sv``)
 sets every input to a known level in its declaration, keeps clk_ref stopped
-throughout, pulses rst_n low for 200 ns and writes a frame. It expects code
-16 after the pulse and halfway through the frame, and the written code after
-sen. Both read ``reset_unknowns = 0`` and ``reset_errors = 0``.
+throughout and runs twice. With its parameter HELD_FROM_ZERO at 0 it pulses
+rst_n low from 5 ns for 200 ns. At 1 it declares rst_n low and releases it at
+205 ns, so that no input has an edge at time zero. Each run then writes a
+frame. It expects code 16 in reset, after the release and halfway through
+the frame, and the written code after sen. All three tests read
+``reset_unknowns = 0`` and ``reset_errors = 0``.
 
 The self-checking testbench (``benches/lowifpole_ctrl_tb.sv``) runs three
 copies of the block with CODE_OFFSET 0, +4 and -4 on the same inputs, each
@@ -1499,6 +1502,43 @@ violation and slacks of 30.234 / 0.288 ns (setup / hold) at the slow corner
 and 30.829 / 0.122 ns at the fast one, against 29.901 / 0.291 and
 30.687 / 0.123 ns before (``signoff sim signoff/lowifpole.toml flow``, runs of
 2026-12-24).
+
+15.6 Reset held from time zero
+------------------------------
+
+With every input set in its declaration and rst_n declared low, as a
+testbench's power-on reset, and no clock running, t and cal_done read x in
+Icarus 13 205 ns into the reset. They stayed x after rst_n rose, and a whole
+frame writing 5 still left t at xxxxx. The second reset testbench of note
+15.4, with HELD_FROM_ZERO at 1, read ``reset_unknowns = 24`` (6 bits at each
+of its four looks) on that RTL, while the other two tests read 0.
+
+The flops cleared by rst_n alone (shift, count, frame_seen, t and frame_end
+in the trim register, serial_mark, and cal_code, cal_mark and cal_done in
+the calibrator) reset only on an edge of rst_n in the RTL. With rst_n low
+before any of them waited on it, ``negedge rst_n`` never came, and neither
+sclk, sen nor clk_ref gave another edge. With frame_seen and frame_end x no
+frame could latch a code, and with the marks x the code multiplexer showed x
+whatever was written. It is the mechanism of note 15.5 on the other reset
+net. The squares, rst and clk_cmp were already known, because arm_n falls
+from x at time zero. Silicon and the gate netlist reset on the level. The
+two earlier reset tests missed it because each gives rst_n an edge.
+
+rst_n now enters the control block through reset_n, an always_comb variable
+that falls from x at time zero while every flop waits on it, as arm_n does.
+All three reset tests then read 0 unknown bits and 0 errors, the
+control block's testbench ``990 passed, 0 failed``, and the planted decision
+fault 372 failures as before. The ``logic`` bench read 0 failures of 130
+checks with logic_reset 0 (``signoff sim signoff/lowifpole.toml logic
+--corner tt``, run of 2026-12-24). The flow routed with no violation and
+slacks of 29.945 / 0.293 ns (setup / hold) at the slow corner and
+30.709 / 0.124 ns at the fast one, against 30.234 / 0.288 and
+30.829 / 0.122 ns from the RTL before it (``signoff sim
+signoff/lowifpole.toml flow`` and ``python3 -m lowifpole.flow``, runs of
+2026-12-24). In both netlists Yosys wires 23 reset pins straight to the
+rst_n port, with no cell for reset_n, and keeps 60 flops. ABC's mapping of
+the logic around them moved (284 cell instances in all, against 306), and the
+slacks with it.
 
 16. The f0 calibration blocks
 =============================

@@ -241,11 +241,10 @@ below keeps each finding with its fix and what covers it.
      - The CI time in the README, and the CPU time of each transistor run in
        the calibration document.
    * - Y6
-     - Found after the build: with inputs known from time zero and clk_ref
-       stopped, an rst_n pulse left the calibrator's outputs and t x in
-       Icarus.
-     - arm_n is always_comb, falling from x at time zero.
-     - Row logic_reset, second reset testbench.
+     - Found after the build: inputs known from time zero, clocks stopped,
+       and an rst_n pulse or held reset left outputs x in Icarus.
+     - arm_n and reset_n are always_comb, falling from x at time zero.
+     - Row logic_reset, stopped-clock reset tests.
 
 5. Findings of the review of the 2M PHY mode
 ============================================

@@ -31,8 +31,18 @@ module lowifpole_ctrl #(
     logic       serial_mark;
     logic       cal_mark;
 
+    // ---- Reset ----------------------------------------------------------------
+
+    // reset_n is an always_comb variable, not a net, because always_comb runs
+    // once at time zero after the flops wait on it. reset_n then falls from x
+    // at time zero, so an rst_n level held from time zero clears every flop
+    // it resets even with no clock running.
+    logic reset_n;
+
+    always_comb reset_n = rst_n;
+
     lowifpole_trim trim (
-        .rst_n,
+        .rst_n      (reset_n),
         .sclk,
         .sdi,
         .sen,
@@ -43,7 +53,7 @@ module lowifpole_ctrl #(
     lowifpole_cal #(
         .CODE_OFFSET (CODE_OFFSET)
     ) cal (
-        .rst_n,
+        .rst_n       (reset_n),
         .clk_ref,
         .cal_en,
         .pd,
@@ -67,8 +77,8 @@ module lowifpole_ctrl #(
     // The marks cross between sen and clk_ref. Each is read only on the edge
     // that loads its own side's code, and changes only on the other side's
     // load, so a serial write must not coincide with the end of a search.
-    always_ff @(posedge sen or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge sen or negedge reset_n) begin
+        if (!reset_n)
             serial_mark <= 1'b0;
         else if (frame_full)
             serial_mark <= cal_mark;

@@ -247,9 +247,10 @@ def logic_lines(run):
         if name not in values:
             raise RunError(f"logic printed no {name}")
     return [f"The control block's testbench ran {values['checks']:.0f} checks beside the "
-            f"model with {values['failures']:.0f} failures. Its two reset tests in Icarus, one "
-            f"with every input x at power-up and one with every input known from time zero "
-            f"and clk_ref stopped, left {values['reset_unknowns']:.0f} unknown output bits."]
+            f"model with {values['failures']:.0f} failures. Its three reset tests in Icarus, "
+            f"one with every input x at power-up, one with every input known from time zero, "
+            f"clk_ref stopped and an rst_n pulse, and one with rst_n held low from time zero "
+            f"and no clock running, left {values['reset_unknowns']:.0f} unknown output bits."]
 
 
 def calibration_table(run):

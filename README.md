@@ -249,7 +249,7 @@ The project needs these tools on the machine.
 | Python 3.11 with numpy, matplotlib, pytest, gdstk | Measurement, trim, plots, layout and tests (`requirements.txt`). |
 | Python with the klayout module (`$PYTHON_EXE`) | Makes the kit's PCells for the layout, one at a time. |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | The kit's stock flow for the control block (`make flow`). |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | The control block's two reset tests and its testbench, the trim register's plain replay, and the co-simulation inside ngspice through d_cosim (`ivlng.so`). |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | The control block's three reset tests and its testbench, the trim register's plain replay, and the co-simulation inside ngspice through d_cosim (`ivlng.so`). |
 | spicelib | A PyPI library that reads SPICE raw files. `lowifpole/rawfile.py` reads every ngspice result through it and rejects empty, non-finite or unequal vectors. |
 
 ## 4. Layout of the repository
