@@ -136,7 +136,7 @@ the option. The model ``lowifpole_model`` converges without it.
 
 .. begin generated run
 
-Figures and curves: the CI run of 2026-12-24 on a clean clone (signoff run signoff/lowifpole.toml within make test).
+Figures and curves: the CI run of 2026-12-24 from 05:04 UTC on a clean clone (signoff run signoff/lowifpole.toml within make test).
 
 .. end generated run
 
@@ -437,7 +437,7 @@ sclk and sen are idle. The register is 15 flip-flops.
 
 .. begin generated logic
 
-The control block's testbench ran 130 checks beside the model with 0 failures. Its two reset tests in Icarus, one with every input x at power-up and one with every input known from time zero and clk_ref stopped, left 0 unknown output bits.
+The control block's testbench ran 130 checks beside the model with 0 failures. Its three reset tests in Icarus, one with every input x at power-up, one with every input known from time zero, clk_ref stopped and an rst_n pulse, and one with rst_n held low from time zero and no clock running, left 0 unknown output bits.
 
 .. end generated logic
 
@@ -453,8 +453,8 @@ named in section 4 are given in the following table.
 ======  ================  ===============
 Corner  Setup slack (ns)  Hold slack (ns)
 ======  ================  ===============
-slow    30.234            0.288
-fast    30.829            0.122
+slow    29.945            0.293
+fast    30.709            0.124
 ======  ================  ===============
 
 Violations of routing, antenna, DRC and design rules: 0.

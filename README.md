@@ -54,8 +54,8 @@ the narrow trim's code, as a receiver would use it.
 ## 1. Results
 
 The table gives every row of the specification and the project's own rows. The figures
-come from the run `signoff run signoff/lowifpole.toml` in the CI run of 2026-12-24 on a
-clean clone, after trim at each corner unless the row says otherwise. Pole 2 is simulated
+come from the run `signoff run signoff/lowifpole.toml` in the CI run of 2026-12-24 from
+05:04 UTC on a clean clone, after trim at each corner unless the row says otherwise. Pole 2 is simulated
 from the capacitance extraction of its redrawn layout, and pole 1, the bias block and the
 buffer from their schematics with estimated wire loads, so every row of the whole filter
 holds on the extracted pole 2. The model rows come from the Verilog-A model, with its
@@ -81,8 +81,8 @@ parameters characterised in the same run from the same blocks. Corners are tt (1
 | logic_bench, failures of 130 checks | 0 | 0 |  |  | met, control block in Icarus beside the model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | met, Icarus |
 | flow_violations | 0 | 0 |  |  | met, routed control block |
-| setup / hold slack, slow corner (ns) | at least 0 | 30.23 / 0.288 |  |  | met, routed control block |
-| setup / hold slack, fast corner (ns) | at least 0 | 30.83 / 0.122 |  |  | met, routed control block |
+| setup / hold slack, slow corner (ns) | at least 0 | 29.94 / 0.293 |  |  | met, routed control block |
+| setup / hold slack, fast corner (ns) | at least 0 | 30.71 / 0.124 |  |  | met, routed control block |
 | ac_stable, phase fall of H+ 1 to 3 MHz, worst of 30 samples (deg), own row | at least 180 | 286.9 | 282.2 | 288.4 | met, extracted pole 2 |
 | trim_end_slow, f0 after trim at ss, wcs, 85 C, 1.08 V, 30 samples (MHz), own row | 1.8 to 2.2 |  | 1.978 to 2.006 |  | met, extracted pole 2 |
 | trim_end_fast, f0 after trim at ff, bcs, -40 C, 1.32 V, 30 samples (MHz), own row | 1.8 to 2.2 |  |  | 1.956 to 2.030 | met, extracted pole 2 |
@@ -174,7 +174,7 @@ notes. Its figures are read 20 us into the transient, after the hold gates have 
 The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
 The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
-CI run of 2026-12-24 on a clean clone ended in SIGNOFF PASS on the cell redrawn with the
+CI run of 2026-12-24 from 05:04 UTC on a clean clone ended in SIGNOFF PASS on the cell redrawn with the
 split node MIMs, R_x, the mode switches and their inverter.
 
 | Item | Limit | tt | slow_cold | fast_hot | Status |
@@ -228,10 +228,14 @@ Other targets are listed below.
 | `make yield` | Runs the trimmed filter over 300 mismatch samples at the three corners and at the two ends of the trim range, and writes `doc/yield.rst` (outside CI) |
 | `make calibrate` | Runs the whole calibration loop on transistors at five corners and once with 50 kOhm sources, and writes `doc/calibration.rst` (outside CI) |
 
-The last CI run on a clean clone with an empty HOME, on 2026-12-24, took 2075 s on
-8 cores, with nothing else running, over the 30-minute aim. Its rows took 1499 s and its
-faults 499 s. The results table comes from an earlier run of the same day, which took
-2027 s; the datasheet's tables and curves came out byte for byte the same from both runs.
+The last CI run on a clean clone with an empty HOME, on 2026-12-24 from 05:04 UTC, took
+2411 s on 8 cores, with no other job of the project running, over the 30-minute aim. Its
+rows took 1731 s and its faults 559 s. Two earlier runs of the same day, on the RTL before
+rst_n entered through reset_n, took 2075 s and 2027 s. The change adds one Icarus run of
+0.04 s, and the logic and calibrate benches, run on both RTLs side by side in one session,
+took 499 s against 497 s and 190 s against 195 s, so the rise comes from the machine, not
+the design. Apart from the logic sentence and the slacks, the datasheet's tables and
+curves came out byte for byte the same from all three runs.
 The calibrate bench's model loop takes most of the rows' time (93 runs of about 70 s each
 while the machine is loaded), and the 2M PHY benches added about 20 CPU-minutes. The miss
 of the aim stands in `signoff/pending`.
