@@ -449,8 +449,8 @@ The reset test is now that of the control block, three runs of two
 testbenches in Icarus (note 15.4). Each counts output bits that are x or z
 after reset (reset_unknowns) and wrong values (reset_errors), and exits
 non-zero on either. The ``logic`` bench runs all three, sums their counts and
-adds the wrong values to its own failures. The figures in the table below were read with
-the trim register's own reset test.
+adds the wrong values to its own failures. The figures in the table below
+were read with the trim register's own reset test.
 
 The results are given below. The model column comes from the ``logic`` bench
 in the CI run of 2026-12-23, with the final model cards. The transistor column
@@ -1511,7 +1511,8 @@ testbench's power-on reset, and no clock running, t and cal_done read x in
 Icarus 13 205 ns into the reset. They stayed x after rst_n rose, and a whole
 frame writing 5 still left t at xxxxx. The second reset testbench of note
 15.4, with HELD_FROM_ZERO at 1, read ``reset_unknowns = 24`` (6 bits at each
-of its four looks) on that RTL, while the other two tests read 0.
+of its four looks) on that RTL, while the other two tests read 0
+(``reset_test`` of ``lowifpole/logic.py``, run of 2026-12-24).
 
 The flops cleared by rst_n alone (shift, count, frame_seen, t and frame_end
 in the trim register, serial_mark, and cal_code, cal_mark and cal_done in
@@ -1528,7 +1529,8 @@ rst_n now enters the control block through reset_n, an always_comb variable
 that falls from x at time zero while every flop waits on it, as arm_n does.
 All three reset tests then read 0 unknown bits and 0 errors, the
 control block's testbench ``990 passed, 0 failed``, and the planted decision
-fault 372 failures as before. The ``logic`` bench read 0 failures of 130
+fault 372 failures as before (the sources of ``tests/test_ctrl.py`` in plain
+Icarus, runs of 2026-12-24). The ``logic`` bench read 0 failures of 130
 checks with logic_reset 0 (``signoff sim signoff/lowifpole.toml logic
 --corner tt``, run of 2026-12-24). The flow routed with no violation and
 slacks of 29.945 / 0.293 ns (setup / hold) at the slow corner and

@@ -55,10 +55,10 @@ the narrow trim's code, as a receiver would use it.
 
 The table gives every row of the specification and the project's own rows. The figures
 come from the run `signoff run signoff/lowifpole.toml` in the CI run of 2026-12-24 from
-05:04 UTC on a clean clone, after trim at each corner unless the row says otherwise. Pole 2 is simulated
-from the capacitance extraction of its redrawn layout, and pole 1, the bias block and the
-buffer from their schematics with estimated wire loads, so every row of the whole filter
-holds on the extracted pole 2. The model rows come from the Verilog-A model, with its
+05:04 UTC on a clean clone, after trim at each corner unless the row says otherwise.
+Pole 2 is simulated from the capacitance extraction of its redrawn layout, and pole 1,
+the bias block and the buffer from their schematics with estimated wire loads, so every
+row of the whole filter holds on the extracted pole 2. The model rows come from the Verilog-A model, with its
 parameters characterised in the same run from the same blocks. Corners are tt (1.2 V,
 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
@@ -174,8 +174,8 @@ notes. Its figures are read 20 us into the transient, after the hold gates have 
 The datasheet, `doc/datasheet.rst`, gives the figures of the same run with its curves.
 
 The drawn pole 2 has its own sign-off, `signoff run signoff/lowifpole_pole2.toml`, whose
-CI run of 2026-12-24 from 05:04 UTC on a clean clone ended in SIGNOFF PASS on the cell redrawn with the
-split node MIMs, R_x, the mode switches and their inverter.
+CI run of 2026-12-24 from 05:04 UTC on a clean clone ended in SIGNOFF PASS on the cell
+redrawn with the split node MIMs, R_x, the mode switches and their inverter.
 
 | Item | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
