@@ -55,12 +55,12 @@ the narrow trim's code, as a receiver would use it.
 
 The table gives every row of the specification and the project's own rows. The figures
 come from the run `signoff run signoff/lowifpole.toml` in the CI run of 2026-12-24 from
-05:04 UTC on a clean clone, after trim at each corner unless the row says otherwise.
-Pole 2 is simulated from the capacitance extraction of its redrawn layout, and pole 1,
-the bias block and the buffer from their schematics with estimated wire loads, so every
-row of the whole filter holds on the extracted pole 2. The model rows come from the Verilog-A model, with its
-parameters characterised in the same run from the same blocks. Corners are tt (1.2 V,
-27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
+05:04 UTC on a clean clone, after trim at each corner unless the row says otherwise. Pole
+2 is simulated from the capacitance extraction of its redrawn layout, and pole 1, the bias
+block and the buffer from their schematics with estimated wire loads, so every row of the
+whole filter holds on the extracted pole 2. The model rows come from the Verilog-A model,
+with its parameters characterised in the same run from the same blocks. Corners are tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
